@@ -1,0 +1,64 @@
+# ---------------------------------------------------------------- Makefile  peglock build, benches and sign-off
+
+SHELL    := /bin/bash
+BUILD    := build
+CORNER   ?= tt
+CORNERS  := $(shell sed -n 's/^name = "\(..\)"$$/\1/p' signoff/peglock.limits.toml | head -3 | xargs)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOGIC    := logic/peglock_integral.sv logic/peglock_core.sv logic/peglock_cosim.sv
+COSIM    := $(BUILD)/logic/peglock_cosim.so
+
+.PHONY: all build measure logic test unit signoff pending loop gamma model bringup ring-gds plots \
+        check-corner clean
+
+all: build
+
+build: measure logic
+
+# ---------------------------------------------------------------- C++ measurements
+measure:
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD)/cmake -j 4
+
+# ---------------------------------------------------------------- logic for d_cosim
+logic: $(COSIM)
+
+$(COSIM): $(LOGIC)
+	mkdir -p $(BUILD)/logic
+	cp $(LOGIC) $(BUILD)/logic/
+	# vlnggen names its output .so for a .sv source and exits 0 when Verilator fails
+	cd $(BUILD)/logic && rm -rf .so _obj_dir peglock_cosim.so && \
+	  ngspice vlnggen peglock_cosim.sv > vlnggen.log 2>&1 && mv .so peglock_cosim.so || \
+	  { tail -20 vlnggen.log; echo "vlnggen failed"; exit 1; }
+	test -f $(COSIM)
+
+# ---------------------------------------------------------------- tests and sign-off
+test: build unit signoff pending
+
+unit: measure
+	ctest --test-dir $(BUILD)/cmake --output-on-failure
+
+signoff:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@echo "---------------------------------------------------------------- signoff/pending"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+# ---------------------------------------------------------------- benches at one corner
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2;; esac
+
+loop: check-corner build
+	signoff sim signoff/peglock.toml loop --corner $(CORNER)
+
+gamma model bringup ring-gds:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+plots: build
+	$(MAKE) -s -C doc/plots
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,211 @@
+// ---------------------------------------------------------------- peglock_measure.cpp  measurement command line
+
+#include "edges.hpp"
+#include "lock_error.hpp"
+#include "spur.hpp"
+#include "waveform.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char* const usage_text =
+    "usage: peglock-measure edges FILE COLUMN --threshold V [--falling]\n"
+    "       peglock-measure lockerror FILE --ref COLUMN --div COLUMN --threshold V --period S --cycles N\n"
+    "                                 [--at T [--name NAME]]\n"
+    "       peglock-measure spur FILE --signal COLUMN [--minus COLUMN] --fref HZ --n N --cycles N [--end T]\n"
+    "\n"
+    "FILE is ngspice output of `wrdata` with wr_singlescale and wr_vecnames set.\n"
+    "Results are printed as `name = number` lines: edge times in s, edge errors in ps\n"
+    "and spur levels in dBc.\n";
+
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// ---------------------------------------------------------------- arguments
+
+class Arguments {
+public:
+    Arguments(int argc, char** argv, const std::set<std::string>& valued, const std::set<std::string>& flags)
+    {
+        for (int i = 2; i < argc; ++i) {
+            std::string word = argv[i];
+            if (word.rfind("--", 0) != 0) {
+                positional_.push_back(word);
+            } else if (flags.count(word)) {
+                flags_.insert(word);
+            } else if (valued.count(word)) {
+                if (i + 1 >= argc)
+                    throw UsageError(word + " needs a value");
+                if (values_.count(word))
+                    throw UsageError(word + " is given twice");
+                values_[word] = argv[++i];
+            } else {
+                throw UsageError("unknown option " + word);
+            }
+        }
+    }
+
+    const std::vector<std::string>& positional(std::size_t count) const
+    {
+        if (positional_.size() != count)
+            throw UsageError("expected " + std::to_string(count) + " positional arguments, got " +
+                             std::to_string(positional_.size()));
+        return positional_;
+    }
+
+    bool has(const std::string& option) const { return values_.count(option) || flags_.count(option); }
+
+    std::string text(const std::string& option) const
+    {
+        auto found = values_.find(option);
+        if (found == values_.end())
+            throw UsageError(option + " is required");
+        return found->second;
+    }
+
+    double number(const std::string& option) const
+    {
+        std::string value = text(option);
+        errno = 0;
+        char* stop = nullptr;
+        double result = std::strtod(value.c_str(), &stop);
+        if (stop == value.c_str() || *stop != '\0' || errno == ERANGE || !std::isfinite(result))
+            throw UsageError(option + " '" + value + "' is not a number");
+        return result;
+    }
+
+    int count(const std::string& option) const
+    {
+        std::string value = text(option);
+        errno = 0;
+        char* stop = nullptr;
+        long result = std::strtol(value.c_str(), &stop, 10);
+        if (stop == value.c_str() || *stop != '\0' || errno == ERANGE || result < 1 || result > 1000000)
+            throw UsageError(option + " '" + value + "' is not a positive whole number");
+        return static_cast<int>(result);
+    }
+
+private:
+    std::vector<std::string> positional_;
+    std::map<std::string, std::string> values_;
+    std::set<std::string> flags_;
+};
+
+void print(const std::string& name, double value, const char* format)
+{
+    std::printf("%s = ", name.c_str());
+    std::printf(format, value);
+    std::printf("\n");
+}
+
+// ---------------------------------------------------------------- edges
+
+int run_edges(const Arguments& arguments)
+{
+    const auto& files = arguments.positional(2);
+    double threshold = arguments.number("--threshold");
+    auto slope = arguments.has("--falling") ? measure::Slope::falling : measure::Slope::rising;
+
+    measure::Table table = measure::read_wrdata(files[0]);
+    auto times = measure::require_crossings(table.waveform(files[1]), threshold, slope, 1);
+    for (double time : times)
+        print("edge_s", time, "%.9e");
+    return 0;
+}
+
+// ---------------------------------------------------------------- lock error
+
+int run_lock_error(const Arguments& arguments)
+{
+    const auto& files = arguments.positional(1);
+    std::string reference = arguments.text("--ref");
+    std::string divider = arguments.text("--div");
+    double threshold = arguments.number("--threshold");
+    double period = arguments.number("--period");
+    int cycles = arguments.count("--cycles");
+    if (arguments.has("--name") && !arguments.has("--at"))
+        throw UsageError("--name is given without --at");
+    std::string name = arguments.has("--name") ? arguments.text("--name") : "lock_error_at_ps";
+
+    measure::Table table = measure::read_wrdata(files[0]);
+    auto reference_edges = measure::crossings(table.waveform(reference), threshold, measure::Slope::rising);
+    auto divider_edges = measure::require_crossings(table.waveform(divider), threshold, measure::Slope::rising, 1);
+
+    // Everything is measured before anything is printed
+    auto result = measure::lock_error(reference_edges, divider_edges, period, static_cast<std::size_t>(cycles));
+    double at_error = 0.0;
+    if (arguments.has("--at"))
+        at_error = measure::pair_near(arguments.number("--at"), reference_edges, divider_edges, period).error();
+
+    print("lock_error_pp_ps", result.peak_to_peak * 1e12, "%.4f");
+    print("lock_error_mean_ps", result.mean * 1e12, "%.4f");
+    if (arguments.has("--at"))
+        print(name, at_error * 1e12, "%.4f");
+    return 0;
+}
+
+// ---------------------------------------------------------------- spur
+
+int run_spur(const Arguments& arguments)
+{
+    const auto& files = arguments.positional(1);
+    std::string signal = arguments.text("--signal");
+    measure::SpurSettings settings;
+    settings.reference_frequency = arguments.number("--fref");
+    settings.ratio = arguments.count("--n");
+    settings.cycles = arguments.count("--cycles");
+
+    measure::Table table = measure::read_wrdata(files[0]);
+    measure::Waveform positive = table.waveform(signal);
+    measure::Waveform negative;
+    if (arguments.has("--minus"))
+        negative = table.waveform(arguments.text("--minus"));
+    double end = arguments.has("--end") ? arguments.number("--end") : table.time().back();
+
+    auto result = measure::reference_spur(positive, arguments.has("--minus") ? &negative : nullptr, settings, end);
+    print("spur_dbc", result.worst_dbc, "%.4f");
+    print("spur_lower_dbc", result.lower_dbc, "%.4f");
+    print("spur_upper_dbc", result.upper_dbc, "%.4f");
+    return 0;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------- main
+
+int main(int argc, char** argv)
+{
+    std::string command = argc > 1 ? argv[1] : "";
+    try {
+        if (command == "edges")
+            return run_edges(Arguments(argc, argv, {"--threshold"}, {"--falling"}));
+        if (command == "lockerror")
+            return run_lock_error(Arguments(
+                argc, argv, {"--ref", "--div", "--threshold", "--period", "--cycles", "--at", "--name"}, {}));
+        if (command == "spur")
+            return run_spur(
+                Arguments(argc, argv, {"--signal", "--minus", "--fref", "--n", "--cycles", "--end"}, {}));
+        if (command == "-h" || command == "--help" || command == "help") {
+            std::fputs(usage_text, stdout);
+            return 0;
+        }
+        throw UsageError(command.empty() ? "no subcommand given" : "unknown subcommand '" + command + "'");
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "peglock-measure: %s\n\n%s", error.what(), usage_text);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "peglock-measure %s: error: %s\n", command.c_str(), error.what());
+        return 1;
+    }
+}
