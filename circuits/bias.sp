@@ -28,9 +28,14 @@ xrptat   emit  vss   vss  rppd w=2u l=8.4u
 * start-up
 * While the core is off, kickb sits low and the injector feeds the base node.
 * A 1/10 copy of the core current then lifts kickb and shuts the injector off.
-xmsusns  kickb pbias vdd  vdd  sg13_hv_pmos w=2u    l=1u    ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xmsupd   kickb ena   vss  vss  sg13_hv_nmos w=0.3u  l=20u   ng=1 as=0.10p  ad=0.10p  ps=1.28u  pd=1.28u
+xmsusns  kickb pbias vdd  vdd  sg13_hv_pmos w=8u    l=1u    ng=2 as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
+xmsupd   kickb ena   vss  vss  sg13_hv_nmos w=0.3u  l=4u    ng=1 as=0.10p  ad=0.10p  ps=1.28u  pd=1.28u
 xmsuinj  base  kickb vdd  vdd  sg13_hv_pmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* The mirror gates hold about 3 pF, so the core alone needs 60 ns to pull pbias
+* down; kick pulls it down directly until the core current lifts kickb.
+xmkickp  kick  kickb vdd  vdd  sg13_hv_pmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmkickn  kick  kickb vss  vss  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmsupb   pbias kick  vss  vss  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * disable clamps
 xmoffp   pbias ena   vdd  vdd  sg13_hv_pmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
@@ -38,7 +43,7 @@ xmoffb   base  enb   vss  vss  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.
 xmoffk   kickb ena   vdd  vdd  sg13_hv_pmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * pbias decoupling
-xcpb     vdd   pbias cap_cmim w=20u l=20u
+xcpb     vdd   pbias cap_cmim w=8u  l=8u
 
 * 100 uA sources
 xmring   iring pbias vdd  vdd  sg13_hv_pmos w=40u   l=1u    ng=8 as=13.6p  ad=13.6p  ps=80.7u  pd=80.7u

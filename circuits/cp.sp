@@ -14,16 +14,16 @@ xmlatb   on    off   vdd  vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.
 * so their tails never collapse between pulses and no charge is shared with ctl.
 .subckt cp_sink ctl ngate steer dump vdd vss
 xmcur    tail  ngate vss  vss  sg13_hv_nmos w=80u   l=2u    ng=16 as=27.2p ad=27.2p  ps=161u   pd=161u
-xmout    ctl   steer tail vss  sg13_hv_nmos w=16u   l=0.45u ng=4 as=5.44p  ad=5.44p  ps=32.7u  pd=32.7u
-xmdump   vdd   dump  tail vss  sg13_hv_nmos w=16u   l=0.45u ng=4 as=5.44p  ad=5.44p  ps=32.7u  pd=32.7u
+xmout    ctl   steer tail vss  sg13_hv_nmos w=8u    l=0.45u ng=2 as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
+xmdump   vdd   dump  tail vss  sg13_hv_nmos w=8u    l=0.45u ng=2 as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
 .ends cp_sink
 
 * ---------------------------------------------------------------- 100 uA source, steered
 * The tail stays near 0.9 V or above, so gates driven 0 to vdig switch each branch fully.
 .subckt cp_source ctl pgate steer dump vdd vss
 xmcur    tail  pgate vdd  vdd  sg13_hv_pmos w=40u   l=1u    ng=8 as=13.6p  ad=13.6p  ps=80.7u  pd=80.7u
-xmout    ctl   steer tail vdd  sg13_hv_pmos w=16u   l=0.45u ng=4 as=5.44p  ad=5.44p  ps=32.7u  pd=32.7u
-xmdump   vss   dump  tail vdd  sg13_hv_pmos w=16u   l=0.45u ng=4 as=5.44p  ad=5.44p  ps=32.7u  pd=32.7u
+xmout    ctl   steer tail vdd  sg13_hv_pmos w=8u    l=0.45u ng=2 as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
+xmdump   vss   dump  tail vdd  sg13_hv_pmos w=8u    l=0.45u ng=2 as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
 .ends cp_source
 
 * ---------------------------------------------------------------- cp
@@ -33,13 +33,14 @@ xmdump   vss   dump  tail vdd  sg13_hv_pmos w=16u   l=0.45u ng=4 as=5.44p  ad=5.
 * The NMOS diode sits under a replica of the steering switch, so its drain matches the sink tails.
 xmref    iref  iref  vdd  vdd  sg13_hv_pmos w=20u   l=1u    ng=4 as=6.80p  ad=6.80p  ps=40.7u  pd=40.7u
 xmcopy   nbias iref  vdd  vdd  sg13_hv_pmos w=20u   l=1u    ng=4 as=6.80p  ad=6.80p  ps=40.7u  pd=40.7u
-xmnrep   nbias vdig  ntail vss sg13_hv_nmos w=8u    l=0.45u ng=2 as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
+xmnrep   nbias vdig  ntail vss sg13_hv_nmos w=4u    l=0.45u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 xmndio   ntail nbias vss  vss  sg13_hv_nmos w=40u   l=2u    ng=8 as=13.6p  ad=13.6p  ps=80.7u  pd=80.7u
 xcpb     vdd   iref  cap_cmim w=15u l=15u
 xcnb     nbias vss   cap_cmim w=15u l=15u
 
 * unit select
-* pump_en and the gain bits gate the bias of each unit, so a disabled pump draws no current.
+* pump_en and the gain bits gate the bias of each unit group, so a disabled pump draws
+* no current.
 xand0    sel1  gain0 pump_en vdig vss sg13g2_and2_1
 xand1    sel2  gain1 pump_en vdig vss sg13g2_and2_1
 xls0     vdd vdig vss pump_en on0 off0 cp_shift
@@ -58,24 +59,44 @@ xmpu2    pb2   on2   vdd   vdd sg13_hv_pmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.
 xmnp2    nb2   on2   nbias vss sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmnd2    nb2   off2  vss   vss sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
-* steering drivers
-xnandup  upb   up    pump_en vdig vss sg13g2_nand2_2
-xinvup   upon  upb   vdig vss sg13g2_inv_8
-xbufup   updump upb  vdig vss sg13g2_buf_8
-xnanddn  dnb   dn    pump_en vdig vss sg13g2_nand2_2
-xbufdn   dnon  dnb   vdig vss sg13g2_buf_8
-xinvdn   dndump dnb  vdig vss sg13g2_inv_8
+* steering drivers, one set per unit group
+* Each group is gated at its drivers as well as at its bias. A disabled group must keep
+* its dump branch on, or its floating tails would share charge with ctl on every pulse.
+* The ctl branch switches one stage before the dump branch in both directions, so up and
+* dn overlap at the leading edge and break at the trailing edge alike.
+xupd0    updump0 up    pump_en vdig vss sg13g2_nand2_2
+xupb0    upb0    up    pump_en vdig vss sg13g2_nand2_1
+xupon0   upon0   upb0  vdig vss sg13g2_inv_4
+xdnon0   dnon0   dn    pump_en vdig vss sg13g2_nand2_2
+xdnb0    dnb0    dn    pump_en vdig vss sg13g2_nand2_1
+xdnd0    dndump0 dnb0  vdig vss sg13g2_inv_4
+
+xupd1    updump1 up    sel1 vdig vss sg13g2_nand2_2
+xupb1    upb1    up    sel1 vdig vss sg13g2_nand2_1
+xupon1   upon1   upb1  vdig vss sg13g2_inv_4
+xdnon1   dnon1   dn    sel1 vdig vss sg13g2_nand2_2
+xdnb1    dnb1    dn    sel1 vdig vss sg13g2_nand2_1
+xdnd1    dndump1 dnb1  vdig vss sg13g2_inv_4
+
+xupd2    updump2 up    sel2 vdig vss sg13g2_nand2_2
+xupd2b   updump2 up    sel2 vdig vss sg13g2_nand2_2
+xupb2    upb2    up    sel2 vdig vss sg13g2_nand2_1
+xupon2   upon2   upb2  vdig vss sg13g2_inv_8
+xdnon2   dnon2   dn    sel2 vdig vss sg13g2_nand2_2
+xdnon2b  dnon2   dn    sel2 vdig vss sg13g2_nand2_2
+xdnb2    dnb2    dn    sel2 vdig vss sg13g2_nand2_1
+xdnd2    dndump2 dnb2  vdig vss sg13g2_inv_8
 
 * up sinks: 100 uA on pump_en, 100 uA more on gain0, 200 uA more on gain1
-xsink0   ctl nb0 upon updump vdd vss cp_sink
-xsink1   ctl nb1 upon updump vdd vss cp_sink
-xsink2   ctl nb2 upon updump vdd vss cp_sink
-xsink3   ctl nb2 upon updump vdd vss cp_sink
+xsink0   ctl nb0 upon0 updump0 vdd vss cp_sink
+xsink1   ctl nb1 upon1 updump1 vdd vss cp_sink
+xsink2   ctl nb2 upon2 updump2 vdd vss cp_sink
+xsink3   ctl nb2 upon2 updump2 vdd vss cp_sink
 
 * dn sources
-xsrc0    ctl pb0 dnon dndump vdd vss cp_source
-xsrc1    ctl pb1 dnon dndump vdd vss cp_source
-xsrc2    ctl pb2 dnon dndump vdd vss cp_source
-xsrc3    ctl pb2 dnon dndump vdd vss cp_source
+xsrc0    ctl pb0 dnon0 dndump0 vdd vss cp_source
+xsrc1    ctl pb1 dnon1 dndump1 vdd vss cp_source
+xsrc2    ctl pb2 dnon2 dndump2 vdd vss cp_source
+xsrc3    ctl pb2 dnon2 dndump2 vdd vss cp_source
 
 .ends cp

@@ -1,74 +1,77 @@
 * ------------------------------------------------------------ pulsegen.sp  injection pulse generator
 .subckt pulsegen vdd vdig vss ref inj_en width1 width0 fine3 fine2 fine1 fine0 injg
 
-* settings retimed on the falling edge of ref
-* The logic updates inj_en, width and fine just after the rising edge of ref, which is when the
-* pulse is being made, so every setting is taken over half a cycle later while ref is low.
-xrefb    refb  ref     vdig vss  sg13g2_inv_2
-xrstb    rstb  inj_en  ref  vdig vss  sg13g2_or2_1
-xenable  en          refb  inj_en  rstb  vdig vss  sg13g2_dfrbpq_1
-xfine0   f0    f0b   refb  fine0   vdig  vdig vss  sg13g2_dfrbp_1
-xfine1   f1    f1b   refb  fine1   vdig  vdig vss  sg13g2_dfrbp_1
-xfine2   f2    f2b   refb  fine2   vdig  vdig vss  sg13g2_dfrbp_1
-xfine3   f3    f3b   refb  fine3   vdig  vdig vss  sg13g2_dfrbp_1
-xwidth0  w0    w0b   refb  width0  vdig  vdig vss  sg13g2_dfrbp_1
-xwidth1  w1    w1b   refb  width1  vdig  vdig vss  sg13g2_dfrbp_1
+* ---------------------------------------------------------------- enable latch
+* inj_en changes just after the rising edge of ref, so it passes only while ref is low and is
+* held through the high half that makes the pulse. width and fine are not retimed.
+xenable  enable       inj_en       ref          vdig         vdig         vss          sg13g2_dllrq_1
 
-* gated reference, also the fine delay driver
-XMgn1    fnode ref   gs    vss   sg13_lv_nmos w=2u    l=0.13u ng=2 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u
-XMgn2    gs    en    vss   vss   sg13_lv_nmos w=2u    l=0.13u ng=2 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u
-XMgp1    fnode ref   vdig  vdig  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u
-XMgp2    fnode en    vdig  vdig  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u
+* ---------------------------------------------------------------- start edge, 1.2 V
+* fine delay driver
+XMan     ref_r        ref          vss          vss          sg13_lv_nmos w=3u    l=0.13u ng=3  as=0.9p  ad=0.9p  ps=6.6u   pd=6.6u
+XRf      ref_b        ref_r        vss          rppd         w=0.5u       l=2u                                                       $ sets the fine step with the capacitors
+XMap     ref_b        ref          vdig         vdig         sg13_lv_pmos w=1.5u  l=0.13u ng=2  as=0.45p ad=0.45p ps=3.6u   pd=3.6u
 
-* fine delay, binary switched capacitors
-XMfs0    fc0   f0b   fnode vdig  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u
-XMfs1    fc1   f1b   fnode vdig  sg13_lv_pmos w=2u    l=0.13u ng=2 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u
-XMfs2    fc2   f2b   fnode vdig  sg13_lv_pmos w=4u    l=0.13u ng=4 as=1.2p  ad=1.2p  ps=8.6u  pd=8.6u
-XMfs3    fc3   f3b   fnode vdig  sg13_lv_pmos w=8u    l=0.13u ng=8 as=2.4p  ad=2.4p  ps=16.6u pd=16.6u
-xCf0     fc0   vss   cap_cmim w=1.6u l=1.6u
-xCf1     fc1   vss   cap_cmim w=1.6u l=3.2u
-xCf2     fc2   vss   cap_cmim w=3.2u l=3.2u
-xCf3     fc3   vss   cap_cmim w=3.2u l=6.4u
-xfineinv d     fnode  vdig  vss  sg13g2_inv_2
+* fine delay, binary capacitors switched at the ground side
+* ref_b is low when the logic changes fine, so a switch that closes then moves it very little.
+XMfs0    fine_bot0    fine0        vss          vss          sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.15p ad=0.15p ps=1.6u   pd=1.6u
+XMfs1    fine_bot1    fine1        vss          vss          sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
+XMfs2    fine_bot2    fine2        vss          vss          sg13_lv_nmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
+XMfs3    fine_bot3    fine3        vss          vss          sg13_lv_nmos w=4u    l=0.13u ng=4  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+xCf0     fine_bot0    ref_b        cap_cmim     w=1.3u       l=1.3u                                                                $ 1 unit
+xCf1     fine_bot1    ref_b        cap_cmim     w=1.3u       l=2.6u
+xCf2     fine_bot2    ref_b        cap_cmim     w=2.6u       l=2.6u
+xCf3     fine_bot3    ref_b        cap_cmim     w=2.6u       l=5.2u
 
-* width delay, binary switched capacitors
-XMwdn    wnode d     vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u  pd=1.6u
-XMwdp    wnode d     vdig  vdig  sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.23p ad=0.23p ps=2.1u  pd=2.1u
-XMws0    wc0   w0b   wnode vdig  sg13_lv_pmos w=2u    l=0.13u ng=2 as=0.6p  ad=0.6p  ps=4.6u  pd=4.6u
-XMws1    wc1   w1b   wnode vdig  sg13_lv_pmos w=4u    l=0.13u ng=4 as=1.2p  ad=1.2p  ps=8.6u  pd=8.6u
-xCw0     wc0   vss   cap_cmim w=3.2u l=3.2u
-xCw1     wc1   vss   cap_cmim w=3.2u l=6.4u
-xwidthi1 e     wnode  vdig  vss  sg13g2_inv_2
-xwidthi2 eb    e      vdig  vss  sg13g2_inv_2
+XMsn     start        ref_b        vss          vss          sg13_lv_nmos w=3u    l=0.13u ng=3  as=0.9p  ad=0.9p  ps=6.6u   pd=6.6u
+XMsp     start        ref_b        vdig         vdig         sg13_lv_pmos w=6u    l=0.13u ng=6  as=1.8p  ad=1.8p  ps=12.6u  pd=12.6u
 
-* pull-down pulse, lv drive of the hv pull-down
-* A floating fine capacitor that is switched back on can dip fnode while ref is low, so ref
-* masks the pulse.
-xpulsen  pb    d     eb2   ref   vdig vss  sg13g2_nand3_1
-xpulse   p     pb    vdig  vss   sg13g2_inv_8
-xendd1   eb1   eb    vdig  vss   sg13g2_inv_1
-xendd2   eb2   eb1   vdig  vss   sg13g2_inv_1
+* ---------------------------------------------------------------- width delay
+XMw1n    width_b      start        vss          vss          sg13_lv_nmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
+XMw1p    width_b      start        vdig         vdig         sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
+XMws0    width_bot0   width0       vss          vss          sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
+XMws1    width_bot1   width1       vss          vss          sg13_lv_nmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
+xCw0     width_bot0   width_b      cap_cmim     w=2.9u       l=2.9u
+xCw1     width_bot1   width_b      cap_cmim     w=2.9u       l=5.8u
 
-* pull-up on from the end of the pulse to the falling edge of ref, and while disabled
-xupn     up    eb    en    vdig  vss  sg13g2_nand2_2
-xupb     upb   up    vdig  vss   sg13g2_inv_1
+XMw2n    width_d      width_b      vss          vss          sg13_lv_nmos w=1.5u  l=0.13u ng=2  as=0.45p ad=0.45p ps=3.6u   pd=3.6u
+XMw2p    width_d      width_b      vdig         vdig         sg13_lv_pmos w=4u    l=0.13u ng=4  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMw3n    open         width_d      vss          vss          sg13_lv_nmos w=6u    l=0.13u ng=6  as=1.8p  ad=1.8p  ps=12.6u  pd=12.6u
+XMw3p    open         width_d      vdig         vdig         sg13_lv_pmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
+XMw4n    stop         open         vss          vss          sg13_lv_nmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
+XMw4p    stop         open         vdig         vdig         sg13_lv_pmos w=8u    l=0.13u ng=8  as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMw5n    shift_low    stop         vss          vss          sg13_lv_nmos w=24u   l=0.13u ng=24 as=7.2p  ad=7.2p  ps=48.6u  pd=48.6u
+XMw5p    shift_low    stop         vdig         vdig         sg13_lv_pmos w=4u    l=0.13u ng=4  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
 
-* level shifter, its node la drives the pull-up gate
-* Only the falling edge of la is timed. Its slow rise, through the small PMOS, ends well within
-* the half cycle of ref low, and the keeper holds injg while the pull-up is off.
-XMls1    la    up    vss   vss   sg13_hv_nmos w=8u    l=0.45u ng=4 as=2.4p  ad=2.4p  ps=16.6u pd=16.6u
-XMls2    lb    upb   vss   vss   sg13_hv_nmos w=1u    l=0.45u ng=1 as=0.3p  ad=0.3p  ps=2.6u  pd=2.6u
-XMls3    la    lb    vdd   vdd   sg13_hv_pmos w=0.6u  l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u  pd=1.8u
-XMls4    lb    la    vdd   vdd   sg13_hv_pmos w=0.6u  l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u  pd=1.8u
+* ---------------------------------------------------------------- pull-down drive
+* pulse = start and open and enable; only the end of the pulse is timed through open
+XMgn1    pulse_b      start        gate_s1      vss          sg13_lv_nmos w=6u    l=0.13u ng=6  as=1.8p  ad=1.8p  ps=12.6u  pd=12.6u
+XMgn2    gate_s1      open         gate_s2      vss          sg13_lv_nmos w=6u    l=0.13u ng=6  as=1.8p  ad=1.8p  ps=12.6u  pd=12.6u
+XMgn3    gate_s2      enable       vss          vss          sg13_lv_nmos w=6u    l=0.13u ng=6  as=1.8p  ad=1.8p  ps=12.6u  pd=12.6u
+XMgp1    pulse_b      start        vdig         vdig         sg13_lv_pmos w=0.5u  l=0.13u ng=1  as=0.15p ad=0.15p ps=1.6u   pd=1.6u
+XMgp2    pulse_b      open         vdig         vdig         sg13_lv_pmos w=3u    l=0.13u ng=3  as=0.9p  ad=0.9p  ps=6.6u   pd=6.6u
+XMgp3    pulse_b      enable       vdig         vdig         sg13_lv_pmos w=0.5u  l=0.13u ng=1  as=0.15p ad=0.15p ps=1.6u   pd=1.6u
+XMpn     pulse        pulse_b      vss          vss          sg13_lv_nmos w=3u    l=0.13u ng=3  as=0.9p  ad=0.9p  ps=6.6u   pd=6.6u
+XMpp     pulse        pulse_b      vdig         vdig         sg13_lv_pmos w=8u    l=0.13u ng=8  as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMdn     pull_low     pulse        vss          vss          sg13_lv_nmos w=16u   l=0.13u ng=16 as=4.8p  ad=4.8p  ps=32.6u  pd=32.6u
+XMdp     pull_low     pulse        vdig         vdig         sg13_lv_pmos w=6u    l=0.13u ng=6  as=1.8p  ad=1.8p  ps=12.6u  pd=12.6u
 
-* output stage and keeper
-XMop     injg  la    vdd   vdd   sg13_hv_pmos w=20u   l=0.45u ng=8 as=6p    ad=6p    ps=40.6u pd=40.6u
-XMon     injg  p     vss   vss   sg13_hv_nmos w=32u   l=0.45u ng=16 as=9.6p ad=9.6p  ps=64.6u pd=64.6u
-XMkeep   injg  vss   vdd   vdd   sg13_hv_pmos w=0.3u  l=2u    ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u
+* ---------------------------------------------------------------- level shifter, 1.2 V to 1.8 V
+* The hv NMOS of the shifter and of the output have their gates at vdd and their sources on
+* 1.2 V nodes, so they see up to 1.8 V of drive. The pull-up gate falls fast at the end of the
+* pulse and rises slowly after the falling edge of ref; the keeper holds injg in between.
+XMls1    up_gate      vdd          shift_low    vss          sg13_hv_nmos w=48u   l=0.45u ng=24 as=14.4p ad=14.4p ps=96.6u  pd=96.6u
+XMls2    up_gate_b    vdd          stop         vss          sg13_hv_nmos w=4u    l=0.45u ng=2  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMls3    up_gate      up_gate_b    vdd          vdd          sg13_hv_pmos w=1u    l=0.4u  ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
+XMls4    up_gate_b    up_gate      vdd          vdd          sg13_hv_pmos w=0.5u  l=0.4u  ng=1  as=0.15p ad=0.15p ps=1.6u   pd=1.6u
+
+* ---------------------------------------------------------------- output stage
+XMop     injg         up_gate      vdd          vdd          sg13_hv_pmos w=64u   l=0.4u  ng=32 as=19.2p ad=19.2p ps=128.6u pd=128.6u
+XMon     injg         vdd          pull_low     vss          sg13_hv_nmos w=48u   l=0.45u ng=24 as=14.4p ad=14.4p ps=96.6u  pd=96.6u
+XMkeep   injg         vss          vdd          vdd          sg13_hv_pmos w=1u    l=0.45u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
 
 * wire load, estimated
-Cwf      fnode vss   2f
-Cww      wnode vss   2f
-Cwp      p     vss   3f
-Cwg      la    vss   3f
+Cwref    ref_b        vss          2f
+Cwpulse  pull_low     vss          4f
+Cwup     up_gate      vss          4f
 .ends pulsegen

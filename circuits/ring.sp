@@ -3,19 +3,19 @@
 .subckt ring vdd vss ctl band2 band1 band0 injg p0 p1 p2 p3 n0 n1 n2 n3 bias
 
 * bias input and pmos reference
-XQBI  bias  bias  vss  vss  npn13G2  Nx=1
+XQBI  bias  bias  vss  vss  npn13G2  Nx=2
 XQMR  pref  bias  vss  vss  npn13G2  Nx=1
-XMP0  pref  pref  vdd  vdd  sg13_hv_pmos  w=100u  l=2u  ng=20  as=30p   ad=30p   ps=212u  pd=212u   $ 100 uA
-XMPT  na    pref  vdd  vdd  sg13_hv_pmos  w=240u  l=2u  ng=48  as=72p   ad=72p   ps=509u  pd=509u   $ 240 uA total
-XMPO  ctl   pref  vdd  vdd  sg13_hv_pmos  w=15u   l=2u  ng=3   as=4.5p  ad=4.5p  ps=31.8u pd=31.8u  $ 15 uA offset
+XMP0  pref  pref  vdd  vdd  sg13_hv_pmos  w=50u   l=2u  ng=5   as=15p   ad=15p   ps=103u  pd=103u   $ 50 uA
+XMPT  na    pref  vdd  vdd  sg13_hv_pmos  w=300u  l=2u  ng=30  as=90p   ad=90p   ps=618u  pd=618u   $ 300 uA total
+XMPO  ctl   pref  vdd  vdd  sg13_hv_pmos  w=70u   l=2u  ng=7   as=21p   ad=21p   ps=144u  pd=144u   $ 70 uA offset
 
 * control load and smoothing
-* The offset current keeps the control diode conducting at zero DAC code, so the node pole stays
-* above 40 MHz there.
+* The 70 uA offset keeps a quarter of every tail in the delayed pair at zero DAC code, because the
+* interpolation is flat and not monotonic below that. It also holds the node pole above 40 MHz.
 XQCT  ctl   ctl   vss  vss  npn13G2  Nx=2
-XCS   ctl   vss        cap_cmim      w=25u  l=25u                                                    $ 0.94 pF
+XCS   ctl   vss        cap_cmim      w=51.5u  l=51.5u                                                $ 4 pF
 
-* direct tail reference, 240 uA minus the control current
+* direct tail reference, 300 uA minus the control current
 XQSB  na    ctl   vss  vss  npn13G2  Nx=2
 XQNA  na    na    vss  vss  npn13G2  Nx=2
 

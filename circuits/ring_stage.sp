@@ -13,26 +13,26 @@ XQA2  outp  inn   ta   vss  npn13G2  Nx=1
 * delayed pair, Cx behind Rb
 XRBp  inp   xp    vss  rppd          w=2u     l=1.04u                   $ 170 ohm
 XRBn  inn   xn    vss  rppd          w=2u     l=1.04u
-XCXp  xp    vss        cap_cmim      w=5.8u   l=5.8u                    $ Cx 51 fF
-XCXn  xn    vss        cap_cmim      w=5.8u   l=5.8u
+XCXp  xp    vss        cap_cmim      w=5.85u  l=5.85u                   $ Cx 52 fF
+XCXn  xn    vss        cap_cmim      w=5.85u  l=5.85u
 XQB1  outn  xp    tb   vss  npn13G2  Nx=1
 XQB2  outp  xn    tb   vss  npn13G2  Nx=1
 
 * tails, sum held by the ring bias
-XQTA  ta    biasa vss  vss  npn13G2  Nx=10
-XQTB  tb    biasb vss  vss  npn13G2  Nx=10
+XQTA  ta    biasa vss  vss  npn13G2  Nx=8
+XQTB  tb    biasb vss  vss  npn13G2  Nx=8
 
 * fixed load C0
-XC0p  outp  vss        cap_cmim      w=6.3u   l=6.3u                    $ 60 fF
-XC0n  outn  vss        cap_cmim      w=6.3u   l=6.3u
+XC0p  outp  vss        cap_cmim      w=5.95u  l=5.95u                   $ 54 fF
+XC0n  outn  vss        cap_cmim      w=5.95u  l=5.95u
 
 * band bank, Cu 2Cu 4Cu
-XK0p  outp  k0p        cap_cmim      w=4.25u  l=4.25u                   $ Cu 28 fF
-XK1p  outp  k1p        cap_cmim      w=4.25u  l=8.5u
-XK2p  outp  k2p        cap_cmim      w=8.5u   l=8.5u
-XK0n  outn  k0n        cap_cmim      w=4.25u  l=4.25u
-XK1n  outn  k1n        cap_cmim      w=4.25u  l=8.5u
-XK2n  outn  k2n        cap_cmim      w=8.5u   l=8.5u
+XK0p  outp  k0p        cap_cmim      w=4.03u  l=4.03u                   $ Cu 25 fF
+XK1p  outp  k1p        cap_cmim      w=4.03u  l=8.06u
+XK2p  outp  k2p        cap_cmim      w=8.06u  l=8.06u
+XK0n  outn  k0n        cap_cmim      w=4.03u  l=4.03u
+XK1n  outn  k1n        cap_cmim      w=4.03u  l=8.06u
+XK2n  outn  k2n        cap_cmim      w=8.06u  l=8.06u
 
 XS0p  k0p   band0 vss  vss  sg13_lv_nmos  w=4u   l=0.13u  ng=1  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
 XS1p  k1p   band1 vss  vss  sg13_lv_nmos  w=8u   l=0.13u  ng=2  as=2.4p  ad=2.4p  ps=17.2u  pd=17.2u
@@ -51,7 +51,7 @@ XB1n  k1n   vss   vss  rppd          w=0.5u   l=40u
 XB2n  k2n   vss   vss  rppd          w=0.5u   l=40u
 
 * injection switch or its dummy
-XSW   outp  swg   outn vdd  sg13_hv_pmos  w=4u   l=0.4u   ng=2  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XSW   outp  swg   outn vdd  sg13_hv_pmos  w=32u  l=0.4u   ng=4  as=9.6p  ad=9.6p  ps=64.6u  pd=64.6u
 
 * wire load, estimated
 Cwp   outp  vss   8f

@@ -41,9 +41,7 @@ module peglock_core (
       cycles  <= '0;
       pump_en <= 1'b0;
       inj_en  <= 1'b0;
-      band    <= 3'b111;
     end else begin
-      band <= band_preset;
       case (state)
         RESET: begin
           state   <= PUMP_LOCK;
@@ -77,6 +75,9 @@ module peglock_core (
   );
 
   // ---------------------------------------------------------------- register values
+  // Band follows its register as soon as reset is released, so the ring sits
+  // in its band before the first reference edge. In reset every bank switch is on.
+  assign band  = rst_n ? band_preset : 3'b111;
   assign gain  = gain_preset;
   assign width = width_preset;
   assign align = align_preset;

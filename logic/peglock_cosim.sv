@@ -48,10 +48,7 @@ module peglock_cosim #(
   );
 
   // output word
-  // A reset that starts low gives no edge in Verilator, so the core's flops
-  // stay at zero until the first ref edge. Band is forced here to keep
-  // every bank switch on from time zero.
-  assign out_word[27:25] = band | {3{~in_word[1]}};
+  assign out_word[27:25] = band;
   assign out_word[24:18] = code;
   assign out_word[17]    = pump_en;
   assign out_word[16:15] = gain;

@@ -1,0 +1,67 @@
+* ---------------------------------------------------------------- loop.sp  whole peglock loop on transistors
+* Every analog block is transistors; the logic runs through d_cosim. The
+* reference starts once the ring runs, with a set phase error against div.
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/circuits/peglock.sp"
+
+* ---------------------------------------------------------------- supplies
+vdd    vdd    0  {vdd}
+vdig   vdig   0  {vdig}
+ven    en     0  {vdig}
+
+* ---------------------------------------------------------------- reference, 50 ohm source
+vref   refsrc 0  pulse(0 {vdig} 1 50p 50p 3.95n 8n)
+rref   refsrc refin  50
+cpad   refin  0  100f                                $ pad and wire
+
+* ---------------------------------------------------------------- registers and reset
+vrst   rst_n  0  pwl(0 0 5n 0 5.05n {vdig})
+@REGISTERS@
+
+* ---------------------------------------------------------------- logic through d_cosim
+abridge [@REGBITS@ early refin rst_n] [@REGDIG@ d_early d_ref d_rst_n] to_logic
+.model to_logic adc_bridge(in_low={vdig/2} in_high={vdig/2} rise_delay=1p fall_delay=1p)
+alogic [@REGDIG@ d_early d_rst_n d_ref]
++      [d_band2 d_band1 d_band0 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++       d_pump_en d_gain1 d_gain0 d_inj_en d_width1 d_width0
++       d_align6 d_align5 d_align4 d_align3 d_align2 d_align1 d_align0
++       d_rate1 d_rate0 d_state2 d_state1 d_state0] logic
+.model logic d_cosim simulation="@COSIM@" delay=100p
+aout   [d_band2 d_band1 d_band0 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++       d_pump_en d_gain1 d_gain0 d_inj_en d_width1 d_width0
++       d_align6 d_align5 d_align4 d_align3 d_align2 d_align1 d_align0 d_rate1 d_rate0]
++      [band2 band1 band0 code6 code5 code4 code3 code2 code1 code0
++       pump_en gain1 gain0 inj_en width1 width0
++       align6 align5 align4 align3 align2 align1 align0 rate1 rate0] to_cells
+.model to_cells dac_bridge(out_low=0 out_high={vdig} t_rise=50p t_fall=50p)
+
+
+* ---------------------------------------------------------------- the clock
+xtop vdd vdig 0 refin en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div early
++    band2 band1 band0 code6 code5 code4 code3 code2 code1 code0 pump_en gain1 gain0
++    inj_en width1 width0 align6 align5 align4 align3 align2 align1 align0 rate1 rate0  peglock
+
+* samplers, 40 fF each
+xl0 ph0 0 cap_cmim w=5.15u l=5.15u
+xl1 ph1 0 cap_cmim w=5.15u l=5.15u
+xl2 ph2 0 cap_cmim w=5.15u l=5.15u
+xl3 ph3 0 cap_cmim w=5.15u l=5.15u
+xl4 ph4 0 cap_cmim w=5.15u l=5.15u
+xl5 ph5 0 cap_cmim w=5.15u l=5.15u
+xl6 ph6 0 cap_cmim w=5.15u l=5.15u
+xl7 ph7 0 cap_cmim w=5.15u l=5.15u
+
+* the early flop's reader
+cearly early 0 5f                                    $ wire to the logic, estimated
+
+* The operating point of the whole clock does not converge, so the run starts
+* with the supplies on and every node at 0 V, and settles before the reference starts.
+.options method=trap klu
+.tran 1p @TSTOP@ 0 @TMAX@ uic
+.control
+set wr_singlescale
+set wr_vecnames
+@CONTROL@
+.endc
+.end
