@@ -14,17 +14,21 @@ XMap     ref_b        ref          vdig         vdig         sg13_lv_pmos w=1.5u
 
 * fine delay, binary capacitors switched at the ground side
 * ref_b is low when the logic changes fine, so a switch that closes then moves it very little.
-XMfs0    fine_bot0    fine0        vss          vss          sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.15p ad=0.15p ps=1.6u   pd=1.6u
-XMfs1    fine_bot1    fine1        vss          vss          sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
-XMfs2    fine_bot2    fine2        vss          vss          sg13_lv_nmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
-XMfs3    fine_bot3    fine3        vss          vss          sg13_lv_nmos w=4u    l=0.13u ng=4  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
-xCf0     fine_bot0    ref_b        cap_cmim     w=1.3u       l=1.3u                                                                $ 1 unit
-xCf1     fine_bot1    ref_b        cap_cmim     w=1.3u       l=2.6u
-xCf2     fine_bot2    ref_b        cap_cmim     w=2.6u       l=2.6u
-xCf3     fine_bot3    ref_b        cap_cmim     w=2.6u       l=5.2u
+XMfs0    fine_bot0    fine0        vss          vss          sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
+XMfs1    fine_bot1    fine1        vss          vss          sg13_lv_nmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
+XMfs2    fine_bot2    fine2        vss          vss          sg13_lv_nmos w=4u    l=0.13u ng=4  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMfs3    fine_bot3    fine3        vss          vss          sg13_lv_nmos w=8u    l=0.13u ng=8  as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+xCf0     fine_bot0    ref_b        cap_cmim     w=1.7u       l=1.7u                                                                $ 1 unit
+xCf1     fine_bot1    ref_b        cap_cmim     w=1.7u       l=3.4u
+xCf2     fine_bot2    ref_b        cap_cmim     w=3.4u       l=3.4u
+xCf3     fine_bot3    ref_b        cap_cmim     w=3.4u       l=6.8u
 
-XMsn     start        ref_b        vss          vss          sg13_lv_nmos w=3u    l=0.13u ng=3  as=0.9p  ad=0.9p  ps=6.6u   pd=6.6u
-XMsp     start        ref_b        vdig         vdig         sg13_lv_pmos w=6u    l=0.13u ng=6  as=1.8p  ad=1.8p  ps=12.6u  pd=12.6u
+* start is held high while disabled, so the width chain and the shifter rest with the
+* pull-up on and the width capacitors at ground
+XMsn1    start        ref_b        start_s      vss          sg13_lv_nmos w=6u    l=0.13u ng=6  as=1.8p  ad=1.8p  ps=12.6u  pd=12.6u
+XMsn2    start_s      enable       vss          vss          sg13_lv_nmos w=6u    l=0.13u ng=6  as=1.8p  ad=1.8p  ps=12.6u  pd=12.6u
+XMsp1    start        ref_b        vdig         vdig         sg13_lv_pmos w=6u    l=0.13u ng=6  as=1.8p  ad=1.8p  ps=12.6u  pd=12.6u
+XMsp2    start        enable       vdig         vdig         sg13_lv_pmos w=3u    l=0.13u ng=3  as=0.9p  ad=0.9p  ps=6.6u   pd=6.6u
 
 * ---------------------------------------------------------------- width delay
 XMw1n    width_b      start        vss          vss          sg13_lv_nmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u

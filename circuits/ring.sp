@@ -5,9 +5,11 @@
 * bias input and pmos reference
 XQBI  bias  bias  vss  vss  npn13G2  Nx=2
 XQMR  pref  bias  vss  vss  npn13G2  Nx=1
-XMP0  pref  pref  vdd  vdd  sg13_hv_pmos  w=50u   l=2u  ng=5   as=15p   ad=15p   ps=103u  pd=103u   $ 50 uA
-XMPT  na    pref  vdd  vdd  sg13_hv_pmos  w=300u  l=2u  ng=30  as=90p   ad=90p   ps=618u  pd=618u   $ 300 uA total
-XMPO  ctl   pref  vdd  vdd  sg13_hv_pmos  w=70u   l=2u  ng=7   as=21p   ad=21p   ps=144u  pd=144u   $ 70 uA offset
+* The mirror gates hang on a 50 uA reference, so L stays short to let the ring bias
+* settle within a few ns after enable.
+XMP0  pref  pref  vdd  vdd  sg13_hv_pmos  w=12.5u l=0.5u  ng=5   as=3.75p  ad=3.75p  ps=28u   pd=28u    $ 50 uA
+XMPT  na    pref  vdd  vdd  sg13_hv_pmos  w=75u   l=0.5u  ng=15  as=22.5p  ad=22.5p  ps=159u  pd=159u   $ 300 uA total
+XMPO  ctl   pref  vdd  vdd  sg13_hv_pmos  w=17.5u l=0.5u  ng=7   as=5.25p  ad=5.25p  ps=39u   pd=39u    $ 70 uA offset
 
 * control load and smoothing
 * The 70 uA offset keeps a quarter of every tail in the delayed pair at zero DAC code, because the

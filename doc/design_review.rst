@@ -97,3 +97,47 @@ binding row or lock is lost, medium where margin is lost, and low where only a b
      - low
      - Power table gives the buffers 21 mW and the margin 4 mW.
      - Row power (loop bench, exists).
+   * - R2-1
+     - Alignment is set once. The pulse path's delay moves with the supplies after it, so the
+       integral path pulls the natural frequency off target and the spur grows. The pulse
+       generator's delay moves by 0.034 ps/mV of vdd but by 0.41 ps/mV of vdig at ss (25 ps for a
+       5 % fall of vdig), and the divider path slows in the same direction, so the two add.
+     - high
+     - Realignment in tracking, and after loss of reference, by the sequencer (omitted pulses
+       compared with normal ones, fine delay stepped until they agree); the fine delay must span
+       the drift. Not built.
+     - Listed as logic-alignment in the pending list; the supply bench and a model drift run
+       cover it once built.
+   * - R2-2
+     - The DAC reserve left after band search cannot follow drift after lock. The ring moves by
+       -1.05 MHz/K (2.47 GHz at -40 C to 2.30 GHz at 125 C, band 2, 100 uA, tt models) and by
+       0.019 MHz/mV of vdd. A band spans about 450 MHz at 2.5 GHz, so a band chosen up to
+       126 MHz off its centre keeps about 100 MHz of reserve against 173 MHz of drift from cold
+       to hot. Tracking has no exit once the code rails.
+     - high
+     - Band search again on loss of lock, and a reserve against drift in the band choice, or a
+       ring bias that cancels the temperature slope. Not built.
+     - Listed as logic-drift-exit in the pending list; a cold-to-hot model run covers it once
+       built.
+   * - R2-3
+     - The divider's retime flop can be clocked near its own data edge for one phase code, and a
+       later drift moves div by a ring period.
+     - high
+     - Already handled by the divider's retime chain: the data is retimed on a fixed phase
+       first, then taken to the selected phase from whichever of two fixed phases gives margin.
+       The worst setup or hold margin over the eight codes was 77 ps at ss, tt and ff.
+     - The divider's development decks; the crossing runs (listed as crossings) repeat it.
+   * - R2-4
+     - With the bias off at 1.89 V and 125 C, the buffer's lv gates could see 1.44 V.
+     - medium
+     - Already handled: the inputs are AC-coupled, so with the bias off at 1.89 V and 125 C the
+       follower emitters sit at 1.21 V and the lv gates at 0.64 V or less. Switching overshoot
+       of lv nodes at ff (1.29 to 1.40 V in the buffer and the pulse generator) is still open.
+     - Row lv_stress (blocks bench, pending), which must include that corner.
+   * - R2-5
+     - A frozen frequency error a quarter step off biases the alignment search by 6 ps, and a
+       preset align code in the loop run hides it.
+     - medium
+     - Average the accumulator to a tenth of a step before freezing it; start the loop run from
+       the code that the logic's search finds. Not built.
+     - Listed as logic-alignment in the pending list.

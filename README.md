@@ -1,0 +1,59 @@
+# peglock
+
+peglock is an eight-phase receive clock for a four-lane serial-link PHY in IHP SG13G2. A ring of
+four differential CML stages (npn13G2 pairs, rppd loads) runs at 2.0, 2.25 or 2.5 GHz, 16, 18 or
+20 times a 125 MHz reference, and feeds the quarter-rate data and edge samplers through eight
+buffers. Once per reference cycle a short pulse closes an sg13_hv PMOS switch across the first
+stage's differential output (subharmonic pulse injection), which resets the phase error that
+supply ripple builds in the ring. A hybrid PLL keeps the ring's natural frequency on target: a
+charge pump is the proportional path, and the logic turns early/late decisions into a 7-bit DAC
+current for the integral path. With injection on, the pump is off and the integral path tracks
+drift alone.
+
+```
+ ref 125 MHz ──┬───────────────────────────► pulsegen ──(0/1.8 V pulse)──────────┐
+               │                                ▲ inj_en, width, fine delay      │
+               │        ┌────── dac (7 bit) ◄── code ──┐                         ▼
+               ▼        ▼                              │     ring: 4 CML stages, bank, switch
+          pfd + early ──up/dn──► cp ──► ctl ───────────┼──────────►  │ p0..p3, n0..n3
+               ▲          └──early──► logic (125 MHz) ─┘             ▼
+               │                           ▲ band, rate, align   8 buffers ──► ph0..ph7
+               └──── div ◄──── divider: TSPC /2, three 2/3 cells, retime ◄──────┘
+```
+
+## 1 Results
+
+The table below is filled from `build/signoff/peglock/spec/table.md` of the sign-off run that
+each figure names. Figures are from schematics with estimated wire loads; nothing is drawn yet.
+
+RESULTS
+
+## 2 Use
+
+Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`:
+
+    make loop          # whole loop on transistors at tt (CORNER=ss or ff for the others)
+    make test          # builds everything, runs the unit tests and the whole sign-off
+
+`make test` is the test command of the project and the one that CI runs. It builds the C++
+measurements and the logic's d_cosim object, runs ctest, then `signoff run` on every configuration
+in `signoff/`, and prints `signoff/pending`.
+
+The project needs the sign-off command `signoff`, which is installed on the design machines and is
+not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that everything that failed is listed in `signoff/pending` with its reason.
+
+Other tools used: ngspice 45 (with d_cosim and `vlnggen`), Verilator, Icarus Verilog, Yosys,
+CMake and a C++17 compiler. `make plots` needs gnuplot (`apt-get install gnuplot-nox`).
+
+## 3 Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block, and the top `peglock.sp` |
+| logic/ | synthesisable SystemVerilog and the d_cosim wrapper |
+| benches/ | command benches for signoff, their decks, and a behavioural loop kept as a design aid |
+| measure/ | C++ measurements of ngspice output (edges, lock error, spur), with ctest tests |
+| signoff/ | the locked limits, the project's configuration and the pending list |
+| doc/ | design review, design failures, plots |
+| tests/cases/ | test inputs written by the project |
