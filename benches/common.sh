@@ -55,7 +55,7 @@ tune_ring() {
     done
     sources+=")"$'\n'
   done
-  ring_deck tune_bands "$sources" 64 43n
+  ring_deck tune_bands "$sources" 64 45n
   for (( b = 0; b < 8; b++ )); do
     fband[b]=$(ring_frequency tune_bands $(( 3 + 5 * b )).5)
   done
@@ -104,11 +104,11 @@ ring_deck() {
   run_ngspice "$name.sp" "$name.log"
 }
 
-# ring_frequency NAME FROM_NS: GHz over six periods of the differential output from FROM_NS on
+# ring_frequency NAME FROM_NS: GHz over five periods of the differential output from FROM_NS on
 ring_frequency() {
   local name=$1 from=$2
   "$measure" edges "$name.dat" dp0 --threshold 0 |
     awk -v from="${from}e-9" '$3 >= from { t[n++] = $3 } END {
-      if (n < 7) { print "ring_frequency: fewer than seven edges" > "/dev/stderr"; exit 1 }
-      printf "%.4f\n", 6 / (t[6] - t[0]) / 1e9 }'
+      if (n < 6) { print "ring_frequency: fewer than six edges" > "/dev/stderr"; exit 1 }
+      printf "%.4f\n", 5 / (t[5] - t[0]) / 1e9 }'
 }

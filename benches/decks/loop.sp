@@ -58,6 +58,9 @@ cearly early 0 5f                                    $ wire to the logic, estima
 * The operating point of the whole clock does not converge, so the run starts
 * with the supplies on and every node at 0 V, and settles before the reference starts.
 .options method=trap klu
+.save v(xtop.ref) v(div) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xtop.injg)
++     v(xtop.ctl) v(xtop.p0) v(xtop.n0) v(inj_en) v(pump_en) v(early) v(code6) v(code5) v(code4)
++     v(code3) v(code2) v(code1) v(code0) i(vdd) i(vdig)
 .tran 1p @TSTOP@ 0 @TMAX@ uic
 .control
 set wr_singlescale
