@@ -32,3 +32,33 @@ transient operating point all fail, reporting the bias core). Initial conditions
 bias nodes under ``uic`` make the first time point fail as well, because they forward-bias
 junctions whose other nodes start at 0 V. The loop deck therefore starts with the supplies on and
 every node at 0 V, and lets the clock settle for 40 ns before the reference starts.
+
+4. Pump dead for short pulses
+-----------------------------
+
+The first charge pump delivered no charge for up or dn pulses shorter than about 150 ps (200 ps at
+ss), so the PFD's reset delay was made long: both pumps were on together for 440 ps every cycle,
+and up and dn differed by 13.7 fC at tt. Its gain selection also switched each unit's bias through
+level shifters and kit cells (138 transistors). The pump now keeps its sources on and steers them
+with one fast pair per direction, the gain bits select units statically, and the PFD is built from
+dynamic set nodes with a bare NOR reset (56 transistors). The minimum pulse is 183, 254 and 133 ps
+at tt, ss and ff, and the net charge at zero phase error is -0.20, -0.14 and +0.06 fC (development
+decks of the pump and PFD).
+
+5. Injection driver sized for the wrong load
+--------------------------------------------
+
+The first pulse generator was sized for an injection switch of 4 um, while the ring's switch is
+32 um wide with four fingers, about eight times the gate load. It also held about 270 transistors
+in kit flip-flops. The generator now drives the ring's own switch device in its development decks,
+retimes only inj_en with one latch, and holds 59 transistors. Its edges are 37 to 50 ps at tt and
+57 to 75 ps at ss.
+
+6. Whole-loop run too slow
+--------------------------
+
+The first whole-loop deck held about 1,400 transistors and cost about 39 ms of CPU a time point,
+so its 70,000 points took close to an hour. Every MOS is evaluated at every time point whether it
+switches or not, so the pulse generator, pump and PFD were rebuilt with fewer devices (see above).
+An attempt to bring the divider from 462 to 170 transistors failed: pass-gate and tristate muxes
+of eight phases did not reach 2.6 GHz at ss in that budget. The divider keeps its working version.
