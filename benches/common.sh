@@ -1,13 +1,6 @@
 # ---------------------------------------------------------------- common.sh  shared steps of the command benches
 # Sourced by the bench scripts, in the project's root, with the signoff variables set.
 
-child_cpu_seconds() {
-  times | awk 'NR == 2 {
-    total = 0
-    for (i = 1; i <= 2; i++) { split($i, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2] }
-    print total }'
-}
-
 # run_ngspice DECK LOG: fails on any error line, and on a logic that did not load
 run_ngspice() {
   local deck=$1 log=$2
@@ -34,7 +27,7 @@ registers() {
       (( (value >> bit) & 1 )) && level="{vdig}"
       regsources+="vreg_$name$bit reg_$name$bit 0 $level"$'\n'
       regbits+="reg_$name$bit "
-      regdig+="d_$name$bit "
+      regdig+="p_$name$bit "
     done
   done
   regbits=${regbits% } regdig=${regdig% }

@@ -65,9 +65,9 @@ sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@R
   awk -v regs="$regsources" -v ctl="$control" '/@REGISTERS@/ { print regs; next } /@CONTROL@/ { print ctl; next } { print }' > loop.sp
 
 start=$(date +%s.%N)
-cpu=$(child_cpu_seconds)
-run_ngspice loop.sp loop.log
-echo "loop_cpu_s = $(awk -v a="$cpu" -v b="$(child_cpu_seconds)" 'BEGIN { printf "%.1f", b - a }')"
+TIMEFORMAT='%U %S'
+{ time run_ngspice loop.sp loop.log > loop.status; } 2> loop.cpu || { cat loop.status; exit 1; }
+echo "loop_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' loop.cpu)"
 echo "loop_wall_s = $(awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')"
 
 # ---------------------------------------------------------------- figures

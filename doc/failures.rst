@@ -31,7 +31,8 @@ The operating point of the whole-loop deck does not converge (gmin and source st
 transient operating point all fail, reporting the bias core). Initial conditions on the ring or the
 bias nodes under ``uic`` make the first time point fail as well, because they forward-bias
 junctions whose other nodes start at 0 V. The loop deck therefore starts with the supplies on and
-every node at 0 V, and lets the clock settle for 40 ns before the reference starts.
+every node at 0 V and the supplies ramping in 2 ns, and lets the clock settle for 40 ns before
+the reference starts.
 
 4. Pump dead for short pulses
 -----------------------------

@@ -6,9 +6,9 @@
 .include "@ROOT@/circuits/peglock.sp"
 
 * ---------------------------------------------------------------- supplies
-vdd    vdd    0  {vdd}
-vdig   vdig   0  {vdig}
-ven    en     0  {vdig}
+vdd    vdd    0  pwl(0 0 2n {vdd})
+vdig   vdig   0  pwl(0 0 2n {vdig})
+ven    en     0  pwl(0 0 2n {vdig})
 
 * ---------------------------------------------------------------- reference, 50 ohm source
 vref   refsrc 0  pulse(0 {vdig} 1 50p 50p 3.95n 8n)
@@ -56,7 +56,8 @@ xl7 ph7 0 cap_cmim w=5.15u l=5.15u
 cearly early 0 5f                                    $ wire to the logic, estimated
 
 * The operating point of the whole clock does not converge, so the run starts
-* with the supplies on and every node at 0 V, and settles before the reference starts.
+* from every node at 0 V with the supplies ramping in 2 ns, and settles before
+* the reference starts.
 .options method=trap klu
 .save v(xtop.ref) v(div) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xtop.injg)
 +     v(xtop.ctl) v(xtop.p0) v(xtop.n0) v(inj_en) v(pump_en) v(early) v(code6) v(code5) v(code4)
