@@ -63,3 +63,13 @@ so its 70,000 points took close to an hour. Every MOS is evaluated at every time
 switches or not, so the pulse generator, pump and PFD were rebuilt with fewer devices (see above).
 An attempt to bring the divider from 462 to 170 transistors failed: pass-gate and tristate muxes
 of eight phases did not reach 2.6 GHz at ss in that budget. The divider keeps its working version.
+
+7. Register presets on the logic's output nets
+----------------------------------------------
+
+The first whole-loop run never locked: the divider divided by 16 and the ring ran near 2.9 GHz.
+The loop deck named the digital nets of the preset registers (into the logic) exactly as the
+logic's output nets (band, code, align, rate, gain, width), so each pair was one net with two
+drivers, and the bits that disagreed were unknown. The DAC bridges turned unknown into half of
+vdig, which the DAC and the divider read as neither level. The preset nets now carry their own
+prefix, and a deck of the logic alone showed every output at its preset level.

@@ -17,6 +17,6 @@ trap 'rm -rf "$work"' EXIT
 awk 'FNR == NR { div[n++] = $1; next }
      { best = 1; for (i = 0; i < n; i++) { d = div[i] - $1; if (best == 1 || (d < 0 ? -d : d) < (b < 0 ? -b : b)) { b = d; best = 0 } }
        printf "%d %.3f\n", FNR - 1, b * 1e12 }' "$work/div" "$work/ref" > "$work/error"
-handover=$(awk -v t="$(cat "$work/inj")" 'FNR == NR { next } $1 < t { k = FNR } END { print k }' /dev/null "$work/ref")
+handover=$(awk -v t="$(cat "$work/inj")" '$1 < t { k = NR } END { print k + 0 }' "$work/ref")
 
 gnuplot -e "errors='$work/error'; handover=$handover; out='$out'" lock_transient.gp
