@@ -73,3 +73,18 @@ logic's output nets (band, code, align, rate, gain, width), so each pair was one
 drivers, and the bits that disagreed were unknown. The DAC bridges turned unknown into half of
 vdig, which the DAC and the divider read as neither level. The preset nets now carry their own
 prefix, and a deck of the logic alone showed every output at its preset level.
+
+8. Injection does not hold the ring at ss
+-----------------------------------------
+
+In the loop bench at ss the pump settled the edge error from 181 ps to -3 ps in 35 reference
+cycles, but once the pump was off and the pulses on, the ring did not lock to them. Its natural
+frequency at the handover was 2.505 GHz, 0.2 % (about 5 MHz) fast, and it drifted through the pulse
+by about 15 ps a reference cycle until a pulse swallowed half a ring cycle, over and over. The
+pulse is 160 ps wide at ss (width code 1), 40 % of the ring period, so it stalls the ring instead
+of nudging it, and the lock range of the short (about 8 MHz two-sided at tt from the ring's own
+decks) is not much larger than one DAC step (3.5 MHz). The integral path also moves only 8/256 of a
+code a cycle in pump lock, so the preset code is still about a step off at the handover. Not fixed
+yet: the fixes are a gamma bench to size switch and width for a 20 MHz lock range, an alignment of
+the pulse to the ring's null before the handover, and a handover only after the integral path has
+balanced.
