@@ -23,10 +23,27 @@ drift alone.
 
 ## 1 Results
 
-The table below is filled from `build/signoff/peglock/spec/table.md` of the sign-off run that
-each figure names. Figures are from schematics with estimated wire loads; nothing is drawn yet.
+The figures below come from one sign-off run of the whole clock on transistors (`make test`, loop
+bench, schematics with estimated wire loads; nothing is drawn yet). Every other row of the
+specification is open and listed, with its reason, in `signoff/pending`.
 
-RESULTS
+| row | limit | tt | ss | figure from |
+|---|---|---|---|---|
+| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | 46.3 ps, not met | no lock, not met | loop bench, transistors |
+| ref_spur: worst of ph0..ph7 | -35 dBc | -32.3 dBc (ph0), not met | no lock | loop bench, transistors |
+| power: both supplies, 40 fF a phase | 40 mW | 24.8 mW | | loop bench, transistors |
+| CPU time of the whole-loop deck | | 3914 s | | loop bench |
+
+At tt the pump settles a 703 ps starting error to within 10 ps in 17 reference cycles, and the
+integral path holds the code at 91 to 92. When the pump is turned off and the pulses on, the
+injection pulls the ring 150 ps away from the reference (the pulse lands that far from the ring's
+null with the preset align code) and is still settling 8 cycles later, which gives the 46.3 ps.
+At ss the ring does not lock to the pulses (see the design failures). The ff run did not finish
+inside this session's time and is not reported here.
+
+![lock transient at tt](doc/plots/lock_transient.png)
+
+The plot is made by `doc/plots/lock_transient.sh` from the tt run of the loop bench.
 
 ## 2 Use
 
