@@ -18,14 +18,12 @@ run_ngspice() {
 # sources (regsources), their nodes (regbits) and the digital nets (regdig)
 registers() {
   regsources="" regbits="" regdig=""
-  local field name bits value bit level
+  local field name bits value bit
   for field in "$@"; do
     IFS=: read -r name bits value <<< "$field"
     (( value >= 0 && value < (1 << bits) )) || { echo "register $name = $value does not fit $bits bits"; return 1; }
     for (( bit = bits - 1; bit >= 0; bit-- )); do
-      level=0
-      (( (value >> bit) & 1 )) && level="{vdig}"
-      regsources+="vreg_$name$bit reg_$name$bit 0 $level"$'\n'
+      regsources+="vreg_$name$bit reg_$name$bit 0 $(level $(( value >> bit & 1 )))"$'\n'
       regbits+="reg_$name$bit "
       regdig+="p_$name$bit "
     done
@@ -35,7 +33,7 @@ registers() {
 
 # tune_ring TARGET_HZ: sets band and code for the ring at this corner
 tune_ring() {
-  local target=$1 b t pwl2 pwl1 pwl0 k
+  local target=$1 b t
   local measure=$root/build/cmake/measure/peglock-measure
 
   # bands 0 to 7 at code 64, 5 ns each after 3 ns of start-up

@@ -88,3 +88,12 @@ code a cycle in pump lock, so the preset code is still about a step off at the h
 yet: the fixes are a gamma bench to size switch and width for a 20 MHz lock range, an alignment of
 the pulse to the ring's null before the handover, and a handover only after the integral path has
 balanced.
+
+9. Starting error not the one asked for
+---------------------------------------
+
+The loop bench places the first reference edge 200 ps ahead of the div edge that it predicts from
+two div edges of the 40 ns pre-run, but the tt run started 703 ps apart, and the error stayed near
+700 ps for the first five cycles before the pump acted. The cause has not been found yet; the pump's
+bias, which pump_en releases only at the first reference edge, is the first suspect. Listed as
+loop-start-error in the pending list.
