@@ -33,18 +33,21 @@ $(COSIM): $(LOGIC)
 	test -f $(COSIM)
 
 # ---------------------------------------------------------------- tests and sign-off
-test: build unit signoff pending
+# The pending list is printed whatever the sign-off gave, and the sign-off's failure is kept.
+test: build unit
+	@status=0; $(MAKE) -s signoff || status=$$?; $(MAKE) -s pending; exit $$status
 
 unit: measure
 	ctest --test-dir $(BUILD)/cmake --output-on-failure
 
-signoff:
+signoff: build
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "---------------------------------------------------------------- signoff/pending"
-	@grep -vE '^\s*(#|$$)' signoff/pending
+	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
+	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(nothing pending)"
 
 # ---------------------------------------------------------------- benches at one corner
 check-corner:
