@@ -8,8 +8,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC    := logic/peglock_integral.sv logic/peglock_core.sv logic/peglock_cosim.sv
 COSIM    := $(BUILD)/logic/peglock_cosim.so
 
-.PHONY: all build measure logic test unit signoff pending loop gamma model bringup ring-gds plots \
-        check-corner clean
+.PHONY: all build measure logic logic-reset test unit signoff pending loop gamma model bringup \
+        ring-gds plots check-corner clean
 
 all: build
 
@@ -31,6 +31,10 @@ $(COSIM): $(LOGIC)
 	  ngspice vlnggen peglock_cosim.sv > vlnggen.log 2>&1 && mv .so peglock_cosim.so || \
 	  { tail -20 vlnggen.log; echo "vlnggen failed"; exit 1; }
 	test -f $(COSIM)
+
+# ---------------------------------------------------------------- Icarus reset test of the logic
+logic-reset:
+	tests/logic/reset.sh
 
 # ---------------------------------------------------------------- tests and sign-off
 test: build unit signoff pending

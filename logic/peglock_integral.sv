@@ -10,6 +10,7 @@ module peglock_integral (
   input  logic [2:0]  gain_shift,
   input  logic [2:0]  track_drop,
   input  logic [6:0]  preset,
+  input  logic        load = 1'b0,
   output logic [6:0]  code
 );
 
@@ -57,14 +58,15 @@ module peglock_integral (
 
   // ---------------------------------------------------------------- registers
   // The preset is loaded on the first edge after reset, which keeps every
-  // asynchronous reset value a constant.
+  // asynchronous reset value a constant. load defaults to low so that an
+  // instance without it keeps the original behaviour.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       loaded  <= 1'b0;
       level   <= '0;
       residue <= '0;
       code_q  <= '0;
-    end else if (!loaded) begin
+    end else if (!loaded || load) begin
       loaded  <= 1'b1;
       level   <= {preset, {FRACTION{1'b0}}};
       residue <= '0;

@@ -1,0 +1,530 @@
+// ---------------------------------------------------------------- peglock_sequencer.sv  start-up, band search, alignment and tracking
+`timescale 1ns / 1ps
+
+module peglock_sequencer #(
+  parameter int WINDOW           = 64,
+  parameter int COUNT_DIVIDE     = 4,
+  parameter int BIAS_CYCLES      = 64,
+  parameter int SETTLE_CYCLES    = 8,
+  parameter int PUMP_TIMEOUT     = 512,
+  parameter int ALIGN_SETTLE     = 8,
+  parameter int HANDOVER_TIMEOUT = 256,
+  parameter int REALIGN_INTERVAL = 1024,
+  parameter int OMIT_LATENCY     = 4
+) (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+
+  input  logic [1:0] rate,
+  input  logic       injection_enable,
+  input  logic       band_override_enable,
+  input  logic [2:0] band_override,
+  input  logic       align_override_enable,
+  input  logic [6:0] align_override,
+  input  logic       realign_enable,
+  input  logic [4:0] realign_target,
+
+  input  logic       early,
+  input  logic       count_done,
+  input  logic [9:0] count,
+  input  logic       balance_done,
+  input  logic [4:0] early_count,
+  input  logic       balanced,
+  input  logic       window_good,
+  input  logic       lock_loss,
+  input  logic       reference_lost,
+  input  logic [6:0] code,
+
+  output logic [2:0] band,
+  output logic [6:0] align,
+  output logic       pump_en,
+  output logic       inj_en,
+  output logic       freeze,
+  output logic       track,
+  output logic       load,
+  output logic       count_restart,
+  output logic       balance_restart,
+  output logic       lock_enable,
+  output logic       reference_clear,
+  output logic       failure,
+  output logic [9:0] target,
+  output logic [2:0] state
+);
+
+  // ---------------------------------------------------------------- states
+  localparam logic [2:0] RESET    = 3'd0;
+  localparam logic [2:0] BIAS     = 3'd1;
+  localparam logic [2:0] SEARCH   = 3'd2;
+  localparam logic [2:0] PUMP     = 3'd3;
+  localparam logic [2:0] ALIGN    = 3'd4;
+  localparam logic [2:0] HANDOVER = 3'd5;
+  localparam logic [2:0] TRACK    = 3'd6;
+  localparam logic [2:0] FAIL     = 3'd7;
+
+  localparam int MEASURE    = 64;
+  localparam int RAIL_LIMIT = 16;
+  localparam int HALF       = 8;
+
+  // ---------------------------------------------------------------- target count
+  // A count is one cnt_clk cycle (f_ring / COUNT_DIVIDE) over WINDOW reference
+  // cycles, so the target is WINDOW * N / COUNT_DIVIDE: 256, 288 and 320 at the
+  // default window. Rate code 3 divides by 20 like code 2.
+  function automatic logic [9:0] target_count(input logic [1:0] rate_code);
+    int ratio;
+    case (rate_code)
+      2'b00:   ratio = 16;
+      2'b01:   ratio = 18;
+      default: ratio = 20;
+    endcase
+    return 10'(WINDOW * ratio / COUNT_DIVIDE);
+  endfunction
+
+  logic [1:0] rate_used;
+
+  assign target = target_count(rate_used);
+
+  // ---------------------------------------------------------------- registers
+  logic [11:0] timer;
+  logic        waiting;
+
+  logic [1:0]  search_step;
+  logic [2:0]  first_band;
+  logic [9:0]  first_count;
+
+  logic [2:0]  scan;
+  logic        bisecting;
+  logic [1:0]  fine_step;
+  logic [7:0]  early_map;
+  logic [4:0]  least_count;
+  logic [2:0]  least_phase;
+
+  logic [4:0]  rail_cycles;
+
+  logic                    realigning;
+  logic [6:0]              realign_position;
+  logic [OMIT_LATENCY-1:0] omit_history;
+  logic [4:0]              omitted_early;
+  logic [4:0]              normal_early;
+
+  // ---------------------------------------------------------------- band search decision
+  // The binary search keeps a trial band when its count is at or above the
+  // target, because a higher band adds capacitance and runs slower. Its
+  // result b and b + 1 straddle the target, and the last trial counted one of
+  // them, so the fourth window counts the other. The failure test takes half
+  // the measured step between the two, since the step differs across bands.
+  logic       keep_trial;
+  logic [2:0] kept_result;
+  logic [2:0] neighbour;
+  logic [9:0] first_error, second_error, step_size;
+  logic [2:0] nearer_band;
+  logic [9:0] nearer_error;
+
+  assign keep_trial  = count >= target;
+  assign kept_result = keep_trial ? band : (band & ~(3'b100 >> search_step));
+
+  always_comb begin
+    if (keep_trial)
+      neighbour = (kept_result == 3'd7) ? 3'd6 : kept_result + 3'd1;
+    else
+      neighbour = kept_result;
+  end
+
+  assign first_error  = (first_count >= target) ? first_count - target : target - first_count;
+  assign second_error = (count >= target) ? count - target : target - count;
+  assign step_size    = (first_count >= count) ? first_count - count : count - first_count;
+
+  assign nearer_band  = (second_error < first_error) ? band : first_band;
+  assign nearer_error = (second_error < first_error) ? second_error : first_error;
+
+  // ---------------------------------------------------------------- alignment decision
+  // The restoring crossing is early at coarse phase k and late at k + 1, since
+  // a later landing must weaken the pulse's advance. A one-sided response has
+  // no crossing, and the phase closest to balance is taken instead.
+  logic       is_early;
+  logic [7:0] map_now;
+  logic [2:0] crossing;
+  logic       crossing_found;
+  logic [2:0] least_now;
+  logic [3:0] fine_bit;
+  logic [3:0] fine_kept;
+
+  assign is_early = early_count > 5'(HALF);
+
+  always_comb begin
+    map_now       = early_map;
+    map_now[scan] = is_early;
+    least_now     = (early_count < least_count) ? scan : least_phase;
+
+    crossing       = least_now;
+    crossing_found = 1'b0;
+    for (int k = 0; k < 8; k++) begin
+      if (!crossing_found && map_now[k] && !map_now[(k + 1) % 8]) begin
+        crossing       = 3'(k);
+        crossing_found = 1'b1;
+      end
+    end
+  end
+
+  assign fine_bit  = 4'b1000 >> fine_step;
+  assign fine_kept = is_early ? align[3:0] : (align[3:0] & ~fine_bit);
+
+  // ---------------------------------------------------------------- realignment
+  // An omitted pulse shows in early OMIT_LATENCY cycles after the decision:
+  // one edge for the pulse, one for the ring's next div edge and two for the
+  // early flop and its retiming flop.
+  logic       omit_now;
+  logic [5:0] realign_difference;
+  logic       realign_active;
+
+  assign realign_active     = realign_enable && !align_override_enable && injection_enable;
+  assign omit_now           = realigning && realign_position < 7'(MEASURE) &&
+                              realign_position[1:0] == 2'd0;
+  assign realign_difference = {1'b0, normal_early} - {1'b0, omitted_early};
+
+  // ---------------------------------------------------------------- next state
+  logic [2:0] next_state;
+  logic       start;
+  logic       at_rail;
+  logic       active;
+
+  assign at_rail = code == 7'd0 || code == 7'd127;
+  assign active  = state == PUMP || state == ALIGN || state == HANDOVER || state == TRACK;
+
+  always_comb begin
+    next_state = state;
+    start      = 1'b0;
+
+    case (state)
+      RESET: begin
+        next_state = BIAS;
+        start      = 1'b1;
+      end
+
+      BIAS:
+        if (timer == 12'(BIAS_CYCLES - 1)) begin
+          next_state = SEARCH;
+          start      = 1'b1;
+        end
+
+      SEARCH:
+        if (band_override_enable) begin
+          next_state = PUMP;
+          start      = 1'b1;
+        end else if (waiting && count_done && search_step == 2'd3) begin
+          next_state = (2 * nearer_error > step_size) ? FAIL : PUMP;
+          start      = 1'b1;
+        end
+
+      PUMP:
+        if (count_done && window_good) begin
+          next_state = injection_enable ? ALIGN : TRACK;
+          start      = 1'b1;
+        end else if (timer == 12'(PUMP_TIMEOUT - 1)) begin
+          next_state = (rail_cycles >= 5'(RAIL_LIMIT)) ? FAIL : SEARCH;
+          start      = 1'b1;
+        end
+
+      ALIGN:
+        if (align_override_enable ||
+            (waiting && balance_done && bisecting && fine_step == 2'd3)) begin
+          next_state = HANDOVER;
+          start      = 1'b1;
+        end
+
+      HANDOVER:
+        if (balance_done && balanced) begin
+          next_state = TRACK;
+          start      = 1'b1;
+        end else if (timer == 12'(HANDOVER_TIMEOUT - 1)) begin
+          next_state = PUMP;
+          start      = 1'b1;
+        end
+
+      TRACK:
+        if (lock_loss || rail_cycles == 5'(RAIL_LIMIT)) begin
+          next_state = SEARCH;
+          start      = 1'b1;
+        end else if (inj_en != injection_enable && !realigning) begin
+          next_state = PUMP;
+          start      = 1'b1;
+        end
+
+      default: ;
+    endcase
+
+    // A new rate or band override starts the search again. After a loss of
+    // reference the loop restarts on the pump with band, code and align kept.
+    if (state != RESET && state != BIAS && rate != rate_used) begin
+      next_state = SEARCH;
+      start      = 1'b1;
+    end else if (active && band_override_enable && band_override != band) begin
+      next_state = SEARCH;
+      start      = 1'b1;
+    end else if (reference_lost && active) begin
+      next_state = PUMP;
+      start      = 1'b1;
+    end else if (reference_lost && state == SEARCH) begin
+      next_state = SEARCH;
+      start      = 1'b1;
+    end
+  end
+
+  // ---------------------------------------------------------------- state and controls
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state            <= RESET;
+      band             <= 3'b111;
+      align            <= '0;
+      pump_en          <= 1'b0;
+      inj_en           <= 1'b0;
+      freeze           <= 1'b1;
+      track            <= 1'b0;
+      load             <= 1'b1;
+      count_restart    <= 1'b0;
+      balance_restart  <= 1'b0;
+      lock_enable      <= 1'b0;
+      reference_clear  <= 1'b0;
+      failure          <= 1'b0;
+      rate_used        <= 2'b10;
+      timer            <= '0;
+      waiting          <= 1'b0;
+      search_step      <= '0;
+      first_band       <= '0;
+      first_count      <= '0;
+      scan             <= '0;
+      bisecting        <= 1'b0;
+      fine_step        <= '0;
+      early_map        <= '0;
+      least_count      <= '0;
+      least_phase      <= '0;
+      rail_cycles      <= '0;
+      realigning       <= 1'b0;
+      realign_position <= '0;
+      omit_history     <= '0;
+      omitted_early    <= '0;
+      normal_early     <= '0;
+    end else begin
+      state           <= next_state;
+      count_restart   <= 1'b0;
+      balance_restart <= 1'b0;
+      load            <= 1'b0;
+      reference_clear <= reference_lost;
+      omit_history    <= {omit_history[OMIT_LATENCY-2:0], omit_now};
+
+      if (align_override_enable)
+        align <= align_override;
+
+      if (start) begin
+        timer       <= '0;
+        waiting     <= 1'b0;
+        realigning  <= 1'b0;
+        rail_cycles <= '0;
+        lock_enable <= 1'b0;
+        failure     <= 1'b0;
+
+        case (next_state)
+          // ------------------------------------------------ bias wait
+          BIAS: begin
+            band    <= 3'b111;
+            pump_en <= 1'b0;
+            inj_en  <= 1'b0;
+            freeze  <= 1'b1;
+            track   <= 1'b0;
+            load    <= 1'b1;
+          end
+
+          // ------------------------------------------------ band search
+          SEARCH: begin
+            rate_used   <= rate;
+            band        <= 3'b100;
+            search_step <= '0;
+            pump_en     <= 1'b0;
+            inj_en      <= 1'b0;
+            freeze      <= 1'b1;
+            track       <= 1'b0;
+            load        <= 1'b1;
+          end
+
+          // ------------------------------------------------ pump lock
+          PUMP: begin
+            if (band_override_enable)
+              band <= band_override;
+            else if (state == SEARCH)
+              band <= nearer_band;
+            pump_en       <= 1'b1;
+            inj_en        <= 1'b0;
+            freeze        <= 1'b0;
+            track         <= 1'b0;
+            count_restart <= 1'b1;
+          end
+
+          // ------------------------------------------------ alignment
+          ALIGN: begin
+            if (!align_override_enable)
+              align <= '0;
+            scan        <= '0;
+            bisecting   <= 1'b0;
+            fine_step   <= '0;
+            early_map   <= '0;
+            least_count <= 5'd16;
+            least_phase <= '0;
+            pump_en     <= 1'b1;
+            inj_en      <= 1'b1;
+            freeze      <= 1'b1;
+            track       <= 1'b0;
+          end
+
+          // ------------------------------------------------ handover
+          HANDOVER: begin
+            if (state == ALIGN && !align_override_enable)
+              align[3:0] <= fine_kept;
+            pump_en         <= 1'b1;
+            inj_en          <= 1'b1;
+            freeze          <= 1'b0;
+            track           <= 1'b1;
+            balance_restart <= 1'b1;
+          end
+
+          // ------------------------------------------------ tracking
+          TRACK: begin
+            pump_en       <= !injection_enable;
+            inj_en        <= injection_enable;
+            freeze        <= 1'b0;
+            track         <= 1'b1;
+            lock_enable   <= 1'b1;
+            count_restart <= 1'b1;
+          end
+
+          // ------------------------------------------------ calibration failure
+          FAIL: begin
+            if (state == SEARCH)
+              band <= nearer_band;
+            pump_en <= 1'b0;
+            inj_en  <= 1'b0;
+            freeze  <= 1'b1;
+            track   <= 1'b0;
+            failure <= 1'b1;
+          end
+
+          default: ;
+        endcase
+      end else begin
+        case (state)
+          BIAS:
+            timer <= timer + 1'b1;
+
+          // ------------------------------------------------ band search windows
+          SEARCH:
+            if (!waiting) begin
+              if (timer == 12'(SETTLE_CYCLES - 1)) begin
+                count_restart <= 1'b1;
+                waiting       <= 1'b1;
+              end else begin
+                timer <= timer + 1'b1;
+              end
+            end else if (count_done) begin
+              waiting <= 1'b0;
+              timer   <= '0;
+              if (search_step == 2'd2) begin
+                first_band  <= band;
+                first_count <= count;
+                band        <= neighbour;
+                search_step <= 2'd3;
+              end else begin
+                band        <= kept_result | (3'b010 >> search_step);
+                search_step <= search_step + 1'b1;
+              end
+            end
+
+          // ------------------------------------------------ pump lock
+          // A code that still sits at a rail when the timeout expires is a
+          // calibration failure rather than a reason to search again.
+          PUMP: begin
+            timer <= timer + 1'b1;
+            if (!at_rail)
+              rail_cycles <= '0;
+            else if (rail_cycles != 5'd31)
+              rail_cycles <= rail_cycles + 1'b1;
+          end
+
+          // ------------------------------------------------ coarse scan, then fine bisection
+          ALIGN:
+            if (!waiting) begin
+              if (timer == 12'(ALIGN_SETTLE - 1)) begin
+                balance_restart <= 1'b1;
+                waiting         <= 1'b1;
+              end else begin
+                timer <= timer + 1'b1;
+              end
+            end else if (balance_done) begin
+              waiting <= 1'b0;
+              timer   <= '0;
+              if (!bisecting) begin
+                early_map   <= map_now;
+                least_phase <= least_now;
+                if (early_count < least_count)
+                  least_count <= early_count;
+                if (scan == 3'd7) begin
+                  bisecting <= 1'b1;
+                  if (!align_override_enable)
+                    align <= {crossing, 4'b1000};
+                end else begin
+                  scan <= scan + 1'b1;
+                  if (!align_override_enable)
+                    align <= {scan + 3'd1, 4'b0000};
+                end
+              end else begin
+                fine_step <= fine_step + 1'b1;
+                if (!align_override_enable)
+                  align[3:0] <= fine_kept | (fine_bit >> 1);
+              end
+            end
+
+          HANDOVER:
+            timer <= timer + 1'b1;
+
+          // ------------------------------------------------ tracking and realignment
+          TRACK: begin
+            rail_cycles <= at_rail ? rail_cycles + 1'b1 : '0;
+
+            if (!realigning) begin
+              if (realign_active && timer == 12'(REALIGN_INTERVAL - 1)) begin
+                realigning       <= 1'b1;
+                realign_position <= '0;
+                omitted_early    <= '0;
+                normal_early     <= '0;
+                freeze           <= 1'b1;
+                timer            <= '0;
+              end else if (timer != 12'(REALIGN_INTERVAL - 1)) begin
+                timer <= timer + 1'b1;
+              end
+            end else begin
+              realign_position <= realign_position + 1'b1;
+              inj_en           <= !omit_now;
+              if (omit_history[OMIT_LATENCY-1] && early)
+                omitted_early <= omitted_early + 1'b1;
+              if (omit_history[OMIT_LATENCY-2] && early)
+                normal_early <= normal_early + 1'b1;
+              if (realign_position == 7'(MEASURE + OMIT_LATENCY)) begin
+                realigning <= 1'b0;
+                freeze     <= 1'b0;
+                inj_en     <= 1'b1;
+                if (!align_override_enable) begin
+                  if ($signed(realign_difference) > $signed({1'b0, realign_target}) &&
+                      align[3:0] != 4'd15)
+                    align[3:0] <= align[3:0] + 1'b1;
+                  else if ($signed(realign_difference) < $signed({1'b0, realign_target}) &&
+                           align[3:0] != 4'd0)
+                    align[3:0] <= align[3:0] - 1'b1;
+                end
+              end
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+endmodule
