@@ -10,10 +10,12 @@ module peglock_lock #(
   input  logic       rst_n,
   input  logic       early,
   input  logic       balance_restart,
+  input  logic       count_restart,
   input  logic       count_done,
   input  logic [9:0] count,
   input  logic [9:0] target,
   input  logic       enable,
+  input  logic       quiet,
   input  logic       reference_lost,
   output logic       balance_done,
   output logic [4:0] early_count,
@@ -61,7 +63,9 @@ module peglock_lock #(
   assign saturated = early_count == 5'd0 || early_count == 5'(BALANCE);
 
   // ---------------------------------------------------------------- saturated windows
-  // clean records that no balance window saturated since the last count window.
+  // clean records that no balance window saturated since the count window
+  // began. Windows in which the sequencer omits pulses on purpose are not
+  // judged, because an omitted pulse can hold early or late for a whole window.
   logic [1:0] saturated_run;
   logic       clean;
 
@@ -70,13 +74,13 @@ module peglock_lock #(
       saturated_run <= '0;
       clean         <= 1'b0;
     end else begin
-      if (balance_done)
+      if (balance_done && !quiet)
         saturated_run <= !saturated ? 2'd0
                        : (saturated_run == 2'd3) ? saturated_run : saturated_run + 1'b1;
 
-      if (count_done)
+      if (count_done || count_restart)
         clean <= 1'b1;
-      else if (balance_done && saturated)
+      else if (balance_done && saturated && !quiet)
         clean <= 1'b0;
     end
   end
@@ -91,7 +95,8 @@ module peglock_lock #(
   assign window_good = count_done && count_good && clean && balanced;
 
   assign loss = enable && ((count_done && !count_good) ||
-                           (balance_done && saturated && saturated_run == 2'(LOSS_WINDOWS - 1)));
+                           (balance_done && saturated && !quiet &&
+                            saturated_run == 2'(LOSS_WINDOWS - 1)));
 
   // ---------------------------------------------------------------- lock flag
   always_ff @(posedge ref_clk or negedge rst_n) begin

@@ -142,6 +142,7 @@ module peglock_logic #(
 
   // ---------------------------------------------------------------- lock detection
   logic       balance_restart, balance_done, balanced, window_good, lock_loss, lock_enable;
+  logic       realigning;
   logic [4:0] early_count;
 
   peglock_lock lock_detector (
@@ -149,10 +150,12 @@ module peglock_logic #(
     .rst_n           (ref_rst_n),
     .early           (early),
     .balance_restart (balance_restart),
+    .count_restart   (count_restart),
     .count_done      (count_done),
     .count           (count),
     .target          (target),
     .enable          (lock_enable),
+    .quiet           (realigning),
     .reference_lost  (lost_second),
     .balance_done    (balance_done),
     .early_count     (early_count),
@@ -164,7 +167,8 @@ module peglock_logic #(
   );
 
   // ---------------------------------------------------------------- sequencer
-  logic pump_used, injection_used, freeze, track, load;
+  logic       pump_used, injection_used, freeze, track, load;
+  logic [2:0] gear, shift_used;
 
   peglock_sequencer #(
     .WINDOW           (WINDOW),
@@ -187,6 +191,7 @@ module peglock_logic #(
     .align_override        (align_override),
     .realign_enable        (realign_enable),
     .realign_target        (realign_target),
+    .tracking_drop         (tracking_drop),
     .early                 (early),
     .count_done            (count_done),
     .count                 (count),
@@ -204,9 +209,11 @@ module peglock_logic #(
     .freeze                (freeze),
     .track                 (track),
     .load                  (load),
+    .gear                  (gear),
     .count_restart         (count_restart),
     .balance_restart       (balance_restart),
     .lock_enable           (lock_enable),
+    .realigning            (realigning),
     .reference_clear       (reference_clear),
     .failure               (failure),
     .target                (target),
@@ -217,13 +224,15 @@ module peglock_logic #(
   // The code may take up to two integral steps after the reference returns,
   // until the synchronised loss flag reaches the sequencer. At the tracking
   // gain that is a few 1/256 of a code.
+  assign shift_used = (integral_shift > gear) ? integral_shift - gear : 3'd0;
+
   peglock_integral integral (
     .ref_clk    (ref_clk),
     .rst_n      (ref_rst_n),
     .early      (early),
     .freeze     (freeze),
     .track      (track),
-    .gain_shift (integral_shift),
+    .gain_shift (shift_used),
     .track_drop (tracking_drop),
     .preset     (7'd64),
     .load       (load),

@@ -92,7 +92,7 @@ module peglock_regs (
     3'd5,        // tracking drop
     1'b0,        // align override enable
     7'd0,        // align override
-    1'b1,        // realignment enable
+    1'b0,        // realignment enable
     5'd8         // realignment target
   };
 

@@ -23,6 +23,7 @@ module peglock_sequencer #(
   input  logic [6:0] align_override,
   input  logic       realign_enable,
   input  logic [4:0] realign_target,
+  input  logic [2:0] tracking_drop,
 
   input  logic       early,
   input  logic       count_done,
@@ -42,9 +43,11 @@ module peglock_sequencer #(
   output logic       freeze,
   output logic       track,
   output logic       load,
+  output logic [2:0] gear,
   output logic       count_restart,
   output logic       balance_restart,
   output logic       lock_enable,
+  output logic       realigning,
   output logic       reference_clear,
   output logic       failure,
   output logic [9:0] target,
@@ -99,8 +102,8 @@ module peglock_sequencer #(
   logic [2:0]  least_phase;
 
   logic [4:0]  rail_cycles;
+  logic        settled;
 
-  logic                    realigning;
   logic [6:0]              realign_position;
   logic [OMIT_LATENCY-1:0] omit_history;
   logic [4:0]              omitted_early;
@@ -216,7 +219,7 @@ module peglock_sequencer #(
         end
 
       PUMP:
-        if (count_done && window_good) begin
+        if (settled && balance_done && balanced && gear >= tracking_drop) begin
           next_state = injection_enable ? ALIGN : TRACK;
           start      = 1'b1;
         end else if (timer == 12'(PUMP_TIMEOUT - 1)) begin
@@ -280,6 +283,7 @@ module peglock_sequencer #(
       freeze           <= 1'b1;
       track            <= 1'b0;
       load             <= 1'b1;
+      gear             <= '0;
       count_restart    <= 1'b0;
       balance_restart  <= 1'b0;
       lock_enable      <= 1'b0;
@@ -298,6 +302,7 @@ module peglock_sequencer #(
       least_count      <= '0;
       least_phase      <= '0;
       rail_cycles      <= '0;
+      settled          <= 1'b0;
       realigning       <= 1'b0;
       realign_position <= '0;
       omit_history     <= '0;
@@ -321,6 +326,8 @@ module peglock_sequencer #(
         rail_cycles <= '0;
         lock_enable <= 1'b0;
         failure     <= 1'b0;
+        gear        <= '0;
+        settled     <= 1'b0;
 
         case (next_state)
           // ------------------------------------------------ bias wait
@@ -437,10 +444,18 @@ module peglock_sequencer #(
             end
 
           // ------------------------------------------------ pump lock
-          // A code that still sits at a rail when the timeout expires is a
+          // Once a count window is good the integral gain steps down one
+          // octave for each balanced window until it reaches the tracking
+          // gain, so the level frozen for alignment sits within a few
+          // tracking steps of balance rather than a pump-lock step. A code
+          // that still sits at a rail when the timeout expires is a
           // calibration failure rather than a reason to search again.
           PUMP: begin
             timer <= timer + 1'b1;
+            if (count_done && window_good)
+              settled <= 1'b1;
+            if (settled && balance_done && balanced && gear < tracking_drop)
+              gear <= gear + 1'b1;
             if (!at_rail)
               rail_cycles <= '0;
             else if (rail_cycles != 5'd31)
