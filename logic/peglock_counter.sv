@@ -66,6 +66,7 @@ module peglock_counter #(
   // ---------------------------------------------------------------- window
   logic [POSITION_BITS-1:0] position;
   logic [9:0]               total;
+  logic                     finished;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
@@ -73,10 +74,10 @@ module peglock_counter #(
       position <= '0;
       total    <= '0;
       count    <= '0;
-      done     <= 1'b0;
+      finished <= 1'b0;
     end else begin
       previous <= phase;
-      done     <= 1'b0;
+      finished <= 1'b0;
       if (restart) begin
         position <= '0;
         total    <= '0;
@@ -84,12 +85,16 @@ module peglock_counter #(
         position <= '0;
         total    <= '0;
         count    <= total + 10'(advance);
-        done     <= 1'b1;
+        finished <= 1'b1;
       end else begin
         position <= position + 1'b1;
         total    <= total + 10'(advance);
       end
     end
   end
+
+  // A window that ends on the edge that restarts the counter is stale, so
+  // its done is dropped while the restart is asserted.
+  assign done = finished && !restart;
 
 endmodule

@@ -32,15 +32,16 @@ module peglock_lock #(
   // ---------------------------------------------------------------- early/late balance
   logic [3:0] position;
   logic [4:0] tally;
+  logic       finished;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       position     <= '0;
       tally        <= '0;
       early_count  <= 5'(HALF);
-      balance_done <= 1'b0;
+      finished     <= 1'b0;
     end else begin
-      balance_done <= 1'b0;
+      finished <= 1'b0;
       if (balance_restart) begin
         position <= '0;
         tally    <= '0;
@@ -48,13 +49,15 @@ module peglock_lock #(
         position     <= '0;
         tally        <= '0;
         early_count  <= tally + 5'(early);
-        balance_done <= 1'b1;
+        finished     <= 1'b1;
       end else begin
         position <= position + 1'b1;
         tally    <= tally + 5'(early);
       end
     end
   end
+
+  assign balance_done = finished && !balance_restart;
 
   logic saturated;
 
