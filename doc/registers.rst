@@ -1,0 +1,235 @@
+.. ---------------------------------------------------------------- registers.rst  registers and sequencer of the logic
+
+Control logic
+=============
+
+1. Design
+---------
+
+The control logic (``logic/peglock_logic.sv``) runs the start-up sequence of the clock, holds its
+operating point and reports its state over an APB register bus. It is synthesisable
+SystemVerilog with four clocks. The reference (``ref_clk``, 125 MHz) clocks the sequencer, the
+integral path and the lock detector. The divider output (``div_clk``) clocks the loss-of-reference
+detector, because it keeps running when the reference stops. The counting clock (``cnt_clk``) is
+the ring frequency divided by four (500 to 625 MHz) and drives only a six-flop Johnson
+prescaler. The bus clock (``pclk``) clocks the registers. Every crossing passes two flops.
+
+The modules are listed in the following table.
+
+====================  =========  ==========================================================
+Module                Clock      Function
+====================  =========  ==========================================================
+peglock_regs          pclk       APB registers, handshakes of settings and status
+peglock_sequencer     ref        states, band search, alignment, realignment
+peglock_counter       cnt, ref   Johnson prescaler sampled each reference cycle
+peglock_integral      ref        accumulator with eight fractional bits, delta-sigma code
+peglock_lock          ref        early/late balance, count check, lock flag
+peglock_reference     div        loss of reference after 16 div cycles without ref
+====================  =========  ==========================================================
+
+While ``rst_n`` is low, band is 111 so that every bank switch is on, and pump, pulses and lock
+are off. ``rst_n`` is released into each clock domain through two flops. The Johnson prescaler
+takes ``rst_n`` directly, which is safe because only its first stage can change on the first edge.
+
+2. Register map
+---------------
+
+The registers are 32 bits wide at word addresses. Every access completes without wait states
+(``pready`` is always high). The map is given in the following table.
+
+=======  =======  ======  ============================================================
+Address  Name     Access  Contents
+=======  =======  ======  ============================================================
+0x00     CONTROL  rw      rate, injection enable, pulse width
+0x04     BAND     rw      band override
+0x08     GAIN     rw      pump gain of each band, integral gain, tracking drop
+0x0C     ALIGN    rw      align override, realignment enable and target
+0x10     STATUS   r, w1c  lock, sticky flags, failure, state, band, code, align
+0x14     COUNT    r       last frequency count and its target
+=======  =======  ======  ============================================================
+
+An access to any other address returns zero with ``pslverr`` set and changes nothing. A write to
+COUNT is ignored and also answered with ``pslverr``. Bits outside the fields below read as zero.
+
+The fields of CONTROL, BAND and GAIN are given in the following table.
+
+========  =======  =====  ==================================================================
+Register  Bits     Reset  Field
+========  =======  =====  ==================================================================
+CONTROL   1:0      2      rate (0 divides by 16, 1 by 18, 2 by 20). A write of 3 is stored as 2
+CONTROL   4        1      injection enable. At 0 the loop stays on the pump in tracking
+CONTROL   9:8      1      pulse width code
+BAND      2:0      0      band override value
+BAND      8        0      band override enable. The band search is skipped
+GAIN      15:0     FE94   pump gain of band b in bits 2b+1 and 2b (0, 1, 1, 2, 2, 3, 3, 3)
+GAIN      18:16    6      integral shift s. Each cycle moves the level by 2^s/256 of a code
+GAIN      22:20    5      tracking drop d. Tracking steps by 2^(s-d)/256, or 1/256 if d > s
+========  =======  =====  ==================================================================
+
+The default pump gains rise with the band, because the ring's gain falls from band 0 to band 7.
+The integral shift sets the pump-lock step (1/4 of a code at reset) and the tracking drop sets the
+tracking step (2/256 of a code at reset).
+
+The fields of ALIGN are given in the following table.
+
+========  =======  =====  ==================================================================
+Register  Bits     Reset  Field
+========  =======  =====  ==================================================================
+ALIGN     6:0      0      align override value, coarse retime phase in 6:4, fine delay in 3:0
+ALIGN     8        0      align override enable. align follows the value in every state
+ALIGN     12       0      realignment enable
+ALIGN     20:16    8      realignment target, 0 to 16. A write above 16 is stored as 16
+========  =======  =====  ==================================================================
+
+Realignment is off after reset, because its target depends on the phase response that the gamma
+bench measures at the corner. The model's bring-up sets the target and then enables it.
+
+The fields of STATUS and COUNT are given in the following table.
+
+========  =======  ==================================================================
+Register  Bits     Field
+========  =======  ==================================================================
+STATUS    0        lock flag, as on the ``lock`` output
+STATUS    1        sticky loss of lock, set whenever the lock flag falls. Write 1 to clear
+STATUS    2        sticky loss of reference. Write 1 to clear
+STATUS    3        calibration failure (state 7)
+STATUS    6:4      sequencer state
+STATUS    10:8     band in use
+STATUS    22:16    code
+STATUS    30:24    align
+COUNT     9:0      count of the last window
+COUNT     25:16    target count of the rate in use
+========  =======  ==================================================================
+
+Settings reach the reference domain, and status reaches the bus domain, through four-phase
+handshakes that the receiving side starts. A write takes effect in the reference domain within
+about ten cycles of the slower clock, and the status read over the bus is at most that old. With a
+stopped reference, STATUS keeps its last value except bit 2. While the loop is held in reset,
+STATUS reads 0x00000700.
+
+3. Sequencer
+------------
+
+The sequencer's states are given in the following table with their outputs.
+
+=====  ========  ====  ====  ==========  =====================================================
+State  Name      Pump  Inj   Integral    Leaves when
+=====  ========  ====  ====  ==========  =====================================================
+0      RESET     0     0     preset 64   at the first reference edge
+1      BIAS      0     0     held at 64  after BIAS_CYCLES (64)
+2      SEARCH    0     0     held at 64  after four count windows (state 3 or 7)
+3      PUMP      1     0     pump gain   a good count window, then one balanced window per
+                                         gear step (state 4, or 6 with injection disabled).
+                                         At PUMP_TIMEOUT (512) to state 2, or to 7 when the
+                                         code has sat at a rail for 16 cycles
+4      ALIGN     1     1     frozen      after eight coarse and four fine windows
+5      HANDOVER  1     1     tracking    a balanced window (state 6). At HANDOVER_TIMEOUT
+                                         (256) back to state 3
+6      TRACK     0     1     tracking    loss of lock or a code at a rail for 16 cycles
+                                         (state 2)
+7      FAIL      0     0     frozen      only by reset or a change of rate
+=====  ========  ====  ====  ==========  =====================================================
+
+The band search is a binary search over three windows. A trial band is kept when its count is at
+or above the target, because a higher band runs slower. The result b and b + 1 straddle the
+target, the last trial counted one of them, and a fourth window counts the other (band 6 when b
+is 7). The band whose count is nearer the target is kept. The search fails when that count
+misses the target by more than half the difference of the two counts. Half the measured step is
+used because the step between bands differs across the bank. Each window starts SETTLE_CYCLES
+(8) after the band changes.
+
+The target count is WINDOW * N / COUNT_DIVIDE, that is 256, 288 and 320 for N of 16, 18 and 20
+with the default window of 64 cycles. One count is then 0.39 % of f at N = 16.
+
+A count window is good when the count is within 2 of the target, no balance window saturated
+during it, and the last balance window was balanced. A balance window is 16 cycles. It is
+balanced with 4 to 12 early decisions and saturated with 0 or 16. The lock flag is set in TRACK
+after a good count window. Loss of lock is a count more than 2 from the target or two saturated
+balance windows in a row. Windows in which realignment omits pulses are not judged.
+
+In PUMP, after the first good count window, the integral shift steps down by one for each
+balanced window until it reaches the tracking gain. The level frozen for alignment then sits
+within a few tracking steps of balance. In ALIGN the pulses are on with the pump still on and
+the accumulator frozen while the delta-sigma keeps dithering. Each of the eight coarse phases is
+measured at fine delay 0 after ALIGN_SETTLE (8) cycles. The restoring crossing is the first
+phase k that is early with k + 1 late, since a later landing must weaken the pulse's advance. If
+no phase has it, the phase with the fewest early decisions is taken. The four fine bits are then
+found by a binary search that keeps a bit while the window is still early.
+
+In TRACK, with realignment enabled and injection on, every REALIGN_INTERVAL (1024) cycles the
+accumulator is frozen for 68 cycles and every fourth pulse is omitted. Early decisions are
+counted on the cycle that an omitted pulse reaches (OMIT_LATENCY, 4, cycles after it) and on the
+cycle before it. When normal minus omitted exceeds the target, the fine delay steps up by one,
+and when it falls short, down by one.
+
+A new rate, or a band override that differs from the band in use, restarts the band search.
+Clearing the injection enable in TRACK returns to PUMP. After a loss of reference the sequencer
+restarts at PUMP with injection off and keeps band, code and align, then aligns again, and it
+clears the loss flag as it restarts.
+
+4. Loss of reference
+--------------------
+
+The detector samples a toggle of the reference on the falling edge of div, because in lock div
+rises with ref and a rising-edge sample could miss edges for many cycles in a row. It is armed by
+the first reference edge after reset. After 16 div cycles without a reference edge it sets its
+flag, which at once turns off ``pump_en``, ``inj_en`` and ``lock``. The code stays frozen because
+its flops are clocked by the stopped reference. When the reference returns, the code may take up
+to two integral steps before the synchronised flag reaches the sequencer. The flag stays set
+until the sequencer clears it, and a missing reference wins over the clear.
+
+5. Lock time
+------------
+
+The following table gives the time that the logic itself spends in each step at the default
+parameters. PUMP and HANDOVER wait for the loop, so their figures are the shortest path and
+their timeouts.
+
+==============================  ======  ========  ==========================================
+Step                            Cycles  Time      Note
+==============================  ======  ========  ==========================================
+reset release and state 0       3       0.02 us   two flops and one state
+bias wait                       64      0.51 us   BIAS_CYCLES
+band search                     296     2.37 us   4 windows of 8 + 1 + 64 + 1
+pump lock and gear steps        161     1.29 us   one count window and 6 balanced windows
+                                                  at the default drop, at most 512
+alignment                       312     2.50 us   12 windows of 8 + 1 + 16 + 1
+handover                        18      0.14 us   at most 256
+tracking to the lock flag       65      0.52 us   one count window
+total                           919     7.35 us   against 10 us
+==============================  ======  ========  ==========================================
+
+The lock time of the loop at each corner is the model's figure (row lock_time). It is not given
+here.
+
+6. Parameters
+-------------
+
+The module parameters of ``peglock_logic`` are given in the following table. The defaults are
+the product's values. A bench may shorten the windows and waits.
+
+================  =======  ===========================================================
+Parameter         Default  Use
+================  =======  ===========================================================
+WINDOW            64       reference cycles of a count window
+COUNT_DIVIDE      4        ring cycles for each cnt_clk cycle
+BIAS_CYCLES       64       bias and ring start wait
+SETTLE_CYCLES     8        wait after a band change in the search
+PUMP_TIMEOUT      512      pump-lock timeout
+ALIGN_SETTLE      8        wait after each align step
+HANDOVER_TIMEOUT  256      handover timeout
+REALIGN_INTERVAL  1024     cycles between realignments
+OMIT_LATENCY      4        cycles from an omit decision to the early decision it moves
+MISSING           16       div cycles without a reference edge before loss of reference
+================  =======  ===========================================================
+
+7. Reset test
+-------------
+
+``make logic-reset`` compiles the logic and ``tests/logic/reset_test.sv`` with Icarus Verilog and
+runs it with all four clocks running. It checks every output bit of ``peglock_logic`` for x or z
+on each bus clock cycle through both resets, six register settings held across a reset of the
+loop (reset values, all zeros, all ones with rate 3 and a realignment target of 31, rate 3 alone,
+both overrides, injection off), a stopped reference and a reference absent from reset. It prints
+``unknowns = N`` and fails when the compile fails, when the run does not finish, or when a
+register reads back other than this table gives.
