@@ -21,7 +21,8 @@ module peglock_counter #(
   // ---------------------------------------------------------------- Johnson prescaler on cnt_clk
   // The reset is released without a synchroniser. From all zeros only the
   // first stage can change on the first edge, so a late release merely
-  // delays the start by one cycle.
+  // delays the start by one cycle. Six stages give twelve states, enough for
+  // up to eleven cnt_clk cycles a reference cycle (1.37 GHz).
   logic [STAGES-1:0] johnson;
 
   always_ff @(posedge cnt_clk or negedge rst_n) begin
