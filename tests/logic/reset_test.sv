@@ -115,7 +115,7 @@ module reset_test;
   logic [31:0] align_value   [CASES] = '{32'h0008_0000, 32'h0, 32'hFFFF_FFFF, 32'h0008_0000,
                                           32'h0010_1155, 32'h0000_0000};
 
-  // Read-back of CONTROL and ALIGN: rate 3 is stored as 2, a target above 16 as 16
+  // Expected read-back of CONTROL and ALIGN, where rate 3 reads as 2 and a target above 16 as 16
   logic [31:0] control_read  [CASES] = '{32'h0000_0112, 32'h0, 32'h0000_0312, 32'h0000_0012,
                                           32'h0000_0110, 32'h0000_0301};
   logic [31:0] align_read    [CASES] = '{32'h0008_0000, 32'h0, 32'h0010_117F, 32'h0008_0000,
