@@ -330,7 +330,7 @@ module peglock_sequencer #(
         settled     <= 1'b0;
 
         case (next_state)
-          // ------------------------------------------------ bias wait
+          // bias wait
           BIAS: begin
             band    <= 3'b111;
             pump_en <= 1'b0;
@@ -340,7 +340,7 @@ module peglock_sequencer #(
             load    <= 1'b1;
           end
 
-          // ------------------------------------------------ band search
+          // band search
           SEARCH: begin
             rate_used   <= rate;
             band        <= 3'b100;
@@ -352,7 +352,7 @@ module peglock_sequencer #(
             load        <= 1'b1;
           end
 
-          // ------------------------------------------------ pump lock
+          // pump lock
           PUMP: begin
             if (band_override_enable)
               band <= band_override;
@@ -365,7 +365,7 @@ module peglock_sequencer #(
             count_restart <= 1'b1;
           end
 
-          // ------------------------------------------------ alignment
+          // alignment
           ALIGN: begin
             if (!align_override_enable)
               align <= '0;
@@ -381,7 +381,7 @@ module peglock_sequencer #(
             track       <= 1'b0;
           end
 
-          // ------------------------------------------------ handover
+          // handover
           HANDOVER: begin
             if (state == ALIGN && !align_override_enable)
               align[3:0] <= fine_kept;
@@ -392,7 +392,7 @@ module peglock_sequencer #(
             balance_restart <= 1'b1;
           end
 
-          // ------------------------------------------------ tracking
+          // tracking
           TRACK: begin
             pump_en       <= !injection_enable;
             inj_en        <= injection_enable;
@@ -402,7 +402,7 @@ module peglock_sequencer #(
             count_restart <= 1'b1;
           end
 
-          // ------------------------------------------------ calibration failure
+          // calibration failure
           FAIL: begin
             if (state == SEARCH)
               band <= nearer_band;
@@ -420,7 +420,7 @@ module peglock_sequencer #(
           BIAS:
             timer <= timer + 1'b1;
 
-          // ------------------------------------------------ band search windows
+          // band search windows
           SEARCH:
             if (!waiting) begin
               if (timer == 12'(SETTLE_CYCLES - 1)) begin
@@ -443,7 +443,7 @@ module peglock_sequencer #(
               end
             end
 
-          // ------------------------------------------------ pump lock
+          // pump lock
           // Once a count window is good the integral gain steps down one
           // octave for each balanced window until it reaches the tracking
           // gain, so the level frozen for alignment sits within a few
@@ -462,7 +462,7 @@ module peglock_sequencer #(
               rail_cycles <= rail_cycles + 1'b1;
           end
 
-          // ------------------------------------------------ coarse scan, then fine bisection
+          // coarse scan, then fine bisection
           ALIGN:
             if (!waiting) begin
               if (timer == 12'(ALIGN_SETTLE - 1)) begin
@@ -498,7 +498,7 @@ module peglock_sequencer #(
           HANDOVER:
             timer <= timer + 1'b1;
 
-          // ------------------------------------------------ tracking and realignment
+          // tracking and realignment
           TRACK: begin
             rail_cycles <= at_rail ? rail_cycles + 1'b1 : '0;
 

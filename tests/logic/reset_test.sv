@@ -125,14 +125,14 @@ module reset_test;
   logic        error;
 
   initial begin
-    // ------------------------------------------------ both resets, clocks running
+    // both resets, clocks running
     watch(20, "reset");
     if (band !== 3'b111) begin
       mismatches++;
       $display("band is %b in reset, expected 111", band);
     end
 
-    // ------------------------------------------------ register reset values
+    // register reset values
     presetn = 1'b1;
     watch(4, "bus reset released");
     expect_register(8'h00, 32'h0000_0112, 1'b0);
@@ -143,7 +143,7 @@ module reset_test;
     expect_register(8'h14, 32'h0000_0000, 1'b0);
     expect_register(8'h18, 32'h0000_0000, 1'b1);
 
-    // ------------------------------------------------ loop reset under each setting
+    // loop reset under each setting
     for (int k = 0; k < CASES; k++) begin
       rst_n = 1'b0;
       apb_write(8'h00, control_value[k]);
@@ -163,7 +163,7 @@ module reset_test;
       apb_read(8'h14, data, error);
     end
 
-    // ------------------------------------------------ reference stopped and back
+    // reference stopped and back
     ref_run = 1'b0;
     watch(40, "reference stopped");
     if (pump_en !== 1'b0 || inj_en !== 1'b0 || lock !== 1'b0) begin
@@ -173,14 +173,14 @@ module reset_test;
     ref_run = 1'b1;
     watch(100, "reference back");
 
-    // ------------------------------------------------ reference absent from reset
+    // reference absent from reset
     ref_run = 1'b0;
     rst_n   = 1'b0;
     watch(10, "loop reset");
     rst_n   = 1'b1;
     watch(100, "no reference");
 
-    // ------------------------------------------------ bus reset restores the reset values
+    // bus reset restores the reset values
     presetn = 1'b0;
     watch(4, "bus reset");
     presetn = 1'b1;
