@@ -141,3 +141,145 @@ binding row or lock is lost, medium where margin is lost, and low where only a b
      - Average the accumulator to a tenth of a step before freezing it; start the loop run from
        the code that the logic's search finds. Not built.
      - Listed as logic-alignment in the pending list.
+
+Review of the first loop on transistors
+---------------------------------------
+
+The first whole-loop cut was read as netlists, benches, logic and waveforms, with short
+single-block runs and the CI runs at tt and ss. The plan was fixed where a finding held, and rows
+were added to the locked limits (settle, lock_count, lock_correction, lv_stress_hot, drift_hold,
+bandwidth_min, bandwidth_max and the stretch row lock_range_design). The table gives each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - The 32 um switch only partly shorts the stage's load, and its phase response is
+       one-sided (0.06 to 0.32 rad at ss, 5.1 MHz against the 10 MHz row).
+     - high
+     - Switch, dummies and driver sized from a gamma-bench sweep at ss first; the loop locks on
+       the restoring branch at an operating correction chosen for the spur.
+     - Rows lock_range and lock_range_design (gamma bench), ref_spur (loop bench).
+   * - L-2
+     - Band 0 tops out at 2.70 GHz at ss on the schematic, leaving nothing for extraction.
+     - high
+     - Schematic reaches 3.1 GHz at ss and 1.9 GHz at ff, with estimated wire loads.
+     - Rows band_low, band_high, band_overlap (blocks bench).
+   * - L-3
+     - The loop deck measured div from 24 ns while ctl settled only at 33 to 50 ns, which gave the
+       703 ps starting error.
+     - high
+     - The transistor run presets the control node and the DAC's gate line before the reference
+       starts and places the reference from measured ring edges.
+     - The loop bench prints its starting error; row lock_correction.
+   * - L-4
+     - With div on ref the pulse lands on the unstable side of the response and pulls the ring
+       150 ps.
+     - high
+     - Alignment before the handover, pump off after 16 balanced cycles.
+     - Rows settle, lock, lock_tt; the logic bench's alignment and handover cases.
+   * - L-5
+     - At ss ph0 loses rising edges when the pulse lands near stage 0's transition.
+     - high
+     - The divide-by-2 is clocked by ph2.
+     - Row lock_count at every corner.
+   * - L-6
+     - Pump gain 2 gives 5.9 MHz of bandwidth at tt; the ring gain falls about as f squared
+       across the bands.
+     - medium
+     - The logic selects the pump gain for the band in use.
+     - Rows bandwidth_min and bandwidth_max (blocks bench, model).
+   * - L-7
+     - At ff three lv nodes of the pulse generator reach 1.31 to 1.36 V at the pulse edge.
+     - high
+     - The hv NMOS that meet lv nodes are gated from vdig.
+     - Rows lv_stress and lv_stress_hot (blocks bench).
+   * - L-8
+     - The whole transistor loop costs 33 to over 70 minutes a corner, and CI took 88 minutes.
+     - medium
+     - The two runs of the specification replace it; the divider is cut.
+     - Rows settle, lock_count, lock_correction, lock, lock_tt; each run prints its CPU time.
+   * - L-9
+     - Each delta-sigma toggle is a whole DAC step for one cycle, 12.4 ps of div phase at tt.
+     - medium
+     - A pole of about four reference cycles on the DAC's path.
+     - Rows lock, settle, ref_spur.
+   * - L-10
+     - About 100 MHz of DAC reserve against 173 MHz of drift from cold to hot, and no exit
+       from tracking at a rail.
+     - high
+     - Tracking returns to band search when the code rails or lock is lost.
+     - Row drift_hold (model); the logic bench's railed-code case.
+   * - L-11
+     - An empty pending list failed ``make pending``, and the sign-off stopped at the first
+       failing configuration without a build.
+     - medium
+     - The Makefile runs every configuration after the build and accepts an empty list.
+     - A clean-clone CI run.
+   * - L-12
+     - Figures cited uncommitted decks, wire loads were missing from six blocks, and two size
+       reasons were wrong.
+     - low
+     - Each figure names a committed bench; every block carries estimated wire loads.
+     - Reading at each review.
+
+Review of the revised plan
+--------------------------
+
+The revised plan was read once more against the specification and the new rows, hunting faults
+between the parts. The table gives each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P-1
+     - The band search can leave the target a sixth of a band from a rail while drift after lock
+       moves the ring about 3.5 %, and counting div resolves only 1.6 % a count.
+     - high
+     - The integral range of each band covers half the band step plus the drift; the counter
+       counts a quarter of the ring's frequency to 0.39 % a count.
+     - Row drift_hold; the logic bench's band-search cases.
+   * - P-2
+     - The lock range and the 3.1 GHz top at ss pull against each other through the switch's
+       capacitance.
+     - high
+     - The switch width is swept on the gamma bench at ss first, and ring current wins the
+       speed back.
+     - Rows lock_range, band_high, power, ref_spur.
+   * - P-3
+     - Early/late changes sign twice a ring period, so a bisection of align can stop on the
+       unstable crossing or a seam.
+     - high
+     - The sequencer scans the eight coarse phases for the restoring crossing, then bisects the
+       fine bits.
+     - The logic bench's alignment case; rows settle and model_agreement.
+   * - P-4
+     - Counting ph0 edges between div edges always gives N, and a step at the first edge has no
+       baseline.
+     - medium
+     - count_errors counts ph2 edges between reference edges; the residual is taken against the
+       mean of the last 16 cycles of a run of at least 26.
+     - Rows lock_count and lock_correction.
+   * - P-5
+     - A settling run whose ring still draws eight 2.5 GHz phases needs about two hours a corner.
+     - medium
+     - The behavioural ring generates only div and what the pulse needs.
+     - The settle bench's printed CPU time.
+   * - P-6
+     - A sparse delta-sigma pattern moves the edge 12 ps, and realignment's fine steps add up to
+       8 ps at ss.
+     - medium
+     - The DAC-path pole; fine steps of realignment taken while the integral path holds.
+     - Rows lock and ref_spur.
