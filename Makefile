@@ -54,7 +54,15 @@ check-corner:
 loop: check-corner build
 	signoff sim signoff/peglock.toml loop --corner $(CORNER)
 
-gamma model bringup ring-gds:
+# ---------------------------------------------------------------- loop model
+RATE     ?= 2.5G
+STEP     ?= phase
+PARAMS   ?= tests/cases/model/tt
+
+model: measure
+	$(BUILD)/cmake/model/peglock-model run $(PARAMS) --rate $(RATE) --step $(STEP)
+
+gamma bringup ring-gds:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 plots: build

@@ -1,0 +1,277 @@
+// ---------------------------------------------------------------- peglock_model.cpp  loop model command line
+
+#include "logic_bench.hpp"
+#include "loop.hpp"
+#include "parameters.hpp"
+#include "runs.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace {
+
+using namespace model;
+
+const char* const usage_text =
+    "usage: peglock-model run DIR --rate 2.0G|2.25G|2.5G --step phase|frequency [--size X] [--cycles N]\n"
+    "       peglock-model blocks DIR\n"
+    "       peglock-model step DIR --phase-step S --band B --code C --align A [--rate R] [--width W]\n"
+    "                          [--shift K] [--drop K] [--cycles N] [--compare FILE]\n"
+    "       peglock-model compare MODEL_FILE TRANSISTOR_FILE --phase-step S\n"
+    "       peglock-model bench DIR\n"
+    "\n"
+    "DIR holds ring_tune.txt, gamma_16.txt, gamma_18.txt, gamma_20.txt, blocks.txt and drift.txt\n"
+    "as the block benches write them. A phase step is in s, positive when the reference is later;\n"
+    "a frequency step is in Hz at the ring. Responses are `cycle error_ps` lines, the divider edge\n"
+    "minus the reference edge; figures are `name = number` lines.\n";
+
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// ---------------------------------------------------------------- arguments
+
+class Arguments {
+public:
+    Arguments(int argc, char** argv, const std::set<std::string>& valued)
+    {
+        for (int i = 2; i < argc; ++i) {
+            std::string word = argv[i];
+            if (word.rfind("--", 0) != 0) {
+                positional_.push_back(word);
+            } else if (valued.count(word)) {
+                if (i + 1 >= argc)
+                    throw UsageError(word + " needs a value");
+                if (values_.count(word))
+                    throw UsageError(word + " is given twice");
+                values_[word] = argv[++i];
+            } else {
+                throw UsageError("unknown option " + word);
+            }
+        }
+    }
+
+    const std::vector<std::string>& positional(std::size_t count) const
+    {
+        if (positional_.size() != count)
+            throw UsageError("expected " + std::to_string(count) + " positional arguments, got " +
+                             std::to_string(positional_.size()));
+        return positional_;
+    }
+
+    bool has(const std::string& option) const { return values_.count(option) > 0; }
+
+    std::string text(const std::string& option) const
+    {
+        auto found = values_.find(option);
+        if (found == values_.end())
+            throw UsageError(option + " is required");
+        return found->second;
+    }
+
+    double number(const std::string& option) const
+    {
+        std::string value = text(option);
+        errno = 0;
+        char* end = nullptr;
+        double result = std::strtod(value.c_str(), &end);
+        if (value.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(result))
+            throw UsageError(option + ": '" + value + "' is not a number");
+        return result;
+    }
+
+    int integer(const std::string& option, int low, int high) const
+    {
+        double value = number(option);
+        if (value != std::floor(value) || value < low || value > high)
+            throw UsageError(option + " must be a whole number from " + std::to_string(low) + " to " +
+                             std::to_string(high));
+        return static_cast<int>(value);
+    }
+
+    int integer(const std::string& option, int low, int high, int otherwise) const
+    {
+        return has(option) ? integer(option, low, high) : otherwise;
+    }
+
+private:
+    std::vector<std::string> positional_;
+    std::map<std::string, std::string> values_;
+};
+
+int rate_code(const std::string& text)
+{
+    static const std::map<std::string, int> names = {
+        {"2G", 0}, {"2.0G", 0}, {"2.00G", 0}, {"2.25G", 1}, {"2.5G", 2}, {"2.50G", 2}};
+    auto found = names.find(text);
+    if (found == names.end())
+        throw UsageError("rate '" + text + "' is not 2.0G, 2.25G or 2.5G");
+    return found->second;
+}
+
+void print_response(const std::vector<double>& error)
+{
+    std::printf("# cycle error_ps\n");
+    for (std::size_t k = 0; k < error.size(); ++k)
+        std::printf("%zu %.3f\n", k, error[k] * 1e12);
+}
+
+// ---------------------------------------------------------------- run
+
+int command_run(const Arguments& arguments)
+{
+    std::string folder = arguments.positional(1)[0];
+    int rate = rate_code(arguments.text("--rate"));
+    std::string kind = arguments.text("--step");
+    if (kind != "phase" && kind != "frequency")
+        throw UsageError("--step must be phase or frequency");
+    StepKind step = kind == "phase" ? StepKind::phase : StepKind::frequency;
+    double size = arguments.has("--size") ? arguments.number("--size") : (step == StepKind::phase ? 30e-12 : 2e6);
+    int cycles = arguments.integer("--cycles", 26, 100000, 64);
+
+    int ratio = ratio_of_rate(rate);
+    Parameters parameters = read_parameters(folder, {ratio}, false);
+    auto loop = make_chip_loop(parameters);
+    ColdStart start = cold_start(*loop, rate, 40e-6);
+    if (!start.locked)
+        throw Error("no lock flag within 40 us of reset at ratio " + std::to_string(ratio));
+
+    Response response = step_from_lock(*loop, step, size, cycles);
+    std::printf("# %s step of %g %s at ratio %d, from lock\n", kind.c_str(), size,
+                step == StepKind::phase ? "s" : "Hz", ratio);
+    print_response(response.error);
+    std::printf("lock_time_us = %.3f\n", start.lock_time * 1e6);
+    std::printf("band = %d\n", response.band);
+    std::printf("code = %d\n", response.code);
+    std::printf("align = %d\n", response.align);
+    return 0;
+}
+
+// ---------------------------------------------------------------- blocks
+
+int command_blocks(const Arguments& arguments)
+{
+    std::string folder = arguments.positional(1)[0];
+    Parameters parameters = read_parameters(folder, {16, 18, 20}, true);
+
+    bool failed = false;
+    for (int rate = 0; rate < 3; ++rate) {
+        int ratio = ratio_of_rate(rate);
+        auto loop = make_chip_loop(parameters);
+        ColdStart start = cold_start(*loop, rate, 40e-6);
+        if (!start.locked || !start.injection) {
+            std::fprintf(stderr, "ratio %d: %s\n", ratio,
+                         start.locked ? "lock flag rose with injection off" : "no lock flag within 40 us of reset");
+            failed = true;
+        } else {
+            std::printf("lock_time_us = %.3f\n", start.lock_time * 1e6);
+        }
+        if (start.pump_seen) {
+            std::printf("bandwidth_mhz = %.3f\n", pump_bandwidth(parameters, start, ratio) * 1e-6);
+        } else {
+            std::fprintf(stderr, "ratio %d: the pump never ran with injection off\n", ratio);
+            failed = true;
+        }
+    }
+
+    int losses = 0;
+    for (int rate = 0; rate < 3; ++rate) {
+        for (bool rising : {true, false}) {
+            DriftResult drift = drift_run(parameters, rate, rising, 100e-6);
+            if (!drift.locked) {
+                std::fprintf(stderr, "ratio %d: no lock before the %s drift sweep\n", ratio_of_rate(rate),
+                             rising ? "rising" : "falling");
+                failed = true;
+            }
+            losses += drift.slips + drift.drops;
+        }
+    }
+    std::printf("drift_losses = %d\n", losses);
+    return failed ? 1 : 0;
+}
+
+// ---------------------------------------------------------------- step
+
+int command_step(const Arguments& arguments)
+{
+    std::string folder = arguments.positional(1)[0];
+    TransistorState state;
+    state.setting.band = arguments.integer("--band", 0, 7);
+    state.setting.code = arguments.integer("--code", 0, 127);
+    state.setting.align = arguments.integer("--align", 0, 127);
+    state.setting.rate = arguments.integer("--rate", 0, 3, 2);
+    state.setting.width = arguments.integer("--width", 0, 3, 1);
+    state.setting.shift = arguments.integer("--shift", 0, 7, 3);
+    state.setting.drop = arguments.integer("--drop", 0, 7, 2);
+    double phase_step = arguments.number("--phase-step");
+    int cycles = arguments.integer("--cycles", 26, 100000, 32);
+
+    Parameters parameters = read_parameters(folder, {ratio_of_rate(state.setting.rate)}, false);
+    std::vector<double> transistor;
+    if (arguments.has("--compare"))
+        transistor = read_response(arguments.text("--compare"));
+
+    Response response = step_from_state(parameters, state, phase_step, cycles);
+    print_response(response.error);
+    if (arguments.has("--compare"))
+        std::printf("model_error_pct = %.2f\n", 100 * response_difference(response.error, transistor, phase_step));
+    return 0;
+}
+
+int command_compare(const Arguments& arguments)
+{
+    const auto& files = arguments.positional(2);
+    double phase_step = arguments.number("--phase-step");
+    auto first = read_response(files[0]);
+    auto second = read_response(files[1]);
+    std::printf("model_error_pct = %.2f\n", 100 * response_difference(first, second, phase_step));
+    return 0;
+}
+
+int command_bench(const Arguments& arguments)
+{
+    std::string folder = arguments.positional(1)[0];
+    Parameters parameters = read_parameters(folder, {16, 18, 20}, false);
+    return run_logic_bench(parameters);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        if (argc < 2)
+            throw UsageError("no command given");
+        std::string command = argv[1];
+        if (command == "run")
+            return command_run(Arguments(argc, argv, {"--rate", "--step", "--size", "--cycles"}));
+        if (command == "blocks")
+            return command_blocks(Arguments(argc, argv, {}));
+        if (command == "step")
+            return command_step(Arguments(argc, argv, {"--phase-step", "--band", "--code", "--align", "--rate",
+                                                       "--width", "--shift", "--drop", "--cycles", "--compare"}));
+        if (command == "compare")
+            return command_compare(Arguments(argc, argv, {"--phase-step"}));
+        if (command == "bench")
+            return command_bench(Arguments(argc, argv, {}));
+        if (command == "-h" || command == "--help") {
+            std::fputs(usage_text, stdout);
+            return 0;
+        }
+        throw UsageError("unknown command '" + command + "'");
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "peglock-model: %s\n%s", error.what(), usage_text);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "peglock-model: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,488 @@
+// ---------------------------------------------------------------- model_test.cpp  known-answer tests of the loop model
+
+#include "loop.hpp"
+#include "parameters.hpp"
+#include "ring.hpp"
+#include "runs.hpp"
+
+#include <unistd.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+using namespace model;
+
+constexpr double ps = 1e-12;
+constexpr double period = 8e-9;
+
+struct Context {
+    std::string name;
+    std::string cases;
+    int failures = 0;
+};
+
+// ---------------------------------------------------------------- checks
+
+void check(Context& context, bool ok, const std::string& what)
+{
+    if (!ok) {
+        std::fprintf(stderr, "FAIL %s: %s\n", context.name.c_str(), what.c_str());
+        ++context.failures;
+    }
+}
+
+void check_near(Context& context, double value, double expected, double tolerance, const std::string& what)
+{
+    std::ostringstream text;
+    text.precision(12);
+    text << what << " = " << value << ", expected " << expected << " within " << tolerance;
+    check(context, std::fabs(value - expected) <= tolerance, text.str());
+}
+
+void check_throws(Context& context, const std::function<void()>& action, const std::string& fragment,
+                  const std::string& what)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        std::string message = error.what();
+        check(context, message.find(fragment) != std::string::npos,
+              what + ": message '" + message + "' lacks '" + fragment + "'");
+        return;
+    }
+    check(context, false, what + ": no error");
+}
+
+// ---------------------------------------------------------------- known parameters
+// Ring frequency 2.4 GHz at code 0 falling 4 MHz a code in band 0, and 2 MHz a code in band 1,
+// so K_I is exactly -4 MHz/(2 uA) and -1 MHz/uA.
+constexpr double dac_step = 2e-6;
+constexpr double dac_offset = 50e-6;
+
+Parameters known_parameters()
+{
+    std::array<std::vector<double>, RingTune::bands> frequency;
+    for (int band = 0; band < RingTune::bands; ++band)
+        for (int code : RingTune::codes)
+            frequency[band].push_back(2.4e9 - band * 0.1e9 - (band == 0 ? 4e6 : 2e6) * code);
+
+    Parameters parameters;
+    parameters.folder = "known";
+    parameters.tune = RingTune(frequency, dac_offset, dac_step);
+
+    Blocks& blocks = parameters.blocks;
+    blocks.dac_step = dac_step;
+    blocks.dac_offset = dac_offset;
+    blocks.dac_pole = 30e-9;
+    blocks.ctl_pole = 2e-9;
+    blocks.pump_up = {-100e-6, -200e-6, -300e-6, -400e-6};
+    blocks.pump_down = {100e-6, 150e-6, 300e-6, 400e-6};
+    for (int k = 0; k < 8; ++k)
+        blocks.divider_delay[k] = 100 * ps + 10 * ps * k;
+    for (int k = 0; k < 16; ++k)
+        blocks.pulse_delay[k] = 300 * ps + 5 * ps * k;
+    blocks.pulse_width = {100 * ps, 130 * ps, 160 * ps, 190 * ps};
+    blocks.pfd_reset = 150 * ps;
+    blocks.early_offset = 0;
+
+    // gamma = 0.1 + 0.05 * k at theta = k * pi / 4
+    std::vector<double> theta;
+    std::vector<double> gamma;
+    for (int k = 0; k < 8; ++k) {
+        theta.push_back(k * pi / 4);
+        gamma.push_back(0.1 + 0.05 * k);
+    }
+    for (int ratio : {16, 18, 20})
+        parameters.response[ratio] = PhaseResponse(theta, gamma, {});
+    return parameters;
+}
+
+// ---------------------------------------------------------------- logic held by the test
+class HeldLogic : public Logic {
+public:
+    LogicOutputs held;
+    void evaluate(const LogicInputs& inputs) override { last = inputs; }
+    LogicOutputs outputs() const override { return held; }
+    LogicInputs last;
+};
+
+struct Bench {
+    Parameters parameters = known_parameters();
+    HeldLogic* logic = nullptr;
+    std::unique_ptr<Loop> loop;
+
+    Bench(int band, int code, bool pump, bool inject, int align = 0)
+    {
+        auto held = std::make_unique<HeldLogic>();
+        held->held.band = band;
+        held->held.code = code;
+        held->held.pump_en = pump;
+        held->held.gain = 1;
+        held->held.inj_en = inject;
+        held->held.align = align;
+        held->held.rate = 2;
+        logic = held.get();
+        loop = std::make_unique<Loop>(parameters, std::move(held));
+        loop->preset(band, code, 20);
+    }
+};
+
+// ---------------------------------------------------------------- ring
+
+void free_running(Context& context)
+{
+    Parameters parameters = known_parameters();
+    Ring ring(parameters.tune, parameters.blocks);
+    ring.preset(0, 40);
+    double f = 2.4e9 - 4e6 * 40;
+    ring.advance(period);
+    check_near(context, ring.phase(), 2 * pi * f * period, 1e-9, "phase after one reference period");
+    check_near(context, ring.frequency(), f, 1e-3, "frequency");
+
+    Ring other(parameters.tune, parameters.blocks);
+    other.preset(1, 40);
+    other.advance(3 * period);
+    check_near(context, other.phase(), 2 * pi * (2.3e9 - 2e6 * 40) * 3 * period, 1e-9, "phase in band 1");
+}
+
+void crossing_time(Context& context)
+{
+    Parameters parameters = known_parameters();
+    Ring ring(parameters.tune, parameters.blocks);
+    ring.preset(0, 100);
+    double f = 2.4e9 - 4e6 * 100;
+    double dt = ring.time_to(2 * pi * 7, 10e-9);
+    check_near(context, dt, 7 / f, 1e-18, "time to the seventh crossing");
+    check(context, ring.time_to(2 * pi * 100, 10e-9) < 0, "a crossing beyond the limit is not reported");
+}
+
+// A pump pulse of width dt moves the phase by 2*pi*K_I*Icp*dt once both poles have settled
+void pump_pulse(Context& context)
+{
+    Parameters parameters = known_parameters();
+    Ring pumped(parameters.tune, parameters.blocks);
+    Ring idle(parameters.tune, parameters.blocks);
+    pumped.preset(0, 64);
+    idle.preset(0, 64);
+
+    double current = -300e-6;
+    double width = 200 * ps;
+    pumped.set_pump(current);
+    pumped.advance(width);
+    pumped.set_pump(0);
+    pumped.advance(100e-9 - width);
+    idle.advance(100e-9);
+
+    double gain = -4e6 / dac_step;
+    check_near(context, parameters.tune.gain(0, pumped.control_current()), gain, 1e-3, "K_I");
+    double expected = 2 * pi * gain * current * width;
+    check_near(context, pumped.phase() - idle.phase(), expected, 1e-6 * std::fabs(expected), "phase moved by the pump");
+    check(context, expected > 0, "a sinking pump current speeds the ring");
+}
+
+void dac_pole(Context& context)
+{
+    Parameters parameters = known_parameters();
+    Ring ring(parameters.tune, parameters.blocks);
+    ring.preset(0, 64);
+    ring.set_code(65);
+    ring.advance(30e-9);
+    double expected = dac_offset + 64 * dac_step + dac_step * (1 - std::exp(-1.0));
+    check_near(context, ring.dac_current(), expected, 1e-12, "DAC current one pole later");
+}
+
+// ---------------------------------------------------------------- phase response
+
+void gamma_points(Context& context)
+{
+    Parameters parameters = known_parameters();
+    const PhaseResponse& response = parameters.phase_response(20);
+    check_near(context, response.gamma(pi / 2), 0.2, 1e-12, "gamma at a point");
+    check_near(context, response.gamma(pi / 8), 0.125, 1e-12, "gamma between points");
+    check_near(context, response.gamma(7 * pi / 4 + pi / 8), 0.45 - 0.175, 1e-12, "gamma across the seam");
+    check_near(context, response.gamma(2 * pi + pi / 2), 0.2, 1e-12, "gamma a period on");
+    check_near(context, response.gamma(-pi / 2), 0.1 + 0.05 * 6, 1e-12, "gamma a period back");
+}
+
+// A pulse at a known theta moves the phase by exactly gamma(theta)
+void pulse_kick(Context& context)
+{
+    Bench injected(0, 40, false, true);
+    Bench free(0, 40, false, false);
+    for (Bench* bench : {&injected, &free}) {
+        bench->loop->start_reference(1e-9);
+        bench->loop->run_until(1.5e-9 + 300 * ps);
+    }
+    const auto& pulses = injected.loop->pulses();
+    check(context, pulses.size() == 1, "one pulse");
+    if (pulses.size() != 1)
+        return;
+    check_near(context, pulses[0].time, 1e-9 + 300 * ps, 1e-18, "pulse centre at the fine code's delay");
+
+    double f = 2.4e9 - 4e6 * 40;
+    double theta = std::fmod(2 * pi * f * pulses[0].time, 2 * pi);
+    check_near(context, pulses[0].theta, theta, 1e-9, "theta of the pulse");
+    double expected = known_parameters().phase_response(20).gamma(theta);
+    check_near(context, injected.loop->ring().phase() - free.loop->ring().phase(), expected, 1e-9, "phase moved");
+}
+
+// ---------------------------------------------------------------- divider, PFD and early flop
+
+void divider_delay(Context& context)
+{
+    for (int coarse : {1, 6}) {
+        Bench bench(0, 40, false, false, coarse << 4);
+        bench.loop->start_reference(1e-9);
+        bench.loop->run_until(30e-9);
+        double f = 2.4e9 - 4e6 * 40;
+        const auto& edges = bench.loop->divider_edges();
+        check(context, edges.size() >= 2, "divider edges");
+        if (edges.size() < 2)
+            return;
+        check_near(context, edges[0], 20 / f + (100 + 10 * coarse) * ps, 1e-15, "first divider edge");
+        check_near(context, edges[1] - edges[0], 20 / f, 1e-15, "divider period");
+    }
+}
+
+// With the divider late by d, up is on for d plus the reset delay and dn for the reset delay
+void pfd_charge(Context& context)
+{
+    for (double late : {120 * ps, -200 * ps}) {
+        Bench bench(0, 40, true, false);
+        bench.loop->preset(0, 40, 20);
+        double f = 2.4e9 - 4e6 * 40;
+        double first_divider = 20 / f + 100 * ps;
+        bench.loop->start_reference(first_divider - late);
+        bench.loop->run_until(first_divider + 2e-9);
+
+        const auto& edges = bench.loop->divider_edges();
+        check(context, edges.size() == 1, "one divider edge");
+        if (edges.empty())
+            return;
+        double measured_late = edges[0] - (first_divider - late);
+        double up = std::max(measured_late, 0.0) + 150 * ps;
+        double down = std::max(-measured_late, 0.0) + 150 * ps;
+        double expected = -200e-6 * up + 150e-6 * down;
+        check_near(context, bench.loop->ring().pump_charge(), expected, 1e-20,
+                   late > 0 ? "charge with the divider late" : "charge with the divider early");
+    }
+}
+
+// early is the divider high at the reference edge, seen by the logic two edges later
+void early_flop(Context& context)
+{
+    struct Case {
+        double lead;
+        double offset;
+        bool early;
+    };
+    for (Case item : {Case{50 * ps, 0, true}, Case{-50 * ps, 0, false}, Case{-20 * ps, 30 * ps, true},
+                      Case{20 * ps, -30 * ps, false}}) {
+        Parameters parameters = known_parameters();
+        parameters.blocks.early_offset = item.offset;
+        double f = 2.4e9 - 4e6 * 40;
+        auto held = std::make_unique<HeldLogic>();
+        held->held.band = 0;
+        held->held.code = 40;
+        held->held.rate = 2;
+        Loop loop(parameters, std::move(held), 20 / f);
+        loop.preset(0, 40, 20);
+        loop.start_reference(20 / f + 100 * ps + item.lead);
+        loop.run_until(6 * 20 / f);
+
+        const auto& records = loop.references();
+        check(context, records.size() >= 5, "five reference edges");
+        if (records.size() < 5)
+            return;
+        std::ostringstream what;
+        what << "lead " << item.lead / ps << " ps, offset " << item.offset / ps << " ps";
+        check(context, !records[0].early && !records[1].early, what.str() + ": nothing before two edges");
+        for (std::size_t k = 2; k < records.size(); ++k)
+            check(context, records[k].early == item.early, what.str() + ": early at edge " + std::to_string(k));
+    }
+}
+
+// ---------------------------------------------------------------- responses
+
+void edge_pairs(Context& context)
+{
+    std::vector<double> reference = {8e-9, 16e-9, 24e-9};
+    std::vector<double> divider = {7.99e-9, 16.03e-9, 23.5e-9, 27e-9};
+    auto errors = edge_errors(reference, divider, period);
+    check(context, errors.size() == 3, "three errors");
+    if (errors.size() == 3) {
+        check_near(context, errors[0], -10 * ps, 1e-16, "divider early");
+        check_near(context, errors[1], 30 * ps, 1e-16, "divider late");
+        check_near(context, errors[2], -500 * ps, 1e-16, "nearer of two edges");
+    }
+    check_throws(context, [] { edge_errors({8e-9}, {20e-9}, period); }, "no divider edge", "lone reference edge");
+}
+
+// Each response is taken against its own settled mean, so an offset between them does not count
+void response_compare(Context& context)
+{
+    std::vector<double> first(30, 5 * ps);
+    std::vector<double> second(30, -7 * ps);
+    first[3] += 12 * ps;
+    second[5] += 3 * ps;
+    check_near(context, response_difference(first, second, 30 * ps), 0.4, 1e-12, "first larger");
+    check_near(context, response_difference(second, first, 30 * ps), 0.4, 1e-12, "order swapped");
+    second[8] -= 15 * ps;
+    check_near(context, response_difference(first, second, -30 * ps), 0.5, 1e-12, "second larger, step negative");
+    check_throws(context, [&] { response_difference(first, std::vector<double>(20, 0), 30 * ps); }, "26",
+                 "short response");
+}
+
+void response_file(Context& context)
+{
+    auto folder = std::filesystem::temp_directory_path() / ("model_test_" + std::to_string(getpid()));
+    std::filesystem::create_directories(folder);
+    auto write = [&folder](const std::string& name, const std::string& text) {
+        std::ofstream(folder / name) << text;
+        return (folder / name).string();
+    };
+    auto values = read_response(write("good.txt", "# cycle error_ps\n0 1.5\n1 -2\n"));
+    check(context, values.size() == 2, "two cycles");
+    if (values.size() == 2)
+        check_near(context, values[1], -2 * ps, 1e-18, "second cycle");
+    check_throws(context, [&] { read_response(write("gap.txt", "0 1\n2 3\n")); }, "out of order", "gap");
+    check_throws(context, [&] { read_response(write("word.txt", "0 1x\n")); }, "not a number", "garbled");
+    check_throws(context, [&] { read_response((folder / "none.txt").string()); }, "cannot open", "missing file");
+    std::filesystem::remove_all(folder);
+}
+
+void slips(Context& context)
+{
+    std::vector<ReferenceRecord> records;
+    double phase = 0;
+    for (int k = 0; k < 40; ++k) {
+        if (k == 10)
+            phase += 2 * pi;
+        if (k == 30)
+            phase -= 2 * pi * 0.6;
+        records.push_back({k * period, phase, 0, 0, 0, 0, 0, 20, false, true, true, false});
+        phase += 2 * pi * 20 + 0.01;
+    }
+    check(context, count_slips(records, 0, period) == 1, "one slip ahead, a partial step back is none");
+    records[35].phase -= 2 * pi;
+    for (std::size_t k = 36; k < records.size(); ++k)
+        records[k].phase -= 2 * pi;
+    check(context, count_slips(records, 0, period) == 2, "a slip back counts as well");
+}
+
+// ---------------------------------------------------------------- parameter files
+
+struct Folder {
+    std::filesystem::path path;
+    explicit Folder(const std::string& source)
+        : path(std::filesystem::temp_directory_path() / ("model_files_" + std::to_string(getpid())))
+    {
+        std::filesystem::remove_all(path);
+        std::filesystem::copy(source, path);
+    }
+    ~Folder() { std::filesystem::remove_all(path); }
+
+    void replace(const std::string& file, const std::string& from, const std::string& to) const
+    {
+        std::ifstream in(path / file);
+        std::stringstream text;
+        text << in.rdbuf();
+        std::string content = text.str();
+        auto at = content.find(from);
+        if (at == std::string::npos)
+            throw std::runtime_error(file + " lacks '" + from + "'");
+        content.replace(at, from.size(), to);
+        std::ofstream(path / file) << content;
+    }
+};
+
+void files_read(Context& context)
+{
+    Parameters parameters = read_parameters(context.cases + "/tt", {16, 18, 20}, true);
+    check_near(context, parameters.blocks.pulse_delay[15], 410e-12, 1e-18, "pulse delay at fine code 15");
+    check_near(context, parameters.tune.frequency_at_code(0, 64), 3.13e9, 1e3, "band 0 at code 64");
+    check(context, parameters.phase_response(20).header().at("width") == "1", "width code from the header");
+}
+
+void files_garbled(Context& context)
+{
+    std::string source = context.cases + "/tt";
+    struct Case {
+        std::string file;
+        std::string from;
+        std::string to;
+        std::string message;
+    };
+    std::vector<Case> cases = {
+        {"blocks.txt", "dac_pole_s            = 32e-9", "dac_pole_s            = 32e-9x", "not a number"},
+        {"blocks.txt", "pfd_reset_s           = 183e-12", "", "pfd_reset_s is missing"},
+        {"blocks.txt", "early_offset_s        = 4e-12", "early_offset_s = 4e-12\nearly_offset_s = 4e-12", "twice"},
+        {"blocks.txt", "early_offset_s        = 4e-12", "early_offset = 4e-12", "missing"},
+        {"blocks.txt", "ctl_pole_s            = 3e-9", "ctl_pole_s 3e-9", "expected `name = value`"},
+        {"ring_tune.txt", "3 96 ", "3 97 ", "not one of the tuned codes"},
+        {"ring_tune.txt", "4 48 ", "8 48 ", "not 0 to 7"},
+        {"ring_tune.txt", "5 16 2.004097e+09", "5 16", "expected `band code freq_hz`"},
+        {"ring_tune.txt", "5 16 2.004097e+09", "5 16 nan", "not a number"},
+        {"gamma_20.txt", "0.392699 ", "0.100000 ", "not above the line before"},
+        {"gamma_20.txt", "0.392699 ", "7.000000 ", "outside [0, 2*pi)"},
+        {"gamma_18.txt", "0.392699 ", "0.392699 0.1 ", "expected `theta_rad gamma_rad`"},
+        {"drift.txt", "ring_per_vdd              = 0.039", "", "ring_per_vdd is missing"},
+    };
+    for (const Case& item : cases) {
+        Folder folder(source);
+        folder.replace(item.file, item.from, item.to);
+        check_throws(context, [&] { read_parameters(folder.path.string(), {16, 18, 20}, true); }, item.message,
+                     item.file + " with '" + item.to + "'");
+    }
+    check_throws(context, [&] { read_parameters(source + "/nokit", {20}, false); }, "cannot open", "missing folder");
+    {
+        Folder folder(source);
+        std::filesystem::remove(folder.path / "gamma_18.txt");
+        check_throws(context, [&] { read_parameters(folder.path.string(), {16, 18, 20}, false); }, "gamma_18.txt",
+                     "missing phase response");
+    }
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    const std::map<std::string, void (*)(Context&)> cases = {
+        {"free_running", free_running},
+        {"crossing_time", crossing_time},
+        {"pump_pulse", pump_pulse},
+        {"dac_pole", dac_pole},
+        {"gamma_points", gamma_points},
+        {"pulse_kick", pulse_kick},
+        {"divider_delay", divider_delay},
+        {"pfd_charge", pfd_charge},
+        {"early_flop", early_flop},
+        {"edge_pairs", edge_pairs},
+        {"response_compare", response_compare},
+        {"response_file", response_file},
+        {"slips", slips},
+        {"files_read", files_read},
+        {"files_garbled", files_garbled},
+    };
+    if (argc < 3 || !cases.count(argv[1])) {
+        std::fprintf(stderr, "usage: model_test CASE CASES_FOLDER\n");
+        return 2;
+    }
+    Context context{argv[1], argv[2]};
+    try {
+        cases.at(argv[1])(context);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "FAIL %s: %s\n", argv[1], error.what());
+        return 1;
+    }
+    return context.failures == 0 ? 0 : 1;
+}
