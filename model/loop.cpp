@@ -231,6 +231,10 @@ void Loop::handle(const Event& event)
             divider_rises_.pop_front();
         inputs_.div = true;
         evaluate();
+        if (divider_shift_ != 0) {
+            divider_count_ = ((divider_count_ - divider_shift_) % ratio_ + ratio_) % ratio_;
+            divider_shift_ = 0;
+        }
         if (!resetting_) {
             down_ = true;
             if (up_) {

@@ -56,6 +56,9 @@ public:
     void set_environment(std::function<Environment(double)> environment);
     void set_frequency_offset(double relative) { frequency_offset_ = relative; }
 
+    // Moves the divider's count by whole ring cycles after its next rising edge, positive for later edges
+    void shift_divider(int cycles) { divider_shift_ = cycles; }
+
     // ---------------------------------------------------------------- running
     void run_until(double time);
     bool run_until(const std::function<bool()>& done, double limit);
@@ -123,6 +126,7 @@ private:
     std::int64_t milestone_ = 1;
     int ratio_ = 20;
     int divider_count_ = 0;
+    int divider_shift_ = 0;
     std::deque<double> divider_rises_;
     std::deque<double> divider_falls_;
 

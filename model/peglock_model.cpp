@@ -236,6 +236,51 @@ int command_compare(const Arguments& arguments)
     return 0;
 }
 
+// ---------------------------------------------------------------- trace
+
+int command_trace(const Arguments& arguments)
+{
+    std::string folder = arguments.positional(1)[0];
+    int rate = rate_code(arguments.text("--rate"));
+    double duration = arguments.number("--time") * 1e-6;
+    double every = arguments.has("--every") ? arguments.number("--every") * 1e-6 : 0.25e-6;
+    Parameters parameters = read_parameters(folder, {ratio_of_rate(rate)}, false);
+    std::vector<RegisterWrite> writes;
+    if (arguments.has("--write")) {
+        std::string text = arguments.text("--write");
+        auto equals = text.find('=');
+        char* end = nullptr;
+        unsigned long address = std::strtoul(text.substr(0, equals).c_str(), &end, 0);
+        unsigned long data = equals == std::string::npos ? 0 : std::strtoul(text.substr(equals + 1).c_str(), &end, 0);
+        if (equals == std::string::npos || *end != '\0' || address > 255)
+            throw UsageError("--write takes ADDRESS=DATA");
+        writes.push_back({static_cast<std::uint8_t>(address), static_cast<std::uint32_t>(data)});
+    }
+    auto loop = make_chip_loop(parameters);
+    release_reset(*loop, rate, writes);
+    double release = loop->time();
+
+    std::printf("# time_us state band code align pump inj lock failure control_ua frequency_mhz error_ps\n");
+    while (loop->time() < release + duration) {
+        loop->run_until(loop->time() + every);
+        Status status = read_status(*loop);
+        const auto& records = loop->references();
+        double error = 0;
+        if (!records.empty() && !loop->divider_edges().empty()) {
+            try {
+                error = edge_errors({records.back().time}, loop->divider_edges(), loop->reference_period())[0];
+            } catch (const Error&) {
+                error = std::nan("");
+            }
+        }
+        const LogicOutputs& out = loop->outputs();
+        std::printf("%8.3f %d %d %3d %3d %d %d %d %d %8.2f %9.3f %8.1f\n", (loop->time() - release) * 1e6,
+                    status.state, out.band, out.code, out.align, out.pump_en, out.inj_en, out.lock, status.failure,
+                    loop->ring().control_current() * 1e6, loop->ring().frequency() * 1e-6, error * 1e12);
+    }
+    return 0;
+}
+
 int command_bench(const Arguments& arguments)
 {
     std::string folder = arguments.positional(1)[0];
@@ -260,6 +305,8 @@ int main(int argc, char** argv)
                                                        "--width", "--shift", "--drop", "--cycles", "--compare"}));
         if (command == "compare")
             return command_compare(Arguments(argc, argv, {"--phase-step"}));
+        if (command == "trace")
+            return command_trace(Arguments(argc, argv, {"--rate", "--time", "--every", "--write"}));
         if (command == "bench")
             return command_bench(Arguments(argc, argv, {}));
         if (command == "-h" || command == "--help") {

@@ -12,7 +12,10 @@ namespace model {
 namespace {
 
 // ---------------------------------------------------------------- register map
-constexpr std::uint8_t rate_register = 0x00;
+constexpr std::uint8_t control_register = 0x00;
+constexpr std::uint8_t status_register  = 0x10;
+constexpr std::uint32_t injection_bit   = 1u << 4;
+constexpr std::uint32_t default_width   = 1u << 8;
 
 // ---------------------------------------------------------------- supplies
 // The specification's nominal supplies, each within 5% either way
@@ -48,18 +51,32 @@ std::unique_ptr<Loop> make_chip_loop(const Parameters& parameters)
     return loop;
 }
 
-ColdStart cold_start(Loop& loop, int rate, double limit)
+Status read_status(Loop& loop)
 {
-    ColdStart start;
+    std::uint32_t word = loop.read(status_register);
+    return {(word & 1) != 0,         (word >> 1 & 1) != 0,           (word >> 2 & 1) != 0,
+            (word >> 3 & 1) != 0,    static_cast<int>(word >> 4 & 7), static_cast<int>(word >> 8 & 7),
+            static_cast<int>(word >> 16 & 127), static_cast<int>(word >> 24 & 127)};
+}
+
+void release_reset(Loop& loop, int rate, const std::vector<RegisterWrite>& writes)
+{
     loop.start_reference(reference_first);
     loop.run_until(bus_release);
     loop.set_bus_reset(false);
-    loop.write(rate_register, static_cast<std::uint32_t>(rate));
+    loop.write(control_register, default_width | injection_bit | static_cast<std::uint32_t>(rate));
+    for (const RegisterWrite& write : writes)
+        loop.write(write.address, write.data);
     loop.run_until(std::max(chip_release, loop.time() + 20e-9));
-
-    start.release = loop.time();
-    std::size_t first = loop.references().size();
     loop.set_reset(false);
+}
+
+ColdStart cold_start(Loop& loop, int rate, double limit, const std::vector<RegisterWrite>& writes)
+{
+    ColdStart start;
+    std::size_t first = loop.references().size();
+    release_reset(loop, rate, writes);
+    start.release = loop.time();
     start.locked = loop.run_until([&loop] { return loop.outputs().lock; }, start.release + limit);
     start.lock_time = loop.time() - start.release;
     start.injection = loop.outputs().inj_en;
@@ -122,7 +139,15 @@ Response step_from_state(const Parameters& parameters, const TransistorState& st
     loop.preset(setting.band, setting.code, ratio);
     loop.start_reference(reference_first);
 
+    // The transistor run places its reference so that the divider edge lands near it, so the
+    // divider's count is moved by whole ring cycles once the pulses hold the ring
     double period = loop.reference_period();
+    loop.run_until(reference_first + (state.settle_cycles / 2 - 0.5) * period);
+    {
+        const auto& early = loop.references();
+        auto errors = edge_errors(times_from(early, early.size() - 1), loop.divider_edges(), period);
+        loop.shift_divider(static_cast<int>(std::lround(-errors.back() * loop.ring().frequency())));
+    }
     loop.run_until(reference_first + (state.settle_cycles - 0.5) * period);
 
     // The integral path stays in reset while the pulses lock the ring, so the code is the preset's

@@ -12,6 +12,11 @@
 namespace model {
 
 // ---------------------------------------------------------------- cold start
+struct RegisterWrite {
+    std::uint8_t address;
+    std::uint32_t data;
+};
+
 struct ColdStart {
     bool locked = false;
     double release = 0;         // reset released, s
@@ -25,7 +30,21 @@ struct ColdStart {
 
 // Chip logic from power-on reset at one rate code, until the lock flag or the limit
 std::unique_ptr<Loop> make_chip_loop(const Parameters& parameters);
-ColdStart cold_start(Loop& loop, int rate, double limit);
+ColdStart cold_start(Loop& loop, int rate, double limit, const std::vector<RegisterWrite>& writes = {});
+
+// Chip status word and its fields
+struct Status {
+    bool lock;
+    bool lock_lost;
+    bool reference_lost;
+    bool failure;
+    int state;
+    int band;
+    int code;
+    int align;
+};
+Status read_status(Loop& loop);
+void release_reset(Loop& loop, int rate, const std::vector<RegisterWrite>& writes = {});
 
 // Loop bandwidth with the pump alone, from the pump current and the ring gain at the pump-lock point
 double pump_bandwidth(const Parameters& parameters, const ColdStart& start, int ratio);
