@@ -85,6 +85,15 @@ RingTune::RingTune(std::array<std::vector<double>, bands> frequency, double offs
 {
 }
 
+RingTune RingTune::scaled(double factor) const
+{
+    auto frequency = frequency_;
+    for (auto& row : frequency)
+        for (double& f : row)
+            f *= factor;
+    return RingTune(frequency, offset_, step_);
+}
+
 std::size_t RingTune::segment(double current) const
 {
     double code = (current - offset_) / step_;

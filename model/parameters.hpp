@@ -33,6 +33,9 @@ public:
     double gain(int band, double current) const;
 
     double current(double code) const { return offset_ + step_ * code; }
+
+    // The same tune with every frequency multiplied by factor
+    RingTune scaled(double factor) const;
     double frequency_at_code(int band, double code) const { return frequency(band, current(code)); }
 
 private:

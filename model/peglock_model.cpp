@@ -245,6 +245,8 @@ int command_trace(const Arguments& arguments)
     double duration = arguments.number("--time") * 1e-6;
     double every = arguments.has("--every") ? arguments.number("--every") * 1e-6 : 0.25e-6;
     Parameters parameters = read_parameters(folder, {ratio_of_rate(rate)}, false);
+    if (arguments.has("--scale"))
+        parameters.tune = parameters.tune.scaled(arguments.number("--scale"));
     std::vector<RegisterWrite> writes;
     if (arguments.has("--write")) {
         std::string text = arguments.text("--write");
@@ -306,7 +308,7 @@ int main(int argc, char** argv)
         if (command == "compare")
             return command_compare(Arguments(argc, argv, {"--phase-step"}));
         if (command == "trace")
-            return command_trace(Arguments(argc, argv, {"--rate", "--time", "--every", "--write"}));
+            return command_trace(Arguments(argc, argv, {"--rate", "--time", "--every", "--write", "--scale"}));
         if (command == "bench")
             return command_bench(Arguments(argc, argv, {}));
         if (command == "-h" || command == "--help") {

@@ -30,6 +30,9 @@ constexpr double reference_first = 3e-9;
 constexpr double bus_release     = 40e-9;
 constexpr double chip_release    = 200e-9;
 
+// The pulses alone must hold the divider edge this still before the transistor run's step
+constexpr double lock_spread     = 1e-12;
+
 std::vector<double> times_from(const std::vector<ReferenceRecord>& records, std::size_t from)
 {
     std::vector<double> times;
@@ -154,7 +157,7 @@ Response step_from_state(const Parameters& parameters, const TransistorState& st
     const auto& records = loop.references();
     auto settled = edge_errors(times_from(records, records.size() - 16), loop.divider_edges(), period);
     auto [low, high] = std::minmax_element(settled.begin(), settled.end());
-    if (*high - *low > 0.1 * std::fabs(phase_step))
+    if (*high - *low > lock_spread)
         throw Error("the pulses did not lock the ring at band " + std::to_string(setting.band) + ", code " +
                     std::to_string(setting.code) + ", align " + std::to_string(setting.align) + ": " +
                     std::to_string((*high - *low) * 1e12) + " ps pp over the last 16 cycles");

@@ -5,9 +5,12 @@
 #include "ring.hpp"
 #include "runs.hpp"
 
+#include <sys/wait.h>
 #include <unistd.h>
 
+#include <array>
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -27,6 +30,7 @@ constexpr double period = 8e-9;
 struct Context {
     std::string name;
     std::string cases;
+    std::string tool;
     int failures = 0;
 };
 
@@ -452,6 +456,114 @@ void files_garbled(Context& context)
     }
 }
 
+// ---------------------------------------------------------------- command line
+
+struct Run {
+    int status = -1;
+    std::string out;
+    std::string err;
+};
+
+Run run_tool(const Context& context, const std::string& arguments)
+{
+    auto base = std::filesystem::temp_directory_path() / ("model_run_" + std::to_string(getpid()));
+    std::string command = context.tool + " " + arguments + " > " + base.string() + ".out 2> " + base.string() + ".err";
+    int status = std::system(command.c_str());
+    Run run;
+    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    std::ifstream out(base.string() + ".out");
+    std::ifstream err(base.string() + ".err");
+    std::stringstream out_text;
+    std::stringstream err_text;
+    out_text << out.rdbuf();
+    err_text << err.rdbuf();
+    run.out = out_text.str();
+    run.err = err_text.str();
+    std::filesystem::remove(base.string() + ".out");
+    std::filesystem::remove(base.string() + ".err");
+    return run;
+}
+
+void command_errors(Context& context)
+{
+    std::string folder = context.cases + "/tt";
+    struct Case {
+        std::string arguments;
+        int status;
+        std::string message;
+    };
+    std::vector<Case> cases = {
+        {"", 2, "no command given"},
+        {"fly " + folder, 2, "unknown command"},
+        {"run " + folder + " --rate 3G --step phase", 2, "rate '3G'"},
+        {"run " + folder + " --rate 2.5G --step sideways", 2, "phase or frequency"},
+        {"run " + folder + "/nokit --rate 2.5G --step phase", 1, "cannot open"},
+        {"step " + folder + " --phase-step 30e-12 --code 86 --align 8", 2, "--band is required"},
+        {"step " + folder + " --phase-step 30e-12 --band 9 --code 86 --align 8", 2, "--band must be"},
+        {"step " + folder + " --phase-step 3o-12 --band 2 --code 86 --align 8", 2, "not a number"},
+        {"blocks " + folder + "/nokit", 1, "cannot open"},
+        {"compare " + folder + "/none.txt " + folder + "/none.txt --phase-step 30e-12", 1, "cannot open"},
+    };
+    for (const Case& item : cases) {
+        Run run = run_tool(context, item.arguments);
+        check(context, run.status == item.status,
+              "'" + item.arguments + "' exits " + std::to_string(run.status) + ", expected " + std::to_string(item.status));
+        check(context, run.err.find(item.message) != std::string::npos,
+              "'" + item.arguments + "' says '" + run.err + "', expected '" + item.message + "'");
+    }
+}
+
+void command_compare(Context& context)
+{
+    auto folder = std::filesystem::temp_directory_path() / ("model_compare_" + std::to_string(getpid()));
+    std::filesystem::create_directories(folder);
+    std::ofstream model_file(folder / "model.txt");
+    std::ofstream transistor_file(folder / "transistor.txt");
+    for (int k = 0; k < 30; ++k) {
+        model_file << k << " " << (k == 2 ? 17.0 : 5.0) << "\n";
+        transistor_file << k << " " << (k == 2 ? -4.0 : -7.0) << "\n";
+    }
+    model_file.close();
+    transistor_file.close();
+    Run run = run_tool(context, "compare " + (folder / "model.txt").string() + " " + (folder / "transistor.txt").string() +
+                                    " --phase-step 30e-12");
+    std::filesystem::remove_all(folder);
+    check(context, run.status == 0, "compare exits " + std::to_string(run.status) + ": " + run.err);
+    check(context, run.out.find("model_error_pct = 30.00") != std::string::npos, "compare prints '" + run.out + "'");
+}
+
+std::vector<double> response_of(Context& context, const std::string& step)
+{
+    Run run = run_tool(context, "step " + context.cases + "/tt --phase-step " + step +
+                                    " --band 2 --code 86 --align 88 --cycles 40");
+    check(context, run.status == 0, "step exits " + std::to_string(run.status) + ": " + run.err);
+    std::vector<double> errors;
+    std::istringstream lines(run.out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream fields(line);
+        int cycle = 0;
+        double error = 0;
+        fields >> cycle >> error;
+        errors.push_back(error);
+    }
+    check(context, errors.size() == 40, std::to_string(errors.size()) + " cycles printed");
+    errors.resize(40);
+    return errors;
+}
+
+// A later reference lowers the first error by exactly the step, and the pulses then pull the ring after it
+void command_step(Context& context)
+{
+    auto stepped = response_of(context, "30e-12");
+    auto still = response_of(context, "0");
+    check_near(context, stepped[0] - still[0], -30, 0.01, "first error against the run without a step, ps");
+    check(context, stepped[20] - still[20] < -2 && stepped[20] - still[20] > -25,
+          "difference 20 cycles on is " + std::to_string(stepped[20] - still[20]) + " ps");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -472,12 +584,15 @@ int main(int argc, char** argv)
         {"slips", slips},
         {"files_read", files_read},
         {"files_garbled", files_garbled},
+        {"command_errors", command_errors},
+        {"command_compare", command_compare},
+        {"command_step", command_step},
     };
-    if (argc < 3 || !cases.count(argv[1])) {
-        std::fprintf(stderr, "usage: model_test CASE CASES_FOLDER\n");
+    if (argc < 4 || !cases.count(argv[1])) {
+        std::fprintf(stderr, "usage: model_test CASE CASES_FOLDER TOOL\n");
         return 2;
     }
-    Context context{argv[1], argv[2]};
+    Context context{argv[1], argv[2], argv[3]};
     try {
         cases.at(argv[1])(context);
     } catch (const std::exception& error) {
