@@ -12,9 +12,14 @@ Loop::Loop(const Parameters& parameters, std::unique_ptr<Logic> logic, double re
     : parameters_(&parameters), logic_(std::move(logic)), ring_(parameters.tune, parameters.blocks),
       period_(reference_period)
 {
+    // Both resets fall once at time zero, since an asynchronous reset acts on its edge
+    inputs_.reset_n = true;
+    inputs_.presetn = true;
+    evaluate();
     inputs_.reset_n = false;
     inputs_.presetn = false;
     evaluate();
+    lock_changes_.clear();
     schedule(0.5 * pclk_period_, Kind::pclk_rise);
 }
 

@@ -183,6 +183,7 @@ int command_blocks(const Arguments& arguments)
     }
 
     int losses = 0;
+    bool drift_ran = true;
     for (int rate = 0; rate < 3; ++rate) {
         for (bool rising : {true, false}) {
             DriftResult drift = drift_run(parameters, rate, rising, 100e-6);
@@ -190,11 +191,13 @@ int command_blocks(const Arguments& arguments)
                 std::fprintf(stderr, "ratio %d: no lock before the %s drift sweep\n", ratio_of_rate(rate),
                              rising ? "rising" : "falling");
                 failed = true;
+                drift_ran = false;
             }
             losses += drift.slips + drift.drops;
         }
     }
-    std::printf("drift_losses = %d\n", losses);
+    if (drift_ran)
+        std::printf("drift_losses = %d\n", losses);
     return failed ? 1 : 0;
 }
 
@@ -262,23 +265,26 @@ int command_trace(const Arguments& arguments)
     release_reset(*loop, rate, writes);
     double release = loop->time();
 
-    std::printf("# time_us state band code align pump inj lock failure control_ua frequency_mhz error_ps\n");
+    std::printf("# time_us state band code align pump inj lock failure lost control_ua frequency_mhz error_ps\n");
     while (loop->time() < release + duration) {
         loop->run_until(loop->time() + every);
         Status status = read_status(*loop);
         const auto& records = loop->references();
         double error = 0;
-        if (!records.empty() && !loop->divider_edges().empty()) {
+        // the edge before the last, whose divider edge has surely come
+        if (records.size() > 1 && !loop->divider_edges().empty()) {
             try {
-                error = edge_errors({records.back().time}, loop->divider_edges(), loop->reference_period())[0];
+                error = edge_errors({records[records.size() - 2].time}, loop->divider_edges(),
+                                    loop->reference_period())[0];
             } catch (const Error&) {
                 error = std::nan("");
             }
         }
         const LogicOutputs& out = loop->outputs();
-        std::printf("%8.3f %d %d %3d %3d %d %d %d %d %8.2f %9.3f %8.1f\n", (loop->time() - release) * 1e6,
+        std::printf("%8.3f %d %d %3d %3d %d %d %d %d %d %8.2f %9.3f %8.1f\n", (loop->time() - release) * 1e6,
                     status.state, out.band, out.code, out.align, out.pump_en, out.inj_en, out.lock, status.failure,
-                    loop->ring().control_current() * 1e6, loop->ring().frequency() * 1e-6, error * 1e12);
+                    status.reference_lost, loop->ring().control_current() * 1e6, loop->ring().frequency() * 1e-6,
+                    error * 1e12);
     }
     return 0;
 }

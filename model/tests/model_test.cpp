@@ -315,6 +315,40 @@ void early_flop(Context& context)
     }
 }
 
+// Temperature and supplies scale the ring's frequency and move the pulse by the measured slopes
+void drift_slopes(Context& context)
+{
+    Bench hot(0, 40, false, true);
+    Bench nominal(0, 40, false, true);
+    Drift drift;
+    drift.temperature = 27;
+    drift.vdd = 1.8;
+    drift.vdig = 1.2;
+    drift.ring_per_kelvin = -170e-6;
+    drift.ring_per_vdd = 0.04;
+    drift.ring_per_vdig = 0.01;
+    drift.pulse_per_kelvin = 0.1 * ps;
+    drift.pulse_per_vdd = -100 * ps;
+    drift.pulse_per_vdig = -50 * ps;
+    hot.parameters.drift = drift;
+    nominal.parameters.drift = drift;
+    hot.loop->set_environment([](double) { return Environment{127, 1.9, 1.1}; });
+    nominal.loop->set_environment([](double) { return Environment{27, 1.8, 1.2}; });
+
+    for (Bench* bench : {&hot, &nominal}) {
+        bench->loop->start_reference(1e-9);
+        bench->loop->run_until(1e-9 + 600 * ps);
+    }
+    double scale = 1 - 170e-6 * 100 + 0.04 * 0.1 - 0.01 * 0.1;
+    check_near(context, hot.loop->ring().frequency() / nominal.loop->ring().frequency(), scale, 1e-12,
+               "frequency ratio hot against nominal");
+    double shift = 0.1 * ps * 100 - 100 * ps * 0.1 + 50 * ps * 0.1;
+    check(context, hot.loop->pulses().size() == 1 && nominal.loop->pulses().size() == 1, "one pulse each");
+    if (hot.loop->pulses().size() == 1 && nominal.loop->pulses().size() == 1)
+        check_near(context, hot.loop->pulses()[0].time - nominal.loop->pulses()[0].time, shift, 1e-18,
+                   "pulse moved by the slopes");
+}
+
 // ---------------------------------------------------------------- responses
 
 void edge_pairs(Context& context)
@@ -578,6 +612,7 @@ int main(int argc, char** argv)
         {"divider_delay", divider_delay},
         {"pfd_charge", pfd_charge},
         {"early_flop", early_flop},
+        {"drift_slopes", drift_slopes},
         {"edge_pairs", edge_pairs},
         {"response_compare", response_compare},
         {"response_file", response_file},
