@@ -29,7 +29,7 @@ constexpr double reference_rate = 125e6;
 constexpr double control_word   = (1u << 8) | (1u << 4);
 
 // ---------------------------------------------------------------- known misses
-// Cases that fail on the logic as it stands, each with its cause; they are printed and not counted
+// Cases that fail on the logic as it stands, with their causes. They are printed and not counted.
 const std::string pump_hunts =
     "pump lock hunts about 120 ps with a 45-cycle period at the reset integral step (1/4 code a cycle), "
     "so every 16-cycle balance window saturates, no count window is good and PUMP times out into SEARCH";

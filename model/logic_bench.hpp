@@ -6,7 +6,7 @@
 
 namespace model {
 
-// Runs every case, prints `failures = N` and the known misses; the exit status is 0 when it ran
+// Runs every case and prints `failures = N` and the known misses. It returns 0 once every case has run.
 int run_logic_bench(const Parameters& parameters);
 
 }  // namespace model

@@ -113,7 +113,7 @@ PhaseResponse read_phase_response(const std::string& path);
 Blocks read_blocks(const std::string& path);
 Drift read_drift(const std::string& path);
 
-// Folder as a bench writes it; the phase responses of the listed ratios and drift.txt if asked
+// Folder as a bench writes it, with the phase responses of the listed ratios and drift.txt if asked
 Parameters read_parameters(const std::string& folder, const std::vector<int>& ratios, bool need_drift);
 
 int ratio_of_rate(int rate);

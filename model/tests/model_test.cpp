@@ -67,8 +67,8 @@ void check_throws(Context& context, const std::function<void()>& action, const s
 }
 
 // ---------------------------------------------------------------- known parameters
-// Ring frequency 2.4 GHz at code 0 falling 4 MHz a code in band 0, and 2 MHz a code in band 1,
-// so K_I is exactly -4 MHz/(2 uA) and -1 MHz/uA.
+// Ring frequency 2.4 GHz at code 0 in band 0, falling 4 MHz a code there and 2 MHz a code in the other bands,
+// so K_I is exactly -2 MHz/uA in band 0 and -1 MHz/uA elsewhere.
 constexpr double dac_step = 2e-6;
 constexpr double dac_offset = 50e-6;
 
@@ -313,6 +313,33 @@ void early_flop(Context& context)
         for (std::size_t k = 2; k < records.size(); ++k)
             check(context, records[k].early == item.early, what.str() + ": early at edge " + std::to_string(k));
     }
+}
+
+// With the reference a little slow for the ring, the pulses hold it where gamma makes up the difference,
+// on the falling branch of the response: gamma = 2*pi*(N - f*T)
+void injection_lock(Context& context)
+{
+    Parameters parameters = known_parameters();
+    double f = 2.4e9 - 4e6 * 40;
+    double gamma = 0.3;
+    double reference = (20 - gamma / (2 * pi)) / f;
+    auto held = std::make_unique<HeldLogic>();
+    held->held.band = 0;
+    held->held.code = 40;
+    held->held.inj_en = true;
+    held->held.rate = 2;
+    Loop loop(parameters, std::move(held), reference);
+    loop.preset(0, 40, 20);
+    loop.start_reference(1e-9);
+    loop.run_until(1e-9 + 600 * reference);
+
+    const auto& pulses = loop.pulses();
+    check(context, pulses.size() >= 500, "pulses");
+    if (pulses.size() < 500)
+        return;
+    double theta = 7 * pi / 4 + (0.45 - gamma) / 0.35 * pi / 4;
+    check_near(context, pulses.back().gamma, gamma, 1e-9, "gamma of the last pulse");
+    check_near(context, pulses.back().theta, theta, 1e-7, "theta of the last pulse");
 }
 
 // Temperature and supplies scale the ring's frequency and move the pulse by the measured slopes
@@ -612,6 +639,7 @@ int main(int argc, char** argv)
         {"divider_delay", divider_delay},
         {"pfd_charge", pfd_charge},
         {"early_flop", early_flop},
+        {"injection_lock", injection_lock},
         {"drift_slopes", drift_slopes},
         {"edge_pairs", edge_pairs},
         {"response_compare", response_compare},
