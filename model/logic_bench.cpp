@@ -259,20 +259,25 @@ void rail_case(Case& test, const Parameters& parameters)
     loop->run_until(loop->time() + 1e-6);
     int band = loop->outputs().band;
 
-    // The ring runs 15% fast, beyond what the DAC of this band can pull back
-    loop->set_frequency_offset(0.15);
+    // The ring speeds up by 0.05% a microsecond, slower than tracking can follow, until the
+    // code rails and the sequencer leaves tracking
     double moved = loop->time();
-    auto samples = watch(*loop, moved + 10e-6, 50e-9);
+    double offset = 0;
     bool railed = false;
     bool searched = false;
-    for (const Sample& sample : samples) {
-        railed = railed || sample.outputs.code == 127 || sample.outputs.code == 0;
-        searched = searched || (sample.status.state == state_search && !sample.outputs.inj_en);
+    while (!searched && loop->time() < moved + 150e-6) {
+        offset += 0.0005;
+        loop->set_frequency_offset(offset);
+        for (const Sample& sample : watch(*loop, loop->time() + 1e-6)) {
+            railed = railed || sample.outputs.code == 127 || sample.outputs.code == 0;
+            searched = searched || (railed && sample.status.state == state_search && !sample.outputs.inj_en);
+        }
     }
     test.check(railed, "code never reached a rail");
     test.check(searched, "no band search with injection off after the rail");
 
-    bool relocked = loop->run_until([&loop] { return loop->outputs().lock; }, moved + run_limit);
+    double left = loop->time();
+    bool relocked = loop->run_until([&loop] { return loop->outputs().lock; }, left + run_limit);
     test.check(relocked, "no lock flag within 40 us of the rail");
     test.check(loop->outputs().band != band, "band unchanged after the rail");
 }
