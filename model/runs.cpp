@@ -97,13 +97,15 @@ ColdStart cold_start(Loop& loop, int rate, double limit, const std::vector<Regis
 }
 
 // A pump pulse of width dt moves the divider edge by K_I*Icp*dt*T_ref/N, so the loop corrects
-// g = K_I*Icp*T_ref/N of its error a cycle, a bandwidth of K_I*Icp/(2*pi*N).
+// g = K_I*Icp*T_ref/N of its error a cycle, a bandwidth of K_I*Icp/(2*pi*N). Icp is the mean of
+// the up current and the reversed dn current, so a pump with swapped directions gives a negative figure.
 double pump_bandwidth(const Parameters& parameters, const ColdStart& start, int ratio)
 {
     if (!start.pump_seen)
         throw Error("no reference cycle ran with the pump on and injection off");
     double gain = parameters.tune.gain(start.pump_band, start.pump_control);
-    double pump = parameters.blocks.pump_up[start.pump_gain & 3];
+    int code = start.pump_gain & 3;
+    double pump = 0.5 * (parameters.blocks.pump_up[code] - parameters.blocks.pump_down[code]);
     return gain * pump / (2 * pi * ratio);
 }
 

@@ -376,6 +376,28 @@ void drift_slopes(Context& context)
                    "pulse moved by the slopes");
 }
 
+void bandwidth(Context& context)
+{
+    Parameters parameters = known_parameters();
+    ColdStart start;
+    start.pump_seen = true;
+    start.pump_band = 0;
+    start.pump_gain = 1;
+    start.pump_control = parameters.tune.current(40);
+    double expected = 2e12 * 175e-6 / (2 * pi * 20);
+    check_near(context, pump_bandwidth(parameters, start, 20), expected, 1e-3, "bandwidth at gain 1");
+
+    start.pump_band = 1;
+    check_near(context, pump_bandwidth(parameters, start, 16), 1e12 * 175e-6 / (2 * pi * 16), 1e-3, "band 1, N 16");
+
+    std::swap(parameters.blocks.pump_up, parameters.blocks.pump_down);
+    start.pump_band = 0;
+    check(context, pump_bandwidth(parameters, start, 20) < 0, "a pump with up and dn swapped gives a negative bandwidth");
+
+    start.pump_seen = false;
+    check_throws(context, [&] { pump_bandwidth(parameters, start, 20); }, "no reference cycle", "no pump-lock cycle");
+}
+
 // ---------------------------------------------------------------- responses
 
 void edge_pairs(Context& context)
@@ -641,6 +663,7 @@ int main(int argc, char** argv)
         {"early_flop", early_flop},
         {"injection_lock", injection_lock},
         {"drift_slopes", drift_slopes},
+        {"bandwidth", bandwidth},
         {"edge_pairs", edge_pairs},
         {"response_compare", response_compare},
         {"response_file", response_file},
