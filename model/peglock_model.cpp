@@ -26,6 +26,8 @@ const char* const usage_text =
     "                          [--shift K] [--drop K] [--cycles N] [--compare FILE]\n"
     "       peglock-model compare MODEL_FILE TRANSISTOR_FILE --phase-step S\n"
     "       peglock-model bench DIR\n"
+    "       peglock-model trace DIR --rate 2.0G|2.25G|2.5G --time US [--every US] [--write ADDRESS=DATA]\n"
+    "                           [--scale X]\n"
     "\n"
     "DIR holds ring_tune.txt, gamma_16.txt, gamma_18.txt, gamma_20.txt, blocks.txt and drift.txt\n"
     "as the block benches write them. A phase step is in s, positive when the reference is later;\n"
