@@ -138,7 +138,8 @@ void cold_start_case(Case& test, const Parameters& parameters, int rate)
     std::size_t from = loop->references().size();
     loop->run_until(loop->time() + 4e-6);
     test.check(loop->outputs().lock, "lock flag dropped within 4 us");
-    test.check(count_slips(loop->references(), from, loop->reference_period()) == 0, "cycle slips after lock");
+    const auto& records = loop->references();
+    test.check(count_slips(records, from, records.size(), loop->reference_period()) == 0, "cycle slips after lock");
     double cycles = cycles_per_reference(*loop, 64);
     test.check(std::fabs(cycles - ratio) < 1e-3, format("ring cycles per reference cycle %.4f", cycles));
 }
@@ -180,7 +181,7 @@ void handover_case(Case& test, const Parameters& parameters)
     while (both > 0 && records[both - 1].inj_en && records[both - 1].pump_en)
         --both;
     test.check(off - both >= 16, std::to_string(off - both) + " cycles with pulses and pump both on");
-    test.check(count_slips(records, both, loop->reference_period()) == 0, "cycle slips across the handover");
+    test.check(count_slips(records, both, records.size(), loop->reference_period()) == 0, "cycle slips across the handover");
 
     auto errors = edge_errors(edge_times(*loop, off > 16 ? off - 16 : 0, off + 32), loop->divider_edges(),
                               loop->reference_period());

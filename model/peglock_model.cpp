@@ -194,6 +194,9 @@ int command_blocks(const Arguments& arguments)
                              rising ? "rising" : "falling");
                 failed = true;
                 drift_ran = false;
+            } else {
+                std::fprintf(stderr, "ratio %d, %s sweep: %d slips, %d drops of the lock flag\n",
+                             ratio_of_rate(rate), rising ? "rising" : "falling", drift.slips, drift.drops);
             }
             losses += drift.slips + drift.drops;
         }

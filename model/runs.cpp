@@ -217,21 +217,22 @@ DriftResult drift_run(const Parameters& parameters, int rate, bool rising_temper
     std::size_t from = loop->references().size();
     loop->run_until(*ramp_start + duration);
 
-    result.slips = count_slips(loop->references(), from, loop->reference_period());
+    result.slips = count_locked_slips(loop->references(), from, loop->reference_period());
     for (const auto& [time, lock_flag] : loop->lock_changes())
         if (time >= *ramp_start && !lock_flag)
             ++result.drops;
     return result;
 }
 
-int count_slips(const std::vector<ReferenceRecord>& records, std::size_t from, double period)
+int count_slips(const std::vector<ReferenceRecord>& records, std::size_t from, std::size_t to, double period)
 {
-    if (from >= records.size())
+    to = std::min(to, records.size());
+    if (from >= to)
         return 0;
     const ReferenceRecord& first = records[from];
     int level = 0;
     int slips = 0;
-    for (std::size_t k = from + 1; k < records.size(); ++k) {
+    for (std::size_t k = from + 1; k < to; ++k) {
         double cycles = (records[k].phase - first.phase) / (2 * pi) -
                         records[k].ratio * (records[k].time - first.time) / period;
         while (cycles > level + 0.75) {
@@ -242,6 +243,23 @@ int count_slips(const std::vector<ReferenceRecord>& records, std::size_t from, d
             --level;
             ++slips;
         }
+    }
+    return slips;
+}
+
+// A run of locked edges is counted on its own, so the ring's free running after a drop of
+// the flag counts as that one drop and not as a slip every few cycles
+int count_locked_slips(const std::vector<ReferenceRecord>& records, std::size_t from, double period)
+{
+    int slips = 0;
+    std::size_t k = from;
+    while (k < records.size()) {
+        while (k < records.size() && !records[k].lock)
+            ++k;
+        std::size_t begin = k;
+        while (k < records.size() && records[k].lock)
+            ++k;
+        slips += count_slips(records, begin, k, period);
     }
     return slips;
 }

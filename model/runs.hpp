@@ -78,8 +78,11 @@ struct DriftResult {
 // Lock at one end of the sweep, then temperature and both supplies ramp to the other end in the duration
 DriftResult drift_run(const Parameters& parameters, int rate, bool rising_temperature, double duration);
 
-// Slips counted as whole ring cycles gained or lost against the reference from a first edge on
-int count_slips(const std::vector<ReferenceRecord>& records, std::size_t from, double period);
+// Slips counted as whole ring cycles gained or lost against the reference between two edges
+int count_slips(const std::vector<ReferenceRecord>& records, std::size_t from, std::size_t to, double period);
+
+// Slips while the lock flag is high, from a first edge on
+int count_locked_slips(const std::vector<ReferenceRecord>& records, std::size_t from, double period);
 
 // Transistor response as `cycle error_ps` lines
 std::vector<double> read_response(const std::string& path);

@@ -459,11 +459,16 @@ void slips(Context& context)
         records.push_back({k * period, phase, 0, 0, 0, 0, 0, 20, false, true, true, false});
         phase += 2 * pi * 20 + 0.01;
     }
-    check(context, count_slips(records, 0, period) == 1, "one slip ahead, a partial step back is none");
-    records[35].phase -= 2 * pi;
-    for (std::size_t k = 36; k < records.size(); ++k)
+    check(context, count_slips(records, 0, records.size(), period) == 1, "one slip ahead, a partial step back is none");
+    check(context, count_slips(records, 0, 10, period) == 0, "none before the slip");
+    for (std::size_t k = 35; k < records.size(); ++k)
         records[k].phase -= 2 * pi;
-    check(context, count_slips(records, 0, period) == 2, "a slip back counts as well");
+    check(context, count_slips(records, 0, records.size(), period) == 2, "a slip back counts as well");
+
+    // with the flag low around the first slip, only the second counts
+    for (std::size_t k = 8; k < 12; ++k)
+        records[k].lock = false;
+    check(context, count_locked_slips(records, 0, period) == 1, "slips while the flag is low are not counted");
 }
 
 // ---------------------------------------------------------------- parameter files
