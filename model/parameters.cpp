@@ -288,6 +288,12 @@ Blocks read_blocks(const std::string& path)
         throw Error(path + ": dac_pole_s and ctl_pole_s must be positive");
     if (blocks.pfd_reset < 0)
         throw Error(path + ": pfd_reset_s is negative");
+    // Pump currents are signed into the control node, so a pump whose up and dn push the same
+    // way is refused here rather than left to a loop that cannot lock
+    for (std::size_t k = 0; k < blocks.pump_up.size(); ++k)
+        if (!(blocks.pump_up[k] * blocks.pump_down[k] < 0))
+            throw Error(path + ": pump_current_a.g" + std::to_string(k) + " and pump_dn_current_a.g" +
+                        std::to_string(k) + " must have opposite signs, as currents into the control node");
     for (double width : blocks.pulse_width)
         if (!(width > 0))
             throw Error(path + ": a pulse_width_s is not positive");

@@ -342,6 +342,21 @@ void injection_lock(Context& context)
     check_near(context, pulses.back().theta, theta, 1e-7, "theta of the last pulse");
 }
 
+// A pause drops the edges inside it, and a step moves every later edge
+void reference_edges(Context& context)
+{
+    Bench bench(0, 40, false, false);
+    bench.loop->start_reference(1e-9);
+    bench.loop->pause_reference(20e-9, 50e-9);
+    bench.loop->step_reference(50e-9, 3e-9);
+    bench.loop->run_until(80e-9);
+    std::vector<double> expected = {1e-9, 9e-9, 17e-9, 60e-9, 68e-9, 76e-9};
+    const auto& records = bench.loop->references();
+    check(context, records.size() == expected.size(), std::to_string(records.size()) + " reference edges");
+    for (std::size_t k = 0; k < std::min(records.size(), expected.size()); ++k)
+        check_near(context, records[k].time, expected[k], 1e-18, "edge " + std::to_string(k));
+}
+
 // Temperature and supplies scale the ring's frequency and move the pulse by the measured slopes
 void drift_slopes(Context& context)
 {
@@ -520,6 +535,7 @@ void files_garbled(Context& context)
         {"blocks.txt", "early_offset_s        = 4e-12", "early_offset_s = 4e-12\nearly_offset_s = 4e-12", "twice"},
         {"blocks.txt", "early_offset_s        = 4e-12", "early_offset = 4e-12", "missing"},
         {"blocks.txt", "ctl_pole_s            = 3e-9", "ctl_pole_s 3e-9", "expected `name = value`"},
+        {"blocks.txt", "pump_current_a.g2     = -300e-6", "pump_current_a.g2     = 300e-6", "opposite signs"},
         {"ring_tune.txt", "3 96 ", "3 97 ", "not one of the tuned codes"},
         {"ring_tune.txt", "4 48 ", "8 48 ", "not 0 to 7"},
         {"ring_tune.txt", "5 16 2.004097e+09", "5 16", "expected `band code freq_hz`"},
@@ -667,6 +683,7 @@ int main(int argc, char** argv)
         {"pfd_charge", pfd_charge},
         {"early_flop", early_flop},
         {"injection_lock", injection_lock},
+        {"reference_edges", reference_edges},
         {"drift_slopes", drift_slopes},
         {"bandwidth", bandwidth},
         {"edge_pairs", edge_pairs},
