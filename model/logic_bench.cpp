@@ -26,12 +26,15 @@ constexpr int state_fail   = 7;
 constexpr double lock_limit     = 10e-6;   // the specification's reset to lock flag
 constexpr double run_limit      = 40e-6;
 constexpr double reference_rate = 125e6;
-constexpr double control_word   = (1u << 8) | (1u << 4);
+
+// ---------------------------------------------------------------- register map
+constexpr std::uint8_t  control_register = 0x00;
+constexpr std::uint32_t control_word     = (1u << 8) | (1u << 4);   // width code 1, injection on
 
 // ---------------------------------------------------------------- known misses
 // Cases that fail on the logic as it stands, with their causes. They are printed and not counted.
 const std::string pump_hunts =
-    "pump lock hunts about 120 ps with a 45-cycle period at the reset integral step (1/4 code a cycle), "
+    "pump lock hunts about 240 ps pp with a 48-cycle period at the reset integral step (1/4 code a cycle), "
     "so every 16-cycle balance window saturates, no count window is good and PUMP times out into SEARCH";
 
 const std::map<std::string, std::string> known_misses = {
@@ -292,7 +295,8 @@ void rate_change_case(Case& test, const Parameters& parameters)
         return;
     loop->run_until(loop->time() + 1e-6);
 
-    loop->write(0x00, static_cast<std::uint32_t>(control_word) | 0u);
+    // rate code 0 divides by 16
+    loop->write(control_register, control_word);
     double written = loop->time();
     bool dropped = loop->run_until([&loop] { return !loop->outputs().lock; }, written + 2e-6);
     test.check(dropped, "lock flag held through the rate change");
