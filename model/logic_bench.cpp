@@ -184,10 +184,10 @@ void handover_case(Case& test, const Parameters& parameters)
     while (both > 0 && records[both - 1].inj_en && records[both - 1].pump_en)
         --both;
     test.check(off - both >= 16, std::to_string(off - both) + " cycles with pulses and pump both on");
-    test.check(count_slips(records, both, records.size(), loop->reference_period()) == 0, "cycle slips across the handover");
+    double period = loop->reference_period();
+    test.check(count_slips(records, both, records.size(), period) == 0, "cycle slips across the handover");
 
-    auto errors = edge_errors(edge_times(*loop, off > 16 ? off - 16 : 0, off + 32), loop->divider_edges(),
-                              loop->reference_period());
+    auto errors = edge_errors(edge_times(*loop, off > 16 ? off - 16 : 0, off + 32), loop->divider_edges(), period);
     auto [low, high] = std::minmax_element(errors.begin(), errors.end());
     test.check(*high - *low <= 20e-12, format("divider error moved %.1f ps pp across the pump's turn-off",
                                               (*high - *low) * 1e12));

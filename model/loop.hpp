@@ -78,7 +78,16 @@ public:
     double pulse_delay() const;
 
 private:
-    enum class Kind { reference_rise, reference_fall, pclk_rise, pclk_fall, divider_rise, divider_fall, pfd_reset, pulse };
+    enum class Kind {
+        reference_rise,
+        reference_fall,
+        pclk_rise,
+        pclk_fall,
+        divider_rise,
+        divider_fall,
+        pfd_reset,
+        pulse,
+    };
 
     struct Event {
         double time;

@@ -407,7 +407,7 @@ void bandwidth(Context& context)
 
     std::swap(parameters.blocks.pump_up, parameters.blocks.pump_down);
     start.pump_band = 0;
-    check(context, pump_bandwidth(parameters, start, 20) < 0, "a pump with up and dn swapped gives a negative bandwidth");
+    check(context, pump_bandwidth(parameters, start, 20) < 0, "a pump with swapped directions, negative bandwidth");
 
     start.pump_seen = false;
     check_throws(context, [&] { pump_bandwidth(parameters, start, 20); }, "no reference cycle", "no pump-lock cycle");
@@ -611,7 +611,8 @@ void command_errors(Context& context)
     for (const Case& item : cases) {
         Run run = run_tool(context, item.arguments);
         check(context, run.status == item.status,
-              "'" + item.arguments + "' exits " + std::to_string(run.status) + ", expected " + std::to_string(item.status));
+              "'" + item.arguments + "' exits " + std::to_string(run.status) + ", expected " +
+                  std::to_string(item.status));
         check(context, run.err.find(item.message) != std::string::npos,
               "'" + item.arguments + "' says '" + run.err + "', expected '" + item.message + "'");
     }
@@ -629,8 +630,8 @@ void command_compare(Context& context)
     }
     model_file.close();
     transistor_file.close();
-    Run run = run_tool(context, "compare " + (folder / "model.txt").string() + " " + (folder / "transistor.txt").string() +
-                                    " --phase-step 30e-12");
+    std::string files = (folder / "model.txt").string() + " " + (folder / "transistor.txt").string();
+    Run run = run_tool(context, "compare " + files + " --phase-step 30e-12");
     std::filesystem::remove_all(folder);
     check(context, run.status == 0, "compare exits " + std::to_string(run.status) + ": " + run.err);
     check(context, run.out.find("model_error_pct = 30.00") != std::string::npos, "compare prints '" + run.out + "'");
