@@ -518,6 +518,12 @@ void files_read(Context& context)
     check_near(context, parameters.blocks.pulse_delay[15], 410e-12, 1e-18, "pulse delay at fine code 15");
     check_near(context, parameters.tune.frequency_at_code(0, 64), 3.13e9, 1e3, "band 0 at code 64");
     check(context, parameters.phase_response(20).header().at("width") == "1", "width code from the header");
+
+    Parameters slow = read_parameters(context.cases + "/ss", {16, 18, 20}, true);
+    Parameters fast = read_parameters(context.cases + "/ff", {16, 18, 20}, true);
+    check_near(context, slow.tune.frequency_at_code(0, 0), 2.70e9, 5e6, "band 0 at code 0 at ss");
+    check_near(context, fast.tune.frequency_at_code(7, 127), 1.81e9, 5e6, "band 7 at code 127 at ff");
+    check_near(context, slow.drift.temperature, 125, 0, "temperature at ss");
 }
 
 void files_garbled(Context& context)
@@ -530,12 +536,12 @@ void files_garbled(Context& context)
         std::string message;
     };
     std::vector<Case> cases = {
-        {"blocks.txt", "dac_pole_s            = 32e-9", "dac_pole_s            = 32e-9x", "not a number"},
-        {"blocks.txt", "pfd_reset_s           = 183e-12", "", "pfd_reset_s is missing"},
+        {"blocks.txt", "dac_pole_s            = 3.2e-08", "dac_pole_s            = 3.2e-08x", "not a number"},
+        {"blocks.txt", "pfd_reset_s           = 1.83e-10", "", "pfd_reset_s is missing"},
         {"blocks.txt", "early_offset_s        = 4e-12", "early_offset_s = 4e-12\nearly_offset_s = 4e-12", "twice"},
         {"blocks.txt", "early_offset_s        = 4e-12", "early_offset = 4e-12", "missing"},
-        {"blocks.txt", "ctl_pole_s            = 3e-9", "ctl_pole_s 3e-9", "expected `name = value`"},
-        {"blocks.txt", "pump_current_a.g2     = -300e-6", "pump_current_a.g2     = 300e-6", "opposite signs"},
+        {"blocks.txt", "ctl_pole_s            = 3e-09", "ctl_pole_s 3e-09", "expected `name = value`"},
+        {"blocks.txt", "pump_current_a.g2     = -0.0003", "pump_current_a.g2     = 0.0003", "opposite signs"},
         {"ring_tune.txt", "3 96 ", "3 97 ", "not one of the tuned codes"},
         {"ring_tune.txt", "4 48 ", "8 48 ", "not 0 to 7"},
         {"ring_tune.txt", "5 16 2.004097e+09", "5 16", "expected `band code freq_hz`"},
