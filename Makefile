@@ -54,7 +54,10 @@ check-corner:
 loop: check-corner build
 	signoff sim signoff/peglock.toml loop --corner $(CORNER)
 
-gamma model bringup ring-gds:
+gamma: check-corner build
+	signoff sim signoff/peglock.toml gamma --corner $(CORNER)
+
+model bringup ring-gds:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 plots: build

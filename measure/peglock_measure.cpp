@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------- peglock_measure.cpp  measurement command line
 
 #include "edges.hpp"
+#include "gamma.hpp"
 #include "lock_error.hpp"
 #include "spur.hpp"
 #include "waveform.hpp"
@@ -10,6 +11,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
+#include <fstream>
 #include <map>
 #include <set>
 #include <string>
@@ -22,10 +24,12 @@ const char* const usage_text =
     "       peglock-measure lockerror FILE --ref COLUMN --div COLUMN --threshold V --period S --cycles N\n"
     "                                 [--at T [--name NAME]]\n"
     "       peglock-measure spur FILE --signal COLUMN [--minus COLUMN] --fref HZ --n N --cycles N [--end T]\n"
+    "       peglock-measure gamma FILE --ring COLUMN --gate COLUMN --gate-threshold V --fref HZ\n"
+    "                             [--settle N] [--fit N] [--tolerance S] [--out FILE [--header TEXT]]\n"
     "\n"
     "FILE is ngspice output of `wrdata` with wr_singlescale and wr_vecnames set.\n"
     "Results are printed as `name = number` lines: edge times in s, edge errors in ps\n"
-    "and spur levels in dBc.\n";
+    "and spur levels in dBc. gamma writes `theta_rad gamma_rad` lines, sorted by theta, to --out.\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -180,6 +184,56 @@ int run_spur(const Arguments& arguments)
     return 0;
 }
 
+// ---------------------------------------------------------------- gamma
+
+int run_gamma(const Arguments& arguments)
+{
+    const auto& files = arguments.positional(1);
+    std::string ring = arguments.text("--ring");
+    std::string gate = arguments.text("--gate");
+    double threshold = arguments.number("--gate-threshold");
+    double reference_frequency = arguments.number("--fref");
+    measure::GammaSettings settings;
+    if (arguments.has("--settle"))
+        settings.settle_cycles = static_cast<std::size_t>(arguments.count("--settle"));
+    if (arguments.has("--fit"))
+        settings.fit_cycles = static_cast<std::size_t>(arguments.count("--fit"));
+    if (arguments.has("--tolerance"))
+        settings.tolerance = arguments.number("--tolerance");
+    if (arguments.has("--header") && !arguments.has("--out"))
+        throw UsageError("--header is given without --out");
+
+    measure::Table table = measure::read_wrdata(files[0]);
+    auto crossings = measure::crossings(table.waveform(ring), 0.0, measure::Slope::rising);
+    measure::Waveform gate_wave = table.waveform(gate);
+    auto falling = measure::crossings(gate_wave, threshold, measure::Slope::falling);
+    auto rising = measure::crossings(gate_wave, threshold, measure::Slope::rising);
+    auto result = measure::phase_response(crossings, falling, rising, settings);
+    double range = measure::lock_range(result, reference_frequency);
+
+    if (arguments.has("--out")) {
+        std::string path = arguments.text("--out");
+        std::ofstream out(path);
+        if (arguments.has("--header"))
+            out << "# " << arguments.text("--header") << "\n";
+        char line[64];
+        for (const auto& pulse : result.pulses) {
+            std::snprintf(line, sizeof line, "%.6f %.6f\n", pulse.theta, pulse.gamma);
+            out << line;
+        }
+        if (!out.flush())
+            throw measure::Error(path + ": cannot write");
+    }
+
+    print("gamma_pulses", static_cast<double>(result.pulses.size()), "%.0f");
+    print("gamma_min_rad", result.gamma_min, "%.4f");
+    print("gamma_max_rad", result.gamma_max, "%.4f");
+    print("lock_range_mhz", range * 1e-6, "%.3f");
+    print("ring_ghz", 1e-9 / result.period, "%.4f");
+    print("recovery_cycles", static_cast<double>(result.recovery), "%.0f");
+    return 0;
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------- main
@@ -196,6 +250,11 @@ int main(int argc, char** argv)
         if (command == "spur")
             return run_spur(
                 Arguments(argc, argv, {"--signal", "--minus", "--fref", "--n", "--cycles", "--end"}, {}));
+        if (command == "gamma")
+            return run_gamma(Arguments(argc, argv,
+                                       {"--ring", "--gate", "--gate-threshold", "--fref", "--settle", "--fit",
+                                        "--tolerance", "--out", "--header"},
+                                       {}));
         if (command == "-h" || command == "--help" || command == "help") {
             std::fputs(usage_text, stdout);
             return 0;
