@@ -61,6 +61,9 @@ check-corner:
 loop: check-corner build
 	signoff sim signoff/peglock.toml loop --corner $(CORNER)
 
+gamma: check-corner build
+	signoff sim signoff/peglock.toml gamma --corner $(CORNER)
+
 # ---------------------------------------------------------------- loop model
 RATE     ?= 2.5G
 STEP     ?= phase
@@ -69,7 +72,7 @@ PARAMS   ?= tests/cases/model/tt
 model: measure
 	$(BUILD)/cmake/model/peglock-model run $(PARAMS) --rate $(RATE) --step $(STEP)
 
-gamma bringup ring-gds:
+bringup ring-gds:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 plots: build
