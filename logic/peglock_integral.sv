@@ -11,6 +11,8 @@ module peglock_integral (
   input  logic [2:0]  track_drop,
   input  logic [6:0]  preset,
   input  logic        load = 1'b0,
+  input  logic        offset_apply = 1'b0,
+  input  logic [7:0]  offset = '0,
   output logic [6:0]  code
 );
 
@@ -49,6 +51,15 @@ module peglock_integral (
   assign next_level = early ? ((raised > {1'b0, FULL}) ? FULL : raised[WIDTH-1:0])
                             : ((level < step) ? '0 : level - step);
 
+  // ---------------------------------------------------------------- operating offset
+  // The offset is in 1/64 of a code and moves the level the way an early
+  // decision does, which slows the ring.
+  logic [WIDTH:0]   offset_sum;
+  logic [WIDTH-1:0] offset_level;
+
+  assign offset_sum   = {1'b0, level} + (WIDTH+1)'({offset, 2'b00});
+  assign offset_level = (offset_sum > {1'b0, FULL}) ? FULL : offset_sum[WIDTH-1:0];
+
   // ---------------------------------------------------------------- first-order delta-sigma
   logic [FRACTION:0] sum;
   logic [6:0]        code_next;
@@ -59,7 +70,8 @@ module peglock_integral (
   // ---------------------------------------------------------------- registers
   // The preset is loaded on the first edge after reset, which keeps every
   // asynchronous reset value a constant. load defaults to low so that an
-  // instance without it keeps the original behaviour.
+  // instance without it keeps the original behaviour, and so do offset_apply
+  // and offset.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       loaded  <= 1'b0;
@@ -72,7 +84,9 @@ module peglock_integral (
       residue <= '0;
       code_q  <= preset;
     end else begin
-      if (!freeze)
+      if (offset_apply)
+        level <= offset_level;
+      else if (!freeze)
         level <= next_level;
       residue <= sum[FRACTION-1:0];
       code_q  <= code_next;

@@ -2,9 +2,10 @@
 `timescale 1ns / 1ps
 
 module peglock_lock #(
+  parameter int WINDOW            = 64,
   parameter int COUNT_TOLERANCE   = 2,
   parameter int BALANCE_TOLERANCE = 4,
-  parameter int LOSS_WINDOWS      = 2
+  parameter int LOSS_WINDOWS      = 8
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -20,7 +21,7 @@ module peglock_lock #(
   output logic       balance_done,
   output logic [4:0] early_count,
   output logic       balanced,
-  output logic       window_good,
+  output logic       window_settled,
   output logic       loss,
   output logic       lock,
   output logic       fall_toggle
@@ -59,32 +60,55 @@ module peglock_lock #(
 
   assign balance_done = finished && !balance_restart;
 
-  logic saturated;
+  logic saturated, all_early;
 
   assign balanced  = early_count >= 5'(HALF - BALANCE_TOLERANCE) &&
                      early_count <= 5'(HALF + BALANCE_TOLERANCE);
-  assign saturated = early_count == 5'd0 || early_count == 5'(BALANCE);
+  assign all_early = early_count == 5'(BALANCE);
+  assign saturated = early_count == 5'd0 || all_early;
 
   // ---------------------------------------------------------------- saturated windows
-  // clean records that no balance window saturated since the count window
-  // began. Windows in which the sequencer omits pulses on purpose are not
-  // judged, because an omitted pulse can hold early or late for a whole window.
-  logic [1:0] saturated_run;
-  logic       clean;
+  // Loss of lock needs LOSS_WINDOWS windows in a row saturated the same way.
+  // In lock the integral's bang-bang limit cycle holds early or late for up
+  // to about 30 cycles, and a step of the ring's frequency within the hold-in
+  // range holds it while the integral ramps. Eight windows at the default
+  // tracking step move the code by a whole step, more than the hold-in range
+  // of the pulses. Windows in which the sequencer
+  // omits pulses on purpose are not judged, because an omitted pulse can hold
+  // early or late for a whole window, and a count window that held one cannot
+  // set the lock flag.
+  localparam int RUN_BITS = $clog2(LOSS_WINDOWS + 1);
+
+  logic [RUN_BITS-1:0] saturated_run, run_next;
+  logic                run_early;
+  logic                disturbed;
+
+  always_comb begin
+    if (!saturated)
+      run_next = '0;
+    else if (saturated_run == '0 || run_early != all_early)
+      run_next = RUN_BITS'(1);
+    else if (saturated_run != RUN_BITS'(LOSS_WINDOWS))
+      run_next = saturated_run + 1'b1;
+    else
+      run_next = saturated_run;
+  end
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       saturated_run <= '0;
-      clean         <= 1'b0;
+      run_early     <= 1'b0;
+      disturbed     <= 1'b0;
     end else begin
-      if (balance_done && !quiet)
-        saturated_run <= !saturated ? 2'd0
-                       : (saturated_run == 2'd3) ? saturated_run : saturated_run + 1'b1;
+      if (balance_done && !quiet) begin
+        saturated_run <= run_next;
+        run_early     <= all_early;
+      end
 
       if (count_done || count_restart)
-        clean <= 1'b1;
-      else if (balance_done && saturated && !quiet)
-        clean <= 1'b0;
+        disturbed <= quiet;
+      else if (quiet)
+        disturbed <= 1'b1;
     end
   end
 
@@ -95,11 +119,31 @@ module peglock_lock #(
   assign count_error = (count >= target) ? count - target : target - count;
   assign count_good  = count_error <= 10'(COUNT_TOLERANCE);
 
-  assign window_good = count_done && count_good && clean && balanced;
+  // ---------------------------------------------------------------- balance over the count window
+  // The limit cycle lasts about 50 cycles, so 16-cycle windows may saturate
+  // in turn while the phase error stays within a few ps. Lock is judged on
+  // the early share of the whole count window, which spans a full period.
+  localparam int TALLY_BITS = $clog2(WINDOW + 1);
+
+  logic [TALLY_BITS-1:0] window_tally;
+  logic                  window_balanced, window_good;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      window_tally <= '0;
+    else if (count_done || count_restart)
+      window_tally <= '0;
+    else if (early && window_tally != TALLY_BITS'(WINDOW))
+      window_tally <= window_tally + 1'b1;
+  end
+
+  assign window_balanced = window_tally >= TALLY_BITS'(WINDOW / 4) &&
+                           window_tally <= TALLY_BITS'(3 * WINDOW / 4);
+  assign window_settled  = count_done && count_good && window_balanced;
+  assign window_good     = window_settled && !disturbed;
 
   assign loss = enable && ((count_done && !count_good) ||
-                           (balance_done && saturated && !quiet &&
-                            saturated_run == 2'(LOSS_WINDOWS - 1)));
+                           (balance_done && !quiet && run_next == RUN_BITS'(LOSS_WINDOWS)));
 
   // ---------------------------------------------------------------- lock flag
   always_ff @(posedge ref_clk or negedge rst_n) begin

@@ -57,6 +57,7 @@ module peglock_logic #(
   logic [2:0]  band_override, integral_shift, tracking_drop;
   logic [6:0]  align_override;
   logic [4:0]  realign_target;
+  logic [7:0]  operating_offset;
   logic [15:0] pump_gains;
 
   logic [2:0]  state, band_used;
@@ -89,6 +90,7 @@ module peglock_logic #(
     .align_override        (align_override),
     .realign_enable        (realign_enable),
     .realign_target        (realign_target),
+    .operating_offset      (operating_offset),
     .lock                  (lock),
     .failure               (failure),
     .state                 (state),
@@ -141,11 +143,14 @@ module peglock_logic #(
   );
 
   // ---------------------------------------------------------------- lock detection
-  logic       balance_restart, balance_done, balanced, window_good, lock_loss, lock_enable;
+  logic       balance_restart, balance_done, balanced, window_settled;
+  logic       lock_loss, lock_enable;
   logic       realigning;
   logic [4:0] early_count;
 
-  peglock_lock lock_detector (
+  peglock_lock #(
+    .WINDOW (WINDOW)
+  ) lock_detector (
     .ref_clk         (ref_clk),
     .rst_n           (ref_rst_n),
     .early           (early),
@@ -160,14 +165,14 @@ module peglock_logic #(
     .balance_done    (balance_done),
     .early_count     (early_count),
     .balanced        (balanced),
-    .window_good     (window_good),
+    .window_settled  (window_settled),
     .loss            (lock_loss),
     .lock            (lock_flag),
     .fall_toggle     (lock_fall_toggle)
   );
 
   // ---------------------------------------------------------------- sequencer
-  logic       pump_used, injection_used, freeze, track, load;
+  logic       pump_used, injection_used, freeze, track, load, offset_apply;
   logic [2:0] gear, shift_used;
 
   peglock_sequencer #(
@@ -198,7 +203,7 @@ module peglock_logic #(
     .balance_done          (balance_done),
     .early_count           (early_count),
     .balanced              (balanced),
-    .window_good           (window_good),
+    .window_settled        (window_settled),
     .lock_loss             (lock_loss),
     .reference_lost        (lost_second),
     .code                  (code),
@@ -209,6 +214,7 @@ module peglock_logic #(
     .freeze                (freeze),
     .track                 (track),
     .load                  (load),
+    .offset_apply          (offset_apply),
     .gear                  (gear),
     .count_restart         (count_restart),
     .balance_restart       (balance_restart),
@@ -227,16 +233,18 @@ module peglock_logic #(
   assign shift_used = (integral_shift > gear) ? integral_shift - gear : 3'd0;
 
   peglock_integral integral (
-    .ref_clk    (ref_clk),
-    .rst_n      (ref_rst_n),
-    .early      (early),
-    .freeze     (freeze),
-    .track      (track),
-    .gain_shift (shift_used),
-    .track_drop (tracking_drop),
-    .preset     (7'd64),
-    .load       (load),
-    .code       (code)
+    .ref_clk      (ref_clk),
+    .rst_n        (ref_rst_n),
+    .early        (early),
+    .freeze       (freeze),
+    .track        (track),
+    .gain_shift   (shift_used),
+    .track_drop   (tracking_drop),
+    .preset       (7'd64),
+    .load         (load),
+    .offset_apply (offset_apply),
+    .offset       (operating_offset),
+    .code         (code)
   );
 
   // ---------------------------------------------------------------- outputs

@@ -14,39 +14,47 @@ module peglock_reference #(
 
   localparam int QUIET_BITS = $clog2(MISSING + 1);
 
-  // ---------------------------------------------------------------- reference toggle
-  logic toggle;
+  // ---------------------------------------------------------------- reference count
+  // A three-bit Gray count of reference edges. A single toggle sampled by a
+  // div near half the reference aliases and can read the same value for many
+  // cycles in a row. The count repeats only every eight reference cycles, so
+  // it aliases only for a div below 16 MHz, far under any band of the ring.
+  logic [2:0] binary, gray;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n)
-      toggle <= 1'b0;
-    else
-      toggle <= ~toggle;
+    if (!ref_rst_n) begin
+      binary <= '0;
+      gray   <= '0;
+    end else begin
+      binary <= binary + 1'b1;
+      gray   <= (binary + 1'b1) ^ ((binary + 1'b1) >> 1);
+    end
   end
 
   // ---------------------------------------------------------------- capture on div
   // The first flop samples on the falling edge of div. In lock div rises with
-  // ref, so a rising-edge sample would sit on every toggle and could miss edges
-  // for many cycles in a row.
-  logic sampled;
-  logic toggle_first, toggle_second, toggle_previous;
+  // ref, so a rising-edge sample would sit on every change of the count. Only
+  // one bit of the Gray count changes at a time, so each sample is the old or
+  // the new value.
+  logic [2:0] sampled;
+  logic [2:0] count_first, count_second, count_previous;
 
   always_ff @(negedge div_clk or negedge div_rst_n) begin
     if (!div_rst_n)
-      sampled <= 1'b0;
+      sampled <= '0;
     else
-      sampled <= toggle;
+      sampled <= gray;
   end
 
   always_ff @(posedge div_clk or negedge div_rst_n) begin
     if (!div_rst_n) begin
-      toggle_first    <= 1'b0;
-      toggle_second   <= 1'b0;
-      toggle_previous <= 1'b0;
+      count_first    <= '0;
+      count_second   <= '0;
+      count_previous <= '0;
     end else begin
-      toggle_first    <= sampled;
-      toggle_second   <= toggle_first;
-      toggle_previous <= toggle_second;
+      count_first    <= sampled;
+      count_second   <= count_first;
+      count_previous <= count_second;
     end
   end
 
@@ -68,7 +76,7 @@ module peglock_reference #(
   logic                  armed;
   logic [QUIET_BITS-1:0] quiet;
 
-  assign edge_seen = toggle_second ^ toggle_previous;
+  assign edge_seen = count_second != count_previous;
 
   // A missing reference wins over the clear, so the flag cannot fall while
   // the reference is still away.

@@ -8,7 +8,7 @@ module peglock_regs (
   input  logic        penable,
   input  logic        pwrite,
   input  logic [7:0]  paddr,
-  // No field reaches above bit 22, so the top of pwdata is never read.
+  // The bits between the fields of pwdata are never read.
   /* verilator lint_off UNUSEDSIGNAL */
   input  logic [31:0] pwdata,
   /* verilator lint_on UNUSEDSIGNAL */
@@ -31,6 +31,7 @@ module peglock_regs (
   output logic [6:0]  align_override,
   output logic        realign_enable,
   output logic [4:0]  realign_target,
+  output logic [7:0]  operating_offset,
 
   input  logic        lock,
   input  logic        failure,
@@ -66,6 +67,7 @@ module peglock_regs (
     logic [6:0]  align_override;
     logic        realign_enable;
     logic [4:0]  realign_target;
+    logic [7:0]  operating_offset;
   } settings_t;
 
   typedef struct packed {
@@ -93,7 +95,8 @@ module peglock_regs (
     1'b0,        // align override enable
     7'd0,        // align override
     1'b0,        // realignment enable
-    5'd8         // realignment target
+    5'd8,        // realignment target
+    8'd32        // operating offset
   };
 
   localparam status_t STATUS_RESET = {2'b00, 3'd0, 3'b111, 7'd0, 7'd0, 10'd0, 10'd0};
@@ -121,8 +124,9 @@ module peglock_regs (
   assign band_word    = {23'd0, settings.band_override_enable, 5'd0, settings.band_override};
   assign gain_word    = {9'd0, settings.tracking_drop, 1'b0, settings.integral_shift,
                          settings.pump_gains};
-  assign align_word   = {11'd0, settings.realign_target, 3'd0, settings.realign_enable, 3'd0,
-                         settings.align_override_enable, 1'b0, settings.align_override};
+  assign align_word   = {settings.operating_offset, 3'd0, settings.realign_target, 3'd0,
+                         settings.realign_enable, 3'd0, settings.align_override_enable, 1'b0,
+                         settings.align_override};
   assign status_word  = {1'b0, status.align, 1'b0, status.code, 5'd0, status.band, 1'b0,
                          status.state, status.failure, reference_loss_sticky, lock_loss_sticky,
                          status.lock};
@@ -170,6 +174,7 @@ module peglock_regs (
           settings.align_override_enable <= pwdata[8];
           settings.realign_enable        <= pwdata[12];
           settings.realign_target        <= (pwdata[20:16] > 5'd16) ? 5'd16 : pwdata[20:16];
+          settings.operating_offset      <= pwdata[31:24];
         end
         default: ;
       endcase
@@ -265,6 +270,7 @@ module peglock_regs (
   assign align_override        = settings_ref.align_override;
   assign realign_enable        = settings_ref.realign_enable;
   assign realign_target        = settings_ref.realign_target;
+  assign operating_offset      = settings_ref.operating_offset;
 
   // ---------------------------------------------------------------- status into the pclk domain
   status_t status_now, status_hold;

@@ -31,7 +31,7 @@ module peglock_sequencer #(
   input  logic       balance_done,
   input  logic [4:0] early_count,
   input  logic       balanced,
-  input  logic       window_good,
+  input  logic       window_settled,
   input  logic       lock_loss,
   input  logic       reference_lost,
   input  logic [6:0] code,
@@ -43,6 +43,7 @@ module peglock_sequencer #(
   output logic       freeze,
   output logic       track,
   output logic       load,
+  output logic       offset_apply,
   output logic [2:0] gear,
   output logic       count_restart,
   output logic       balance_restart,
@@ -103,6 +104,9 @@ module peglock_sequencer #(
 
   logic [4:0]  rail_cycles;
   logic        settled;
+  logic        window_seen;
+  logic        direction_known;
+  logic        direction_early;
 
   logic [6:0]              realign_position;
   logic [OMIT_LATENCY-1:0] omit_history;
@@ -219,7 +223,7 @@ module peglock_sequencer #(
         end
 
       PUMP:
-        if (settled && balance_done && balanced && gear >= tracking_drop) begin
+        if (settled && window_settled) begin
           next_state = injection_enable ? ALIGN : TRACK;
           start      = 1'b1;
         end else if (timer == 12'(PUMP_TIMEOUT - 1)) begin
@@ -283,6 +287,7 @@ module peglock_sequencer #(
       freeze           <= 1'b1;
       track            <= 1'b0;
       load             <= 1'b1;
+      offset_apply     <= 1'b0;
       gear             <= '0;
       count_restart    <= 1'b0;
       balance_restart  <= 1'b0;
@@ -303,6 +308,9 @@ module peglock_sequencer #(
       least_phase      <= '0;
       rail_cycles      <= '0;
       settled          <= 1'b0;
+      window_seen      <= 1'b0;
+      direction_known  <= 1'b0;
+      direction_early  <= 1'b0;
       realigning       <= 1'b0;
       realign_position <= '0;
       omit_history     <= '0;
@@ -313,6 +321,7 @@ module peglock_sequencer #(
       count_restart   <= 1'b0;
       balance_restart <= 1'b0;
       load            <= 1'b0;
+      offset_apply    <= 1'b0;
       reference_clear <= reference_lost;
       omit_history    <= {omit_history[OMIT_LATENCY-2:0], omit_now};
 
@@ -326,8 +335,10 @@ module peglock_sequencer #(
         rail_cycles <= '0;
         lock_enable <= 1'b0;
         failure     <= 1'b0;
-        gear        <= '0;
-        settled     <= 1'b0;
+        gear            <= '0;
+        settled         <= 1'b0;
+        window_seen     <= 1'b0;
+        direction_known <= 1'b0;
 
         case (next_state)
           // bias wait
@@ -366,19 +377,23 @@ module peglock_sequencer #(
           end
 
           // alignment
+          // The accumulator is frozen with the ring offset slow by the
+          // operating correction, so early/late balances where the pulse
+          // makes up that correction on the restoring side of its response.
           ALIGN: begin
             if (!align_override_enable)
               align <= '0;
-            scan        <= '0;
-            bisecting   <= 1'b0;
-            fine_step   <= '0;
-            early_map   <= '0;
-            least_count <= 5'd16;
-            least_phase <= '0;
-            pump_en     <= 1'b1;
-            inj_en      <= 1'b1;
-            freeze      <= 1'b1;
-            track       <= 1'b0;
+            scan         <= '0;
+            bisecting    <= 1'b0;
+            fine_step    <= '0;
+            early_map    <= '0;
+            least_count  <= 5'd16;
+            least_phase  <= '0;
+            offset_apply <= 1'b1;
+            pump_en      <= 1'b1;
+            inj_en       <= 1'b1;
+            freeze       <= 1'b1;
+            track        <= 1'b0;
           end
 
           // handover
@@ -444,18 +459,35 @@ module peglock_sequencer #(
             end
 
           // pump lock
-          // Once a count window is good the integral gain steps down one
-          // octave for each balanced window until it reaches the tracking
-          // gain, so the level frozen for alignment sits within a few
-          // tracking steps of balance rather than a pump-lock step. A code
+          // The integral step starts large to pull in fast and drops one
+          // octave at every balance window that is balanced or whose
+          // majority reverses the previous one's. A large step hunts with
+          // the loop's delay of about a dozen cycles, so its windows
+          // saturate in turn and a good count window cannot be awaited
+          // before the step comes down. The first window is skipped because
+          // it holds the phase detector's wrap from an arbitrary start. At
+          // the tracking step a fresh count window judges the lock. A code
           // that still sits at a rail when the timeout expires is a
           // calibration failure rather than a reason to search again.
           PUMP: begin
             timer <= timer + 1'b1;
-            if (count_done && window_good)
-              settled <= 1'b1;
-            if (settled && balance_done && balanced && gear < tracking_drop)
-              gear <= gear + 1'b1;
+
+            if (balance_done) begin
+              window_seen <= 1'b1;
+              if (window_seen) begin
+                direction_known <= 1'b1;
+                direction_early <= is_early;
+                if (gear < tracking_drop &&
+                    (balanced || (direction_known && is_early != direction_early)))
+                  gear <= gear + 1'b1;
+              end
+            end
+
+            if (!settled && gear >= tracking_drop) begin
+              settled       <= 1'b1;
+              count_restart <= 1'b1;
+            end
+
             if (!at_rail)
               rail_cycles <= '0;
             else if (rail_cycles != 5'd31)

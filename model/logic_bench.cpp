@@ -33,24 +33,7 @@ constexpr std::uint32_t control_word     = (1u << 8) | (1u << 4);   // width cod
 
 // ---------------------------------------------------------------- known misses
 // Cases that fail on the logic as it stands, with their causes. They are printed and not counted.
-const std::string pump_hunts =
-    "pump lock hunts about 240 ps pp with a 48-cycle period at the reset integral step (1/4 code a cycle), "
-    "so every 16-cycle balance window saturates, no count window is good and PUMP times out into SEARCH";
-
-const std::map<std::string, std::string> known_misses = {
-    {"cold_start_16", pump_hunts},
-    {"cold_start_18", pump_hunts},
-    {"cold_start_20", pump_hunts},
-    {"calibration_too_slow",
-     "with div near half the reference, the loss-of-reference detector's toggle aliases on div's falling edge, "
-     "so the band search restarts and the failure state is never reached"},
-    {"handover", pump_hunts},
-    {"alignment_restoring", pump_hunts},
-    {"reference_stop", pump_hunts},
-    {"code_at_rail", pump_hunts},
-    {"rate_change", pump_hunts},
-    {"delta_sigma_mean", pump_hunts},
-};
+const std::map<std::string, std::string> known_misses = {};
 
 struct Case {
     std::string name;
