@@ -7,7 +7,7 @@ module peglock_logic #(
   parameter int BIAS_CYCLES      = 64,
   parameter int SETTLE_CYCLES    = 8,
   parameter int PUMP_TIMEOUT     = 512,
-  parameter int ALIGN_SETTLE     = 8,
+  parameter int ALIGN_SETTLE     = 20,
   parameter int HANDOVER_TIMEOUT = 256,
   parameter int REALIGN_INTERVAL = 1024,
   parameter int OMIT_LATENCY     = 4,

@@ -89,14 +89,14 @@ module peglock_regs (
     2'b01,       // width
     1'b0,        // band override enable
     3'd0,        // band override
-    16'hFE94,    // pump gain of each band
-    3'd6,        // integral shift
-    3'd5,        // tracking drop
+    16'hFAA5,    // pump gain of each band
+    3'd7,        // integral shift
+    3'd6,        // tracking drop
     1'b0,        // align override enable
     7'd0,        // align override
     1'b0,        // realignment enable
     5'd8,        // realignment target
-    8'd32        // operating offset
+    8'd40        // operating offset
   };
 
   localparam status_t STATUS_RESET = {2'b00, 3'd0, 3'b111, 7'd0, 7'd0, 10'd0, 10'd0};

@@ -7,7 +7,7 @@ module peglock_sequencer #(
   parameter int BIAS_CYCLES      = 64,
   parameter int SETTLE_CYCLES    = 8,
   parameter int PUMP_TIMEOUT     = 512,
-  parameter int ALIGN_SETTLE     = 8,
+  parameter int ALIGN_SETTLE     = 20,
   parameter int HANDOVER_TIMEOUT = 256,
   parameter int REALIGN_INTERVAL = 1024,
   parameter int OMIT_LATENCY     = 4
@@ -99,7 +99,7 @@ module peglock_sequencer #(
   logic        bisecting;
   logic [1:0]  fine_step;
   logic [7:0]  early_map;
-  logic [4:0]  least_count;
+  logic [3:0]  least_count;
   logic [2:0]  least_phase;
 
   logic [4:0]  rail_cycles;
@@ -144,36 +144,47 @@ module peglock_sequencer #(
   assign nearer_error = (second_error < first_error) ? second_error : first_error;
 
   // ---------------------------------------------------------------- alignment decision
-  // The restoring crossing is early at coarse phase k and late at k + 1, since
-  // a later landing must weaken the pulse's advance. A one-sided response has
-  // no crossing, and the phase closest to balance is taken instead.
+  // Each align step is judged on ALIGN_MEASURE early decisions taken after
+  // ALIGN_SETTLE cycles. A step of the retime phase across the ring's period
+  // moves div by most of a period, and with the pump and the pulses both on
+  // that takes about 25 cycles to settle. The restoring crossing is early at
+  // coarse phase k and late at k + 1, since a later landing must weaken the
+  // pulse's advance, and the scan stops at the first one. Without a crossing
+  // the phase closest to balance is taken instead.
+  localparam int ALIGN_MEASURE = 8;
+
   logic       is_early;
+  logic [3:0] align_tally;
+  logic [3:0] align_total;
+  logic       align_early;
   logic [7:0] map_now;
   logic [2:0] crossing;
   logic       crossing_found;
+  logic       scan_done;
   logic [2:0] least_now;
   logic [3:0] fine_bit;
   logic [3:0] fine_kept;
 
-  assign is_early = early_count > 5'(HALF);
+  assign is_early    = early_count > 5'(HALF);
+  assign align_total = align_tally + 4'(early);
+  assign align_early = align_total > 4'(ALIGN_MEASURE / 2);
 
   always_comb begin
     map_now       = early_map;
-    map_now[scan] = is_early;
-    least_now     = (early_count < least_count) ? scan : least_phase;
+    map_now[scan] = align_early;
+    least_now     = (align_total < least_count) ? scan : least_phase;
 
-    crossing       = least_now;
-    crossing_found = 1'b0;
-    for (int k = 0; k < 8; k++) begin
-      if (!crossing_found && map_now[k] && !map_now[(k + 1) % 8]) begin
-        crossing       = 3'(k);
-        crossing_found = 1'b1;
-      end
+    crossing       = scan - 3'd1;
+    crossing_found = scan != 3'd0 && map_now[scan - 3'd1] && !align_early;
+    if (!crossing_found && scan == 3'd7) begin
+      crossing_found = align_early && !map_now[0];
+      crossing       = crossing_found ? 3'd7 : least_now;
     end
+    scan_done = crossing_found || scan == 3'd7;
   end
 
   assign fine_bit  = 4'b1000 >> fine_step;
-  assign fine_kept = is_early ? align[3:0] : (align[3:0] & ~fine_bit);
+  assign fine_kept = align_early ? align[3:0] : (align[3:0] & ~fine_bit);
 
   // ---------------------------------------------------------------- realignment
   // An omitted pulse shows in early OMIT_LATENCY cycles after the decision:
@@ -233,7 +244,7 @@ module peglock_sequencer #(
 
       ALIGN:
         if (align_override_enable ||
-            (waiting && balance_done && bisecting && fine_step == 2'd3)) begin
+            (waiting && timer == 12'(ALIGN_MEASURE - 1) && bisecting && fine_step == 2'd3)) begin
           next_state = HANDOVER;
           start      = 1'b1;
         end
@@ -305,6 +316,7 @@ module peglock_sequencer #(
       fine_step        <= '0;
       early_map        <= '0;
       least_count      <= '0;
+      align_tally      <= '0;
       least_phase      <= '0;
       rail_cycles      <= '0;
       settled          <= 1'b0;
@@ -387,7 +399,7 @@ module peglock_sequencer #(
             bisecting    <= 1'b0;
             fine_step    <= '0;
             early_map    <= '0;
-            least_count  <= 5'd16;
+            least_count  <= 4'(ALIGN_MEASURE);
             least_phase  <= '0;
             offset_apply <= 1'b1;
             pump_en      <= 1'b1;
@@ -466,7 +478,7 @@ module peglock_sequencer #(
           // saturate in turn and a good count window cannot be awaited
           // before the step comes down. The first window is skipped because
           // it holds the phase detector's wrap from an arbitrary start. At
-          // the tracking step a fresh count window judges the lock. A code
+          // the tracking step the next count window judges the lock. A code
           // that still sits at a rail when the timeout expires is a
           // calibration failure rather than a reason to search again.
           PUMP: begin
@@ -483,10 +495,8 @@ module peglock_sequencer #(
               end
             end
 
-            if (!settled && gear >= tracking_drop) begin
-              settled       <= 1'b1;
-              count_restart <= 1'b1;
-            end
+            if (gear >= tracking_drop)
+              settled <= 1'b1;
 
             if (!at_rail)
               rail_cycles <= '0;
@@ -498,20 +508,24 @@ module peglock_sequencer #(
           ALIGN:
             if (!waiting) begin
               if (timer == 12'(ALIGN_SETTLE - 1)) begin
-                balance_restart <= 1'b1;
-                waiting         <= 1'b1;
+                timer       <= '0;
+                align_tally <= '0;
+                waiting     <= 1'b1;
               end else begin
                 timer <= timer + 1'b1;
               end
-            end else if (balance_done) begin
+            end else if (timer != 12'(ALIGN_MEASURE - 1)) begin
+              timer       <= timer + 1'b1;
+              align_tally <= align_total;
+            end else begin
               waiting <= 1'b0;
               timer   <= '0;
               if (!bisecting) begin
                 early_map   <= map_now;
                 least_phase <= least_now;
-                if (early_count < least_count)
-                  least_count <= early_count;
-                if (scan == 3'd7) begin
+                if (align_total < least_count)
+                  least_count <= align_total;
+                if (scan_done) begin
                   bisecting <= 1'b1;
                   if (!align_override_enable)
                     align <= {crossing, 4'b1000};
