@@ -96,7 +96,7 @@ module peglock_regs (
     7'd0,        // align override
     1'b0,        // realignment enable
     5'd8,        // realignment target
-    8'd40        // operating offset
+    8'd48        // operating offset
   };
 
   localparam status_t STATUS_RESET = {2'b00, 3'd0, 3'b111, 7'd0, 7'd0, 10'd0, 10'd0};

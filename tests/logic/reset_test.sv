@@ -112,13 +112,13 @@ module reset_test;
   logic [31:0] band_value    [CASES] = '{32'h0, 32'h0, 32'hFFFF_FFFF, 32'h0, 32'h0000_0105, 32'h0};
   logic [31:0] gain_value    [CASES] = '{32'h0067_FAA5, 32'h0, 32'hFFFF_FFFF, 32'h0067_FAA5,
                                           32'h0070_1234, 32'h0012_FFFF};
-  logic [31:0] align_value   [CASES] = '{32'h2808_0000, 32'h0, 32'hFFFF_FFFF, 32'h2808_0000,
+  logic [31:0] align_value   [CASES] = '{32'h3008_0000, 32'h0, 32'hFFFF_FFFF, 32'h3008_0000,
                                           32'h0010_1155, 32'h0000_0000};
 
   // Expected read-back of CONTROL and ALIGN, where rate 3 reads as 2 and a target above 16 as 16
   logic [31:0] control_read  [CASES] = '{32'h0000_0112, 32'h0, 32'h0000_0312, 32'h0000_0012,
                                           32'h0000_0110, 32'h0000_0301};
-  logic [31:0] align_read    [CASES] = '{32'h2808_0000, 32'h0, 32'hFF10_117F, 32'h2808_0000,
+  logic [31:0] align_read    [CASES] = '{32'h3008_0000, 32'h0, 32'hFF10_117F, 32'h3008_0000,
                                           32'h0010_1155, 32'h0000_0000};
 
   logic [31:0] data;
@@ -138,7 +138,7 @@ module reset_test;
     expect_register(8'h00, 32'h0000_0112, 1'b0);
     expect_register(8'h04, 32'h0000_0000, 1'b0);
     expect_register(8'h08, 32'h0067_FAA5, 1'b0);
-    expect_register(8'h0C, 32'h2808_0000, 1'b0);
+    expect_register(8'h0C, 32'h3008_0000, 1'b0);
     expect_register(8'h10, 32'h0000_0700, 1'b0);
     expect_register(8'h14, 32'h0000_0000, 1'b0);
     expect_register(8'h18, 32'h0000_0000, 1'b1);
@@ -187,7 +187,7 @@ module reset_test;
     ref_run = 1'b1;
     watch(4, "bus reset released");
     expect_register(8'h00, 32'h0000_0112, 1'b0);
-    expect_register(8'h0C, 32'h2808_0000, 1'b0);
+    expect_register(8'h0C, 32'h3008_0000, 1'b0);
 
     $display("samples = %0d", samples);
     $display("register_mismatches = %0d", mismatches);
