@@ -61,14 +61,16 @@ CONTROL   4        1      injection enable. At 0 the loop stays on the pump in t
 CONTROL   9:8      1      pulse width code
 BAND      2:0      0      band override value
 BAND      8        0      band override enable. The band search is skipped
-GAIN      15:0     FE94   pump gain of band b in bits 2b+1 and 2b (0, 1, 1, 2, 2, 3, 3, 3)
-GAIN      18:16    6      integral shift s. Each cycle moves the level by 2^s/256 of a code
-GAIN      22:20    5      tracking drop d. Tracking steps by 2^(s-d)/256, or 1/256 if d > s
+GAIN      15:0     FAA5   pump gain of band b in bits 2b+1 and 2b (1, 1, 2, 2, 2, 2, 3, 3)
+GAIN      18:16    7      integral shift s. Each cycle moves the level by 2^s/256 of a code
+GAIN      22:20    6      tracking drop d. Tracking steps by 2^(s-d)/256, or 1/256 if d > s
 ========  =======  =====  ==================================================================
 
 The default pump gains rise with the band, because the ring's gain falls from band 0 to band 7.
-The integral shift sets the pump-lock step (1/4 of a code at reset) and the tracking drop sets the
-tracking step (2/256 of a code at reset).
+They were chosen on the model's test inputs so that the bandwidth with the pump alone falls
+between 3.2 and 4.8 MHz at every rate and corner (section 5). The integral shift sets the first
+pump-lock step (1/2 of a code at reset) and the tracking drop sets the tracking step (2/256 of a
+code at reset).
 
 The fields of ALIGN are given in the following table.
 
@@ -79,10 +81,23 @@ ALIGN     6:0      0      align override value, coarse retime phase in 6:4, fine
 ALIGN     8        0      align override enable. align follows the value in every state
 ALIGN     12       0      realignment enable
 ALIGN     20:16    8      realignment target, 0 to 16. A write above 16 is stored as 16
+ALIGN     31:24    48     operating offset in 1/64 of a code (0 to 255/64)
 ========  =======  =====  ==================================================================
 
 Realignment is off after reset, because its target depends on the phase response that the gamma
 bench measures at the corner. The model's bring-up sets the target and then enables it.
+
+The operating offset sets the pulse's mean correction c at which the loop locks. Alignment adds it
+to the frozen level, which slows the ring by c, so early/late balances where the pulse makes up c
+on the restoring side of its response. The offset must therefore lie between the least and the
+largest correction of the response, and with a two-sided response it is 0. A larger offset gives
+more hold-in against a ring that runs fast (c less the least correction) and a larger reference
+spur, a sawtooth of c each reference cycle. The model's test inputs, written from the first cut's
+figures, carry a one-sided response (0.013 to 0.39 rad at tt and 0.062 to 0.32 rad at ss, at 2.5
+GHz), and one code moves the ring by 0.13 to 0.19 rad a reference cycle in the bands used at 2.5
+GHz. The reset value of 0.75 code puts c at about 0.12 rad at tt and 0.14 rad at ss, 2.5 GHz. With
+0.625 code, the drift run of ``peglock-model blocks`` on the ss test inputs slipped at 2.0 and
+2.25 GHz, because c then lies only 0.02 to 0.03 rad above the least correction at ss.
 
 The fields of STATUS and COUNT are given in the following table.
 
@@ -118,11 +133,11 @@ State  Name      Pump  Inj   Integral    Leaves when
 0      RESET     0     0     preset 64   at the first reference edge
 1      BIAS      0     0     held at 64  after BIAS_CYCLES (64)
 2      SEARCH    0     0     held at 64  after four count windows (state 3 or 7)
-3      PUMP      1     0     pump gain   a good count window, then one balanced window per
-                                         gear step (state 4, or 6 with injection disabled).
-                                         At PUMP_TIMEOUT (512) to state 2, or to 7 when the
-                                         code has sat at a rail for 16 cycles
-4      ALIGN     1     1     frozen      after eight coarse and four fine windows
+3      PUMP      1     0     pump gain   a good count window once the step has come down to
+                                         the tracking step (state 4, or 6 with injection
+                                         disabled). At PUMP_TIMEOUT (512) to state 2, or to
+                                         7 when the code has sat at a rail for 16 cycles
+4      ALIGN     1     1     frozen      after the coarse scan and four fine steps
 5      HANDOVER  1     1     tracking    a balanced window (state 6). At HANDOVER_TIMEOUT
                                          (256) back to state 3
 6      TRACK     0     1     tracking    loss of lock or a code at a rail for 16 cycles
@@ -141,20 +156,40 @@ used because the step between bands differs across the bank. Each window starts 
 The target count is WINDOW * N / COUNT_DIVIDE, that is 256, 288 and 320 for N of 16, 18 and 20
 with the default window of 64 cycles. One count is then 0.39 % of f at N = 16.
 
-A count window is good when the count is within 2 of the target, no balance window saturated
-during it, and the last balance window was balanced. A balance window is 16 cycles. It is
-balanced with 4 to 12 early decisions and saturated with 0 or 16. The lock flag is set in TRACK
-after a good count window. Loss of lock is a count more than 2 from the target or two saturated
-balance windows in a row. Windows in which realignment omits pulses are not judged.
+A balance window is 16 cycles. It is balanced with 4 to 12 early decisions and saturated with 0
+or 16. A count window is good when the count is within 2 of the target and a quarter to three
+quarters of its decisions were early. The balance is judged over the whole count window, because
+the integral path hunts with a period of about 50 cycles, so single balance windows saturate in
+turn while the phase error stays within a few ps. The lock flag is set in TRACK after a good
+count window in which no pulse was omitted. Loss of lock is a count more than 2 from the target
+or eight balance windows in a row saturated the same way. Eight windows at the tracking step move
+the code by a whole step, more than the pulses' hold-in, while a step of the ring within the
+hold-in saturates fewer windows before the integral path has taken it up. Windows in which
+realignment omits pulses are not judged.
 
-In PUMP, after the first good count window, the integral shift steps down by one for each
-balanced window until it reaches the tracking gain. The level frozen for alignment then sits
-within a few tracking steps of balance. In ALIGN the pulses are on with the pump still on and
-the accumulator frozen while the delta-sigma keeps dithering. Each of the eight coarse phases is
-measured at fine delay 0 after ALIGN_SETTLE (8) cycles. The restoring crossing is the first
-phase k that is early with k + 1 late, since a later landing must weaken the pulse's advance. If
-no phase has it, the phase with the fewest early decisions is taken. The four fine bits are then
-found by a binary search that keeps a bit while the window is still early.
+In PUMP the pump is the proportional path and sets the damping. Its gain for the band corrects
+about a fifth of the phase error each reference cycle (4 MHz). The integral path is bang-bang and
+must stay small against it. The loop's delay (the two flops of early, the DAC's pole of four
+cycles and the pump's own time constant of five) makes it hunt with a period of about 50 cycles,
+and the amplitude of the hunt grows with the integral step. At a quarter of a code a cycle it
+hunted about 220 ps pp (``peglock-model trace`` at tt, 2.5 GHz), and no count window was good. The
+step is therefore geared. It starts at half a code a cycle, which pulls the code from 64 to either
+end of its range in about 130 cycles, and drops one octave at every balance window that is
+balanced or whose majority reverses the one before. The first window after entry is skipped,
+because it holds the phase detector's wrap from an arbitrary start phase. At the tracking step
+(2/256 of a code) the hunt is a few ps pp, and the next good count window leaves PUMP with the
+level within about a tenth of a code of balance.
+
+In ALIGN the pulses are on with the pump still on and the accumulator frozen while the
+delta-sigma keeps dithering. On entry the operating offset is added to the level (section 2).
+Each align step is judged on 8 decisions taken ALIGN_SETTLE (20) cycles after the step. A step of
+the retime phase across the ring's period moves div by most of a period, and with the pump and
+the pulses both on that took about 25 cycles to settle on the ss test inputs, where a wait of 8
+cycles misjudged it. The coarse phases are measured in turn at fine delay 0, and the scan stops at
+the first phase k that is early with k + 1 late (7 with 0 last), since a later landing must
+weaken the pulse's advance. If no phase has it, the phase with the fewest early decisions is
+taken. The four fine bits are then found by a binary search that keeps a bit while the step is
+still early.
 
 In TRACK, with realignment enabled and injection on, every REALIGN_INTERVAL (1024) cycles the
 accumulator is frozen for 68 cycles and every fourth pulse is omitted. Early decisions are
@@ -170,8 +205,11 @@ clears the loss flag as it restarts.
 4. Loss of reference
 --------------------
 
-The detector samples a toggle of the reference on the falling edge of div, because in lock div
-rises with ref and a rising-edge sample could miss edges for many cycles in a row. It is armed by
+The detector samples a three-bit Gray count of reference edges on the falling edge of div,
+because in lock div rises with ref and a rising-edge sample would sit on every change of the
+count. A single toggle of the reference aliased when div ran near half the reference (a ring at
+half speed) and read the same value for 16 div cycles. The Gray count repeats only every eight
+reference cycles, so it aliases only for a div below 16 MHz, far below any band. It is armed by
 the first reference edge after reset. After 16 div cycles without a reference edge it sets its
 flag, which at once turns off ``pump_en``, ``inj_en`` and ``lock``. The code stays frozen because
 its flops are clocked by the stopped reference. When the reference returns, the code may take up
@@ -191,16 +229,35 @@ Step                            Cycles  Time      Note
 reset release and state 0       3       0.02 us   two flops and one state
 bias wait                       64      0.51 us   BIAS_CYCLES
 band search                     296     2.37 us   4 windows of 8 + 1 + 64 + 1
-pump lock and gear steps        161     1.29 us   one count window and 6 balanced windows
-                                                  at the default drop, at most 512
-alignment                       312     2.50 us   12 windows of 8 + 1 + 16 + 1
+pump lock and gear steps        129     1.03 us   7 balance windows, then the end of the
+                                                  count window, at most 512
+alignment                       168     1.34 us   6 to 12 steps of 20 + 8, at most 336
+                                                  (2.69 us)
 handover                        18      0.14 us   at most 256
 tracking to the lock flag       65      0.52 us   one count window
-total                           919     7.35 us   against 10 us
+total                           743     5.94 us   7.29 us with the longest alignment
 ==============================  ======  ========  ==========================================
 
-The lock time of the loop at each corner is the model's figure (row lock_time). It is not given
-here.
+The lock time of the loop at each corner is the model's figure (row lock_time). On the test
+inputs in ``tests/cases/model``, which are written from the first cut's figures and not measured,
+``peglock-model blocks`` gives the figures in the following table.
+
+======  =====  ====  ====  =========  =========
+Corner  Rate   Band  Gain  Bandwidth  Lock time
+======  =====  ====  ====  =========  =========
+tt      2.0    5     2     3.75 MHz   8.96 us
+tt      2.25   3     2     4.36 MHz   7.81 us
+tt      2.5    2     2     4.78 MHz   7.72 us
+ss      2.0    2     2     4.34 MHz   7.49 us
+ss      2.25   1     1     3.23 MHz   7.27 us
+ss      2.5    0     1     3.54 MHz   7.43 us
+ff      2.0    6     3     4.50 MHz   7.56 us
+ff      2.25   5     2     3.91 MHz   6.72 us
+ff      2.5    4     2     4.29 MHz   9.22 us
+======  =====  ====  ====  =========  =========
+
+At ff and 2.5 GHz the coarse phases of the test inputs leave 120 ps between phases 7 and 0, more
+than the fine delay spans, so alignment ends at align 127 and the handover takes about 1.6 us.
 
 6. Parameters
 -------------
@@ -216,7 +273,7 @@ COUNT_DIVIDE      4        ring cycles for each cnt_clk cycle
 BIAS_CYCLES       64       bias and ring start wait
 SETTLE_CYCLES     8        wait after a band change in the search
 PUMP_TIMEOUT      512      pump-lock timeout
-ALIGN_SETTLE      8        wait after each align step
+ALIGN_SETTLE      20       wait after each align step before its 8 decisions
 HANDOVER_TIMEOUT  256      handover timeout
 REALIGN_INTERVAL  1024     cycles between realignments
 OMIT_LATENCY      4        cycles from an omit decision to the early decision it moves

@@ -69,14 +69,13 @@ module peglock_lock #(
 
   // ---------------------------------------------------------------- saturated windows
   // Loss of lock needs LOSS_WINDOWS windows in a row saturated the same way.
-  // In lock the integral's bang-bang limit cycle holds early or late for up
-  // to about 30 cycles, and a step of the ring's frequency within the hold-in
-  // range holds it while the integral ramps. Eight windows at the default
-  // tracking step move the code by a whole step, more than the hold-in range
-  // of the pulses. Windows in which the sequencer
-  // omits pulses on purpose are not judged, because an omitted pulse can hold
-  // early or late for a whole window, and a count window that held one cannot
-  // set the lock flag.
+  // In lock the integral's bang-bang hunt holds early or late for up to about
+  // 30 cycles, and a step of the ring within the hold-in range holds it while
+  // the integral ramps. Eight windows at the default tracking step move the
+  // code by a whole step, more than the hold-in of the pulses. Windows in
+  // which the sequencer omits pulses on purpose are not judged, because an
+  // omitted pulse can hold early or late for a whole window, and a count
+  // window that held one cannot set the lock flag.
   localparam int RUN_BITS = $clog2(LOSS_WINDOWS + 1);
 
   logic [RUN_BITS-1:0] saturated_run, run_next;
@@ -120,9 +119,9 @@ module peglock_lock #(
   assign count_good  = count_error <= 10'(COUNT_TOLERANCE);
 
   // ---------------------------------------------------------------- balance over the count window
-  // The limit cycle lasts about 50 cycles, so 16-cycle windows may saturate
-  // in turn while the phase error stays within a few ps. Lock is judged on
-  // the early share of the whole count window, which spans a full period.
+  // The hunt lasts about 50 cycles, so 16-cycle windows may saturate in turn
+  // while the phase error stays within a few ps. Lock is judged on the early
+  // share of the whole count window, which spans a full period.
   localparam int TALLY_BITS = $clog2(WINDOW + 1);
 
   logic [TALLY_BITS-1:0] window_tally;

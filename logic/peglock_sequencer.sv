@@ -244,7 +244,8 @@ module peglock_sequencer #(
 
       ALIGN:
         if (align_override_enable ||
-            (waiting && timer == 12'(ALIGN_MEASURE - 1) && bisecting && fine_step == 2'd3)) begin
+            (waiting && timer == 12'(ALIGN_MEASURE - 1) && bisecting &&
+             fine_step == 2'd3)) begin
           next_state = HANDOVER;
           start      = 1'b1;
         end
@@ -341,12 +342,12 @@ module peglock_sequencer #(
         align <= align_override;
 
       if (start) begin
-        timer       <= '0;
-        waiting     <= 1'b0;
-        realigning  <= 1'b0;
-        rail_cycles <= '0;
-        lock_enable <= 1'b0;
-        failure     <= 1'b0;
+        timer           <= '0;
+        waiting         <= 1'b0;
+        realigning      <= 1'b0;
+        rail_cycles     <= '0;
+        lock_enable     <= 1'b0;
+        failure         <= 1'b0;
         gear            <= '0;
         settled         <= 1'b0;
         window_seen     <= 1'b0;
