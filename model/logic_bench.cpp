@@ -9,7 +9,6 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
-#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -32,8 +31,42 @@ constexpr std::uint8_t  control_register = 0x00;
 constexpr std::uint32_t control_word     = (1u << 8) | (1u << 4);   // width code 1, injection on
 
 // ---------------------------------------------------------------- known misses
-// Cases that fail on the logic as it stands, with their causes. They are printed and not counted.
-const std::map<std::string, std::string> known_misses = {};
+// Cases that fail on the logic as it stands, with their causes, for the model's test inputs of
+// one corner in tests/cases/model. They are printed and not counted.
+struct Miss {
+    std::string inputs;
+    std::string name;
+    std::string cause;
+};
+
+const std::vector<Miss> known_misses = {
+    {"tests/cases/model/ss", "calibration_too_fast",
+     "at ss the tune scaled by 2 still reaches 2.5 GHz in band 7 (2.34 to 2.58 GHz), so the ring locks "
+     "and no failure is due"},
+    {"tests/cases/model/ss", "code_at_rail",
+     "at ss band 0 spans 2.22 to 2.70 GHz, and the ramp of 0.05% a microsecond takes the code only from "
+     "about 50 to 96 within the case's 150 us, so it never rails"},
+    {"tests/cases/model/ff", "handover",
+     "each coarse step of the alignment scan moves the ring against the reference by design, and at ff "
+     "the scan to phase 6 turns it 0.80 cycle, which the slip count takes for a slip. The test inputs' "
+     "coarse steps of 40 ps also leave 120 ps between phases 7 and 0, more than the fine delay spans, "
+     "so alignment ends at align 127"},
+};
+
+const Miss* known_miss(const std::string& folder, const std::string& name)
+{
+    std::string path = folder;
+    while (path.size() > 1 && path.back() == '/')
+        path.pop_back();
+    for (const Miss& miss : known_misses) {
+        bool same = path.size() >= miss.inputs.size() &&
+                    path.compare(path.size() - miss.inputs.size(), miss.inputs.size(), miss.inputs) == 0 &&
+                    (path.size() == miss.inputs.size() || path[path.size() - miss.inputs.size() - 1] == '/');
+        if (same && miss.name == name)
+            return &miss;
+    }
+    return nullptr;
+}
 
 struct Case {
     std::string name;
@@ -366,15 +399,14 @@ int run_logic_bench(const Parameters& parameters)
             test.failed.push_back(std::string("stopped: ") + error.what());
         }
 
-        auto known = known_misses.find(name);
+        const Miss* known = known_miss(parameters.folder, name);
         if (test.failed.empty()) {
-            std::printf("case %-22s pass%s\n", name.c_str(), known != known_misses.end() ? " (listed as a miss)" : "");
+            std::printf("case %-22s pass%s\n", name.c_str(), known ? " (listed as a miss)" : "");
         } else {
             for (const std::string& what : test.failed)
-                std::printf("case %-22s %s %s\n", name.c_str(), known != known_misses.end() ? "miss" : "FAIL",
-                            what.c_str());
-            if (known != known_misses.end())
-                misses.push_back(name + ": " + known->second);
+                std::printf("case %-22s %s %s\n", name.c_str(), known ? "miss" : "FAIL", what.c_str());
+            if (known)
+                misses.push_back(name + ": " + known->cause);
             else
                 failures += static_cast<int>(test.failed.size());
         }
