@@ -242,19 +242,19 @@ The lock time of the loop at each corner is the model's figure (row lock_time). 
 inputs in ``tests/cases/model``, which are written from the first cut's figures and not measured,
 ``peglock-model blocks`` gives the figures in the following table.
 
-======  =====  ====  ====  =========  =========
-Corner  Rate   Band  Gain  Bandwidth  Lock time
-======  =====  ====  ====  =========  =========
-tt      2.0    5     2     3.75 MHz   8.96 us
-tt      2.25   3     2     4.36 MHz   7.81 us
-tt      2.5    2     2     4.78 MHz   7.72 us
-ss      2.0    2     2     4.34 MHz   7.49 us
-ss      2.25   1     1     3.23 MHz   7.27 us
-ss      2.5    0     1     3.54 MHz   7.43 us
-ff      2.0    6     3     4.50 MHz   7.56 us
-ff      2.25   5     2     3.91 MHz   6.72 us
-ff      2.5    4     2     4.29 MHz   9.22 us
-======  =====  ====  ====  =========  =========
+======  ========  ====  ====  =========  =========
+Corner  Ring      Band  Gain  Bandwidth  Lock time
+======  ========  ====  ====  =========  =========
+tt      2.0 GHz   5     2     3.75 MHz   8.96 us
+tt      2.25 GHz  3     2     4.36 MHz   7.81 us
+tt      2.5 GHz   2     2     4.78 MHz   7.72 us
+ss      2.0 GHz   2     2     4.34 MHz   7.49 us
+ss      2.25 GHz  1     1     3.23 MHz   7.27 us
+ss      2.5 GHz   0     1     3.54 MHz   7.43 us
+ff      2.0 GHz   6     3     4.50 MHz   7.56 us
+ff      2.25 GHz  5     2     3.91 MHz   6.72 us
+ff      2.5 GHz   4     2     4.29 MHz   9.22 us
+======  ========  ====  ====  =========  =========
 
 At ff and 2.5 GHz the coarse phases of the test inputs leave 120 ps between phases 7 and 0, more
 than the fine delay spans, so alignment ends at align 127 and the handover takes about 1.6 us.
