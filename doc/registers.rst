@@ -138,8 +138,8 @@ State  Name      Pump  Inj   Integral    Leaves when
                                          disabled). At PUMP_TIMEOUT (512) to state 2, or to
                                          7 when the code has sat at a rail for 16 cycles
 4      ALIGN     1     1     frozen      after the coarse scan and four fine steps
-5      HANDOVER  1     1     tracking    a balanced window (state 6). At HANDOVER_TIMEOUT
-                                         (256) back to state 3
+5      HANDOVER  1     1     tracking    a balance window with both early and late decisions
+                                         (state 6). At HANDOVER_TIMEOUT (256) back to state 3
 6      TRACK     0     1     tracking    loss of lock or a code at a rail for 16 cycles
                                          (state 2)
 7      FAIL      0     0     frozen      only by reset or a change of rate
@@ -245,14 +245,14 @@ inputs in ``tests/cases/model``, which are written from the first cut's figures 
 ======  ========  ====  ====  =========  =========
 Corner  Ring      Band  Gain  Bandwidth  Lock time
 ======  ========  ====  ====  =========  =========
-tt      2.0 GHz   5     2     3.75 MHz   8.96 us
+tt      2.0 GHz   5     2     3.75 MHz   8.45 us
 tt      2.25 GHz  3     2     4.36 MHz   7.81 us
-tt      2.5 GHz   2     2     4.78 MHz   7.72 us
-ss      2.0 GHz   2     2     4.34 MHz   7.49 us
+tt      2.5 GHz   2     2     4.78 MHz   7.59 us
+ss      2.0 GHz   2     2     4.34 MHz   7.36 us
 ss      2.25 GHz  1     1     3.23 MHz   7.27 us
 ss      2.5 GHz   0     1     3.54 MHz   7.43 us
 ff      2.0 GHz   6     3     4.50 MHz   7.56 us
-ff      2.25 GHz  5     2     3.91 MHz   6.72 us
+ff      2.25 GHz  5     2     3.91 MHz   6.60 us
 ff      2.5 GHz   4     2     4.29 MHz   9.22 us
 ======  ========  ====  ====  =========  =========
 

@@ -154,6 +154,7 @@ module peglock_sequencer #(
   localparam int ALIGN_MEASURE = 8;
 
   logic       is_early;
+  logic       mixed;
   logic [3:0] align_tally;
   logic [3:0] align_total;
   logic       align_early;
@@ -166,6 +167,7 @@ module peglock_sequencer #(
   logic [3:0] fine_kept;
 
   assign is_early    = early_count > 5'(HALF);
+  assign mixed       = early_count != 5'd0 && early_count != 5'(2 * HALF);
   assign align_total = align_tally + 4'(early);
   assign align_early = align_total > 4'(ALIGN_MEASURE / 2);
 
@@ -250,8 +252,10 @@ module peglock_sequencer #(
           start      = 1'b1;
         end
 
+      // The integral path hunts for longer than a balance window, so the pump
+      // goes off at the first window that holds both early and late.
       HANDOVER:
-        if (balance_done && balanced) begin
+        if (balance_done && mixed) begin
           next_state = TRACK;
           start      = 1'b1;
         end else if (timer == 12'(HANDOVER_TIMEOUT - 1)) begin
