@@ -7,7 +7,7 @@ module peglock_sequencer #(
   parameter int BIAS_CYCLES      = 64,
   parameter int SETTLE_CYCLES    = 8,
   parameter int PUMP_TIMEOUT     = 512,
-  parameter int ALIGN_SETTLE     = 8,
+  parameter int ALIGN_SETTLE     = 20,
   parameter int HANDOVER_TIMEOUT = 256,
   parameter int REALIGN_INTERVAL = 1024,
   parameter int OMIT_LATENCY     = 4
@@ -31,7 +31,7 @@ module peglock_sequencer #(
   input  logic       balance_done,
   input  logic [4:0] early_count,
   input  logic       balanced,
-  input  logic       window_good,
+  input  logic       window_settled,
   input  logic       lock_loss,
   input  logic       reference_lost,
   input  logic [6:0] code,
@@ -43,6 +43,7 @@ module peglock_sequencer #(
   output logic       freeze,
   output logic       track,
   output logic       load,
+  output logic       offset_apply,
   output logic [2:0] gear,
   output logic       count_restart,
   output logic       balance_restart,
@@ -98,11 +99,14 @@ module peglock_sequencer #(
   logic        bisecting;
   logic [1:0]  fine_step;
   logic [7:0]  early_map;
-  logic [4:0]  least_count;
+  logic [3:0]  least_count;
   logic [2:0]  least_phase;
 
   logic [4:0]  rail_cycles;
   logic        settled;
+  logic        window_seen;
+  logic        direction_known;
+  logic        direction_early;
 
   logic [6:0]              realign_position;
   logic [OMIT_LATENCY-1:0] omit_history;
@@ -140,36 +144,49 @@ module peglock_sequencer #(
   assign nearer_error = (second_error < first_error) ? second_error : first_error;
 
   // ---------------------------------------------------------------- alignment decision
-  // The restoring crossing is early at coarse phase k and late at k + 1, since
-  // a later landing must weaken the pulse's advance. A one-sided response has
-  // no crossing, and the phase closest to balance is taken instead.
+  // Each align step is judged on ALIGN_MEASURE early decisions taken after
+  // ALIGN_SETTLE cycles. A step of the retime phase across the ring's period
+  // moves div by most of a period, and with the pump and the pulses both on
+  // that takes about 25 cycles to settle. The restoring crossing is early at
+  // coarse phase k and late at k + 1, since a later landing must weaken the
+  // pulse's advance, and the scan stops at the first one. Without a crossing
+  // the phase closest to balance is taken instead.
+  localparam int ALIGN_MEASURE = 8;
+
   logic       is_early;
+  logic       mixed;
+  logic [3:0] align_tally;
+  logic [3:0] align_total;
+  logic       align_early;
   logic [7:0] map_now;
   logic [2:0] crossing;
   logic       crossing_found;
+  logic       scan_done;
   logic [2:0] least_now;
   logic [3:0] fine_bit;
   logic [3:0] fine_kept;
 
-  assign is_early = early_count > 5'(HALF);
+  assign is_early    = early_count > 5'(HALF);
+  assign mixed       = early_count != 5'd0 && early_count != 5'(2 * HALF);
+  assign align_total = align_tally + 4'(early);
+  assign align_early = align_total > 4'(ALIGN_MEASURE / 2);
 
   always_comb begin
     map_now       = early_map;
-    map_now[scan] = is_early;
-    least_now     = (early_count < least_count) ? scan : least_phase;
+    map_now[scan] = align_early;
+    least_now     = (align_total < least_count) ? scan : least_phase;
 
-    crossing       = least_now;
-    crossing_found = 1'b0;
-    for (int k = 0; k < 8; k++) begin
-      if (!crossing_found && map_now[k] && !map_now[(k + 1) % 8]) begin
-        crossing       = 3'(k);
-        crossing_found = 1'b1;
-      end
+    crossing       = scan - 3'd1;
+    crossing_found = scan != 3'd0 && map_now[scan - 3'd1] && !align_early;
+    if (!crossing_found && scan == 3'd7) begin
+      crossing_found = align_early && !map_now[0];
+      crossing       = crossing_found ? 3'd7 : least_now;
     end
+    scan_done = crossing_found || scan == 3'd7;
   end
 
   assign fine_bit  = 4'b1000 >> fine_step;
-  assign fine_kept = is_early ? align[3:0] : (align[3:0] & ~fine_bit);
+  assign fine_kept = align_early ? align[3:0] : (align[3:0] & ~fine_bit);
 
   // ---------------------------------------------------------------- realignment
   // An omitted pulse shows in early OMIT_LATENCY cycles after the decision:
@@ -219,7 +236,7 @@ module peglock_sequencer #(
         end
 
       PUMP:
-        if (settled && balance_done && balanced && gear >= tracking_drop) begin
+        if (settled && window_settled) begin
           next_state = injection_enable ? ALIGN : TRACK;
           start      = 1'b1;
         end else if (timer == 12'(PUMP_TIMEOUT - 1)) begin
@@ -229,13 +246,16 @@ module peglock_sequencer #(
 
       ALIGN:
         if (align_override_enable ||
-            (waiting && balance_done && bisecting && fine_step == 2'd3)) begin
+            (waiting && timer == 12'(ALIGN_MEASURE - 1) && bisecting &&
+             fine_step == 2'd3)) begin
           next_state = HANDOVER;
           start      = 1'b1;
         end
 
+      // The integral path hunts for longer than a balance window, so the pump
+      // goes off at the first window that holds both early and late.
       HANDOVER:
-        if (balance_done && balanced) begin
+        if (balance_done && mixed) begin
           next_state = TRACK;
           start      = 1'b1;
         end else if (timer == 12'(HANDOVER_TIMEOUT - 1)) begin
@@ -283,6 +303,7 @@ module peglock_sequencer #(
       freeze           <= 1'b1;
       track            <= 1'b0;
       load             <= 1'b1;
+      offset_apply     <= 1'b0;
       gear             <= '0;
       count_restart    <= 1'b0;
       balance_restart  <= 1'b0;
@@ -300,9 +321,13 @@ module peglock_sequencer #(
       fine_step        <= '0;
       early_map        <= '0;
       least_count      <= '0;
+      align_tally      <= '0;
       least_phase      <= '0;
       rail_cycles      <= '0;
       settled          <= 1'b0;
+      window_seen      <= 1'b0;
+      direction_known  <= 1'b0;
+      direction_early  <= 1'b0;
       realigning       <= 1'b0;
       realign_position <= '0;
       omit_history     <= '0;
@@ -313,6 +338,7 @@ module peglock_sequencer #(
       count_restart   <= 1'b0;
       balance_restart <= 1'b0;
       load            <= 1'b0;
+      offset_apply    <= 1'b0;
       reference_clear <= reference_lost;
       omit_history    <= {omit_history[OMIT_LATENCY-2:0], omit_now};
 
@@ -320,14 +346,16 @@ module peglock_sequencer #(
         align <= align_override;
 
       if (start) begin
-        timer       <= '0;
-        waiting     <= 1'b0;
-        realigning  <= 1'b0;
-        rail_cycles <= '0;
-        lock_enable <= 1'b0;
-        failure     <= 1'b0;
-        gear        <= '0;
-        settled     <= 1'b0;
+        timer           <= '0;
+        waiting         <= 1'b0;
+        realigning      <= 1'b0;
+        rail_cycles     <= '0;
+        lock_enable     <= 1'b0;
+        failure         <= 1'b0;
+        gear            <= '0;
+        settled         <= 1'b0;
+        window_seen     <= 1'b0;
+        direction_known <= 1'b0;
 
         case (next_state)
           // bias wait
@@ -366,19 +394,23 @@ module peglock_sequencer #(
           end
 
           // alignment
+          // The accumulator is frozen with the ring offset slow by the
+          // operating correction, so early/late balances where the pulse
+          // makes up that correction on the restoring side of its response.
           ALIGN: begin
             if (!align_override_enable)
               align <= '0;
-            scan        <= '0;
-            bisecting   <= 1'b0;
-            fine_step   <= '0;
-            early_map   <= '0;
-            least_count <= 5'd16;
-            least_phase <= '0;
-            pump_en     <= 1'b1;
-            inj_en      <= 1'b1;
-            freeze      <= 1'b1;
-            track       <= 1'b0;
+            scan         <= '0;
+            bisecting    <= 1'b0;
+            fine_step    <= '0;
+            early_map    <= '0;
+            least_count  <= 4'(ALIGN_MEASURE);
+            least_phase  <= '0;
+            offset_apply <= 1'b1;
+            pump_en      <= 1'b1;
+            inj_en       <= 1'b1;
+            freeze       <= 1'b1;
+            track        <= 1'b0;
           end
 
           // handover
@@ -444,18 +476,33 @@ module peglock_sequencer #(
             end
 
           // pump lock
-          // Once a count window is good the integral gain steps down one
-          // octave for each balanced window until it reaches the tracking
-          // gain, so the level frozen for alignment sits within a few
-          // tracking steps of balance rather than a pump-lock step. A code
+          // The integral step starts large to pull in fast and drops one
+          // octave at every balance window that is balanced or whose
+          // majority reverses the previous one's. A large step hunts with
+          // the loop's delay of about a dozen cycles, so its windows
+          // saturate in turn and a good count window cannot be awaited
+          // before the step comes down. The first window is skipped because
+          // it holds the phase detector's wrap from an arbitrary start. At
+          // the tracking step the next count window judges the lock. A code
           // that still sits at a rail when the timeout expires is a
           // calibration failure rather than a reason to search again.
           PUMP: begin
             timer <= timer + 1'b1;
-            if (count_done && window_good)
+
+            if (balance_done) begin
+              window_seen <= 1'b1;
+              if (window_seen) begin
+                direction_known <= 1'b1;
+                direction_early <= is_early;
+                if (gear < tracking_drop &&
+                    (balanced || (direction_known && is_early != direction_early)))
+                  gear <= gear + 1'b1;
+              end
+            end
+
+            if (gear >= tracking_drop)
               settled <= 1'b1;
-            if (settled && balance_done && balanced && gear < tracking_drop)
-              gear <= gear + 1'b1;
+
             if (!at_rail)
               rail_cycles <= '0;
             else if (rail_cycles != 5'd31)
@@ -466,20 +513,24 @@ module peglock_sequencer #(
           ALIGN:
             if (!waiting) begin
               if (timer == 12'(ALIGN_SETTLE - 1)) begin
-                balance_restart <= 1'b1;
-                waiting         <= 1'b1;
+                timer       <= '0;
+                align_tally <= '0;
+                waiting     <= 1'b1;
               end else begin
                 timer <= timer + 1'b1;
               end
-            end else if (balance_done) begin
+            end else if (timer != 12'(ALIGN_MEASURE - 1)) begin
+              timer       <= timer + 1'b1;
+              align_tally <= align_total;
+            end else begin
               waiting <= 1'b0;
               timer   <= '0;
               if (!bisecting) begin
                 early_map   <= map_now;
                 least_phase <= least_now;
-                if (early_count < least_count)
-                  least_count <= early_count;
-                if (scan == 3'd7) begin
+                if (align_total < least_count)
+                  least_count <= align_total;
+                if (scan_done) begin
                   bisecting <= 1'b1;
                   if (!align_override_enable)
                     align <= {crossing, 4'b1000};

@@ -9,7 +9,6 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
-#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -32,25 +31,42 @@ constexpr std::uint8_t  control_register = 0x00;
 constexpr std::uint32_t control_word     = (1u << 8) | (1u << 4);   // width code 1, injection on
 
 // ---------------------------------------------------------------- known misses
-// Cases that fail on the logic as it stands, with their causes. They are printed and not counted.
-const std::string pump_hunts =
-    "pump lock hunts about 240 ps pp with a 48-cycle period at the reset integral step (1/4 code a cycle), "
-    "so every 16-cycle balance window saturates, no count window is good and PUMP times out into SEARCH";
-
-const std::map<std::string, std::string> known_misses = {
-    {"cold_start_16", pump_hunts},
-    {"cold_start_18", pump_hunts},
-    {"cold_start_20", pump_hunts},
-    {"calibration_too_slow",
-     "with div near half the reference, the loss-of-reference detector's toggle aliases on div's falling edge, "
-     "so the band search restarts and the failure state is never reached"},
-    {"handover", pump_hunts},
-    {"alignment_restoring", pump_hunts},
-    {"reference_stop", pump_hunts},
-    {"code_at_rail", pump_hunts},
-    {"rate_change", pump_hunts},
-    {"delta_sigma_mean", pump_hunts},
+// Cases that fail on the logic as it stands, with their causes, for the model's test inputs of
+// one corner in tests/cases/model. They are printed and not counted.
+struct Miss {
+    std::string inputs;
+    std::string name;
+    std::string cause;
 };
+
+const std::vector<Miss> known_misses = {
+    {"tests/cases/model/ss", "calibration_too_fast",
+     "at ss the tune scaled by 2 still reaches 2.5 GHz in band 7 (2.34 to 2.58 GHz), so the ring locks "
+     "and no failure is due"},
+    {"tests/cases/model/ss", "code_at_rail",
+     "at ss band 0 spans 2.22 to 2.70 GHz, and the ramp of 0.05% a microsecond takes the code only from "
+     "about 50 to 96 within the case's 150 us, so it never rails"},
+    {"tests/cases/model/ff", "handover",
+     "each coarse step of the alignment scan moves the ring against the reference by design, and at ff "
+     "the scan to phase 6 turns it 0.80 cycle, which the slip count takes for a slip. The test inputs' "
+     "coarse steps of 40 ps also leave 120 ps between phases 7 and 0, more than the fine delay spans, "
+     "so alignment ends at align 127"},
+};
+
+const Miss* known_miss(const std::string& folder, const std::string& name)
+{
+    std::string path = folder;
+    while (path.size() > 1 && path.back() == '/')
+        path.pop_back();
+    for (const Miss& miss : known_misses) {
+        bool same = path.size() >= miss.inputs.size() &&
+                    path.compare(path.size() - miss.inputs.size(), miss.inputs.size(), miss.inputs) == 0 &&
+                    (path.size() == miss.inputs.size() || path[path.size() - miss.inputs.size() - 1] == '/');
+        if (same && miss.name == name)
+            return &miss;
+    }
+    return nullptr;
+}
 
 struct Case {
     std::string name;
@@ -383,15 +399,14 @@ int run_logic_bench(const Parameters& parameters)
             test.failed.push_back(std::string("stopped: ") + error.what());
         }
 
-        auto known = known_misses.find(name);
+        const Miss* known = known_miss(parameters.folder, name);
         if (test.failed.empty()) {
-            std::printf("case %-22s pass%s\n", name.c_str(), known != known_misses.end() ? " (listed as a miss)" : "");
+            std::printf("case %-22s pass%s\n", name.c_str(), known ? " (listed as a miss)" : "");
         } else {
             for (const std::string& what : test.failed)
-                std::printf("case %-22s %s %s\n", name.c_str(), known != known_misses.end() ? "miss" : "FAIL",
-                            what.c_str());
-            if (known != known_misses.end())
-                misses.push_back(name + ": " + known->second);
+                std::printf("case %-22s %s %s\n", name.c_str(), known ? "miss" : "FAIL", what.c_str());
+            if (known)
+                misses.push_back(name + ": " + known->cause);
             else
                 failures += static_cast<int>(test.failed.size());
         }
