@@ -16,7 +16,9 @@ all: build
 build: measure logic
 
 # ---------------------------------------------------------------- C++ measurements
+# A build folder copied from another checkout is configured afresh, because CMake refuses it.
 measure:
+	@grep -qs "^CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)$$" $(BUILD)/cmake/CMakeCache.txt || rm -rf $(BUILD)/cmake
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD)/cmake -j 4
 
