@@ -16,8 +16,8 @@ fref=125e6
 width=1                 # default width code
 fine=8                  # fine delay mid-scale
 pulses=24
-spacing=6               # whole ring periods between pulses, plus a random fraction
-settle=2                # ring periods after a pulse left out of the fits
+spacing=7               # whole ring periods between pulses, plus a random fraction
+settle=3                # ring periods after a pulse left out of the fits
 fit=3
 first_edge=4e-9         # no pulse on this edge, inj_en rises after it
 seed=20
@@ -31,7 +31,7 @@ reference_edges() {
     srand(seed); t = first
     printf "0 0"
     for (k = 0; k <= count; k++) {
-      printf " %.4e 0 %.4e %s %.4e %s %.4e 0", t - 25e-12, t + 25e-12, high, t + 1.5e-9 - 25e-12, high, t + 1.5e-9 + 25e-12
+      printf " %.4e 0 %.4e %s %.4e %s %.4e 0", t - 25e-12, t + 25e-12, high, t + 1e-9 - 25e-12, high, t + 1e-9 + 25e-12
       last = t; t += (spacing + rand()) * period
     }
     printf "\n%.4e\n", last }'
@@ -43,7 +43,8 @@ gamma_rate() {
   target=$(awk -v n="$ratio" -v f="$fref" 'BEGIN { print n * f }')
   mkdir -p "rate$ratio" && cd "rate$ratio"
 
-  tune_ring "$target" > tune.status || { cat tune.status; return 1; }
+  # Called plainly, so that a failed tune run stops this rate at once
+  tune_ring "$target" > tune.status 2>&1
   period=$(awk -v f="$target" 'BEGIN { print 1 / f }')
   tmax=$(awk -v p="$period" -v n="$steps" 'BEGIN { printf "%.3e", p / n }')
   edges=$(reference_edges "$period")
@@ -85,7 +86,7 @@ done
 failed=0
 for ratio in $ratios; do
   if ! wait "${job[$ratio]}"; then
-    echo "rate $ratio failed:"; tail -20 "rate$ratio.log"; failed=1
+    echo "rate $ratio failed:"; tail -20 "rate$ratio.log" "rate$ratio/tune.status" 2>/dev/null; failed=1
   fi
 done
 (( failed == 0 )) || exit 1

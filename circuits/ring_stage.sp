@@ -23,8 +23,10 @@ XQTA  ta    biasa vss  vss  npn13G2  Nx=8
 XQTB  tb    biasb vss  vss  npn13G2  Nx=8
 
 * fixed load C0
-XC0p  outp  vss        cap_cmim      w=5.95u  l=5.95u                   $ 54 fF
-XC0n  outn  vss        cap_cmim      w=5.95u  l=5.95u
+* The 96 um switch and its dummies add about 30 fF to every output, so C0 gives up that much
+* and more to keep band 0 fast.
+XC0p  outp  vss        cap_cmim      w=3.6u   l=3.6u                    $ 20 fF
+XC0n  outn  vss        cap_cmim      w=3.6u   l=3.6u
 
 * band bank, Cu 2Cu 4Cu
 XK0p  outp  k0p        cap_cmim      w=4.03u  l=4.03u                   $ Cu 25 fF
@@ -51,7 +53,7 @@ XB1n  k1n   vss   vss  rppd          w=0.5u   l=40u
 XB2n  k2n   vss   vss  rppd          w=0.5u   l=40u
 
 * injection switch or its dummy
-XSW   outp  swg   outn vdd  sg13_hv_pmos  w=32u  l=0.4u   ng=4  as=9.6p  ad=9.6p  ps=64.6u  pd=64.6u
+XSW   outp  swg   outn vdd  sg13_hv_pmos  w=96u  l=0.4u   ng=12 as=28.8p ad=28.8p ps=192.6u pd=192.6u   $ about a third of the differential load
 
 * wire load, estimated
 Cwp   outp  vss   8f
