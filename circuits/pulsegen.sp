@@ -49,14 +49,14 @@ XMw5p    shift_low    stop         vdig         vdig         sg13_lv_pmos w=4u  
 
 * ---------------------------------------------------------------- pull-down drive
 * pulse = start and open and enable; only the end of the pulse is timed through open
-XMgn1    pulse_b      start        gate_s1      vss          sg13_lv_nmos w=16u   l=0.13u ng=16 as=4.8p  ad=4.8p  ps=32.6u  pd=32.6u    $ stack of three, fans out to XMpp
+XMgn1    pulse_b      start        gate_s1      vss          sg13_lv_nmos w=16u   l=0.13u ng=16 as=4.8p  ad=4.8p  ps=32.6u  pd=32.6u    $ stack of three into the 64 um XMpn and XMpp
 XMgn2    gate_s1      open         gate_s2      vss          sg13_lv_nmos w=16u   l=0.13u ng=16 as=4.8p  ad=4.8p  ps=32.6u  pd=32.6u
 XMgn3    gate_s2      enable       vss          vss          sg13_lv_nmos w=16u   l=0.13u ng=16 as=4.8p  ad=4.8p  ps=32.6u  pd=32.6u
 XMgp1    pulse_b      start        vdig         vdig         sg13_lv_pmos w=0.5u  l=0.13u ng=1  as=0.15p ad=0.15p ps=1.6u   pd=1.6u
 XMgp2    pulse_b      open         vdig         vdig         sg13_lv_pmos w=8u    l=0.13u ng=8  as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u     $ ends the pulse
 XMgp3    pulse_b      enable       vdig         vdig         sg13_lv_pmos w=0.5u  l=0.13u ng=1  as=0.15p ad=0.15p ps=1.6u   pd=1.6u
 XMpn     pulse        pulse_b      vss          vss          sg13_lv_nmos w=16u   l=0.13u ng=16 as=4.8p  ad=4.8p  ps=32.6u  pd=32.6u
-XMpp     pulse        pulse_b      vdig         vdig         sg13_lv_pmos w=48u   l=0.13u ng=48 as=14.4p ad=14.4p ps=96.6u  pd=96.6u    $ about a quarter of the XMdn gate
+XMpp     pulse        pulse_b      vdig         vdig         sg13_lv_pmos w=48u   l=0.13u ng=48 as=14.4p ad=14.4p ps=96.6u  pd=96.6u    $ fan-out of two into XMdn and XMdp
 XMdn     pull_low     pulse        vss          vss          sg13_lv_nmos w=96u   l=0.13u ng=96 as=28.8p ad=28.8p ps=192.6u pd=192.6u   $ a third of XMon, whose source it grounds
 XMdp     pull_low     pulse        vdig         vdig         sg13_lv_pmos w=16u   l=0.13u ng=16 as=4.8p  ad=4.8p  ps=32.6u  pd=32.6u
 
@@ -67,12 +67,12 @@ XMdp     pull_low     pulse        vdig         vdig         sg13_lv_pmos w=16u 
 * The pull-up gate falls fast at the end of the pulse and rises after the falling edge of ref.
 XMls1    up_gate      vdd          shift_low    vss          sg13_hv_nmos w=48u   l=0.45u ng=24 as=14.4p ad=14.4p ps=96.6u  pd=96.6u
 XMls2    up_gate_b    vdig         stop         vss          sg13_hv_nmos w=4u    l=0.45u ng=2  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
-XMls3    up_gate      up_gate_b    vdd          vdd          sg13_hv_pmos w=6u    l=0.4u  ng=6  as=1.8p  ad=1.8p  ps=12.6u  pd=12.6u    $ XMop off within 1 ns at ss
+XMls3    up_gate      up_gate_b    vdd          vdd          sg13_hv_pmos w=6u    l=0.4u  ng=6  as=1.8p  ad=1.8p  ps=12.6u  pd=12.6u    $ XMop off again before the next edge at ss
 XMls4    up_gate_b    up_gate      vdd          vdd          sg13_hv_pmos w=0.5u  l=0.4u  ng=1  as=0.15p ad=0.15p ps=1.6u   pd=1.6u
 
 * ---------------------------------------------------------------- output stage
 * injg drives the 96 um switch gate of stage 0, about 0.3 pF with the wire
-XMop     injg         up_gate      vdd          vdd          sg13_hv_pmos w=96u   l=0.4u  ng=48 as=28.8p ad=28.8p ps=192.6u pd=192.6u   $ injg back to vdd in 100 ps at ss
+XMop     injg         up_gate      vdd          vdd          sg13_hv_pmos w=96u   l=0.4u  ng=48 as=28.8p ad=28.8p ps=192.6u pd=192.6u   $ injg back to vdd in about 120 ps at ss
 XMon     injg         vdig         pull_low     vss          sg13_hv_nmos w=288u  l=0.45u ng=144 as=86.4p ad=86.4p ps=576.6u pd=576.6u $ injg below 0.3 V at ss with 1.14 V of gate drive
 XMkeep   injg         vss          vdd          vdd          sg13_hv_pmos w=1u    l=0.45u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
 

@@ -53,7 +53,7 @@ XB1n  k1n   vss   vss  rppd          w=0.5u   l=40u
 XB2n  k2n   vss   vss  rppd          w=0.5u   l=40u
 
 * injection switch or its dummy
-XSW   outp  swg   outn vdd  sg13_hv_pmos  w=96u  l=0.4u   ng=12 as=28.8p ad=28.8p ps=192.6u pd=192.6u   $ about a third of the differential load
+XSW   outp  swg   outn vdd  sg13_hv_pmos  w=96u  l=0.4u   ng=12 as=28.8p ad=28.8p ps=192.6u pd=192.6u   $ about 175 ohm at ss, 128 um added no lock range
 
 * wire load, estimated
 Cwp   outp  vss   8f
