@@ -35,12 +35,32 @@ xls1     vdd vdig vss code1 on1 off1 dac_shift
 xls0     vdd vdig vss code0 on0 off0 dac_shift
 
 * binary cells
-xbit6    vdd vss iref on6 off6 ctl dac_cell n=64
-xbit5    vdd vss iref on5 off5 ctl dac_cell n=32
-xbit4    vdd vss iref on4 off4 ctl dac_cell n=16
-xbit3    vdd vss iref on3 off3 ctl dac_cell n=8
-xbit2    vdd vss iref on2 off2 ctl dac_cell n=4
-xbit1    vdd vss iref on1 off1 ctl dac_cell n=2
-xbit0    vdd vss iref on0 off0 ctl dac_cell n=1
+xbit6    vdd vss iref on6 off6 sum dac_cell n=64
+xbit5    vdd vss iref on5 off5 sum dac_cell n=32
+xbit4    vdd vss iref on4 off4 sum dac_cell n=16
+xbit3    vdd vss iref on3 off3 sum dac_cell n=8
+xbit2    vdd vss iref on2 off2 sum dac_cell n=4
+xbit1    vdd vss iref on1 off1 sum dac_cell n=2
+xbit0    vdd vss iref on0 off0 sum dac_cell n=1
+
+* ---------------------------------------------------------------- output mirrors
+* The sum is turned twice so that the pole can sit on a PMOS gate line that carries
+* no code current. Both mirrors are 1:1, which keeps the step and its monotonic codes.
+xmsum    sum   sum   vss  vss  sg13_hv_nmos w=20u   l=1u    ng=4 as=6.8p  ad=6.8p  ps=42.7u  pd=42.7u   $ 0.45 V overdrive at 200 uA
+xmturn   pdio  sum   vss  vss  sg13_hv_nmos w=20u   l=1u    ng=4 as=6.8p  ad=6.8p  ps=42.7u  pd=42.7u
+xmdio    pdio  pdio  vdd  vdd  sg13_hv_pmos w=40u   l=0.5u  ng=8 as=13.6p ad=13.6p ps=80.7u  pd=80.7u   $ ctl keeps 0.4 V of headroom
+xmout    ctl   gline vdd  vdd  sg13_hv_pmos w=40u   l=0.5u  ng=8 as=13.6p ad=13.6p ps=80.7u  pd=80.7u
+
+* path pole
+* About four reference cycles on the gate line spread each delta-sigma toggle over
+* several cycles. The pump enters ctl directly and keeps its own speed.
+* The resistor is a triode NMOS. An rppd here carries no DC current, and with it the
+* ring's operating point fails to converge.
+xmpole   gline vdd   pdio vss  sg13_hv_nmos w=0.45u l=1u    ng=1 as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u    $ about 40 kohm
+xcpole   vdd   gline cap_cmim w=18u l=18u                                                       $ 0.5 pF with the gates, 30 ns
+
+* wire load, estimated
+cwsum    sum   vss   20f
+cwline   gline vss   5f
 
 .ends dac

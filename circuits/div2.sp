@@ -22,11 +22,9 @@ xn6  out  q    vss  vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.18p  ad=0.18p  p
 .ends
 
 * ---------------------------------------------------------------- clock load replica
-* Same clocked devices as div2, with their channels parked at the rail that
-* the real ones see most of the cycle. Placed on ph1 to ph7.
+* The four clocked gates of div2 folded into one device of each type, channels held at
+* the rail that the real ones see most of the cycle. Placed on every phase but ph2.
 .subckt div2_load vdig vss clk
-xp2  vdig clk  vdig vdig sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.18p  ad=0.18p  ps=1.8u pd=1.8u
-xp3  vdig clk  vdig vdig sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.18p  ad=0.18p  ps=1.8u pd=1.8u
-xn3  vss  clk  vss  vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.18p  ad=0.18p  ps=1.8u pd=1.8u
-xn4  vss  clk  vss  vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.18p  ad=0.18p  ps=1.8u pd=1.8u
+xp   vdig clk  vdig vdig sg13_lv_pmos w=1.2u  l=0.13u ng=1 as=0.36p  ad=0.36p  ps=3.0u pd=3.0u   $ xp2 and xp3
+xn   vss  clk  vss  vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1 as=0.36p  ad=0.36p  ps=3.0u pd=3.0u   $ xn3 and xn4
 .ends
