@@ -24,22 +24,22 @@ xcell3  vdig vss c3 vss   vdig c4 mod3 div23
 * ---------------------------------------------------------------- phase taps
 * One inverter on every phase is the whole mux load, so all eight phases see the
 * same gate whichever code is selected.
-xtp0  tap0 ph0 vdig vdig sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u   $ smallest tap that drives the tree
-xtn0  tap0 ph0 vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xtp1  tap1 ph1 vdig vdig sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xtn1  tap1 ph1 vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xtp2  tap2 ph2 vdig vdig sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xtn2  tap2 ph2 vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xtp3  tap3 ph3 vdig vdig sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xtn3  tap3 ph3 vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xtp4  tap4 ph4 vdig vdig sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xtn4  tap4 ph4 vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xtp5  tap5 ph5 vdig vdig sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xtn5  tap5 ph5 vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xtp6  tap6 ph6 vdig vdig sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xtn6  tap6 ph6 vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xtp7  tap7 ph7 vdig vdig sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xtn7  tap7 ph7 vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xtp0  tap0 ph0 vdig vdig sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3.0u pd=3.0u   $ drives one gate pair of the tree
+xtn0  tap0 ph0 vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xtp1  tap1 ph1 vdig vdig sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3.0u pd=3.0u
+xtn1  tap1 ph1 vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xtp2  tap2 ph2 vdig vdig sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3.0u pd=3.0u
+xtn2  tap2 ph2 vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xtp3  tap3 ph3 vdig vdig sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3.0u pd=3.0u
+xtn3  tap3 ph3 vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xtp4  tap4 ph4 vdig vdig sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3.0u pd=3.0u
+xtn4  tap4 ph4 vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xtp5  tap5 ph5 vdig vdig sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3.0u pd=3.0u
+xtn5  tap5 ph5 vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xtp6  tap6 ph6 vdig vdig sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3.0u pd=3.0u
+xtn6  tap6 ph6 vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xtp7  tap7 ph7 vdig vdig sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3.0u pd=3.0u
+xtn7  tap7 ph7 vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
 * ---------------------------------------------------------------- select tree
 xinv2   phase2n phase2 vdig vss sg13g2_inv_1
@@ -56,33 +56,46 @@ xs54    tap5 m45  phase0  phase0n vdig vss  divider_pass
 xs67    tap6 m67  phase0n phase0  vdig vss  divider_pass
 xs76    tap7 m67  phase0  phase0n vdig vss  divider_pass
 
+* Each level is restored by an inverter. Three gates in series without them left msel
+* swinging 0.27 to 0.85 V at 2.5 GHz at tt.
+xr01    r01  m01  vdig vss  divider_restore
+xr23    r23  m23  vdig vss  divider_restore
+xr45    r45  m45  vdig vss  divider_restore
+xr67    r67  m67  vdig vss  divider_restore
+
 * phase1
-xs03    m01  m03  phase1n phase1  vdig vss  divider_pass
-xs30    m23  m03  phase1  phase1n vdig vss  divider_pass
-xs47    m45  m47  phase1n phase1  vdig vss  divider_pass
-xs74    m67  m47  phase1  phase1n vdig vss  divider_pass
+xs03    r01  m03  phase1n phase1  vdig vss  divider_pass
+xs30    r23  m03  phase1  phase1n vdig vss  divider_pass
+xs47    r45  m47  phase1n phase1  vdig vss  divider_pass
+xs74    r67  m47  phase1  phase1n vdig vss  divider_pass
+xr03    r03  m03  vdig vss  divider_restore
+xr47    r47  m47  vdig vss  divider_restore
 
 * phase2
-xs07    m03  msel phase2n phase2  vdig vss  divider_pass
-xs70    m47  msel phase2  phase2n vdig vss  divider_pass
+xs07    r03  msel phase2n phase2  vdig vss  divider_pass
+xs70    r47  msel phase2  phase2n vdig vss  divider_pass
 
 * selected clock and its inverse
-xclkp   clk  msel vdig vdig sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u   $ drives two flops and clkb
-xclkn   clk  msel vss  vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.6u pd=2.6u
-xclkbp  clkb clk  vdig vdig sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
-xclkbn  clkb clk  vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xselp   clka msel vdig vdig sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u
+xseln   clka msel vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xclkbp  clkb clka vdig vdig sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u   $ early flop and xclkp
+xclkbn  clkb clka vss  vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.6u pd=2.6u
+xclkp   clk  clkb vdig vdig sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u   $ final flop
+xclkn   clk  clkb vss  vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.6u pd=2.6u
 
 * ---------------------------------------------------------------- retime
 * held changes a fixed time after a ph2 edge. The codes whose clock edge lands near
 * that change take it through early, clocked half a period before the final flop.
-* Codes 0, 1, 6 and 7 sample held directly, codes 2 to 5 through early.
+* Codes 3 to 6 sample held directly, codes 7, 0, 1 and 2 through early.
 xheld   vdig vss c4   c1   held  div23_flop
 xearly  vdig vss held clkb early div23_flop
 
-xpick00 held  pick0 phase1n phase1  vdig vss  divider_pass
-xpick01 early pick0 phase1  phase1n vdig vss  divider_pass
-xpick10 early pick1 phase1n phase1  vdig vss  divider_pass
-xpick11 held  pick1 phase1  phase1n vdig vss  divider_pass
+xboth   both_n phase1 phase0 vdig vss sg13g2_nand2_1
+xbothi  both   both_n vdig vss sg13g2_inv_1
+xpick00 early pick0 both_n  both    vdig vss  divider_pass
+xpick01 held  pick0 both    both_n  vdig vss  divider_pass
+xpick10 held  pick1 both_n  both    vdig vss  divider_pass
+xpick11 early pick1 both    both_n  vdig vss  divider_pass
 xpick20 pick0 pick  phase2n phase2  vdig vss  divider_pass
 xpick21 pick1 pick  phase2  phase2n vdig vss  divider_pass
 
@@ -91,12 +104,19 @@ xout    div out vdig vss sg13g2_buf_2
 
 * wire load, estimated
 cwclk   clk   vss  4f
+cwclkb  clkb  vss  4f
 cwmsel  msel  vss  2f
 cwc1    c1    vss  3f
 .ends
 
 * ---------------------------------------------------------------- transmission gate
 .subckt divider_pass a y on off vdig vss
-xn  y  on   a  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   $ three in series stay under 20 ps
-xp  y  off  a  vdig  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+xn  y  on   a  vss   sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u   $ one gate pair between inverters
+xp  y  off  a  vdig  sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u
+.ends
+
+* ---------------------------------------------------------------- select tree inverter
+.subckt divider_restore y a vdig vss
+xp  y  a  vdig vdig  sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3.0u pd=3.0u   $ two gates and a wire
+xn  y  a  vss  vss   sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 .ends
