@@ -343,7 +343,7 @@ while read -r tref offset; do
   echo "$offset $(wrdata_value pfd.dat 'v(early)' "$(awk -v t="$tref" 'BEGIN { print t + 10e-9 }')")"
 done < pfd_offsets.txt | awk -v half="$half" 'NR > 2 && NF == 2 { print $1, ($2 > half) }' > pfd_decisions.txt
 awk '
-  { offset[n] = $1; early[n] = $2; n++ }
+  { offset[n + 0] = $1; early[n + 0] = $2; n++ }
   END {
     for (i = 1; i < n; i++) if (early[i] != early[i - 1]) { flips++; at = (offset[i] + offset[i - 1]) / 2 }
     if (flips != 1) { printf "pfd: early flips %d times over the offset sweep\n", flips > "/dev/stderr"; exit 1 }
@@ -369,3 +369,4 @@ awk '
 # ---------------------------------------------------------------- figures
 # blocks.txt keeps the model's dotted names, the figures printed here use underscores
 sed 's/\./_/' blocks.txt
+cat ./*.cpu | awk '{ total += $1 + $2 } END { printf "blocks_cpu_s = %.1f\n", total }'
