@@ -56,7 +56,7 @@ xmout    ctl   gline vdd  vdd  sg13_hv_pmos w=40u   l=0.5u  ng=8 as=13.6p ad=13.
 * several cycles. The pump enters ctl directly and keeps its own speed.
 * The resistor is a triode NMOS. An rppd here carries no DC current, and with it the
 * ring's operating point fails to converge.
-xmpole   gline vdd   pdio vss  sg13_hv_nmos w=2.3u  l=1u    ng=1 as=0.78p  ad=0.78p  ps=5.3u   pd=5.3u    $ 34 ns with xcpole at tt
+xmpole   gline vdd   pdio vss  sg13_hv_nmos w=2.3u  l=1u    ng=1 as=0.78p  ad=0.78p  ps=5.3u   pd=5.3u    $ 34 ns at tt on the blocks bench
 xcpole   vdd   gline cap_cmim w=18u l=18u                                                       $ 0.5 pF, the gates add to it
 
 * wire load, estimated

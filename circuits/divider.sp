@@ -57,7 +57,7 @@ xs67    tap6 m67  phase0n phase0  vdig vss  divider_pass
 xs76    tap7 m67  phase0  phase0n vdig vss  divider_pass
 
 * Each level is restored by an inverter. Three gates in series without them left msel
-* swinging 0.27 to 0.85 V at 2.5 GHz at tt.
+* short of both rails at 2.5 GHz.
 xr01    r01  m01  vdig vss  divider_restore
 xr23    r23  m23  vdig vss  divider_restore
 xr45    r45  m45  vdig vss  divider_restore
