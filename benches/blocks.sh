@@ -258,7 +258,7 @@ awk -v step="$dac_step_at" -v pulse="${pulse_ns}e-9" -v group="${group_ns}e-9" '
 # ---------------------------------------------------------------- divider delay and retime margin
 edges divider.dat dp0 --threshold 0 > ring_edges.txt
 edges divider.dat 'v(div)' --threshold 0.6 > div_edges.txt
-for node in c4 held pick; do
+for node in c4 held early; do
   { edges divider.dat "v(xdiv.$node)" --threshold "$half"; "$measure" edges divider.dat "v(xdiv.$node)" --threshold "$half" --falling 2> /dev/null | awk '{ print $3 }' || true; } | sort -g > "node_$node.txt"
 done
 awk -v window="${window_ns}e-9" '
@@ -296,7 +296,8 @@ edges divider.dat 'v(xdiv.clk)' --threshold "$half" > node_clkrise.txt
 edges divider.dat 'v(xdiv.clkb)' --threshold "$half" > node_clkbrise.txt
 edges divider.dat 'v(xdiv.c1)' --threshold "$half" > node_c1rise.txt
 {
-  margin pick clkrise "0 1 2 3 4 5 6 7"
+  margin held clkrise "3 4 5 6"
+  margin early clkrise "0 1 2 7"
   margin held clkbrise "0 1 2 7"
   margin c4 c1rise "0 1 2 3 4 5 6 7"
 } | awk 'NR == 1 || $1 < worst { worst = $1 } END { printf "divider_margin_s = %.4e\n", worst }' >> blocks.txt
@@ -368,5 +369,5 @@ awk '
 
 # ---------------------------------------------------------------- figures
 # blocks.txt keeps the model's dotted names, the figures printed here use underscores
-sed 's/\./_/' blocks.txt
+sed 's/^\([a-z_]*\)\.\([a-z0-9]*\) =/\1_\2 =/' blocks.txt
 cat ./*.cpu | awk '{ total += $1 + $2 } END { printf "blocks_cpu_s = %.1f\n", total }'

@@ -80,26 +80,28 @@ xselp   clka msel vdig vdig sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p p
 xseln   clka msel vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 xclkbp  clkb clka vdig vdig sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u   $ early flop and xclkp
 xclkbn  clkb clka vss  vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.6u pd=2.6u
-xclkp   clk  clkb vdig vdig sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u   $ final flop
+xclkp   clk  clkb vdig vdig sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u   $ both last flops
 xclkn   clk  clkb vss  vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.6u pd=2.6u
 
 * ---------------------------------------------------------------- retime
 * held changes a fixed time after a ph2 edge. The codes whose clock edge lands near
-* that change take it through early, clocked half a period before the final flop.
-* Codes 3 to 6 sample held directly, codes 7, 0, 1 and 2 through early.
-xheld   vdig vss c4   c1   held  div23_flop
-xearly  vdig vss held clkb early div23_flop
+* that change take it through early, clocked half a period before the last flops.
+* Codes 3 to 6 use held directly, codes 7, 0, 1 and 2 the copy through early. The
+* choice is made after both last flops, because a select tree at their inputs slowed
+* the data edge by some 70 ps at tt and ate the setup margin.
+xheld   vdig vss c4    c1   held    div23_flop
+xearly  vdig vss held  clkb early   div23_flop
+xlast   vdig vss held  clk  direct  div23_flop
+xlaste  vdig vss early clk  delayed div23_flop
 
 xboth   both_n phase1 phase0 vdig vss sg13g2_nand2_1
 xbothi  both   both_n vdig vss sg13g2_inv_1
-xpick00 early pick0 both_n  both    vdig vss  divider_pass
-xpick01 held  pick0 both    both_n  vdig vss  divider_pass
-xpick10 held  pick1 both_n  both    vdig vss  divider_pass
-xpick11 early pick1 both    both_n  vdig vss  divider_pass
-xpick20 pick0 pick  phase2n phase2  vdig vss  divider_pass
-xpick21 pick1 pick  phase2  phase2n vdig vss  divider_pass
-
-xfinal  vdig vss pick clk out div23_flop
+xpick00 delayed pick0 both_n  both    vdig vss  divider_pass
+xpick01 direct  pick0 both    both_n  vdig vss  divider_pass
+xpick10 direct  pick1 both_n  both    vdig vss  divider_pass
+xpick11 delayed pick1 both    both_n  vdig vss  divider_pass
+xpick20 pick0   out   phase2n phase2  vdig vss  divider_pass
+xpick21 pick1   out   phase2  phase2n vdig vss  divider_pass
 xout    div out vdig vss sg13g2_buf_2
 
 * wire load, estimated

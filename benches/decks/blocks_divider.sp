@@ -41,7 +41,7 @@ xpfd   vdigd 0 0 div up dn early  pfd
 
 .ic v(p0)=1.7 v(n0)=1.4
 .options method=trap klu
-.save v(p0) v(n0) v(div) v(xdiv.c1) v(xdiv.c4) v(xdiv.held) v(xdiv.early) v(xdiv.pick)
+.save v(p0) v(n0) v(div) v(xdiv.c1) v(xdiv.c4) v(xdiv.held) v(xdiv.early)
 +     v(xdiv.clk) v(xdiv.clkb)
 .tran 1p @TSTOP@ 0 8p
 .control
@@ -49,6 +49,6 @@ run
 set wr_singlescale
 set wr_vecnames
 let dp0 = v(p0) - v(n0)
-wrdata divider.dat dp0 v(div) v(xdiv.c1) v(xdiv.c4) v(xdiv.held) v(xdiv.early) v(xdiv.pick) v(xdiv.clk) v(xdiv.clkb)
+wrdata divider.dat dp0 v(div) v(xdiv.c1) v(xdiv.c4) v(xdiv.held) v(xdiv.early) v(xdiv.clk) v(xdiv.clkb)
 .endc
 .end
