@@ -296,9 +296,9 @@ edges divider.dat 'v(xdiv.clk)' --threshold "$half" > node_clkrise.txt
 edges divider.dat 'v(xdiv.clkb)' --threshold "$half" > node_clkbrise.txt
 edges divider.dat 'v(xdiv.c1)' --threshold "$half" > node_c1rise.txt
 {
-  margin held clkrise "3 4 5 6"
-  margin early clkrise "0 1 2 7"
-  margin held clkbrise "0 1 2 7"
+  margin held clkrise "2 3 4 5"
+  margin early clkrise "0 1 6 7"
+  margin held clkbrise "0 1 6 7"
   margin c4 c1rise "0 1 2 3 4 5 6 7"
 } | awk 'NR == 1 || $1 < worst { worst = $1 } END { printf "divider_margin_s = %.4e\n", worst }' >> blocks.txt
 

@@ -86,7 +86,7 @@ xclkn   clk  clkb vss  vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p p
 * ---------------------------------------------------------------- retime
 * held changes a fixed time after a ph2 edge. The codes whose clock edge lands near
 * that change take it through early, clocked half a period before the last flops.
-* Codes 3 to 6 use held directly, codes 7, 0, 1 and 2 the copy through early. The
+* Codes 2 to 5 use held directly, codes 6, 7, 0 and 1 the copy through early. The
 * choice is made after both last flops, because a select tree at their inputs slowed
 * the data edge by some 70 ps at tt and ate the setup margin.
 xheld   vdig vss c4    c1   held    div23_flop
@@ -94,12 +94,10 @@ xearly  vdig vss held  clkb early   div23_flop
 xlast   vdig vss held  clk  direct  div23_flop
 xlaste  vdig vss early clk  delayed div23_flop
 
-xboth   both_n phase1 phase0 vdig vss sg13g2_nand2_1
-xbothi  both   both_n vdig vss sg13g2_inv_1
-xpick00 delayed pick0 both_n  both    vdig vss  divider_pass
-xpick01 direct  pick0 both    both_n  vdig vss  divider_pass
-xpick10 direct  pick1 both_n  both    vdig vss  divider_pass
-xpick11 delayed pick1 both    both_n  vdig vss  divider_pass
+xpick00 delayed pick0 phase1n phase1  vdig vss  divider_pass
+xpick01 direct  pick0 phase1  phase1n vdig vss  divider_pass
+xpick10 direct  pick1 phase1n phase1  vdig vss  divider_pass
+xpick11 delayed pick1 phase1  phase1n vdig vss  divider_pass
 xpick20 pick0   out   phase2n phase2  vdig vss  divider_pass
 xpick21 pick1   out   phase2  phase2n vdig vss  divider_pass
 xout    div out vdig vss sg13g2_buf_2
