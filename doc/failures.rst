@@ -97,3 +97,80 @@ two div edges of the 40 ns pre-run, but the tt run started 703 ps apart, and the
 700 ps for the first five cycles before the pump acted. The cause has not been found yet; the pump's
 bias, which pump_en releases only at the first reference edge, is the first suspect. Listed as
 loop-start-error in the pending list.
+
+10. Phase response flattened by a wide pulse at ss
+--------------------------------------------------
+
+With the 32 um switch the gamma bench measured 0.038 to 0.291 rad at ss and 2.5 GHz (5.0 MHz of
+lock range), one-sided. The switch was raised to 96 um with three identical dummies, C0 was cut
+from 54 to 20 fF to pay for its capacitance, and the pulse generator's output stage was enlarged
+until it pulls the 96 um gate to 0 V. tt then reached 13.3 to 14.0 MHz and ff 17.9 to 19.5 MHz,
+but ss stayed at 6.6 to 8.8 MHz. The pulse is 185 ps wide at ss, 140 ps at tt and 95 ps at ff, so at
+ss and 2.5 GHz it covers 45 % of the period and the response flattens into advance only. A wider
+switch (128 um, 6.9 MHz) and a stronger ring with a lower load (4.1 to 4.3 MHz, because the switch
+is then weaker against the load) did not help. Open, listed under lock_range.
+
+11. Pulse generator not recovered between close pulses
+------------------------------------------------------
+
+With pulses about 3 ns apart on the gamma bench, the level shifter's pull-up gate reached only
+1.2 V at ss before the next pulse, because its PMOS was 1 um wide, so each pulse had another shape.
+The PMOS is now 6 um and the gate reaches 1.66 to 1.70 V before every pulse.
+
+12. lv nodes of the pulse generator above vdig at ff
+----------------------------------------------------
+
+Gating the hv cascodes XMls2 and XMon from vdig did not bring the lv nodes of the pulse generator
+under 1.26 V at ff (shift_low 1.345 V, pull_low 1.337 V, start 1.34 V). The overshoot comes from the
+lv inverters' own gate-drain coupling when their inputs switch, not from the cascodes. Gating
+XMls1 from vdig as well delayed the end of the pulse by about 100 ps at ss. Open, listed under
+lv_stress.
+
+13. Divider retime margin at ss
+-------------------------------
+
+The divider now divides on ph2 with a transmission-gate phase tree (about 261 transistors, down
+from 462, and a third less CPU a ns). Muxing the retime data into one flop slowed the data edge by
+about 70 ps and left 14.5 ps of setup at tt, so the choice is now made after two last flops. The
+early path resamples the held data half a period before the last flop, and at ss the TSPC flop's
+clock-to-output eats most of those 200 ps: the worst margin is 68 ps at tt, 58 ps at ff and about
+27 ps at ss (the last two from a divider-only development deck). Open.
+
+14. Select tree that never reached the rails
+--------------------------------------------
+
+The divider's first transmission-gate select tree, three gates in series with one inverter, swung
+only 0.27 to 0.85 V at 2.5 GHz, so the selected clock never went low. An inverter now restores
+each level of the tree.
+
+15. Operating point lost through a DAC pole resistor
+----------------------------------------------------
+
+An rppd resistor with no DC current on the DAC's output gate line stopped the operating point of
+every deck with the ring from converging. The resistor of the DAC path pole is now a triode hv NMOS,
+which costs a pole that moves from 29 ns (ss) to 60 ns (ff).
+
+16. Pump lock hunted at the reset integral step
+-----------------------------------------------
+
+Around the loop model, pump lock at the logic's reset integral step (a quarter code a cycle) hunted
+about 240 ps peak to peak with a 48-cycle period, because the loop's delay (two flops on early, the
+DAC pole of four cycles, the pump's own time constant) makes a large bang-bang integral step ring.
+No balance window was ever clean, the gain never stepped down, and pump lock timed out forever. The
+integral step now starts at half a code and drops an octave at each window that is balanced or
+reverses the previous one, and a count window judges lock.
+
+17. Loss of reference aliased with a slow ring
+----------------------------------------------
+
+With the ring far too slow, div ran near half the reference, and the loss-of-reference detector's
+single toggle aliased on div's falling edge, so the band search restarted and calibration never
+failed. The detector now counts reference edges in a three-bit Gray code.
+
+18. Alignment found no crossing on a one-sided response
+-------------------------------------------------------
+
+With the pulses on and the pump still on, a response that only advances the ring keeps div early
+at every coarse phase, so the alignment scan found no crossing and the handover timed out. The
+frozen accumulator is now offset slow by an operating correction (a register field, 0.75 code at
+reset), so early/late crosses where the response equals that correction on its restoring side.
