@@ -7,8 +7,12 @@ CORNERS  := $(shell sed -n 's/^name = "\(..\)"$$/\1/p' signoff/peglock.limits.to
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC    := logic/peglock_integral.sv logic/peglock_core.sv logic/peglock_cosim.sv
 COSIM    := $(BUILD)/logic/peglock_cosim.so
+WHOLE    := logic/peglock_logic.sv logic/peglock_regs.sv logic/peglock_reference.sv \
+            logic/peglock_counter.sv logic/peglock_lock.sv logic/peglock_sequencer.sv \
+            logic/peglock_integral.sv logic/peglock_logic_cosim.sv
+SETTLE   := $(BUILD)/logic_settle/peglock_logic_cosim.so
 
-.PHONY: all build measure logic logic-reset test unit signoff pending loop gamma model bringup \
+.PHONY: all build measure logic logic-reset test unit signoff pending loop settle gamma model bringup \
         ring-gds plots check-corner clean
 
 all: build
@@ -21,7 +25,7 @@ measure:
 	cmake --build $(BUILD)/cmake -j 4
 
 # ---------------------------------------------------------------- logic for d_cosim
-logic: $(COSIM)
+logic: $(COSIM) $(SETTLE)
 
 $(COSIM): $(LOGIC)
 	mkdir -p $(BUILD)/logic
@@ -31,6 +35,15 @@ $(COSIM): $(LOGIC)
 	  ngspice vlnggen peglock_cosim.sv > vlnggen.log 2>&1 && mv .so peglock_cosim.so || \
 	  { tail -20 vlnggen.log; echo "vlnggen failed"; exit 1; }
 	test -f $(COSIM)
+
+# the whole logic with its register bus, for the settling run
+$(SETTLE): $(WHOLE)
+	mkdir -p $(BUILD)/logic_settle
+	cp $(WHOLE) $(BUILD)/logic_settle/
+	cd $(BUILD)/logic_settle && rm -rf .so _obj_dir peglock_logic_cosim.so && \
+	  ngspice vlnggen peglock_logic_cosim.sv > vlnggen.log 2>&1 && mv .so peglock_logic_cosim.so || \
+	  { tail -20 vlnggen.log; echo "vlnggen failed"; exit 1; }
+	test -f $(SETTLE)
 
 # ---------------------------------------------------------------- Icarus reset test of the logic
 logic-reset:
@@ -60,6 +73,9 @@ check-corner:
 
 loop: check-corner build
 	signoff sim signoff/peglock.toml loop --corner $(CORNER)
+
+settle: check-corner build
+	signoff sim signoff/peglock.toml settle --corner $(CORNER)
 
 gamma model bringup ring-gds:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -1,0 +1,65 @@
+// ---------------------------------------------------------------- peglock_logic_cosim.sv  d_cosim wrapper of the whole logic
+`timescale 1ns / 1ps
+
+// d_cosim takes one input and one output vector, and its shim sets and reads
+// their bits with int shifts, so each stays within 32 bits. The bus carries
+// the word address in paddr[4:2] and the low half of pwdata. A write of GAIN
+// or ALIGN from here therefore clears their upper fields.
+module peglock_logic_cosim (
+  input  logic [28:0] in_word,
+  output logic [28:0] out_word
+);
+
+  logic [2:0]  band;
+  logic [6:0]  code;
+  logic        pump_en;
+  logic [1:0]  gain;
+  logic        inj_en;
+  logic [1:0]  width;
+  logic [6:0]  align;
+  logic [1:0]  rate;
+  logic        lock;
+  logic [31:0] prdata;
+  logic        pready, pslverr;
+
+  // input word from bit 0: ref, div, cnt, rst_n, early, then the bus
+  peglock_logic logic_block (
+    .ref_clk  (in_word[0]),
+    .div_clk  (in_word[1]),
+    .cnt_clk  (in_word[2]),
+    .rst_n    (in_word[3]),
+    .early    (in_word[4]),
+    .pclk     (in_word[5]),
+    .presetn  (in_word[6]),
+    .psel     (in_word[7]),
+    .penable  (in_word[8]),
+    .pwrite   (in_word[9]),
+    .paddr    ({3'b000, in_word[12:10], 2'b00}),
+    .pwdata   ({16'h0000, in_word[28:13]}),
+    .prdata   (prdata),
+    .pready   (pready),
+    .pslverr  (pslverr),
+    .band     (band),
+    .code     (code),
+    .pump_en  (pump_en),
+    .gain     (gain),
+    .inj_en   (inj_en),
+    .width    (width),
+    .align    (align),
+    .rate     (rate),
+    .lock     (lock)
+  );
+
+  // output word; the sequencer state is read through the hierarchy
+  assign out_word[28:26] = band;
+  assign out_word[25:19] = code;
+  assign out_word[18]    = pump_en;
+  assign out_word[17:16] = gain;
+  assign out_word[15]    = inj_en;
+  assign out_word[14:13] = width;
+  assign out_word[12:6]  = align;
+  assign out_word[5:4]   = rate;
+  assign out_word[3]     = lock;
+  assign out_word[2:0]   = logic_block.sequencer.state;
+
+endmodule
