@@ -188,7 +188,7 @@ wait $job_b || { echo "divider fit failed:"; tail -20 fit_b.log; failed=1; }
 (( failed == 0 )) || exit 1
 
 # ---------------------------------------------------------------- fitted model
-awk '{ print }' control.txt > ring_tune.txt
+awk '{ print $1, $2, $3 }' control.txt > ring_tune.txt
 {
   awk '{ printf "divider_delay_s.a%d = %.4e\n", $1, $3 }' divider.txt
   printf "pulse_width_s.w%d = %.4e\n" "$width" "$(cat pulse_width.txt)"
@@ -229,17 +229,17 @@ awk -v corner="$SIGNOFF_CORNER" '
   }' control.txt gamma_$ratio.txt divider.txt > fit.inc
 
 # ---------------------------------------------------------------- settling deck
-# The bus writes BAND once: band override on, with the band of the tune.
+# The bus writes BAND once, after its reset: band override on, with the band of the tune.
 bus_level() { (( $1 )) && echo "pwl(0 0 $2n 0 $2.05n {vdig} $3n {vdig} $3.05n 0)" || echo 0; }
 bus="vpclk    pclk     0  pwl(0 0$(awk 'BEGIN { for (k = 0; k < 30; k++) printf " %dn 0 %d.05n {vdig} %dn {vdig} %d.05n 0", 5 + 10 * k, 5 + 10 * k, 10 + 10 * k, 10 + 10 * k }'))
-vpsel    psel     0  $(bus_level 1 12 32)
-vpenable penable  0  $(bus_level 1 22 32)
-vpwrite  pwrite   0  $(bus_level 1 12 32)
-vaddr2   addr2    0  $(bus_level 1 12 32)
-vdata8   data8    0  $(bus_level 1 12 32)
-vdata2   data2    0  $(bus_level $(( band >> 2 & 1 )) 12 32)
-vdata1   data1    0  $(bus_level $(( band >> 1 & 1 )) 12 32)
-vdata0   data0    0  $(bus_level $(( band & 1 )) 12 32)"
+vpsel    psel     0  $(bus_level 1 32 52)
+vpenable penable  0  $(bus_level 1 42 52)
+vpwrite  pwrite   0  $(bus_level 1 32 52)
+vaddr2   addr2    0  $(bus_level 1 32 52)
+vdata8   data8    0  $(bus_level 1 32 52)
+vdata2   data2    0  $(bus_level $(( band >> 2 & 1 )) 32 52)
+vdata1   data1    0  $(bus_level $(( band >> 1 & 1 )) 32 52)
+vdata0   data0    0  $(bus_level $(( band & 1 )) 32 52)"
 bus_analog="pclk presetn psel penable pwrite addr2 data8 data2 data1 data0"
 bus_digital=$(sed 's/\([a-z0-9]*\)/d_\1/g' <<< "$bus_analog")
 bus_word="d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_data8 d_zero d_zero d_zero d_zero d_zero"
@@ -271,7 +271,8 @@ CONTROL
 )
 sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|" \
     -e "s|@FIT@|$SIGNOFF_DIR/fit.inc|" -e "s|@COSIM@|$cosim|" -e "s|@TSTOP@|$tstop|" -e "s|@TMAX@|$tmax|" \
-    -e "s|@REF_START@|${ref_start}n|" -e "s|@NOMINAL@|$nominal|" -e "s|@RATIO@|$ratio|" \
+    -e "s|@REF_START@|${ref_start}n|" -e "s|@RESET_RELEASE@|$(awk -v t="$ref_start" 'BEGIN { print t + 20 }')n|" \
+    -e "s|@RESET_RISE@|$(awk -v t="$ref_start" 'BEGIN { print t + 20.05 }')n|" -e "s|@NOMINAL@|$nominal|" -e "s|@RATIO@|$ratio|" \
     -e "s|@WRAP_TIME@|$wrap_time|" -e "s|@PULSE_WIDTH@|$pulse_width|" \
     -e "s|@BUS_ANALOG@|$bus_analog|" -e "s|@BUS_DIGITAL@|$bus_digital|" -e "s|@BUS_WORD@|$bus_word|" \
     "$root/benches/decks/settle.sp" |

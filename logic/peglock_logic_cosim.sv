@@ -5,7 +5,11 @@
 // their bits with int shifts, so each stays within 32 bits. The bus carries
 // the word address in paddr[4:2] and the low half of pwdata. A write of GAIN
 // or ALIGN from here therefore clears their upper fields.
-module peglock_logic_cosim (
+// The settling run starts its reference once the bias has settled, so the
+// bias wait is a quarter of the product's 64 cycles.
+module peglock_logic_cosim #(
+  parameter int BIAS_CYCLES = 16
+) (
   input  logic [28:0] in_word,
   output logic [28:0] out_word
 );
@@ -23,7 +27,9 @@ module peglock_logic_cosim (
   logic        pready, pslverr;
 
   // input word from bit 0: ref, div, cnt, rst_n, early, then the bus
-  peglock_logic logic_block (
+  peglock_logic #(
+    .BIAS_CYCLES (BIAS_CYCLES)
+  ) logic_block (
     .ref_clk  (in_word[0]),
     .div_clk  (in_word[1]),
     .cnt_clk  (in_word[2]),
@@ -50,16 +56,27 @@ module peglock_logic_cosim (
     .lock     (lock)
   );
 
-  // output word; the sequencer state is read through the hierarchy
-  assign out_word[28:26] = band;
-  assign out_word[25:19] = code;
-  assign out_word[18]    = pump_en;
-  assign out_word[17:16] = gain;
-  assign out_word[15]    = inj_en;
-  assign out_word[14:13] = width;
-  assign out_word[12:6]  = align;
-  assign out_word[5:4]   = rate;
-  assign out_word[3]     = lock;
-  assign out_word[2:0]   = logic_block.sequencer.state;
+  // ---------------------------------------------------------------- output word
+  // d_cosim passes an output bit only when it changes, so a bit that is high
+  // from the start would never reach its bridge. The word is held at zero
+  // until the first reference edge. The sequencer state is read through the
+  // hierarchy.
+  logic [28:0] word;
+  logic        awake = 1'b0;
+
+  always_ff @(posedge in_word[0])
+    awake <= 1'b1;
+
+  assign word[28:26] = band;
+  assign word[25:19] = code;
+  assign word[18]    = pump_en;
+  assign word[17:16] = gain;
+  assign word[15]    = inj_en;
+  assign word[14:13] = width;
+  assign word[12:6]  = align;
+  assign word[5:4]   = rate;
+  assign word[3]     = lock;
+  assign word[2:0]   = logic_block.sequencer.state;
+  assign out_word    = awake ? word : '0;
 
 endmodule

@@ -22,8 +22,10 @@ xrefb  ref    refb   vdig 0  sg13g2_inv_4
 cref   ref    0      10f                             $ wire load, estimated
 
 * ---------------------------------------------------------------- reset and register bus
-vrst     rst_n    0  pwl(0 0 5n 0 5.05n {vdig})
-vpresetn presetn  0  pwl(0 0 4n 0 4.05n {vdig})
+* Both resets are released after clock edges, because the logic's flops start
+* at zero in Verilator and see no falling edge of a reset that starts low.
+vrst     rst_n    0  pwl(0 0 @RESET_RELEASE@ 0 @RESET_RISE@ {vdig})
+vpresetn presetn  0  pwl(0 0 21n 0 21.05n {vdig})
 @BUS@
 
 * ---------------------------------------------------------------- blocks on transistors
