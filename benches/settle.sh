@@ -28,8 +28,8 @@ fit=4
 seed=20
 fine=8
 ref_start=20.5          # ns
-cycles=720              # reference cycles in the settling run
-tmax=200e-12            # cnt runs at 625 MHz and must not lose an edge
+cycles=900              # reference cycles in the settling run
+tmax=100e-12            # cnt runs at 625 MHz and must not lose an edge
 half=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { print v / 2 }')
 
 # ---------------------------------------------------------------- operating point
@@ -41,7 +41,7 @@ vb1 band1 0 $(level $(( band >> 1 & 1 )))
 vb0 band0 0 $(level $(( band & 1 )))"
 
 # ---------------------------------------------------------------- fit decks
-# control_fit: ring frequency and v(ctl) at each code of the band
+# ring frequency and v(ctl) at each code of the band
 control_fit() {
   local bit sources="" time code_now previous
   for (( bit = 6; bit >= 0; bit-- )); do
@@ -63,7 +63,7 @@ control_fit() {
     /@CONTROL@/ { print "set wr_singlescale"; print "set wr_vecnames"; print "run";
                   print "let dp0 = v(p0) - v(n0)"; print "wrdata control.dat dp0 v(ctl)"; next }
     { print }' "$root/benches/decks/ring_tune.sp" > control.sp
-  run_ngspice control.sp control.log
+  run_ngspice control.sp control.log || return 1
 
   # five periods and the mean of v(ctl) at the end of each code's time
   "$measure" edges control.dat dp0 --threshold 0 > control.edges
@@ -83,7 +83,7 @@ control_fit() {
       } }' control.edges control.dat > control.txt
 }
 
-# gamma_fit: pulses at random fractions of the period, the ring's response to each
+# the ring's response to pulses at random fractions of its period
 gamma_fit() {
   local period edges last stop
   period=$(awk -v f="$target" 'BEGIN { print 1 / f }')
@@ -103,7 +103,7 @@ gamma_fit() {
       -e "s|@TSTOP@|$stop|" -e "s|@TMAX@|8e-12|" -e "s|@INJ_ON@|12.3e-9|" -e "s|@INJ_RISE@|12.35e-9|" \
       -e "s|@REFERENCE@|$(head -1 <<< "$edges")|" "$root/benches/behavioural/gamma_fit.sp" |
     awk -v regs="$(sed 's/^vreg_/v/; s/ reg_/ /' <<< "$regsources")" '/@REGISTERS@/ { print regs; next } { print }' > gamma.sp
-  run_ngspice gamma.sp gamma.log
+  run_ngspice gamma.sp gamma.log || return 1
 
   "$measure" edges gamma.dat dp0 --threshold 0 | awk '{ print "z", $3 }' > gamma.edges
   "$measure" edges gamma.dat 'v(injg)' --threshold 0.9 --falling | awk '{ print "f", $3 }' >> gamma.edges
@@ -140,7 +140,7 @@ gamma_fit() {
   (( $(wc -l < gamma_$ratio.txt) >= pulses / 2 )) || { echo "gamma_fit: too few pulses measured"; return 1; }
 }
 
-# divider_fit: delay from the ring to div at each retime code, whole cycles kept.
+# delay from the ring to div at each retime code, whole cycles kept
 # The first code waits 36 ns for ctl and the dac's gate line to settle.
 divider_fit() {
   local bit sources="" phase time start=36 window=10
@@ -157,7 +157,7 @@ divider_fit() {
       -e "s|@TSTOP@|$(( start + 8 * window ))n|" -e "s|@TMAX@|8e-12|" "$root/benches/behavioural/divider_fit.sp" |
     awk -v regs="$(sed 's/^vreg_/v/; s/ reg_/ /' <<< "$regsources")" -v phases="$sources" \
       '/@REGISTERS@/ { print regs; next } /@PHASES@/ { print phases; next } { print }' > divider.sp
-  run_ngspice divider.sp divider.log
+  run_ngspice divider.sp divider.log || return 1
 
   "$measure" edges divider.dat dp0 --threshold 0 | awk '{ print "z", $3 }' > divider.edges
   "$measure" edges divider.dat 'v(div)' --threshold 0.6 | awk '{ print "d", $3 }' >> divider.edges
@@ -178,13 +178,20 @@ divider_fit() {
       } }' divider.edges > divider.txt
 }
 
-{ control_fit && gamma_fit; } > fit_a.log 2>&1 &
-job_a=$!
-divider_fit > fit_b.log 2>&1 &
-job_b=$!
+# Two fit decks run side by side, or one after the other with SETTLE_JOBS=1
+# when two corners run at once.
 failed=0
-wait $job_a || { echo "ring and gamma fits failed:"; tail -20 fit_a.log; failed=1; }
-wait $job_b || { echo "divider fit failed:"; tail -20 fit_b.log; failed=1; }
+if (( ${SETTLE_JOBS:-2} > 1 )); then
+  { control_fit && gamma_fit; } > fit_a.log 2>&1 &
+  job_a=$!
+  divider_fit > fit_b.log 2>&1 &
+  job_b=$!
+  wait $job_a || { echo "ring and gamma fits failed:"; tail -20 fit_a.log; failed=1; }
+  wait $job_b || { echo "divider fit failed:"; tail -20 fit_b.log; failed=1; }
+else
+  { control_fit && gamma_fit; } > fit_a.log 2>&1 || { echo "ring and gamma fits failed:"; tail -20 fit_a.log; failed=1; }
+  divider_fit > fit_b.log 2>&1 || { echo "divider fit failed:"; tail -20 fit_b.log; failed=1; }
+fi
 (( failed == 0 )) || exit 1
 
 # ---------------------------------------------------------------- fitted model
@@ -229,7 +236,7 @@ awk -v corner="$SIGNOFF_CORNER" '
   }' control.txt gamma_$ratio.txt divider.txt > fit.inc
 
 # ---------------------------------------------------------------- settling deck
-# The bus writes BAND once, after its reset: band override on, with the band of the tune.
+# The bus writes BAND once after its reset, with the override on and the band of the tune.
 bus_level() { (( $1 )) && echo "pwl(0 0 $2n 0 $2.05n {vdig} $3n {vdig} $3.05n 0)" || echo 0; }
 bus="vpclk    pclk     0  pwl(0 0$(awk 'BEGIN { for (k = 0; k < 30; k++) printf " %dn 0 %d.05n {vdig} %dn {vdig} %d.05n 0", 5 + 10 * k, 5 + 10 * k, 10 + 10 * k, 10 + 10 * k }'))
 vpsel    psel     0  $(bus_level 1 32 52)

@@ -1,8 +1,5 @@
 * ---------------------------------------------------------------- ring_phase.sp  phase-domain ring, buffers and divider
 
-* The functions ring_frequency (GHz against v(ctl)), ring_gamma (rad against
-* theta), divider_delay (ns against the retime code) and the parameters below
-* come from the fit that the bench writes at the corner.
 .func fraction(x)  {x - floor(x)}
 .func modulo(x, m) {x - m * floor(x / m)}
 .func square(u, s) {0.5 * (tanh((u - 0.25) / s) - tanh((u - 0.75) / s))}
@@ -11,37 +8,25 @@
 + nominal=2.5 ratio=20 period=8 wrap_time=4 pulse_width=0.1 edge=0.04 count_edge=0.02
 
 * ---------------------------------------------------------------- control network on transistors
-* The devices of circuits/ring.sp that meet ctl and its mirror, repeated so
-* that the pump, the dac and the bias see their real load.
+* The devices of circuits/ring.sp that hold ctl, its offset and their mirror,
+* repeated so that the pump, the dac and the bias see their real load. The
+* stage tails' base current, a few percent of the diode's, is left out.
 XQBI  iring iring vss  vss  npn13G2  Nx=2
 XQMR  pref  iring vss  vss  npn13G2  Nx=1
 XMP0  pref  pref  vdd  vdd  sg13_hv_pmos  w=12.5u l=0.5u  ng=5   as=3.75p  ad=3.75p  ps=28u   pd=28u    $ 50 uA
-XMPT  na    pref  vdd  vdd  sg13_hv_pmos  w=75u   l=0.5u  ng=15  as=22.5p  ad=22.5p  ps=159u  pd=159u   $ 300 uA total
 XMPO  ctl   pref  vdd  vdd  sg13_hv_pmos  w=17.5u l=0.5u  ng=7   as=5.25p  ad=5.25p  ps=39u   pd=39u    $ 70 uA offset
 
 XQCT  ctl   ctl   vss  vss  npn13G2  Nx=2
 XCS   ctl   vss        cap_cmim      w=51.5u  l=51.5u                                                $ 4 pF
-XQSB  na    ctl   vss  vss  npn13G2  Nx=2
-XQNA  na    na    vss  vss  npn13G2  Nx=2
-
 Cwc   ctl   vss   20f                                  $ wire load, estimated
-Cwa   na    vss   20f                                  $ wire load, estimated
-
-* stage tails, collectors on vdd where the pairs' emitters sit in the ring
-XQTA0 vdd   na    vss  vss  npn13G2  Nx=8
-XQTA1 vdd   na    vss  vss  npn13G2  Nx=8
-XQTA2 vdd   na    vss  vss  npn13G2  Nx=8
-XQTA3 vdd   na    vss  vss  npn13G2  Nx=8
-XQTB0 vdd   ctl   vss  vss  npn13G2  Nx=8
-XQTB1 vdd   ctl   vss  vss  npn13G2  Nx=8
-XQTB2 vdd   ctl   vss  vss  npn13G2  Nx=8
-XQTB3 vdd   ctl   vss  vss  npn13G2  Nx=8
 
 * injection switch as the pulse generator's load, its channel on vdd where
 * the ring holds it near 1.55 V
 XSW   vdd   injg  vdd  vdd  sg13_hv_pmos  w=32u  l=0.4u   ng=4  as=9.6p  ad=9.6p  ps=64.6u  pd=64.6u
 
 * ---------------------------------------------------------------- frequency and pulse
+* ring_frequency (GHz against v(ctl)), ring_gamma (rad against theta) and
+* divider_delay (ns against the retime code) come from the bench's fit.
 bfreq  freq  vss  v = ring_frequency(v(ctl))
 blow   low   vss  v = 0.5 * (1 - tanh((v(injg) - 0.9) / 0.03))
 btheta theta vss  v = 2 * pi * fraction(v(hold) + nominal * wrap_time + v(freq) * pulse_width / 2)
