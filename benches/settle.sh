@@ -69,6 +69,7 @@ control_fit() {
   "$measure" edges control.dat dp0 --threshold 0 > control.edges
   awk -v codes="$codes" -v step="$code_time" -v band="$band" '
     FILENAME == ARGV[1] { edge[edges++] = $3; next }
+    FNR == 1 { points = 0 }
     FNR > 1 { time[points] = $1; ctl[points] = $3; points++ }
     END {
       count = split(codes, code, " ")
@@ -205,6 +206,7 @@ nominal=$(awk -v f="$target" 'BEGIN { printf "%.6f", f / 1e9 }')
 wrap_time=$(awk -v t="$ref_start" 'BEGIN { printf "%.3f", t + 4.5 }')
 delay0=$(awk '$1 == 0 { printf "%.6f", $2 * 1e9 }' divider.txt)
 awk -v corner="$SIGNOFF_CORNER" '
+  BEGIN { n = 0; m = 0 }
   FILENAME == ARGV[1] { ctl[n] = $4; freq[n] = $3 / 1e9; n++; next }
   FILENAME == ARGV[2] { theta[m] = $1; gamma[m] = $2; m++; next }
   { delay[$1] = $2 * 1e9 }
