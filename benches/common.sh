@@ -31,36 +31,37 @@ registers() {
   regbits=${regbits% } regdig=${regdig% }
 }
 
-# tune_ring TARGET_HZ: sets band and code for the ring at this corner
+# tune_ring TARGET_HZ: sets band and code for the ring at this corner, and the
+# frequencies f32 and f96 in GHz at codes 32 and 96 of that band
 tune_ring() {
   local target=$1 b t
-  local measure=$root/build/cmake/measure/peglock-measure
 
-  # bands 0 to 7 at code 64, 5 ns each after 3 ns of start-up
+  # bands 0 to 7 at code 64, 4 ns each after 3 ns of start-up
   local bit sources=""
   for bit in 2 1 0; do
     sources+="vb$bit band$bit 0 pwl(0 0"
     for (( b = 1; b < 8; b++ )); do
-      t=$(( 3 + 5 * b ))
+      t=$(( 3 + 4 * b ))
       sources+=" ${t}n $(level $(( (b - 1) >> bit & 1 ))) ${t}.02n $(level $(( b >> bit & 1 )))"
     done
     sources+=")"$'\n'
   done
-  ring_deck tune_bands "$sources" 64 45n
+  ring_deck tune_bands "$sources" 64 35n
   for (( b = 0; b < 8; b++ )); do
-    fband[b]=$(ring_frequency tune_bands $(( 3 + 5 * b )).5)
+    fband[b]=$(ring_frequency tune_bands $(( 3 + 4 * b )).4)
   done
   band=$(for (( b = 0; b < 8; b++ )); do echo "$b ${fband[b]}"; done |
     awk -v f="$target" '{ d = $2 - f / 1e9; d = d < 0 ? -d : d } NR == 1 || d < best { best = d; pick = $1 } END { print pick }')
   echo "tune_band_ghz = $(for (( b = 0; b < 8; b++ )); do printf '%s ' "${fband[b]}"; done)" > tune.txt
 
-  # codes 32 and 96 in that band; the control node settles for 25 ns after the step
-  ring_deck tune_codes "vb2 band2 0 $(level $(( band >> 2 & 1 )))
+  # codes 32 and 96 in that band, each from its own operating point
+  local held="vb2 band2 0 $(level $(( band >> 2 & 1 )))
 vb1 band1 0 $(level $(( band >> 1 & 1 )))
-vb0 band0 0 $(level $(( band & 1 )))" "32:96" 38n
-  local f32 f96
-  f32=$(ring_frequency tune_codes 3)
-  f96=$(ring_frequency tune_codes 33)
+vb0 band0 0 $(level $(( band & 1 )))"
+  ring_deck tune_code32 "$held" 32 6n
+  ring_deck tune_code96 "$held" 96 6n
+  f32=$(ring_frequency tune_code32 3)
+  f96=$(ring_frequency tune_code96 3)
   code=$(awk -v a="$f32" -v b="$f96" -v f="$target" 'BEGIN {
     if (a == b) { print "tune: no slope between codes 32 and 96" > "/dev/stderr"; exit 1 }
     c = 32 + (f / 1e9 - a) * 64 / (b - a); c = int(c + 0.5); if (c < 0) c = 0; if (c > 127) c = 127; print c }')

@@ -6,8 +6,7 @@ root=$(pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
 : "${SIGNOFF_VDD:?}" "${SIGNOFF_VDIG:?}"
 measure=$root/build/cmake/measure/peglock-measure
-cosim=$root/build/logic/peglock_cosim.so
-for file in "$measure" "$cosim"; do
+for file in "$measure" "$root/build/logic/peglock_cosim.so"; do
   [ -e "$file" ] || { echo "missing $file: run make build first"; exit 1; }
 done
 source "$root/benches/common.sh"
@@ -15,77 +14,333 @@ cd "$SIGNOFF_DIR"
 
 # ---------------------------------------------------------------- run parameters
 rate=2                  # divide by 20, 2.5 GHz
+ratio=20
 target=2.5e9
-phase0=200e-12          # div late against ref at the first edge
-pump_cycles=40          # the logic's handover count
-track_cycles=24
-gain=2                  # pump 300 uA
+period=8e-9
+step=30e-12             # reference early against the locked position
+cycles=26               # reference edges from the step on
+after=10                # the residual is read this many cycles after the step
+window=16               # cycles of the lock, spur and power figures
+margin=2e-12            # correction kept above the response's least advance
+gain=2
 width=1
-shift=3                 # integral step 8/256 of a code in pump lock
+shift=3                 # integral step 8/256 of a code
 drop=2                  # tracking step 2/256
-align=8                 # retime on ph0, fine delay mid-scale
-tstop=562e-9            # reference from 40.5 to 48.7 ns, then 64 cycles
+probes=16               # pulses across the ring period, one for each fine code
+spacing=7               # ring periods between probe pulses
+snap=8e-9               # the front end's state is taken here
+first_stop=10e-9        # div has run by then
+second_stop=19e-9       # one div period after the coarse retime is set
 tmax=8e-12
 
-# ---------------------------------------------------------------- presets from the ring at this corner
+half=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { print v / 2 }')
+rail=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+TIMEFORMAT='%U %S'
+: > cpu.txt
+
+# timed NAME: runs one deck and books its CPU time
+timed() {
+  local name=$1
+  { time run_ngspice "$name.sp" "$name.log" > "$name.status"; } 2>> cpu.txt || { cat "$name.status"; exit 1; }
+}
+
+# sources NAME:BITS:VALUE ...: register nets driven straight, highest bit first
+sources() {
+  local field name bits value bit
+  for field in "$@"; do
+    IFS=: read -r name bits value <<< "$field"
+    (( value >= 0 && value < (1 << bits) )) || { echo "register $name = $value does not fit $bits bits"; exit 1; }
+    for (( bit = bits - 1; bit >= 0; bit-- )); do
+      echo "v$name$bit $name$bit 0 $(level $(( value >> bit & 1 )))"
+    done
+  done
+}
+
+# ---------------------------------------------------------------- ring tune at this corner
 tune_ring "$target"
 echo "preset_band = $band"
+slope=$(awk -v a="$f32" -v b="$f96" 'BEGIN { printf "%.6e", (b - a) * 1e9 / 64 }')
+
+# ---------------------------------------------------------------- front end: ring, injector, bias and dac
+# front NAME CODE TSTOP REFERENCE FINE_SOURCES: free-running until the snapshot, then the reference
+front() {
+  local name=$1 code=$2 tstop=$3 reference=$4 fine=$5 control
+  control=$(cat <<CONTROL
+stop when time = $snap
+tran 1p $tstop 0 $tmax
+write $name.snap.raw
+resume
+let dp0 = v(xtop.p0) - v(xtop.n0)
+wrdata $name.dat dp0 v(xtop.injg) v(xtop.ref)
+CONTROL
+)
+  local registers
+  registers=$(sources band:3:$band code:7:$code width:2:$width inj_en:1:1)
+  registers+=$'\n'"$fine"
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@REFERENCE@|$reference|" \
+      "$root/benches/decks/inject_lock.sp" |
+    awk -v regs="$registers" -v ctl="$control" '/@REGISTERS@/ { print regs; next } /@CONTROL@/ { print ctl; next } { print }' \
+    > "$name.sp"
+  timed "$name"
+}
+
+# ring period from the rising zero crossings of p0-n0 between two times
+ring_period() {
+  "$measure" edges "$1.dat" dp0 --threshold 0 |
+    awk -v from="$2" -v to="$3" '$3 >= from && $3 <= to { t[n++] = $3 } END {
+      if (n < 8) { print "ring_period: fewer than eight crossings" > "/dev/stderr"; exit 1 }
+      printf "%.6e\n", (t[n - 1] - t[0]) / (n - 1) }'
+}
+
+# Probe pulses land a sixteenth of a period later each time, with the fine code
+# stepping with them, so one run gives the phase response and the pulse delay.
+estimate=$(awk -v f="$(awk -v g="$f32" -v s="$slope" -v c="$code" 'BEGIN { print g * 1e9 + s * (c - 32) }')" 'BEGIN { printf "%.6e", 1 / f }')
+probe_period=$(awk -v t="$estimate" -v k="$spacing" 'BEGIN { printf "%.6e", (k + 1 / 16) * t }')
+probe_start=$(awk -v s="$snap" 'BEGIN { printf "%.6e", s + 1e-9 }')
+probe_stop=$(awk -v s="$probe_start" -v p="$probe_period" -v n="$probes" 'BEGIN { printf "%.6e", s + n * p + 0.2e-9 }')
+fine_sources=""
+for bit in 3 2 1 0; do
+  fine_sources+="vfine$bit align$bit 0 pwl(0 0"
+  for (( k = 1; k < probes; k++ )); do
+    t=$(awk -v s="$probe_start" -v p="$probe_period" -v k="$k" 'BEGIN { printf "%.6e", s + (k - 1) * p + 0.6e-9 }')
+    fine_sources+=" $t $(level $(( (k - 1) >> bit & 1 ))) $(awk -v t="$t" 'BEGIN { printf "%.6e", t + 20e-12 }') $(level $(( k >> bit & 1 )))"
+  done
+  fine_sources+=")"$'\n'
+done
+high=$(awk -v p="$probe_period" 'BEGIN { printf "%.6e", p / 2 - 50e-12 }')
+front probe "$code" "$probe_stop" "pulse(0 $SIGNOFF_VDIG $probe_start 50p 50p $high $probe_period)" "$fine_sources"
+
+# ---------------------------------------------------------------- ring period, pulse delay and phase response
+crossings() { "$measure" edges "$1.dat" dp0 --threshold 0 | awk '{ print $3 }'; }
+pulse_edges() {
+  paste <("$measure" edges "$1.dat" 'v(xtop.injg)' --threshold "$rail" --falling | awk '{ print $3 }') \
+        <("$measure" edges "$1.dat" 'v(xtop.injg)' --threshold "$rail" | awk '{ print $3 }')
+}
+probe_ring=$(ring_period probe 3e-9 "$snap")
+pulse_edges probe > probe.pulses
+crossings probe > probe.crossings
+[ "$(wc -l < probe.pulses)" -eq "$probes" ] || { echo "probe run gave $(wc -l < probe.pulses) pulses, expected $probes"; exit 1; }
+
+# one line a pulse: fine code, pulse delay from the reference source's edge, theta and gamma in rad
+awk -v pi=3.14159265358979 -v t="$probe_ring" -v start="$probe_start" -v p="$probe_period" -v k="$spacing" '
+  FNR == NR { x[n++] = $1; next }
+  {
+    centre = ($1 + $2) / 2; i = FNR - 1
+
+    # free-running grid from the crossings ahead of the pulse
+    before = 0; sum = 0
+    for (j = 0; j < n; j++)
+      if (x[j] > centre - (k - 3) * t && x[j] <= centre - 0.5 * t) {
+        if (before == 0) first = x[j]
+        sum += x[j] - t * int((x[j] - first) / t + 0.5); before++
+      }
+    if (before < 2) { print "probe pulse " i ": too few crossings before it" > "/dev/stderr"; exit 1 }
+    anchor = sum / before
+
+    # the crossings after it, once the ring has recovered
+    shift = 0; after = 0
+    for (j = 0; j < n; j++)
+      if (x[j] >= centre + 2.5 * t && x[j] <= centre + (k - 0.5) * t) {
+        u = (x[j] - anchor) / t; shift += u - int(u + 0.5); after++
+      }
+    if (after < 2) { print "probe pulse " i ": too few crossings after it" > "/dev/stderr"; exit 1 }
+
+    u = (centre - anchor) / t; u -= int(u)
+    printf "%d %.6e %.6f %.6f\n", i, centre - (start + i * p), 2 * pi * u, -2 * pi * shift / after
+  }' probe.crossings probe.pulses > probe.response
+ref_delay=$("$measure" edges probe.dat 'v(xtop.ref)' --threshold "$half" |
+  awk -v s="$probe_start" '$3 > s { printf "%.6e", $3 - s; exit }')
+echo "probe_ring_ps = $(awk -v t="$probe_ring" 'BEGIN { printf "%.3f", t * 1e12 }')"
+echo "reference_delay_ps = $(awk -v t="$ref_delay" 'BEGIN { printf "%.3f", t * 1e12 }')"
+awk '{ printf "pulse_delay_ps = %.3f\n", $2 * 1e12 }' probe.response
+
+# ---------------------------------------------------------------- operating code and locked phase
+# The response is nearly one-sided, so the ring locks running slow by the
+# correction c. The code with the least c that still clears the response's
+# least advance by the margin keeps the spur low and the ring in lock.
+probe_code=$code
+read -r code least most < <(awk -v t="$probe_ring" -v c0="$code" -v s="$slope" -v n="$ratio" -v p="$period" \
+    -v m="$margin" -v pi=3.14159265358979 '
+  NR == 1 || $4 < low { low = $4 } NR == 1 || $4 > high { high = $4 }
+  END {
+    low = low / (2 * pi) * t; high = high / (2 * pi) * t; best = -1
+    for (k = 0; k < 128; k++) {
+      c = n / (1 / t + (k - c0) * s) - p
+      if (c >= low + m && c <= high - m && (best < 0 || c < pick)) { best = k; pick = c }
+    }
+    if (best < 0) { printf "no code puts the correction inside %.2f to %.2f ps\n", low * 1e12, high * 1e12 > "/dev/stderr"; exit 1 }
+    printf "%d %.6e %.6e\n", best, low, high
+  }' probe.response)
+echo "response_least_ps = $(awk -v v="$least" 'BEGIN { printf "%.3f", v * 1e12 }')"
+echo "response_most_ps = $(awk -v v="$most" 'BEGIN { printf "%.3f", v * 1e12 }')"
+
+held=probe
+if [ "$code" -ne "$probe_code" ]; then
+  held=hold
+  front hold "$code" "$(awk -v s="$snap" 'BEGIN { printf "%.6e", s + 0.2e-9 }')" 0 "$(sources align:4:0)"
+fi
+ring=$(ring_period "$held" 3e-9 "$snap")
+correction=$(awk -v t="$ring" -v n="$ratio" -v p="$period" 'BEGIN { printf "%.6e", n * t - p }')
 echo "preset_code = $code"
+echo "correction_ps = $(awk -v c="$correction" 'BEGIN { printf "%.3f", c * 1e12 }')"
+
+# restoring crossing of gamma = c, the steepest where there are several
+read -r theta descent < <(sort -g -k3 probe.response | awk -v need="$correction" -v t="$ring" -v pi=3.14159265358979 '
+  { theta[n] = $3; gamma[n] = $4; n++ }
+  END {
+    g = need / t * 2 * pi; best = 0
+    for (i = 0; i < n; i++) {
+      j = (i + 1) % n; a = theta[i]; b = theta[j] + (j == 0 ? 2 * pi : 0)
+      if (gamma[i] >= g && gamma[j] < g && b > a) {
+        slope = (gamma[j] - gamma[i]) / (b - a)
+        if (slope < best) { best = slope; pick = a + (gamma[i] - g) / (gamma[i] - gamma[j]) * (b - a) }
+      }
+    }
+    if (best == 0) { print "the response never falls through the correction" > "/dev/stderr"; exit 1 }
+    if (pick >= 2 * pi) pick -= 2 * pi
+    printf "%.6f %.6f\n", pick, best
+  }')
+echo "locked_theta_rad = $theta"
+echo "response_slope = $descent"
+
+# ---------------------------------------------------------------- preset of the whole-loop deck
+# Every node of the front end's instance takes its value at the snapshot; the
+# ring runs on from there and the slow nodes (ctl, gate lines, bias) need no settling.
+awk '
+  /^Variables:/ { names = 1; next }
+  /^Values:/ { names = 0; values = 1; next }
+  names { name[$1] = $2; kind[$1] = $3; count = $1 + 1; next }
+  values {
+    if (NF == 2) { index_ = 0; last[0] = $2; next }
+    last[++index_] = $1
+  }
+  END {
+    if (!values || index_ != count - 1) { print "snapshot: no complete point in the raw file" > "/dev/stderr"; exit 1 }
+    for (i = 1; i < count; i++)
+      if (kind[i] == "voltage" && name[i] ~ /^xtop\./ && name[i] !~ /#/) { printf ".ic v(%s)=%s\n", name[i], last[i]; n++ }
+    if (n < 100) { print "snapshot: only " n " front-end nodes" > "/dev/stderr"; exit 1 }
+  }' "$held.snap.raw" > preset.ic
+echo "preset_nodes = $(wc -l < preset.ic)"
 
 # ---------------------------------------------------------------- whole-loop deck
-registers band:3:$band code:7:$code align:7:$align rate:2:$rate gain:2:$gain width:2:$width \
-          ishift:3:$shift idrop:3:$drop
+registers band:3:$band code:7:$code align:7:8 rate:2:$rate gain:2:$gain width:2:$width ishift:3:$shift \
+          start:1:1 idrop:2:$drop
 
-half=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { print v / 2 }')
-control=$(cat <<CONTROL
-stop when time = 40n
+theta_s=$(awk -v a="$theta" -v t="$ring" 'BEGIN { printf "%.6e", a / (2 * 3.14159265358979) * t }')
+tstop=$(awk -v s="$second_stop" -v p="$period" -v n="$cycles" 'BEGIN { printf "%.6e", s + (n + 1.5) * p }')
+levels() { awk -v b="$1" -v v="$SIGNOFF_VDIG" 'BEGIN { print b * v }'; }
+
+# At the first stop the coarse retime moves div to within an eighth of a ring
+# period of its locked place; at the second the fine delay trims the rest and
+# the reference is placed. Both use this deck's own div and ring edges.
+control=$(
+  cat <<CONTROL
+stop when time = $first_stop
+stop when time = $second_stop
 run
-meas tran tdiv1 when v(div)=$half rise=1 from=24n
-meas tran tdiv2 when v(div)=$half rise=2 from=24n
-let pdiv = tdiv2 - tdiv1
-let kref = ceil((40.5n - tdiv1 + $phase0) / pdiv)
-let tfirst = tdiv1 + kref * pdiv - $phase0
-alter @vref[pulse] = [ 0 $SIGNOFF_VDIG \$&tfirst 50p 50p 3.95n 8n ]
+let dp0 = v(xtop.p0) - v(xtop.n0)
+meas tran div_first when v(div)=$half rise=last
+meas tran ring_first when dp0=0 rise=last
+let base = div_first - ring_first - $theta_s + $(sed -n '9p' probe.response | awk '{ print $2 }') - $ref_delay
+let wrapped = base - $ring * floor(base / $ring + 0.5)
+let coarse = 0 - floor(wrapped / ($ring / 8) + 0.5)
+let coarse = coarse - 8 * floor(coarse / 8)
+let bit6 = floor(coarse / 4) * $SIGNOFF_VDIG
+let bit5 = (floor(coarse / 2) - 2 * floor(coarse / 4)) * $SIGNOFF_VDIG
+let bit4 = (coarse - 2 * floor(coarse / 2)) * $SIGNOFF_VDIG
+alter vreg_align6 = \$&bit6
+alter vreg_align5 = \$&bit5
+alter vreg_align4 = \$&bit4
+echo "coarse_code = \$&coarse"
 resume
+let dp0 = v(xtop.p0) - v(xtop.n0)
+meas tran div_second when v(div)=$half rise=last
+meas tran ring_second when dp0=0 rise=last
+meas tran ring_early when dp0=0 rise=1 td=$first_stop
+let periods = floor((ring_second - ring_early) / $ring + 0.5)
+let tring = (ring_second - ring_early) / periods
+let base = div_second - ring_second - $theta_s - $ref_delay
+let best = 1
+CONTROL
+  fine=0
+  while read -r _ delay _ _; do
+    cat <<CONTROL
+let error = base + $delay
+let error = error - tring * floor(error / tring + 0.5)
+if abs(error) < best
+  let best = abs(error)
+  let fine = $fine
+  let delay = $delay
+  let expected = error
+end
+CONTROL
+    fine=$(( fine + 1 ))
+  done < probe.response
+  cat <<CONTROL
+let bit3 = floor(fine / 8) * $SIGNOFF_VDIG
+let bit2 = (floor(fine / 4) - 2 * floor(fine / 8)) * $SIGNOFF_VDIG
+let bit1 = (floor(fine / 2) - 2 * floor(fine / 4)) * $SIGNOFF_VDIG
+let bit0 = (fine - 2 * floor(fine / 2)) * $SIGNOFF_VDIG
+alter vreg_align3 = \$&bit3
+alter vreg_align2 = \$&bit2
+alter vreg_align1 = \$&bit1
+alter vreg_align0 = \$&bit0
+let div_next = div_second + $ratio * tring
+if div_next < $second_stop + 1n
+  let div_next = div_next + $ratio * tring
+end
+let cycles = floor((div_next - $ref_delay - ring_second - $theta_s + delay) / tring + 0.5)
+let tlock = ring_second + cycles * tring + $theta_s - delay
+let tfirst = tlock - $step
+alter @vref[pulse] = [ 0 $SIGNOFF_VDIG \$&tfirst 50p 50p 3.95n 8n ]
+let tend = tfirst + $cycles * $period + 0.2n
+stop when time = \$&tend
+echo "fine_code = \$&fine"
+echo "ring_period_s = \$&tring"
 echo "ref_start_s = \$&tfirst"
-let tend = $tstop
-let tfrom = tend - 128n
-meas tran ivdd avg i(vdd) from=\$&tfrom to=\$&tend
-meas tran ivdig avg i(vdig) from=\$&tfrom to=\$&tend
+echo "expected_error_s = \$&expected"
+resume
+let tfrom = tend - $window * $period - 0.2n
+let tto = tend - 0.2n
+meas tran ivdd avg i(vdd) from=\$&tfrom to=\$&tto
+meas tran ivdig avg i(vdig) from=\$&tfrom to=\$&tto
 let power = -(ivdd * $SIGNOFF_VDD + ivdig * $SIGNOFF_VDIG) * 1e3
 echo "power_mw = \$&power"
+echo "spur_end_s = \$&tto"
 let code = (64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / $SIGNOFF_VDIG
-wrdata loop.dat v(xtop.ref) v(div) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xtop.injg) v(xtop.ctl) v(inj_en) v(pump_en) code v(early)
+let dp0 = v(xtop.p0) - v(xtop.n0)
+wrdata loop.dat v(xtop.ref) v(div) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xtop.injg) v(xtop.ctl) v(inj_en) v(pump_en) code v(early) dp0
 rusage
 CONTROL
 )
 sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|" \
-    -e "s|@COSIM@|$cosim|" -e "s|@TSTOP@|$tstop|" -e "s|@TMAX@|$tmax|" \
+    -e "s|@COSIM@|$root/build/logic/peglock_cosim.so|" -e "s|@TSTOP@|$tstop|" -e "s|@TMAX@|$tmax|" \
+    -e "s|@PRESET@|$SIGNOFF_DIR/preset.ic|" \
     -e "s|@REGBITS@|$regbits|" -e "s|@REGDIG@|$regdig|" "$root/benches/decks/loop.sp" |
   awk -v regs="$regsources" -v ctl="$control" '/@REGISTERS@/ { print regs; next } /@CONTROL@/ { print ctl; next } { print }' > loop.sp
-
-start=$(date +%s.%N)
-TIMEFORMAT='%U %S'
-{ time run_ngspice loop.sp loop.log > loop.status; } 2> loop.cpu || { cat loop.status; exit 1; }
-echo "loop_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' loop.cpu)"
-echo "loop_wall_s = $(awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')"
+timed loop
+awk '{ cpu += $1 + $2 } END { printf "loop_cpu_s = %.1f\n", cpu }' cpu.txt
 
 # ---------------------------------------------------------------- figures
-grep -E '^(ref_start_s|power_mw) = ' loop.log
+grep -E '^(coarse_code|fine_code|ring_period_s|ref_start_s|expected_error_s|power_mw) = ' loop.log
 tfirst=$(sed -n 's/^ref_start_s = //p' loop.log)
-thand=$(awk -v t="$tfirst" -v n="$pump_cycles" 'BEGIN { printf "%.6e", t + n * 8e-9 }')
-"$measure" lockerror loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period 8e-9 \
-  --cycles 16
-"$measure" lockerror loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period 8e-9 \
-  --cycles 16 --at "$tfirst" --name initial_error_ps | grep initial_error_ps
-"$measure" lockerror loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period 8e-9 \
-  --cycles 16 --at "$thand" --name handover_error_ps | grep handover_error_ps
+expected=$(sed -n 's/^expected_error_s = //p' loop.log)
+spur_end=$(sed -n 's/^spur_end_s = //p' loop.log)
+"$measure" lockerror loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period "$period" \
+  --cycles "$window"
+"$measure" step loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period "$period" \
+  --step "$step" --after "$after" --cycles "$window" | tee step.txt
+"$measure" count loop.dat --ref 'v(xtop.ref)' --clock 'v(ph2)' --threshold "$half" --n "$ratio"
+awk -v e="$expected" -v s="$step" '/^initial_error_ps/ { printf "start_error_ps = %.3f\n", $3 - (e + s) * 1e12 }' step.txt
 for phase in 0 1 2 3 4 5 6 7; do
-  "$measure" spur loop.dat --signal "v(ph$phase)" --fref 125e6 --n 20 --cycles 16
+  "$measure" spur loop.dat --signal "v(ph$phase)" --fref 125e6 --n "$ratio" --cycles "$window" --end "$spur_end"
 done
 
-# injection must be on in the window that the rows measure
-pulses=$("$measure" edges loop.dat 'v(xtop.injg)' --threshold "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" --falling |
-  awk -v from="$(awk -v t="$tstop" 'BEGIN { print t - 128e-9 }')" '$3 >= from { n++ } END { print n + 0 }')
+# every reference edge must have made a pulse, and the pump must have stayed off
+edges=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | wc -l)
+pulses=$("$measure" edges loop.dat 'v(xtop.injg)' --threshold "$rail" --falling | wc -l)
 echo "injection_pulses = $pulses"
-[ "$pulses" -eq 16 ] || { echo "injection was not on in the measured window"; exit 1; }
+[ "$pulses" -eq "$edges" ] || { echo "$edges reference edges made $pulses pulses"; exit 1; }
+if "$measure" edges loop.dat 'v(pump_en)' --threshold "$half" > /dev/null 2>&1; then
+  echo "the pump was enabled during the run"; exit 1
+fi

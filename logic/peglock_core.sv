@@ -6,6 +6,7 @@ module peglock_core (
   input  logic       rst_n,
   input  logic       early,
   input  logic       freeze,
+  input  logic       start_tracking,
   input  logic [2:0] band_preset,
   input  logic [6:0] code_preset,
   input  logic [6:0] align_preset,
@@ -32,26 +33,33 @@ module peglock_core (
   localparam logic [2:0] TRACKING  = 3'd2;
 
   logic [7:0] cycles;
+  logic       inj_q;
 
   // ---------------------------------------------------------------- mode control
-  // A handover count of zero keeps the loop on the pump.
+  // A handover count of zero keeps the loop on the pump. A start in tracking
+  // skips pump lock, for a run that begins from preset codes already in lock.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       state   <= RESET;
       cycles  <= '0;
       pump_en <= 1'b0;
-      inj_en  <= 1'b0;
+      inj_q   <= 1'b0;
     end else begin
       case (state)
         RESET: begin
-          state   <= PUMP_LOCK;
-          pump_en <= 1'b1;
+          if (start_tracking) begin
+            state <= TRACKING;
+            inj_q <= 1'b1;
+          end else begin
+            state   <= PUMP_LOCK;
+            pump_en <= 1'b1;
+          end
         end
         PUMP_LOCK: begin
           if (handover != 8'd0 && cycles == handover - 8'd1) begin
             state   <= TRACKING;
             pump_en <= 1'b0;
-            inj_en  <= 1'b1;
+            inj_q   <= 1'b1;
           end else begin
             cycles <= cycles + 8'd1;
           end
@@ -73,6 +81,10 @@ module peglock_core (
     .preset     (code_preset),
     .code       (code)
   );
+
+  // The pulse generator latches inj_en while ref is low, so a start in tracking
+  // enables it from reset release and the first reference edge makes a pulse.
+  assign inj_en = inj_q | (start_tracking & rst_n & (state == RESET));
 
   // ---------------------------------------------------------------- register values
   // Band follows its register as soon as reset is released, so the ring sits

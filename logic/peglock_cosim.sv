@@ -21,13 +21,15 @@ module peglock_cosim #(
   logic [1:0] rate;
   logic [2:0] state;
 
-  // input word from bit 0: ref, rst_n, early, then the presets
+  // input word from bit 0: ref, rst_n, early, then the presets. Bit 5 starts
+  // the loop in tracking, which leaves the tracking drop two bits.
   peglock_core core (
     .ref_clk        (in_word[0]),
     .rst_n          (in_word[1]),
     .early          (in_word[2]),
     .freeze         (1'b0),
-    .tracking_drop  (in_word[5:3]),
+    .start_tracking (in_word[5]),
+    .tracking_drop  ({1'b0, in_word[4:3]}),
     .integral_shift (in_word[8:6]),
     .width_preset   (in_word[10:9]),
     .gain_preset    (in_word[12:11]),

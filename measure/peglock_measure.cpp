@@ -1,10 +1,13 @@
 // ---------------------------------------------------------------- peglock_measure.cpp  measurement command line
 
+#include "cycle_count.hpp"
 #include "edges.hpp"
 #include "lock_error.hpp"
 #include "spur.hpp"
+#include "step_response.hpp"
 #include "waveform.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -22,6 +25,9 @@ const char* const usage_text =
     "       peglock-measure lockerror FILE --ref COLUMN --div COLUMN --threshold V --period S --cycles N\n"
     "                                 [--at T [--name NAME]]\n"
     "       peglock-measure spur FILE --signal COLUMN [--minus COLUMN] --fref HZ --n N --cycles N [--end T]\n"
+    "       peglock-measure count FILE --ref COLUMN --clock COLUMN --threshold V --n N\n"
+    "       peglock-measure step FILE --ref COLUMN --div COLUMN --threshold V --period S --step S --after N\n"
+    "                            --cycles N\n"
     "\n"
     "FILE is ngspice output of `wrdata` with wr_singlescale and wr_vecnames set.\n"
     "Results are printed as `name = number` lines: edge times in s, edge errors in ps\n"
@@ -180,6 +186,52 @@ int run_spur(const Arguments& arguments)
     return 0;
 }
 
+// ---------------------------------------------------------------- clock edges a reference cycle
+
+int run_count(const Arguments& arguments)
+{
+    const auto& files = arguments.positional(1);
+    double threshold = arguments.number("--threshold");
+    int ratio = arguments.count("--n");
+
+    measure::Table table = measure::read_wrdata(files[0]);
+    auto reference_edges = measure::crossings(table.waveform(arguments.text("--ref")), threshold, measure::Slope::rising);
+    auto clock_edges = measure::crossings(table.waveform(arguments.text("--clock")), threshold, measure::Slope::rising);
+    auto result = measure::count_cycles(reference_edges, clock_edges, static_cast<std::size_t>(ratio));
+
+    auto [lowest, highest] = std::minmax_element(result.counts.begin(), result.counts.end());
+    print("count_errors", static_cast<double>(result.errors), "%.0f");
+    print("count_cycles", static_cast<double>(result.counts.size()), "%.0f");
+    print("count_min", static_cast<double>(*lowest), "%.0f");
+    print("count_max", static_cast<double>(*highest), "%.0f");
+    return 0;
+}
+
+// ---------------------------------------------------------------- phase step
+
+int run_step(const Arguments& arguments)
+{
+    const auto& files = arguments.positional(1);
+    double threshold = arguments.number("--threshold");
+    double period = arguments.number("--period");
+    double step = arguments.number("--step");
+    int after = arguments.count("--after");
+    int cycles = arguments.count("--cycles");
+
+    measure::Table table = measure::read_wrdata(files[0]);
+    auto reference_edges = measure::crossings(table.waveform(arguments.text("--ref")), threshold, measure::Slope::rising);
+    auto divider_edges =
+        measure::require_crossings(table.waveform(arguments.text("--div")), threshold, measure::Slope::rising, 1);
+    auto result = measure::step_response(reference_edges, divider_edges, period, step, static_cast<std::size_t>(after),
+                                         static_cast<std::size_t>(cycles));
+
+    print("step_residual_pct", result.residual_share * 100.0, "%.2f");
+    print("initial_error_ps", result.initial * 1e12, "%.4f");
+    print("settled_error_ps", result.settled * 1e12, "%.4f");
+    print("step_start_ps", (result.initial - result.settled) * 1e12, "%.4f");
+    return 0;
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------- main
@@ -196,6 +248,11 @@ int main(int argc, char** argv)
         if (command == "spur")
             return run_spur(
                 Arguments(argc, argv, {"--signal", "--minus", "--fref", "--n", "--cycles", "--end"}, {}));
+        if (command == "count")
+            return run_count(Arguments(argc, argv, {"--ref", "--clock", "--threshold", "--n"}, {}));
+        if (command == "step")
+            return run_step(Arguments(
+                argc, argv, {"--ref", "--div", "--threshold", "--period", "--step", "--after", "--cycles"}, {}));
         if (command == "-h" || command == "--help" || command == "help") {
             std::fputs(usage_text, stdout);
             return 0;

@@ -1,22 +1,23 @@
 * ---------------------------------------------------------------- loop.sp  whole peglock loop on transistors
-* Every analog block is transistors; the logic runs through d_cosim. The
-* reference starts once the ring runs, with a set phase error against div.
+* Every analog block is transistors and the logic runs through d_cosim. The
+* analog nodes start from the front end's run at the same codes.
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/circuits/peglock.sp"
 
 * ---------------------------------------------------------------- supplies
-vdd    vdd    0  pwl(0 0 2n {vdd})
-vdig   vdig   0  pwl(0 0 2n {vdig})
-ven    en     0  pwl(0 0 2n {vdig})
+vdd    vdd    0  {vdd}
+vdig   vdig   0  {vdig}
+ven    en     0  {vdig}
 
 * ---------------------------------------------------------------- reference, 50 ohm source
+* held low until the control section places the first edge
 vref   refsrc 0  pulse(0 {vdig} 1 50p 50p 3.95n 8n)
 rref   refsrc refin  50
 cpad   refin  0  100f                                $ pad and wire
 
 * ---------------------------------------------------------------- registers and reset
-vrst   rst_n  0  pwl(0 0 5n 0 5.05n {vdig})
+vrst   rst_n  0  pwl(0 0 0.2n 0 0.25n {vdig})
 @REGISTERS@
 
 * ---------------------------------------------------------------- logic through d_cosim
@@ -55,12 +56,13 @@ xl7 ph7 0 cap_cmim w=5.15u l=5.15u
 * the early flop's reader
 cearly early 0 5f                                    $ wire to the logic, estimated
 
-* The operating point of the whole clock does not converge, so the run starts
-* from every node at 0 V with the supplies ramping in 2 ns, and settles before
-* the reference starts.
+* The operating point of the whole clock does not converge. The run starts
+* with the supplies up, every analog node of the front end at its value from
+* the front end's run and the divider, phase detector and bridges at 0 V.
+.include "@PRESET@"
 .options method=trap klu
 .save v(xtop.ref) v(div) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xtop.injg)
-+     v(xtop.ctl) v(xtop.p0) v(xtop.n0) v(inj_en) v(pump_en) v(early) v(code6) v(code5) v(code4)
++     v(xtop.ctl) v(xtop.p0) v(xtop.n0) v(xtop.xdac.iref) v(inj_en) v(pump_en) v(early) v(code6) v(code5) v(code4)
 +     v(code3) v(code2) v(code1) v(code0) i(vdd) i(vdig)
 .tran 1p @TSTOP@ 0 @TMAX@ uic
 .control
