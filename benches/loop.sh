@@ -36,12 +36,11 @@ tmax=8e-12
 half=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { print v / 2 }')
 rail=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 TIMEFORMAT='%U %S'
-: > cpu.txt
 
-# timed NAME: runs one deck and books its CPU time
+# timed NAME: runs one deck and keeps its CPU time in NAME.cpu
 timed() {
   local name=$1
-  { time run_ngspice "$name.sp" "$name.log" > "$name.status"; } 2>> cpu.txt || { cat "$name.status"; exit 1; }
+  { time run_ngspice "$name.sp" "$name.log" > "$name.status"; } 2> "$name.cpu" || { cat "$name.status"; exit 1; }
 }
 
 # sources NAME:BITS:VALUE ...: register nets driven straight, highest bit first
@@ -50,6 +49,10 @@ sources() {
   for field in "$@"; do
     IFS=: read -r name bits value <<< "$field"
     (( value >= 0 && value < (1 << bits) )) || { echo "register $name = $value does not fit $bits bits"; exit 1; }
+    if (( bits == 1 )); then
+      echo "v$name $name 0 $(level "$value")"
+      continue
+    fi
     for (( bit = bits - 1; bit >= 0; bit-- )); do
       echo "v$name$bit $name$bit 0 $(level $(( value >> bit & 1 )))"
     done
@@ -61,7 +64,7 @@ tune_ring "$target"
 echo "preset_band = $band"
 slope=$(awk -v a="$f32" -v b="$f96" 'BEGIN { printf "%.6e", (b - a) * 1e9 / 64 }')
 
-# ---------------------------------------------------------------- front end: ring, injector, bias and dac
+# ---------------------------------------------------------------- front end: ring, injector, bias, dac and idle pump
 # front NAME CODE TSTOP REFERENCE FINE_SOURCES: free-running until the snapshot, then the reference
 front() {
   local name=$1 code=$2 tstop=$3 reference=$4 fine=$5 control
@@ -75,7 +78,7 @@ wrdata $name.dat dp0 v(xtop.injg) v(xtop.ref)
 CONTROL
 )
   local registers
-  registers=$(sources band:3:$band code:7:$code width:2:$width inj_en:1:1)
+  registers=$(sources band:3:$band code:7:$code width:2:$width inj_en:1:1 pump_en:1:0 gain:2:$gain)
   registers+=$'\n'"$fine"
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@REFERENCE@|$reference|" \
       "$root/benches/decks/inject_lock.sp" |
@@ -92,23 +95,28 @@ ring_period() {
       printf "%.6e\n", (t[n - 1] - t[0]) / (n - 1) }'
 }
 
-# Probe pulses land a sixteenth of a period later each time, with the fine code
-# stepping with them, so one run gives the phase response and the pulse delay.
-estimate=$(awk -v f="$(awk -v g="$f32" -v s="$slope" -v c="$code" 'BEGIN { print g * 1e9 + s * (c - 32) }')" 'BEGIN { printf "%.6e", 1 / f }')
+# Two pulses a reference period apart give the pulse delay after a long idle
+# and in the loop's rhythm. Then probe pulses land a sixteenth of a ring period
+# later each time with the fine code stepping, which gives the phase response
+# and the delay of each fine code.
+estimate=$(awk -v g="$f32" -v s="$slope" -v c="$code" 'BEGIN { printf "%.6e", 1 / (g * 1e9 + s * (c - 32)) }')
 probe_period=$(awk -v t="$estimate" -v k="$spacing" 'BEGIN { printf "%.6e", (k + 1 / 16) * t }')
 probe_start=$(awk -v s="$snap" 'BEGIN { printf "%.6e", s + 1e-9 }')
-probe_stop=$(awk -v s="$probe_start" -v p="$probe_period" -v n="$probes" 'BEGIN { printf "%.6e", s + n * p + 0.2e-9 }')
+awk -v s="$probe_start" -v p="$probe_period" -v r="$period" -v n="$probes" 'BEGIN {
+  printf "%.6e 8 first\n%.6e 8 spaced\n", s, s + r
+  for (k = 1; k <= n; k++) printf "%.6e %d sweep\n", s + r + k * p, k - 1 }' > probe.plan
+probe_stop=$(awk -v p="$probe_period" 'END { printf "%.6e", $1 + p + 0.2e-9 }' probe.plan)
+reference=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { printf "pwl(0 0" }
+  { printf " %.6e 0 %.6e %s %.6e %s %.6e 0", $1, $1 + 50e-12, v, $1 + 1.25e-9, v, $1 + 1.3e-9 } END { print ")" }' probe.plan)
 fine_sources=""
 for bit in 3 2 1 0; do
-  fine_sources+="vfine$bit align$bit 0 pwl(0 0"
-  for (( k = 1; k < probes; k++ )); do
-    t=$(awk -v s="$probe_start" -v p="$probe_period" -v k="$k" 'BEGIN { printf "%.6e", s + (k - 1) * p + 0.6e-9 }')
-    fine_sources+=" $t $(level $(( (k - 1) >> bit & 1 ))) $(awk -v t="$t" 'BEGIN { printf "%.6e", t + 20e-12 }') $(level $(( k >> bit & 1 )))"
-  done
+  fine_sources+="vfine$bit align$bit 0 pwl(0 $(level $(( 8 >> bit & 1 )))"
+  fine_sources+=$(awk -v bit="$bit" -v v="$SIGNOFF_VDIG" '
+    NR > 1 { printf " %.6e %s %.6e %s", edge + 0.6e-9, level, edge + 0.62e-9, int($2 / 2 ^ bit) % 2 ? v : 0 }
+    { edge = $1; level = int($2 / 2 ^ bit) % 2 ? v : 0 }' probe.plan)
   fine_sources+=")"$'\n'
 done
-high=$(awk -v p="$probe_period" 'BEGIN { printf "%.6e", p / 2 - 50e-12 }')
-front probe "$code" "$probe_stop" "pulse(0 $SIGNOFF_VDIG $probe_start 50p 50p $high $probe_period)" "$fine_sources"
+front probe "$code" "$probe_stop" "$reference" "$fine_sources"
 
 # ---------------------------------------------------------------- ring period, pulse delay and phase response
 crossings() { "$measure" edges "$1.dat" dp0 --threshold 0 | awk '{ print $3 }'; }
@@ -119,10 +127,11 @@ pulse_edges() {
 probe_ring=$(ring_period probe 3e-9 "$snap")
 pulse_edges probe > probe.pulses
 crossings probe > probe.crossings
-[ "$(wc -l < probe.pulses)" -eq "$probes" ] || { echo "probe run gave $(wc -l < probe.pulses) pulses, expected $probes"; exit 1; }
+[ "$(wc -l < probe.pulses)" -eq "$(wc -l < probe.plan)" ] ||
+  { echo "probe run gave $(wc -l < probe.pulses) pulses, expected $(wc -l < probe.plan)"; exit 1; }
 
-# one line a pulse: fine code, pulse delay from the reference source's edge, theta and gamma in rad
-awk -v pi=3.14159265358979 -v t="$probe_ring" -v start="$probe_start" -v p="$probe_period" -v k="$spacing" '
+# one line a pulse: fine code, pulse delay from the reference source's edge, theta and gamma in rad, kind
+paste probe.pulses probe.plan | awk -v pi=3.14159265358979 -v t="$probe_ring" -v k="$spacing" '
   FNR == NR { x[n++] = $1; next }
   {
     centre = ($1 + $2) / 2; i = FNR - 1
@@ -146,13 +155,21 @@ awk -v pi=3.14159265358979 -v t="$probe_ring" -v start="$probe_start" -v p="$pro
     if (after < 2) { print "probe pulse " i ": too few crossings after it" > "/dev/stderr"; exit 1 }
 
     u = (centre - anchor) / t; u -= int(u)
-    printf "%d %.6e %.6f %.6f\n", i, centre - (start + i * p), 2 * pi * u, -2 * pi * shift / after
-  }' probe.crossings probe.pulses > probe.response
+    printf "%d %.6e %.6f %.6f %s\n", $4, centre - $3, 2 * pi * u, -2 * pi * shift / after, $5
+  }' probe.crossings - > probe.response
+awk '$5 == "sweep"' probe.response > probe.sweep
 ref_delay=$("$measure" edges probe.dat 'v(xtop.ref)' --threshold "$half" |
   awk -v s="$probe_start" '$3 > s { printf "%.6e", $3 - s; exit }')
 echo "probe_ring_ps = $(awk -v t="$probe_ring" 'BEGIN { printf "%.3f", t * 1e12 }')"
 echo "reference_delay_ps = $(awk -v t="$ref_delay" 'BEGIN { printf "%.3f", t * 1e12 }')"
-awk '{ printf "pulse_delay_ps = %.3f\n", $2 * 1e12 }' probe.response
+awk '{ printf "pulse_delay_ps = %.3f\n", $2 * 1e12 }' probe.sweep
+
+# The sweep's delays are moved to the loop's rhythm by the spaced pulse at the
+# same fine code, since the pulse generator remembers the last pulse for some ns.
+rhythm=$(awk '$5 == "spaced" { s = $2 } $5 == "sweep" && $1 == 8 { w = $2 } END { printf "%.6e", s - w }' probe.response)
+idle=$(awk '$5 == "first" { f = $2 } $5 == "spaced" { s = $2 } END { printf "%.6e", f - s }' probe.response)
+echo "pulse_rhythm_shift_ps = $(awk -v v="$rhythm" 'BEGIN { printf "%.3f", v * 1e12 }')"
+echo "first_pulse_extra_ps = $(awk -v v="$idle" 'BEGIN { printf "%.3f", v * 1e12 }')"
 
 # ---------------------------------------------------------------- operating code and locked phase
 # The response is nearly one-sided, so the ring locks running slow by the
@@ -170,7 +187,7 @@ read -r code least most < <(awk -v t="$probe_ring" -v c0="$code" -v s="$slope" -
     }
     if (best < 0) { printf "no code puts the correction inside %.2f to %.2f ps\n", low * 1e12, high * 1e12 > "/dev/stderr"; exit 1 }
     printf "%d %.6e %.6e\n", best, low, high
-  }' probe.response)
+  }' probe.sweep)
 echo "response_least_ps = $(awk -v v="$least" 'BEGIN { printf "%.3f", v * 1e12 }')"
 echo "response_most_ps = $(awk -v v="$most" 'BEGIN { printf "%.3f", v * 1e12 }')"
 
@@ -185,7 +202,7 @@ echo "preset_code = $code"
 echo "correction_ps = $(awk -v c="$correction" 'BEGIN { printf "%.3f", c * 1e12 }')"
 
 # restoring crossing of gamma = c, the steepest where there are several
-read -r theta descent < <(sort -g -k3 probe.response | awk -v need="$correction" -v t="$ring" -v pi=3.14159265358979 '
+read -r theta descent < <(sort -g -k3 probe.sweep | awk -v need="$correction" -v t="$ring" -v pi=3.14159265358979 '
   { theta[n] = $3; gamma[n] = $4; n++ }
   END {
     g = need / t * 2 * pi; best = 0
@@ -204,20 +221,21 @@ echo "locked_theta_rad = $theta"
 echo "response_slope = $descent"
 
 # ---------------------------------------------------------------- preset of the whole-loop deck
-# Every node of the front end's instance takes its value at the snapshot; the
-# ring runs on from there and the slow nodes (ctl, gate lines, bias) need no settling.
+# Every node of the front end's instance is held at its value at the snapshot
+# while the operating point solves the rest; the ring then runs on from there,
+# and the slow nodes (ctl, gate lines, bias) need no settling.
 awk '
   /^Variables:/ { names = 1; next }
   /^Values:/ { names = 0; values = 1; next }
   names { name[$1] = $2; kind[$1] = $3; count = $1 + 1; next }
-  values {
+  values && NF {
     if (NF == 2) { index_ = 0; last[0] = $2; next }
     last[++index_] = $1
   }
   END {
     if (!values || index_ != count - 1) { print "snapshot: no complete point in the raw file" > "/dev/stderr"; exit 1 }
     for (i = 1; i < count; i++)
-      if (kind[i] == "voltage" && name[i] ~ /^xtop\./ && name[i] !~ /#/) { printf ".ic v(%s)=%s\n", name[i], last[i]; n++ }
+      if (kind[i] == "voltage" && name[i] ~ /^v\(xtop\./) { printf ".ic %s=%s\n", name[i], last[i]; n++ }
     if (n < 100) { print "snapshot: only " n " front-end nodes" > "/dev/stderr"; exit 1 }
   }' "$held.snap.raw" > preset.ic
 echo "preset_nodes = $(wc -l < preset.ic)"
@@ -241,7 +259,7 @@ run
 let dp0 = v(xtop.p0) - v(xtop.n0)
 meas tran div_first when v(div)=$half rise=last
 meas tran ring_first when dp0=0 rise=last
-let base = div_first - ring_first - $theta_s + $(sed -n '9p' probe.response | awk '{ print $2 }') - $ref_delay
+let base = div_first - ring_first - $theta_s + $(awk -v r="$rhythm" '$1 == 8 { printf "%.6e", $2 + r }' probe.sweep) - $ref_delay
 let wrapped = base - $ring * floor(base / $ring + 0.5)
 let coarse = 0 - floor(wrapped / ($ring / 8) + 0.5)
 let coarse = coarse - 8 * floor(coarse / 8)
@@ -262,8 +280,7 @@ let tring = (ring_second - ring_early) / periods
 let base = div_second - ring_second - $theta_s - $ref_delay
 let best = 1
 CONTROL
-  fine=0
-  while read -r _ delay _ _; do
+  while read -r fine delay; do
     cat <<CONTROL
 let error = base + $delay
 let error = error - tring * floor(error / tring + 0.5)
@@ -274,8 +291,7 @@ if abs(error) < best
   let expected = error
 end
 CONTROL
-    fine=$(( fine + 1 ))
-  done < probe.response
+  done < <(awk -v r="$rhythm" '{ printf "%d %.6e\n", $1, $2 + r }' probe.sweep)
   cat <<CONTROL
 let bit3 = floor(fine / 8) * $SIGNOFF_VDIG
 let bit2 = (floor(fine / 4) - 2 * floor(fine / 8)) * $SIGNOFF_VDIG
@@ -318,8 +334,21 @@ sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@R
     -e "s|@PRESET@|$SIGNOFF_DIR/preset.ic|" \
     -e "s|@REGBITS@|$regbits|" -e "s|@REGDIG@|$regdig|" "$root/benches/decks/loop.sp" |
   awk -v regs="$regsources" -v ctl="$control" '/@REGISTERS@/ { print regs; next } /@CONTROL@/ { print ctl; next } { print }' > loop.sp
+
+# The divider's dynamic nodes defeat the operating point, so every node of
+# the top that the front end does not have is held at 0 V for it, as at power-up.
+awk '/^\.control/ { print ".control"; print "listing expand"; skip = 1; next } /^\.endc/ { skip = 0 } !skip' loop.sp > listing.sp
+run_ngspice listing.sp listing.log
+awk 'FNR == NR { sub(/^\.ic v\(/, ""); sub(/\)=.*/, ""); known[$0] = 1; next }
+  / : [a-z]/ { for (i = 4; i <= NF; i++) if ($i ~ /^xtop\.[a-z0-9_.]+$/ && !($i in known)) { known[$i] = 1; print ".ic v(" $i ")=0" } }' \
+  preset.ic listing.log > pinned.ic
+[ -s pinned.ic ] || { echo "listing gave no nodes outside the front end"; exit 1; }
+cat pinned.ic >> preset.ic
+echo "pinned_nodes = $(wc -l < pinned.ic)"
 timed loop
-awk '{ cpu += $1 + $2 } END { printf "loop_cpu_s = %.1f\n", cpu }' cpu.txt
+echo "loop_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' loop.cpu)"
+echo "bench_cpu_s = $(times | awk 'NR == 2 { sub(/m/, " ", $1); sub(/s/, "", $1); sub(/m/, " ", $2); sub(/s/, "", $2)
+  split($1, u, " "); split($2, k, " "); printf "%.1f", u[1] * 60 + u[2] + k[1] * 60 + k[2] }')"
 
 # ---------------------------------------------------------------- figures
 grep -E '^(coarse_code|fine_code|ring_period_s|ref_start_s|expected_error_s|power_mw) = ' loop.log

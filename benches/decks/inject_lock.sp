@@ -5,7 +5,7 @@
 .include "@NETLIST@"
 
 .subckt front vdd vdig vss refin en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div
-+ band2 band1 band0 code6 code5 code4 code3 code2 code1 code0
++ band2 band1 band0 code6 code5 code4 code3 code2 code1 code0 pump_en gain1 gain0
 + inj_en width1 width0 align3 align2 align1 align0
 
 * reference input buffer
@@ -26,13 +26,9 @@ xbuf5  vdd vdig vss n1 p1 ph5 ibuf5  buffer
 xbuf6  vdd vdig vss n2 p2 ph6 ibuf6  buffer
 xbuf7  vdd vdig vss n3 p3 ph7 ibuf7  buffer
 
-* the phase detector loads ref as in the top, with div held low
+* the phase detector loads ref as in the top, with div held low and the pump's inputs idle
 xpfd   vdig vss ref div up dn early  pfd
-
-* The idle pump leaves nodes that only leakage holds, and the operating point
-* fails with it, so its reference diode stands in for it here. The whole-loop
-* deck starts the pump itself from 0 V, and ctl settles again in a few ns.
-xcpref icp icp vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u    $ the pump's own diode
+xcp    vdd vdig vss vss vss pump_en gain1 gain0 icp ctl  cp
 xdac   vdd vdig vss code6 code5 code4 code3 code2 code1 code0 idac ctl  dac
 .ends front
 
@@ -49,7 +45,7 @@ rref   refsrc refin  50
 cpad   refin  0  100f                                $ pad and wire
 
 xtop vdd vdig 0 refin en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div
-+    band2 band1 band0 code6 code5 code4 code3 code2 code1 code0
++    band2 band1 band0 code6 code5 code4 code3 code2 code1 code0 pump_en gain1 gain0
 +    inj_en width1 width0 align3 align2 align1 align0  front
 
 * samplers, 40 fF each

@@ -17,7 +17,9 @@ rref   refsrc refin  50
 cpad   refin  0  100f                                $ pad and wire
 
 * ---------------------------------------------------------------- registers and reset
-vrst   rst_n  0  pwl(0 0 0.2n 0 0.25n {vdig})
+* The logic's reset values are its power-up values, so it needs no reset pulse,
+* which would also hold band at 111 and move the ring for its length.
+vrst   rst_n  0  {vdig}
 @REGISTERS@
 
 * ---------------------------------------------------------------- logic through d_cosim
@@ -56,15 +58,15 @@ xl7 ph7 0 cap_cmim w=5.15u l=5.15u
 * the early flop's reader
 cearly early 0 5f                                    $ wire to the logic, estimated
 
-* The operating point of the whole clock does not converge. The run starts
-* with the supplies up, every analog node of the front end at its value from
-* the front end's run and the divider, phase detector and bridges at 0 V.
+* The operating point of the whole clock does not converge on its own. Every
+* front-end node is held at its value from the front end's run while the
+* operating point solves the pump, divider, phase detector and bridges.
 .include "@PRESET@"
 .options method=trap klu
 .save v(xtop.ref) v(div) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xtop.injg)
 +     v(xtop.ctl) v(xtop.p0) v(xtop.n0) v(xtop.xdac.iref) v(inj_en) v(pump_en) v(early) v(code6) v(code5) v(code4)
 +     v(code3) v(code2) v(code1) v(code0) i(vdd) i(vdig)
-.tran 1p @TSTOP@ 0 @TMAX@ uic
+.tran 1p @TSTOP@ 0 @TMAX@
 .control
 set wr_singlescale
 set wr_vecnames
