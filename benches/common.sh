@@ -36,19 +36,19 @@ registers() {
 tune_ring() {
   local target=$1 b t
 
-  # bands 0 to 7 at code 64, 4 ns each after 3 ns of start-up
+  # bands 0 to 7 at code 64, 5 ns each after 3 ns of start-up
   local bit sources=""
   for bit in 2 1 0; do
     sources+="vb$bit band$bit 0 pwl(0 0"
     for (( b = 1; b < 8; b++ )); do
-      t=$(( 3 + 4 * b ))
+      t=$(( 3 + 5 * b ))
       sources+=" ${t}n $(level $(( (b - 1) >> bit & 1 ))) ${t}.02n $(level $(( b >> bit & 1 )))"
     done
     sources+=")"$'\n'
   done
-  ring_deck tune_bands "$sources" 64 35n
+  ring_deck tune_bands "$sources" 64 43n
   for (( b = 0; b < 8; b++ )); do
-    fband[b]=$(ring_frequency tune_bands $(( 3 + 4 * b )).4)
+    fband[b]=$(ring_frequency tune_bands $(( 3 + 5 * b )).4)
   done
   band=$(for (( b = 0; b < 8; b++ )); do echo "$b ${fband[b]}"; done |
     awk -v f="$target" '{ d = $2 - f / 1e9; d = d < 0 ? -d : d } NR == 1 || d < best { best = d; pick = $1 } END { print pick }')

@@ -28,13 +28,14 @@ shift=3                 # integral step 8/256 of a code
 drop=2                  # tracking step 2/256
 probes=16               # pulses across the ring period, one for each fine code
 spacing=7               # ring periods between probe pulses
-snap=8e-9               # the front end's state is taken here
+snap_op=8e-9            # the front end's state is taken here after an operating point
+snap_ramp=60e-9         # or after a supply ramp, once ctl has settled
 first_stop=10e-9        # div has run by then
 second_stop=19e-9       # one div period after the coarse retime is set
 tmax=8e-12
 
 half=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { print v / 2 }')
-rail=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+gate_half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 TIMEFORMAT='%U %S'
 
 # timed NAME: runs one deck and keeps its CPU time in NAME.cpu
@@ -65,26 +66,32 @@ echo "preset_band = $band"
 slope=$(awk -v a="$f32" -v b="$f96" 'BEGIN { printf "%.6e", (b - a) * 1e9 / 64 }')
 
 # ---------------------------------------------------------------- front end: ring, injector, bias, dac and idle pump
-# front NAME CODE TSTOP REFERENCE FINE_SOURCES: free-running until the snapshot, then the reference
+# front NAME CODE TSTOP REFERENCE FINE_SOURCES: free-running until the snapshot, then the
+# reference; the start follows $start, either from the operating point or from a supply ramp
 front() {
-  local name=$1 code=$2 tstop=$3 reference=$4 fine=$5 control
+  local name=$1 code=$2 tstop=$3 reference=$4 fine=$5 control registers vdd_from vdig_from kick option
+  if [ "$start" = op ]; then
+    vdd_from={vdd} vdig_from={vdig} kick=".ic v(xtop.p0)=1.7 v(xtop.n0)=1.4" option=""
+  else
+    vdd_from=0 vdig_from=0 kick="" option=uic
+  fi
   control=$(cat <<CONTROL
 stop when time = $snap
-tran 1p $tstop 0 $tmax
+tran 1p $tstop 0 $tmax $option
 write $name.snap.raw
 resume
 let dp0 = v(xtop.p0) - v(xtop.n0)
 wrdata $name.dat dp0 v(xtop.injg) v(xtop.ref)
 CONTROL
 )
-  local registers
   registers=$(sources band:3:$band code:7:$code width:2:$width inj_en:1:1 pump_en:1:0 gain:2:$gain)
   registers+=$'\n'"$fine"
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@REFERENCE@|$reference|" \
+      -e "s|@FROM_VDD@|$vdd_from|" -e "s|@FROM_VDIG@|$vdig_from|" -e "s|@KICK@|$kick|" \
       "$root/benches/decks/inject_lock.sp" |
     awk -v regs="$registers" -v ctl="$control" '/@REGISTERS@/ { print regs; next } /@CONTROL@/ { print ctl; next } { print }' \
     > "$name.sp"
-  timed "$name"
+  { time run_ngspice "$name.sp" "$name.log" > "$name.status"; } 2> "$name.cpu"
 }
 
 # ring period from the rising zero crossings of p0-n0 between two times
@@ -95,37 +102,51 @@ ring_period() {
       printf "%.6e\n", (t[n - 1] - t[0]) / (n - 1) }'
 }
 
-# Two pulses a reference period apart give the pulse delay after a long idle
-# and in the loop's rhythm. Then probe pulses land a sixteenth of a ring period
-# later each time with the fine code stepping, which gives the phase response
-# and the delay of each fine code.
-estimate=$(awk -v g="$f32" -v s="$slope" -v c="$code" 'BEGIN { printf "%.6e", 1 / (g * 1e9 + s * (c - 32)) }')
-probe_period=$(awk -v t="$estimate" -v k="$spacing" 'BEGIN { printf "%.6e", (k + 1 / 16) * t }')
-probe_start=$(awk -v s="$snap" 'BEGIN { printf "%.6e", s + 1e-9 }')
-awk -v s="$probe_start" -v p="$probe_period" -v r="$period" -v n="$probes" 'BEGIN {
-  printf "%.6e 8 first\n%.6e 8 spaced\n", s, s + r
-  for (k = 1; k <= n; k++) printf "%.6e %d sweep\n", s + r + k * p, k - 1 }' > probe.plan
-probe_stop=$(awk -v p="$probe_period" 'END { printf "%.6e", $1 + p + 0.2e-9 }' probe.plan)
-reference=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { printf "pwl(0 0" }
-  { printf " %.6e 0 %.6e %s %.6e %s %.6e 0", $1, $1 + 50e-12, v, $1 + 1.25e-9, v, $1 + 1.3e-9 } END { print ")" }' probe.plan)
-fine_sources=""
-for bit in 3 2 1 0; do
-  fine_sources+="vfine$bit align$bit 0 pwl(0 $(level $(( 8 >> bit & 1 )))"
-  fine_sources+=$(awk -v bit="$bit" -v v="$SIGNOFF_VDIG" '
-    NR > 1 { printf " %.6e %s %.6e %s", edge + 0.6e-9, level, edge + 0.62e-9, int($2 / 2 ^ bit) % 2 ? v : 0 }
-    { edge = $1; level = int($2 / 2 ^ bit) % 2 ? v : 0 }' probe.plan)
-  fine_sources+=")"$'\n'
-done
-front probe "$code" "$probe_stop" "$reference" "$fine_sources"
+# probe: the front end with its probe pulses after the snapshot
+probe() {
+  # Two pulses a reference period apart give the pulse delay after a long idle
+  # and in the loop's rhythm. Then probe pulses land a sixteenth of a ring period
+  # later each time with the fine code stepping, which gives the phase response
+  # and the delay of each fine code.
+  estimate=$(awk -v g="$f32" -v s="$slope" -v c="$code" 'BEGIN { printf "%.6e", 1 / (g * 1e9 + s * (c - 32)) }')
+  probe_period=$(awk -v t="$estimate" -v k="$spacing" 'BEGIN { printf "%.6e", (k + 1 / 16) * t }')
+  probe_start=$(awk -v s="$snap" 'BEGIN { printf "%.6e", s + 1e-9 }')
+  awk -v s="$probe_start" -v p="$probe_period" -v r="$period" -v n="$probes" 'BEGIN {
+    printf "%.6e 8 first\n%.6e 8 spaced\n", s, s + r
+    for (k = 1; k <= n; k++) printf "%.6e %d sweep\n", s + r + k * p, k - 1 }' > probe.plan
+  probe_stop=$(awk -v p="$probe_period" 'END { printf "%.6e", $1 + p + 0.2e-9 }' probe.plan)
+  reference=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { printf "pwl(0 0" }
+    { printf " %.6e 0 %.6e %s %.6e %s %.6e 0", $1, $1 + 50e-12, v, $1 + 1.25e-9, v, $1 + 1.3e-9 } END { print ")" }' probe.plan)
+  fine_sources=""
+  for bit in 3 2 1 0; do
+    fine_sources+="vfine$bit align$bit 0 pwl(0 $(level $(( 8 >> bit & 1 )))"
+    fine_sources+=$(awk -v bit="$bit" -v v="$SIGNOFF_VDIG" '
+      NR > 1 { printf " %.6e %s %.6e %s", edge + 0.6e-9, level, edge + 0.62e-9, int($2 / 2 ^ bit) % 2 ? v : 0 }
+      { edge = $1; level = int($2 / 2 ^ bit) % 2 ? v : 0 }' probe.plan)
+    fine_sources+=")"$'\n'
+  done
+  front probe "$code" "$probe_stop" "$reference" "$fine_sources"
+}
+
+# The operating point of the front end does not converge at every corner; a
+# supply ramp then stands in, with time for ctl and the DAC's gate line to settle.
+start=op snap=$snap_op
+if ! probe; then
+  start=ramp snap=$snap_ramp
+  probe || { cat probe.status; exit 1; }
+fi
+echo "front_ramp_start = $([ "$start" = ramp ] && echo 1 || echo 0)"
 
 # ---------------------------------------------------------------- ring period, pulse delay and phase response
 crossings() { "$measure" edges "$1.dat" dp0 --threshold 0 | awk '{ print $3 }'; }
+# pulse_edges NAME FROM: falling and rising gate crossings of each pulse after FROM
 pulse_edges() {
-  paste <("$measure" edges "$1.dat" 'v(xtop.injg)' --threshold "$rail" --falling | awk '{ print $3 }') \
-        <("$measure" edges "$1.dat" 'v(xtop.injg)' --threshold "$rail" | awk '{ print $3 }')
+  paste <("$measure" edges "$1.dat" 'v(xtop.injg)' --threshold "$gate_half" --falling | awk -v t="$2" '$3 > t { print $3 }') \
+        <("$measure" edges "$1.dat" 'v(xtop.injg)' --threshold "$gate_half" | awk -v t="$2" '$3 > t { print $3 }')
 }
-probe_ring=$(ring_period probe 3e-9 "$snap")
-pulse_edges probe > probe.pulses
+settled=$(awk -v s="$snap" 'BEGIN { printf "%.6e", s - 5e-9 }')
+probe_ring=$(ring_period probe "$settled" "$snap")
+pulse_edges probe "$snap" > probe.pulses
 crossings probe > probe.crossings
 [ "$(wc -l < probe.pulses)" -eq "$(wc -l < probe.plan)" ] ||
   { echo "probe run gave $(wc -l < probe.pulses) pulses, expected $(wc -l < probe.plan)"; exit 1; }
@@ -188,15 +209,17 @@ read -r code least most < <(awk -v t="$probe_ring" -v c0="$code" -v s="$slope" -
     if (best < 0) { printf "no code puts the correction inside %.2f to %.2f ps\n", low * 1e12, high * 1e12 > "/dev/stderr"; exit 1 }
     printf "%d %.6e %.6e\n", best, low, high
   }' probe.sweep)
+[ -n "${most:-}" ] || exit 1
 echo "response_least_ps = $(awk -v v="$least" 'BEGIN { printf "%.3f", v * 1e12 }')"
 echo "response_most_ps = $(awk -v v="$most" 'BEGIN { printf "%.3f", v * 1e12 }')"
 
 held=probe
 if [ "$code" -ne "$probe_code" ]; then
   held=hold
-  front hold "$code" "$(awk -v s="$snap" 'BEGIN { printf "%.6e", s + 0.2e-9 }')" 0 "$(sources align:4:0)"
+  front hold "$code" "$(awk -v s="$snap" 'BEGIN { printf "%.6e", s + 0.2e-9 }')" 0 "$(sources align:4:0)" ||
+    { cat hold.status; exit 1; }
 fi
-ring=$(ring_period "$held" 3e-9 "$snap")
+ring=$(ring_period "$held" "$settled" "$snap")
 correction=$(awk -v t="$ring" -v n="$ratio" -v p="$period" 'BEGIN { printf "%.6e", n * t - p }')
 echo "preset_code = $code"
 echo "correction_ps = $(awk -v c="$correction" 'BEGIN { printf "%.3f", c * 1e12 }')"
@@ -217,6 +240,7 @@ read -r theta descent < <(sort -g -k3 probe.sweep | awk -v need="$correction" -v
     if (pick >= 2 * pi) pick -= 2 * pi
     printf "%.6f %.6f\n", pick, best
   }')
+[ -n "${descent:-}" ] || exit 1
 echo "locked_theta_rad = $theta"
 echo "response_slope = $descent"
 
@@ -246,7 +270,6 @@ registers band:3:$band code:7:$code align:7:8 rate:2:$rate gain:2:$gain width:2:
 
 theta_s=$(awk -v a="$theta" -v t="$ring" 'BEGIN { printf "%.6e", a / (2 * 3.14159265358979) * t }')
 tstop=$(awk -v s="$second_stop" -v p="$period" -v n="$cycles" 'BEGIN { printf "%.6e", s + (n + 1.5) * p }')
-levels() { awk -v b="$1" -v v="$SIGNOFF_VDIG" 'BEGIN { print b * v }'; }
 
 # At the first stop the coarse retime moves div to within an eighth of a ring
 # period of its locked place; at the second the fine delay trims the rest and
@@ -338,7 +361,7 @@ sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@R
 # The divider's dynamic nodes defeat the operating point, so every node of
 # the top that the front end does not have is held at 0 V for it, as at power-up.
 awk '/^\.control/ { print ".control"; print "listing expand"; skip = 1; next } /^\.endc/ { skip = 0 } !skip' loop.sp > listing.sp
-run_ngspice listing.sp listing.log
+ngspice -b listing.sp > listing.log 2>&1 || true
 awk 'FNR == NR { sub(/^\.ic v\(/, ""); sub(/\)=.*/, ""); known[$0] = 1; next }
   / : [a-z]/ { for (i = 4; i <= NF; i++) if ($i ~ /^xtop\.[a-z0-9_.]+$/ && !($i in known)) { known[$i] = 1; print ".ic v(" $i ")=0" } }' \
   preset.ic listing.log > pinned.ic
@@ -367,7 +390,7 @@ done
 
 # every reference edge must have made a pulse, and the pump must have stayed off
 edges=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | wc -l)
-pulses=$("$measure" edges loop.dat 'v(xtop.injg)' --threshold "$rail" --falling | wc -l)
+pulses=$("$measure" edges loop.dat 'v(xtop.injg)' --threshold "$gate_half" --falling | wc -l)
 echo "injection_pulses = $pulses"
 [ "$pulses" -eq "$edges" ] || { echo "$edges reference edges made $pulses pulses"; exit 1; }
 if "$measure" edges loop.dat 'v(pump_en)' --threshold "$half" > /dev/null 2>&1; then

@@ -33,9 +33,10 @@ xdac   vdd vdig vss code6 code5 code4 code3 code2 code1 code0 idac ctl  dac
 .ends front
 
 * ---------------------------------------------------------------- supplies and registers
-vdd    vdd    0  {vdd}
-vdig   vdig   0  {vdig}
-ven    en     0  {vdig}
+* supplies held from the start, or ramped in 2 ns where the start has no operating point
+vdd    vdd    0  pwl(0 @FROM_VDD@ 2n {vdd})
+vdig   vdig   0  pwl(0 @FROM_VDIG@ 2n {vdig})
+ven    en     0  pwl(0 @FROM_VDIG@ 2n {vdig})
 vdiv   div    0  0
 @REGISTERS@
 
@@ -60,7 +61,7 @@ xl7 ph7 0 cap_cmim w=5.15u l=5.15u
 
 * The operating point is held with stage 0 unbalanced, so the ring starts at
 * once while ctl and the gate lines begin settled.
-.ic v(xtop.p0)=1.7 v(xtop.n0)=1.4
+@KICK@
 .options method=trap klu
 .control
 set wr_singlescale
