@@ -104,15 +104,17 @@ ring_period() {
 
 # probe: the front end with its probe pulses after the snapshot
 probe() {
-  # Two pulses a reference period apart give the pulse delay after a long idle
-  # and in the loop's rhythm. Then probe pulses land a sixteenth of a ring period
-  # later each time with the fine code stepping, which gives the phase response
-  # and the delay of each fine code.
+  # A pulse ahead of the snapshot leaves the pulse generator as a running loop
+  # would, since after its operating point a slow node made the next pulse 18 ps
+  # late at tt. Two pulses a reference period apart then give the delay after an
+  # idle stretch and in the loop's rhythm, and probe pulses land a sixteenth of
+  # a ring period later each time with the fine code stepping, which gives the
+  # phase response and the delay of each fine code.
   estimate=$(awk -v g="$f32" -v s="$slope" -v c="$code" 'BEGIN { printf "%.6e", 1 / (g * 1e9 + s * (c - 32)) }')
   probe_period=$(awk -v t="$estimate" -v k="$spacing" 'BEGIN { printf "%.6e", (k + 1 / 16) * t }')
   probe_start=$(awk -v s="$snap" 'BEGIN { printf "%.6e", s + 1e-9 }')
-  awk -v s="$probe_start" -v p="$probe_period" -v r="$period" -v n="$probes" 'BEGIN {
-    printf "%.6e 8 first\n%.6e 8 spaced\n", s, s + r
+  awk -v w="$snap" -v s="$probe_start" -v p="$probe_period" -v r="$period" -v n="$probes" 'BEGIN {
+    printf "%.6e 8 warm\n%.6e 8 first\n%.6e 8 spaced\n", w - 7.5e-9, s, s + r
     for (k = 1; k <= n; k++) printf "%.6e %d sweep\n", s + r + k * p, k - 1 }' > probe.plan
   probe_stop=$(awk -v p="$probe_period" 'END { printf "%.6e", $1 + p + 0.2e-9 }' probe.plan)
   reference=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { printf "pwl(0 0" }
@@ -144,9 +146,9 @@ pulse_edges() {
   paste <("$measure" edges "$1.dat" 'v(xtop.injg)' --threshold "$gate_half" --falling | awk -v t="$2" '$3 > t { print $3 }') \
         <("$measure" edges "$1.dat" 'v(xtop.injg)' --threshold "$gate_half" | awk -v t="$2" '$3 > t { print $3 }')
 }
-settled=$(awk -v s="$snap" 'BEGIN { printf "%.6e", s - 5e-9 }')
+settled=$(awk -v s="$snap" 'BEGIN { printf "%.6e", s - 4e-9 }')
 probe_ring=$(ring_period probe "$settled" "$snap")
-pulse_edges probe "$snap" > probe.pulses
+pulse_edges probe "$(awk -v s="$snap" 'BEGIN { printf "%.6e", s - 7.6e-9 }')" > probe.pulses
 crossings probe > probe.crossings
 [ "$(wc -l < probe.pulses)" -eq "$(wc -l < probe.plan)" ] ||
   { echo "probe run gave $(wc -l < probe.pulses) pulses, expected $(wc -l < probe.plan)"; exit 1; }
@@ -154,6 +156,7 @@ crossings probe > probe.crossings
 # one line a pulse: fine code, pulse delay from the reference source's edge, theta and gamma in rad, kind
 paste probe.pulses probe.plan | awk -v pi=3.14159265358979 -v t="$probe_ring" -v k="$spacing" '
   FNR == NR { x[n++] = $1; next }
+  $5 == "warm" { next }
   {
     centre = ($1 + $2) / 2; i = FNR - 1
 
