@@ -227,25 +227,42 @@ correction=$(awk -v t="$ring" -v n="$ratio" -v p="$period" 'BEGIN { printf "%.6e
 echo "preset_code = $code"
 echo "correction_ps = $(awk -v c="$correction" 'BEGIN { printf "%.3f", c * 1e12 }')"
 
-# restoring crossing of gamma = c, the steepest where there are several
-read -r theta descent < <(sort -g -k3 probe.sweep | awk -v need="$correction" -v t="$ring" -v pi=3.14159265358979 '
-  { theta[n] = $3; gamma[n] = $4; n++ }
-  END {
-    g = need / t * 2 * pi; best = 0
-    for (i = 0; i < n; i++) {
-      j = (i + 1) % n; a = theta[i]; b = theta[j] + (j == 0 ? 2 * pi : 0)
-      if (gamma[i] >= g && gamma[j] < g && b > a) {
-        slope = (gamma[j] - gamma[i]) / (b - a)
-        if (slope < best) { best = slope; pick = a + (gamma[i] - g) / (gamma[i] - gamma[j]) * (b - a) }
+# lock_phase C [NEAR]: restoring crossing of gamma = C, the steepest where there
+# are several, or the one nearest the phase NEAR
+lock_phase() {
+  sort -g -k3 probe.sweep | awk -v need="$1" -v near="${2:--1}" -v t="$ring" -v pi=3.14159265358979 '
+    BEGIN { n = 0 }
+    { theta[n] = $3; gamma[n] = $4; n++ }
+    END {
+      g = need / t * 2 * pi; best = 0; found = 0
+      for (i = 0; i < n; i++) {
+        j = (i + 1) % n; a = theta[i]; b = theta[j] + (j == 0 ? 2 * pi : 0)
+        if (gamma[i] >= g && gamma[j] < g && b > a) {
+          slope = (gamma[j] - gamma[i]) / (b - a)
+          phase = a + (gamma[i] - g) / (gamma[i] - gamma[j]) * (b - a)
+          if (phase >= 2 * pi) phase -= 2 * pi
+          d = phase - near; d -= 2 * pi * int(d / (2 * pi) + (d < 0 ? -0.5 : 0.5)); d = d < 0 ? -d : d
+          if (!found || (near < 0 ? slope < best : d < distance)) { best = slope; pick = phase; distance = d }
+          found = 1
+        }
       }
-    }
-    if (best == 0) { print "the response never falls through the correction" > "/dev/stderr"; exit 1 }
-    if (pick >= 2 * pi) pick -= 2 * pi
-    printf "%.6f %.6f\n", pick, best
-  }')
+      if (!found) { print "the response never falls through the correction" > "/dev/stderr"; exit 1 }
+      printf "%.6f %.6f\n", pick, best
+    }'
+}
+read -r theta descent < <(lock_phase "$correction")
 [ -n "${descent:-}" ] || exit 1
 echo "locked_theta_rad = $theta"
 echo "response_slope = $descent"
+
+# The ring runs a little faster in the whole-loop deck than in the front end
+# (0.34 ps a period at tt), which moves the correction by several ps, so the
+# deck looks its locked phase up again from its own ring period in this table.
+awk -v low="$least" -v high="$most" 'BEGIN { for (c = low; c <= high; c += 0.2e-12) printf "%.4e\n", c }' |
+  while read -r need; do
+    read -r phase _ < <(lock_phase "$need" "$theta" 2> /dev/null) && echo "$need $phase"
+  done > lock_table.txt
+[ -s lock_table.txt ] || { echo "no correction inside the response has a restoring crossing"; exit 1; }
 
 # ---------------------------------------------------------------- preset of the whole-loop deck
 # Every node of the front end's instance is held at its value at the snapshot
@@ -303,7 +320,19 @@ meas tran ring_second when dp0=0 rise=last
 meas tran ring_early when dp0=0 rise=1 td=$first_stop
 let periods = floor((ring_second - ring_early) / $ring + 0.5)
 let tring = (ring_second - ring_early) / periods
-let base = div_second - ring_second - $theta_s - $ref_delay
+let need = $ratio * tring - $period
+let closest = 1
+CONTROL
+  while read -r need phase; do
+    cat <<CONTROL
+if abs(need - $need) < closest
+  let closest = abs(need - $need)
+  let lock_time = $phase / (2 * 3.14159265358979) * tring
+end
+CONTROL
+  done < lock_table.txt
+  cat <<CONTROL
+let base = div_second - ring_second - lock_time - $ref_delay
 let best = 1
 CONTROL
   while read -r fine delay; do
@@ -331,13 +360,15 @@ let div_next = div_second + $ratio * tring
 if div_next < $second_stop + 1n
   let div_next = div_next + $ratio * tring
 end
-let cycles = floor((div_next - $ref_delay - ring_second - $theta_s + delay) / tring + 0.5)
-let tlock = ring_second + cycles * tring + $theta_s - delay
+let cycles = floor((div_next - $ref_delay - ring_second - lock_time + delay) / tring + 0.5)
+let tlock = ring_second + cycles * tring + lock_time - delay
 let tfirst = tlock - $step
 alter @vref[pulse] = [ 0 $SIGNOFF_VDIG \$&tfirst 50p 50p 3.95n 8n ]
 let tend = tfirst + $cycles * $period + 0.2n
 stop when time = \$&tend
 echo "fine_code = \$&fine"
+echo "loop_correction_s = \$&need"
+echo "loop_lock_phase_s = \$&lock_time"
 echo "ring_period_s = \$&tring"
 echo "ref_start_s = \$&tfirst"
 echo "expected_error_s = \$&expected"
@@ -377,7 +408,7 @@ echo "bench_cpu_s = $(times | awk 'NR == 2 { sub(/m/, " ", $1); sub(/s/, "", $1)
   split($1, u, " "); split($2, k, " "); printf "%.1f", u[1] * 60 + u[2] + k[1] * 60 + k[2] }')"
 
 # ---------------------------------------------------------------- figures
-grep -E '^(coarse_code|fine_code|ring_period_s|ref_start_s|expected_error_s|power_mw) = ' loop.log
+grep -E '^(coarse_code|fine_code|ring_period_s|loop_correction_s|loop_lock_phase_s|ref_start_s|expected_error_s|power_mw) = ' loop.log
 tfirst=$(sed -n 's/^ref_start_s = //p' loop.log)
 expected=$(sed -n 's/^expected_error_s = //p' loop.log)
 spur_end=$(sed -n 's/^spur_end_s = //p' loop.log)
