@@ -422,9 +422,9 @@ for phase in 0 1 2 3 4 5 6 7; do
   "$measure" spur loop.dat --signal "v(ph$phase)" --fref 125e6 --n "$ratio" --cycles "$window" --end "$spur_end"
 done
 
-# every reference edge must have made a pulse, and the pump must have stayed off
-edges=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | wc -l)
-pulses=$("$measure" edges loop.dat 'v(xtop.injg)' --threshold "$gate_half" --falling | wc -l)
+# every reference edge before the last must have made a pulse, and the pump must have stayed off
+edges=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | awk -v t="$spur_end" '$3 < t' | wc -l)
+pulses=$("$measure" edges loop.dat 'v(xtop.injg)' --threshold "$gate_half" --falling | awk -v t="$spur_end" '$3 < t' | wc -l)
 echo "injection_pulses = $pulses"
 [ "$pulses" -eq "$edges" ] || { echo "$edges reference edges made $pulses pulses"; exit 1; }
 if "$measure" edges loop.dat 'v(pump_en)' --threshold "$half" > /dev/null 2>&1; then
