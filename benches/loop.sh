@@ -404,8 +404,8 @@ cat pinned.ic >> preset.ic
 echo "pinned_nodes = $(wc -l < pinned.ic)"
 timed loop
 echo "loop_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' loop.cpu)"
-echo "bench_cpu_s = $(times | awk 'NR == 2 { sub(/m/, " ", $1); sub(/s/, "", $1); sub(/m/, " ", $2); sub(/s/, "", $2)
-  split($1, u, " "); split($2, k, " "); printf "%.1f", u[1] * 60 + u[2] + k[1] * 60 + k[2] }')"
+times > times.txt
+echo "bench_cpu_s = $(awk 'NR == 2 { split($1, u, /[ms]/); split($2, k, /[ms]/); printf "%.1f", u[1] * 60 + u[2] + k[1] * 60 + k[2] }' times.txt)"
 
 # ---------------------------------------------------------------- figures
 grep -E '^(coarse_code|fine_code|ring_period_s|loop_correction_s|loop_lock_phase_s|ref_start_s|expected_error_s|power_mw) = ' loop.log
