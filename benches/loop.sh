@@ -6,8 +6,7 @@ root=$(pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
 : "${SIGNOFF_VDD:?}" "${SIGNOFF_VDIG:?}"
 measure=$root/build/cmake/measure/peglock-measure
-cosim=$root/build/logic/peglock_cosim.so
-for file in "$measure" "$cosim"; do
+for file in "$measure" "$root/build/logic/peglock_cosim.so"; do
   [ -e "$file" ] || { echo "missing $file: run make build first"; exit 1; }
 done
 source "$root/benches/common.sh"
@@ -15,77 +14,419 @@ cd "$SIGNOFF_DIR"
 
 # ---------------------------------------------------------------- run parameters
 rate=2                  # divide by 20, 2.5 GHz
+ratio=20
 target=2.5e9
-phase0=200e-12          # div late against ref at the first edge
-pump_cycles=40          # the logic's handover count
-track_cycles=24
-gain=2                  # pump 300 uA
+period=8e-9
+step=30e-12             # reference early against the locked position
+cycles=26               # reference edges from the step on
+after=10                # the residual is read this many cycles after the step
+window=16               # cycles of the lock, spur and power figures
+margin=2e-12            # correction kept above the response's least advance
+gain=2
 width=1
-shift=3                 # integral step 8/256 of a code in pump lock
+shift=3                 # integral step 8/256 of a code
 drop=2                  # tracking step 2/256
-align=8                 # retime on ph0, fine delay mid-scale
-tstop=562e-9            # reference from 40.5 to 48.7 ns, then 64 cycles
+probes=16               # pulses across the ring period, one for each fine code
+spacing=7               # ring periods between probe pulses
+snap_op=8e-9            # the front end's state is taken here after an operating point
+snap_ramp=60e-9         # or after a supply ramp, once ctl has settled
+first_stop=10e-9        # div has run by then
+second_stop=19e-9       # one div period after the coarse retime is set
 tmax=8e-12
 
-# ---------------------------------------------------------------- presets from the ring at this corner
+half=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { print v / 2 }')
+gate_half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+TIMEFORMAT='%U %S'
+
+# timed NAME: runs one deck and keeps its CPU time in NAME.cpu
+timed() {
+  local name=$1
+  { time run_ngspice "$name.sp" "$name.log" > "$name.status"; } 2> "$name.cpu" || { cat "$name.status"; exit 1; }
+}
+
+# sources NAME:BITS:VALUE ...: register nets driven straight, highest bit first
+sources() {
+  local field name bits value bit
+  for field in "$@"; do
+    IFS=: read -r name bits value <<< "$field"
+    (( value >= 0 && value < (1 << bits) )) || { echo "register $name = $value does not fit $bits bits"; exit 1; }
+    if (( bits == 1 )); then
+      echo "v$name $name 0 $(level "$value")"
+      continue
+    fi
+    for (( bit = bits - 1; bit >= 0; bit-- )); do
+      echo "v$name$bit $name$bit 0 $(level $(( value >> bit & 1 )))"
+    done
+  done
+}
+
+# ---------------------------------------------------------------- ring tune at this corner
 tune_ring "$target"
 echo "preset_band = $band"
+slope=$(awk -v a="$f32" -v b="$f96" 'BEGIN { printf "%.6e", (b - a) * 1e9 / 64 }')
+
+# ---------------------------------------------------------------- front end: ring, injector, bias, dac and idle pump
+# front NAME CODE TSTOP REFERENCE FINE_SOURCES: free-running until the snapshot, then the
+# reference; the start follows $start, either from the operating point or from a supply ramp
+front() {
+  local name=$1 code=$2 tstop=$3 reference=$4 fine=$5 control registers vdd_from vdig_from kick option
+  if [ "$start" = op ]; then
+    vdd_from={vdd} vdig_from={vdig} kick=".ic v(xtop.p0)=1.7 v(xtop.n0)=1.4" option=""
+  else
+    vdd_from=0 vdig_from=0 kick="" option=uic
+  fi
+  control=$(cat <<CONTROL
+stop when time = $snap
+tran 1p $tstop 0 $tmax $option
+write $name.snap.raw
+resume
+let dp0 = v(xtop.p0) - v(xtop.n0)
+wrdata $name.dat dp0 v(xtop.injg) v(xtop.ref)
+CONTROL
+)
+  registers=$(sources band:3:$band code:7:$code width:2:$width inj_en:1:1 pump_en:1:0 gain:2:$gain)
+  registers+=$'\n'"$fine"
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@REFERENCE@|$reference|" \
+      -e "s|@FROM_VDD@|$vdd_from|" -e "s|@FROM_VDIG@|$vdig_from|" -e "s|@KICK@|$kick|" \
+      "$root/benches/decks/inject_lock.sp" |
+    awk -v regs="$registers" -v ctl="$control" '/@REGISTERS@/ { print regs; next } /@CONTROL@/ { print ctl; next } { print }' \
+    > "$name.sp"
+  { time run_ngspice "$name.sp" "$name.log" > "$name.status"; } 2> "$name.cpu"
+}
+
+# ring period from the rising zero crossings of p0-n0 between two times
+ring_period() {
+  "$measure" edges "$1.dat" dp0 --threshold 0 |
+    awk -v from="$2" -v to="$3" '$3 >= from && $3 <= to { t[n++] = $3 } END {
+      if (n < 8) { print "ring_period: fewer than eight crossings" > "/dev/stderr"; exit 1 }
+      printf "%.6e\n", (t[n - 1] - t[0]) / (n - 1) }'
+}
+
+# probe: the front end with its probe pulses after the snapshot
+probe() {
+  # A pulse ahead of the snapshot leaves the pulse generator as a running loop
+  # would, since after its operating point a slow node made the next pulse 18 ps
+  # late at tt. Two pulses a reference period apart then give the delay after an
+  # idle stretch and in the loop's rhythm, and probe pulses land a sixteenth of
+  # a ring period later each time with the fine code stepping, which gives the
+  # phase response and the delay of each fine code.
+  estimate=$(awk -v g="$f32" -v s="$slope" -v c="$code" 'BEGIN { printf "%.6e", 1 / (g * 1e9 + s * (c - 32)) }')
+  probe_period=$(awk -v t="$estimate" -v k="$spacing" 'BEGIN { printf "%.6e", (k + 1 / 16) * t }')
+  probe_start=$(awk -v s="$snap" 'BEGIN { printf "%.6e", s + 1e-9 }')
+  awk -v w="$snap" -v s="$probe_start" -v p="$probe_period" -v r="$period" -v n="$probes" 'BEGIN {
+    printf "%.6e 8 warm\n%.6e 8 first\n%.6e 8 spaced\n", w - 7.5e-9, s, s + r
+    for (k = 1; k <= n; k++) printf "%.6e %d sweep\n", s + r + k * p, k - 1 }' > probe.plan
+  probe_stop=$(awk -v p="$probe_period" 'END { printf "%.6e", $1 + p + 0.2e-9 }' probe.plan)
+  reference=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { printf "pwl(0 0" }
+    { printf " %.6e 0 %.6e %s %.6e %s %.6e 0", $1, $1 + 50e-12, v, $1 + 1.25e-9, v, $1 + 1.3e-9 } END { print ")" }' probe.plan)
+  fine_sources=""
+  for bit in 3 2 1 0; do
+    fine_sources+="vfine$bit align$bit 0 pwl(0 $(level $(( 8 >> bit & 1 )))"
+    fine_sources+=$(awk -v bit="$bit" -v v="$SIGNOFF_VDIG" '
+      NR > 1 { printf " %.6e %s %.6e %s", edge + 0.6e-9, level, edge + 0.62e-9, int($2 / 2 ^ bit) % 2 ? v : 0 }
+      { edge = $1; level = int($2 / 2 ^ bit) % 2 ? v : 0 }' probe.plan)
+    fine_sources+=")"$'\n'
+  done
+  front probe "$code" "$probe_stop" "$reference" "$fine_sources"
+}
+
+# The operating point of the front end does not converge at every corner; a
+# supply ramp then stands in, with time for ctl and the DAC's gate line to settle.
+start=op snap=$snap_op
+if ! probe; then
+  start=ramp snap=$snap_ramp
+  probe || { cat probe.status; exit 1; }
+fi
+echo "front_ramp_start = $([ "$start" = ramp ] && echo 1 || echo 0)"
+
+# ---------------------------------------------------------------- ring period, pulse delay and phase response
+crossings() { "$measure" edges "$1.dat" dp0 --threshold 0 | awk '{ print $3 }'; }
+# pulse_edges NAME FROM: falling and rising gate crossings of each pulse after FROM
+pulse_edges() {
+  paste <("$measure" edges "$1.dat" 'v(xtop.injg)' --threshold "$gate_half" --falling | awk -v t="$2" '$3 > t { print $3 }') \
+        <("$measure" edges "$1.dat" 'v(xtop.injg)' --threshold "$gate_half" | awk -v t="$2" '$3 > t { print $3 }')
+}
+settled=$(awk -v s="$snap" 'BEGIN { printf "%.6e", s - 4e-9 }')
+probe_ring=$(ring_period probe "$settled" "$snap")
+pulse_edges probe "$(awk -v s="$snap" 'BEGIN { printf "%.6e", s - 7.6e-9 }')" > probe.pulses
+crossings probe > probe.crossings
+[ "$(wc -l < probe.pulses)" -eq "$(wc -l < probe.plan)" ] ||
+  { echo "probe run gave $(wc -l < probe.pulses) pulses, expected $(wc -l < probe.plan)"; exit 1; }
+
+# one line a pulse: fine code, pulse delay from the reference source's edge, theta and gamma in rad, kind
+paste probe.pulses probe.plan | awk -v pi=3.14159265358979 -v t="$probe_ring" -v k="$spacing" '
+  FNR == NR { x[n++] = $1; next }
+  $5 == "warm" { next }
+  {
+    centre = ($1 + $2) / 2; i = FNR - 1
+
+    # free-running grid from the crossings ahead of the pulse
+    before = 0; sum = 0
+    for (j = 0; j < n; j++)
+      if (x[j] > centre - (k - 3) * t && x[j] <= centre - 0.5 * t) {
+        if (before == 0) first = x[j]
+        sum += x[j] - t * int((x[j] - first) / t + 0.5); before++
+      }
+    if (before < 2) { print "probe pulse " i ": too few crossings before it" > "/dev/stderr"; exit 1 }
+    anchor = sum / before
+
+    # the crossings after it, once the ring has recovered
+    shift = 0; after = 0
+    for (j = 0; j < n; j++)
+      if (x[j] >= centre + 2.5 * t && x[j] <= centre + (k - 0.5) * t) {
+        u = (x[j] - anchor) / t; shift += u - int(u + 0.5); after++
+      }
+    if (after < 2) { print "probe pulse " i ": too few crossings after it" > "/dev/stderr"; exit 1 }
+
+    u = (centre - anchor) / t; u -= int(u)
+    printf "%d %.6e %.6f %.6f %s\n", $4, centre - $3, 2 * pi * u, -2 * pi * shift / after, $5
+  }' probe.crossings - > probe.response
+awk '$5 == "sweep"' probe.response > probe.sweep
+ref_delay=$("$measure" edges probe.dat 'v(xtop.ref)' --threshold "$half" |
+  awk -v s="$probe_start" '$3 > s { printf "%.6e", $3 - s; exit }')
+echo "probe_ring_ps = $(awk -v t="$probe_ring" 'BEGIN { printf "%.3f", t * 1e12 }')"
+echo "reference_delay_ps = $(awk -v t="$ref_delay" 'BEGIN { printf "%.3f", t * 1e12 }')"
+awk '{ printf "pulse_delay_ps = %.3f\n", $2 * 1e12 }' probe.sweep
+
+# The sweep's delays are moved to the loop's rhythm by the spaced pulse at the
+# same fine code, since the pulse generator remembers the last pulse for some ns.
+rhythm=$(awk '$5 == "spaced" { s = $2 } $5 == "sweep" && $1 == 8 { w = $2 } END { printf "%.6e", s - w }' probe.response)
+idle=$(awk '$5 == "first" { f = $2 } $5 == "spaced" { s = $2 } END { printf "%.6e", f - s }' probe.response)
+echo "pulse_rhythm_shift_ps = $(awk -v v="$rhythm" 'BEGIN { printf "%.3f", v * 1e12 }')"
+echo "first_pulse_extra_ps = $(awk -v v="$idle" 'BEGIN { printf "%.3f", v * 1e12 }')"
+
+# ---------------------------------------------------------------- operating code and locked phase
+# The response is nearly one-sided, so the ring locks running slow by the
+# correction c. The code with the least c that still clears the response's
+# least advance by the margin keeps the spur low and the ring in lock.
+probe_code=$code
+read -r code least most < <(awk -v t="$probe_ring" -v c0="$code" -v s="$slope" -v n="$ratio" -v p="$period" \
+    -v m="$margin" -v pi=3.14159265358979 '
+  NR == 1 || $4 < low { low = $4 } NR == 1 || $4 > high { high = $4 }
+  END {
+    low = low / (2 * pi) * t; high = high / (2 * pi) * t; best = -1
+    for (k = 0; k < 128; k++) {
+      c = n / (1 / t + (k - c0) * s) - p
+      if (c >= low + m && c <= high - m && (best < 0 || c < pick)) { best = k; pick = c }
+    }
+    if (best < 0) { printf "no code puts the correction inside %.2f to %.2f ps\n", low * 1e12, high * 1e12 > "/dev/stderr"; exit 1 }
+    printf "%d %.6e %.6e\n", best, low, high
+  }' probe.sweep)
+[ -n "${most:-}" ] || exit 1
+echo "response_least_ps = $(awk -v v="$least" 'BEGIN { printf "%.3f", v * 1e12 }')"
+echo "response_most_ps = $(awk -v v="$most" 'BEGIN { printf "%.3f", v * 1e12 }')"
+
+held=probe
+if [ "$code" -ne "$probe_code" ]; then
+  held=hold
+  front hold "$code" "$(awk -v s="$snap" 'BEGIN { printf "%.6e", s + 0.2e-9 }')" 0 "$(sources align:4:0)" ||
+    { cat hold.status; exit 1; }
+fi
+ring=$(ring_period "$held" "$settled" "$snap")
+correction=$(awk -v t="$ring" -v n="$ratio" -v p="$period" 'BEGIN { printf "%.6e", n * t - p }')
 echo "preset_code = $code"
+echo "correction_ps = $(awk -v c="$correction" 'BEGIN { printf "%.3f", c * 1e12 }')"
+
+# lock_phase C [NEAR]: restoring crossing of gamma = C, the steepest where there
+# are several, or the one nearest the phase NEAR
+lock_phase() {
+  sort -g -k3 probe.sweep | awk -v need="$1" -v near="${2:--1}" -v t="$ring" -v pi=3.14159265358979 '
+    BEGIN { n = 0 }
+    { theta[n] = $3; gamma[n] = $4; n++ }
+    END {
+      g = need / t * 2 * pi; best = 0; found = 0
+      for (i = 0; i < n; i++) {
+        j = (i + 1) % n; a = theta[i]; b = theta[j] + (j == 0 ? 2 * pi : 0)
+        if (gamma[i] >= g && gamma[j] < g && b > a) {
+          slope = (gamma[j] - gamma[i]) / (b - a)
+          phase = a + (gamma[i] - g) / (gamma[i] - gamma[j]) * (b - a)
+          if (phase >= 2 * pi) phase -= 2 * pi
+          d = phase - near; d -= 2 * pi * int(d / (2 * pi) + (d < 0 ? -0.5 : 0.5)); d = d < 0 ? -d : d
+          if (!found || (near < 0 ? slope < best : d < distance)) { best = slope; pick = phase; distance = d }
+          found = 1
+        }
+      }
+      if (!found) { print "the response never falls through the correction" > "/dev/stderr"; exit 1 }
+      printf "%.6f %.6f\n", pick, best
+    }'
+}
+read -r theta descent < <(lock_phase "$correction")
+[ -n "${descent:-}" ] || exit 1
+echo "locked_theta_rad = $theta"
+echo "response_slope = $descent"
+
+# The ring runs a little faster in the whole-loop deck than in the front end
+# (0.34 ps a period at tt), which moves the correction by several ps, so the
+# deck looks its locked phase up again from its own ring period in this table.
+awk -v low="$least" -v high="$most" 'BEGIN { for (c = low; c <= high; c += 0.2e-12) printf "%.4e\n", c }' |
+  while read -r need; do
+    read -r phase _ < <(lock_phase "$need" "$theta" 2> /dev/null) && echo "$need $phase"
+  done > lock_table.txt
+[ -s lock_table.txt ] || { echo "no correction inside the response has a restoring crossing"; exit 1; }
+
+# ---------------------------------------------------------------- preset of the whole-loop deck
+# Every node of the front end's instance is held at its value at the snapshot
+# while the operating point solves the rest; the ring then runs on from there,
+# and the slow nodes (ctl, gate lines, bias) need no settling.
+awk '
+  /^Variables:/ { names = 1; next }
+  /^Values:/ { names = 0; values = 1; next }
+  names { name[$1] = $2; kind[$1] = $3; count = $1 + 1; next }
+  values && NF {
+    if (NF == 2) { index_ = 0; last[0] = $2; next }
+    last[++index_] = $1
+  }
+  END {
+    if (!values || index_ != count - 1) { print "snapshot: no complete point in the raw file" > "/dev/stderr"; exit 1 }
+    for (i = 1; i < count; i++)
+      if (kind[i] == "voltage" && name[i] ~ /^v\(xtop\./) { printf ".ic %s=%s\n", name[i], last[i]; n++ }
+    if (n < 100) { print "snapshot: only " n " front-end nodes" > "/dev/stderr"; exit 1 }
+  }' "$held.snap.raw" > preset.ic
+echo "preset_nodes = $(wc -l < preset.ic)"
 
 # ---------------------------------------------------------------- whole-loop deck
-registers band:3:$band code:7:$code align:7:$align rate:2:$rate gain:2:$gain width:2:$width \
-          ishift:3:$shift idrop:3:$drop
+registers band:3:$band code:7:$code align:7:8 rate:2:$rate gain:2:$gain width:2:$width ishift:3:$shift \
+          start:1:1 idrop:2:$drop
 
-half=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { print v / 2 }')
-control=$(cat <<CONTROL
-stop when time = 40n
+theta_s=$(awk -v a="$theta" -v t="$ring" 'BEGIN { printf "%.6e", a / (2 * 3.14159265358979) * t }')
+tstop=$(awk -v s="$second_stop" -v p="$period" -v n="$cycles" 'BEGIN { printf "%.6e", s + (n + 1.5) * p }')
+
+# At the first stop the coarse retime moves div to within an eighth of a ring
+# period of its locked place; at the second the fine delay trims the rest and
+# the reference is placed. Both use this deck's own div and ring edges.
+control=$(
+  cat <<CONTROL
+stop when time = $first_stop
+stop when time = $second_stop
 run
-meas tran tdiv1 when v(div)=$half rise=1 from=24n
-meas tran tdiv2 when v(div)=$half rise=2 from=24n
-let pdiv = tdiv2 - tdiv1
-let kref = ceil((40.5n - tdiv1 + $phase0) / pdiv)
-let tfirst = tdiv1 + kref * pdiv - $phase0
-alter @vref[pulse] = [ 0 $SIGNOFF_VDIG \$&tfirst 50p 50p 3.95n 8n ]
+let dp0 = v(xtop.p0) - v(xtop.n0)
+meas tran div_first when v(div)=$half rise=last
+meas tran ring_first when dp0=0 rise=last
+let base = div_first - ring_first - $theta_s + $(awk -v r="$rhythm" '$1 == 8 { printf "%.6e", $2 + r }' probe.sweep) - $ref_delay
+let wrapped = base - $ring * floor(base / $ring + 0.5)
+let coarse = 0 - floor(wrapped / ($ring / 8) + 0.5)
+let coarse = coarse - 8 * floor(coarse / 8)
+let bit6 = floor(coarse / 4) * $SIGNOFF_VDIG
+let bit5 = (floor(coarse / 2) - 2 * floor(coarse / 4)) * $SIGNOFF_VDIG
+let bit4 = (coarse - 2 * floor(coarse / 2)) * $SIGNOFF_VDIG
+alter vreg_align6 = \$&bit6
+alter vreg_align5 = \$&bit5
+alter vreg_align4 = \$&bit4
+echo "coarse_code = \$&coarse"
 resume
+let dp0 = v(xtop.p0) - v(xtop.n0)
+meas tran div_second when v(div)=$half rise=last
+meas tran ring_second when dp0=0 rise=last
+meas tran ring_early when dp0=0 rise=1 td=$first_stop
+let periods = floor((ring_second - ring_early) / $ring + 0.5)
+let tring = (ring_second - ring_early) / periods
+let need = $ratio * tring - $period
+let closest = 1
+CONTROL
+  while read -r need phase; do
+    cat <<CONTROL
+if abs(need - $need) < closest
+  let closest = abs(need - $need)
+  let lock_time = $phase / (2 * 3.14159265358979) * tring
+end
+CONTROL
+  done < lock_table.txt
+  cat <<CONTROL
+let base = div_second - ring_second - lock_time - $ref_delay
+let best = 1
+CONTROL
+  while read -r fine delay; do
+    cat <<CONTROL
+let error = base + $delay
+let error = error - tring * floor(error / tring + 0.5)
+if abs(error) < best
+  let best = abs(error)
+  let fine = $fine
+  let delay = $delay
+  let expected = error
+end
+CONTROL
+  done < <(awk -v r="$rhythm" '{ printf "%d %.6e\n", $1, $2 + r }' probe.sweep)
+  cat <<CONTROL
+let bit3 = floor(fine / 8) * $SIGNOFF_VDIG
+let bit2 = (floor(fine / 4) - 2 * floor(fine / 8)) * $SIGNOFF_VDIG
+let bit1 = (floor(fine / 2) - 2 * floor(fine / 4)) * $SIGNOFF_VDIG
+let bit0 = (fine - 2 * floor(fine / 2)) * $SIGNOFF_VDIG
+alter vreg_align3 = \$&bit3
+alter vreg_align2 = \$&bit2
+alter vreg_align1 = \$&bit1
+alter vreg_align0 = \$&bit0
+let div_next = div_second + $ratio * tring
+if div_next < $second_stop + 1n
+  let div_next = div_next + $ratio * tring
+end
+let cycles = floor((div_next - $ref_delay - ring_second - lock_time + delay) / tring + 0.5)
+let tlock = ring_second + cycles * tring + lock_time - delay
+let tfirst = tlock - $step
+alter @vref[pulse] = [ 0 $SIGNOFF_VDIG \$&tfirst 50p 50p 3.95n 8n ]
+let tend = tfirst + $cycles * $period + 0.2n
+stop when time = \$&tend
+echo "fine_code = \$&fine"
+echo "loop_correction_s = \$&need"
+echo "loop_lock_phase_s = \$&lock_time"
+echo "ring_period_s = \$&tring"
 echo "ref_start_s = \$&tfirst"
-let tend = $tstop
-let tfrom = tend - 128n
-meas tran ivdd avg i(vdd) from=\$&tfrom to=\$&tend
-meas tran ivdig avg i(vdig) from=\$&tfrom to=\$&tend
+echo "expected_error_s = \$&expected"
+resume
+let tfrom = tend - $window * $period - 0.2n
+let tto = tend - 0.2n
+meas tran ivdd avg i(vdd) from=\$&tfrom to=\$&tto
+meas tran ivdig avg i(vdig) from=\$&tfrom to=\$&tto
 let power = -(ivdd * $SIGNOFF_VDD + ivdig * $SIGNOFF_VDIG) * 1e3
 echo "power_mw = \$&power"
+echo "spur_end_s = \$&tto"
 let code = (64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / $SIGNOFF_VDIG
-wrdata loop.dat v(xtop.ref) v(div) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xtop.injg) v(xtop.ctl) v(inj_en) v(pump_en) code v(early)
+let dp0 = v(xtop.p0) - v(xtop.n0)
+wrdata loop.dat v(xtop.ref) v(div) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xtop.injg) v(xtop.ctl) v(inj_en) v(pump_en) code v(early) dp0
 rusage
 CONTROL
 )
 sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|" \
-    -e "s|@COSIM@|$cosim|" -e "s|@TSTOP@|$tstop|" -e "s|@TMAX@|$tmax|" \
+    -e "s|@COSIM@|$root/build/logic/peglock_cosim.so|" -e "s|@TSTOP@|$tstop|" -e "s|@TMAX@|$tmax|" \
+    -e "s|@PRESET@|$SIGNOFF_DIR/preset.ic|" \
     -e "s|@REGBITS@|$regbits|" -e "s|@REGDIG@|$regdig|" "$root/benches/decks/loop.sp" |
   awk -v regs="$regsources" -v ctl="$control" '/@REGISTERS@/ { print regs; next } /@CONTROL@/ { print ctl; next } { print }' > loop.sp
 
-start=$(date +%s.%N)
-TIMEFORMAT='%U %S'
-{ time run_ngspice loop.sp loop.log > loop.status; } 2> loop.cpu || { cat loop.status; exit 1; }
+# The divider's dynamic nodes defeat the operating point, so every node of
+# the top that the front end does not have is held at 0 V for it, as at power-up.
+awk '/^\.control/ { print ".control"; print "listing expand"; skip = 1; next } /^\.endc/ { skip = 0 } !skip' loop.sp > listing.sp
+ngspice -b listing.sp > listing.log 2>&1 || true
+awk 'FNR == NR { sub(/^\.ic v\(/, ""); sub(/\)=.*/, ""); known[$0] = 1; next }
+  / : [a-z]/ { for (i = 4; i <= NF; i++) if ($i ~ /^xtop\.[a-z0-9_.]+$/ && !($i in known)) { known[$i] = 1; print ".ic v(" $i ")=0" } }' \
+  preset.ic listing.log > pinned.ic
+[ -s pinned.ic ] || { echo "listing gave no nodes outside the front end"; exit 1; }
+cat pinned.ic >> preset.ic
+echo "pinned_nodes = $(wc -l < pinned.ic)"
+timed loop
 echo "loop_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' loop.cpu)"
-echo "loop_wall_s = $(awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')"
+times > times.txt
+echo "bench_cpu_s = $(awk 'NR == 2 { split($1, u, /[ms]/); split($2, k, /[ms]/); printf "%.1f", u[1] * 60 + u[2] + k[1] * 60 + k[2] }' times.txt)"
 
 # ---------------------------------------------------------------- figures
-grep -E '^(ref_start_s|power_mw) = ' loop.log
+grep -E '^(coarse_code|fine_code|ring_period_s|loop_correction_s|loop_lock_phase_s|ref_start_s|expected_error_s|power_mw) = ' loop.log
 tfirst=$(sed -n 's/^ref_start_s = //p' loop.log)
-thand=$(awk -v t="$tfirst" -v n="$pump_cycles" 'BEGIN { printf "%.6e", t + n * 8e-9 }')
-"$measure" lockerror loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period 8e-9 \
-  --cycles 16
-"$measure" lockerror loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period 8e-9 \
-  --cycles 16 --at "$tfirst" --name initial_error_ps | grep initial_error_ps
-"$measure" lockerror loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period 8e-9 \
-  --cycles 16 --at "$thand" --name handover_error_ps | grep handover_error_ps
+expected=$(sed -n 's/^expected_error_s = //p' loop.log)
+spur_end=$(sed -n 's/^spur_end_s = //p' loop.log)
+"$measure" lockerror loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period "$period" \
+  --cycles "$window"
+"$measure" step loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period "$period" \
+  --step "$step" --after "$after" --cycles "$window" | tee step.txt
+"$measure" count loop.dat --ref 'v(xtop.ref)' --clock 'v(ph2)' --threshold "$half" --n "$ratio"
+awk -v e="$expected" -v s="$step" '/^initial_error_ps/ { printf "start_error_ps = %.3f\n", $3 - (e + s) * 1e12 }' step.txt
 for phase in 0 1 2 3 4 5 6 7; do
-  "$measure" spur loop.dat --signal "v(ph$phase)" --fref 125e6 --n 20 --cycles 16
+  "$measure" spur loop.dat --signal "v(ph$phase)" --fref 125e6 --n "$ratio" --cycles "$window" --end "$spur_end"
 done
 
-# injection must be on in the window that the rows measure
-pulses=$("$measure" edges loop.dat 'v(xtop.injg)' --threshold "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" --falling |
-  awk -v from="$(awk -v t="$tstop" 'BEGIN { print t - 128e-9 }')" '$3 >= from { n++ } END { print n + 0 }')
+# every reference edge before the last must have made a pulse, and the pump must have stayed off
+edges=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | awk -v t="$spur_end" '$3 < t' | wc -l)
+pulses=$("$measure" edges loop.dat 'v(xtop.injg)' --threshold "$gate_half" --falling | awk -v t="$spur_end" '$3 < t' | wc -l)
 echo "injection_pulses = $pulses"
-[ "$pulses" -eq 16 ] || { echo "injection was not on in the measured window"; exit 1; }
+[ "$pulses" -eq "$edges" ] || { echo "$edges reference edges made $pulses pulses"; exit 1; }
+if "$measure" edges loop.dat 'v(pump_en)' --threshold "$half" > /dev/null 2>&1; then
+  echo "the pump was enabled during the run"; exit 1
+fi
