@@ -21,11 +21,12 @@ step=30e-12             # reference early against the locked position
 cycles=26               # reference edges from the step on
 after=10                # the residual is read this many cycles after the step
 window=16               # cycles of the lock, spur and power figures
-margin=2e-12            # correction kept above the response's least advance
+margin=8e-12            # aimed correction above the response's least advance
+floor=1e-12             # least clearance of either end of the response
 gain=2
 width=1
 shift=3                 # integral step 8/256 of a code
-drop=2                  # tracking step 2/256
+drop=3                  # tracking step 1/256
 probes=16               # pulses across the ring period, one for each fine code
 spacing=7               # ring periods between probe pulses
 snap_op=8e-9            # the front end's state is taken here after an operating point
@@ -197,17 +198,20 @@ echo "first_pulse_extra_ps = $(awk -v v="$idle" 'BEGIN { printf "%.3f", v * 1e12
 
 # ---------------------------------------------------------------- operating code and locked phase
 # The response is nearly one-sided, so the ring locks running slow by the
-# correction c. The code with the least c that still clears the response's
-# least advance by the margin keeps the spur low and the ring in lock.
+# correction c. The whole-loop deck runs its ring a few ps a reference cycle
+# faster than the front end (7 ps at tt in the first run), so c is aimed at
+# the margin above the least advance, or a third of the response where that is
+# narrower, and the code nearest that aim is taken.
 probe_code=$code
 read -r code least most < <(awk -v t="$probe_ring" -v c0="$code" -v s="$slope" -v n="$ratio" -v p="$period" \
-    -v m="$margin" -v pi=3.14159265358979 '
+    -v m="$margin" -v f="$floor" -v pi=3.14159265358979 '
   NR == 1 || $4 < low { low = $4 } NR == 1 || $4 > high { high = $4 }
   END {
     low = low / (2 * pi) * t; high = high / (2 * pi) * t; best = -1
+    aim = low + ((high - low) / 3 < m ? (high - low) / 3 : m)
     for (k = 0; k < 128; k++) {
-      c = n / (1 / t + (k - c0) * s) - p
-      if (c >= low + m && c <= high - m && (best < 0 || c < pick)) { best = k; pick = c }
+      c = n / (1 / t + (k - c0) * s) - p; d = c - aim; d = d < 0 ? -d : d
+      if (c >= low + f && c <= high - f && (best < 0 || d < miss)) { best = k; pick = c; miss = d }
     }
     if (best < 0) { printf "no code puts the correction inside %.2f to %.2f ps\n", low * 1e12, high * 1e12 > "/dev/stderr"; exit 1 }
     printf "%d %.6e %.6e\n", best, low, high
