@@ -26,46 +26,47 @@ binding row or lock is lost, medium where margin is lost, and low where only a b
      - Accumulator with eight fractional bits, first-order delta-sigma to the 7-bit code every
        reference cycle, integral gain lowered in tracking.
      - Rows lock_tt, lock, ref_spur (loop bench, exists). Delta-sigma mean case of the logic
-       bench: pending.
+       bench (exists).
    * - DR-2
      - Misalignment and residual frequency error form one sawtooth; adding them in power hid
        -33.2 dBc.
      - high
      - Spur budget adds the terms in amplitude (5 ps and 0.5 MHz give -40 dBc).
-     - Row ref_spur at every corner (loop bench, exists). Model spur estimate: pending.
+     - Row ref_spur at every corner (loop bench, exists). Model spur estimate: not built.
    * - DR-3
      - Three fine bits of T/64 span 31 ps at ff against a 50 ps coarse step, leaving up to 16 ps
        of misalignment.
      - high
      - Four fine bits covering 62.5 ps at ff; align is seven bits.
-     - Fine span and step printed by the blocks bench at each corner: pending.
+     - Pulse delay of each fine code printed by the blocks bench at each corner (exists).
    * - DR-4
      - The alignment search with the DAC frozen half a step off settles 9.6 ps from the null.
      - medium
      - Search with the accumulator frozen and the delta-sigma dithering.
-     - Model bring-up and a logic-bench case: pending.
+     - The logic bench's alignment case around the model (exists); model bring-up: not built.
    * - DR-5
      - A binary bank with a fixed C0 overlaps adjacent bands by 12.6 % against 33.4 %.
      - high
      - Cx at least 1.5 Cu, so adjacent bands overlap by 1 - Cu/Cx at every code.
-     - Rows band_overlap, band_low, band_high (blocks bench): pending. Bank-weight fault: pending.
+     - Rows band_overlap, band_low, band_high (blocks bench, exists). Bank-weight fault: not built.
    * - DR-6
      - A three-window band search never counts band 0, and a count of 3.1 % exceeds the
        nearest-band margin.
      - high
      - Counter resolves 1 % in 64 cycles; a fourth window counts the neighbour; failure state.
-     - Logic-bench cases where calibration can't succeed; model bring-up at ss and ff: pending.
+     - Logic-bench cases where calibration can't succeed, too slow and too fast (exist); model
+       bring-up at ss and ff: not built.
    * - DR-7
      - The reference stops in tracking; the ref-clocked logic freezes with lock set, and on return
        the integral alone slips.
      - high
      - Loss of reference clears lock and gates pump and injection; restart at pump lock.
-     - Stopped-reference scenario of make bringup and a logic-bench case: pending.
+     - The logic bench's stopped-reference case (exists); make bringup: not built.
    * - DR-8
      - With the bias off, follower emitters and bank drains rise to 1.35 to 1.45 V on lv devices.
      - high
      - Bleed rppd on every follower emitter and bank drain; band held at 111 in reset.
-     - Row lv_stress (blocks bench): pending.
+     - Row lv_stress (blocks bench, exists).
    * - DR-9
      - The spacing row takes the worst of about 120 spacings; 0.86 ps sigma gives 3.4 ps.
      - medium
@@ -80,18 +81,17 @@ binding row or lock is lost, medium where margin is lost, and low where only a b
      - A gamma range of 0.5 rad holds 5 MHz one-sided against 5.25 MHz needed.
      - medium
      - Design target 20 MHz two-sided, row floor 10 MHz.
-     - Row lock_range (gamma bench): pending.
+     - Row lock_range (gamma bench, exists).
    * - DR-12
      - At the handover the code can be 1.2 steps from balance, near the lock range's edge.
      - medium
      - Lowered integral gain; injection after 16 balanced cycles.
-     - Rows lock_tt and lock (loop bench prints the error at the handover, exists). Model
-       bring-up: pending.
+     - Row settle and the logic bench's handover case (both exist).
    * - DR-13
      - The whole-loop run needs 10 to 25 minutes a corner, taking CI past 30 minutes.
      - medium
      - The loop bench prints its CPU time; past 30 minutes a corner the two-run fallback applies.
-     - Loop bench's printed CPU time (exists).
+     - The settle and loop benches, which print their CPU time (exist).
    * - DR-14
      - Each phase drives about 55 fF, which takes the buffers to about 21 mW.
      - low

@@ -23,27 +23,16 @@ drift alone.
 
 ## 1 Results
 
-The figures below come from one sign-off run of the whole clock on transistors (`make test`, loop
-bench, schematics with estimated wire loads; nothing is drawn yet). Every other row of the
-specification is open and listed, with its reason, in `signoff/pending`.
+The figures below come from one clean-clone run of `make test` (every bench at tt, ss and ff on
+schematics with estimated wire loads; nothing is drawn yet). Each figure names its bench. Rows that
+are not met, and parts not built, are listed with their reasons in `signoff/pending`.
 
-| row | limit | tt | ss | figure from |
-|---|---|---|---|---|
-| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | 46.3 ps, not met | no lock, not met | loop bench, transistors |
-| ref_spur: worst of ph0..ph7 | -35 dBc | -32.3 dBc (ph0), not met | no lock | loop bench, transistors |
-| power: both supplies, 40 fF a phase | 40 mW | 24.8 mW | | loop bench, transistors |
-| CPU time of the whole-loop deck | | 3914 s | | loop bench |
-
-At tt the pump settles a 703 ps starting error to within 10 ps in 17 reference cycles, and the
-integral path holds the code at 91 to 92. When the pump is turned off and the pulses on, the
-injection pulls the ring 150 ps away from the reference (the pulse lands that far from the ring's
-null with the preset align code) and is still settling 8 cycles later, which gives the 46.3 ps.
-At ss the ring does not lock to the pulses (see the design failures). The ff run did not finish
-inside this session's time and is not reported here.
+@RESULTS@
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
-The plot is made by `doc/plots/lock_transient.sh` from the tt run of the loop bench.
+The lock transient is made by `doc/plots/lock_transient.sh` from the tt run of the loop bench, and
+the phase response plot `doc/plots/gamma.png` by `doc/plots/gamma.sh` from a gamma bench run.
 
 ## 2 Use
 
@@ -51,6 +40,15 @@ Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`:
 
     make loop          # whole loop on transistors at tt (CORNER=ss or ff for the others)
     make test          # builds everything, runs the unit tests and the whole sign-off
+
+Other targets run one bench or tool at a time, at the corner that `CORNER` names (tt, ss or ff).
+
+| target | what it runs |
+|---|---|
+| `make gamma` | the ring's phase response to the injection pulse at each rate, and the lock range |
+| `make settle` | the settling run: fitted behavioural ring, transistor pulse path and pump, whole logic |
+| `make model RATE=2.25G STEP=phase` | the C++ loop model around the Verilated logic (also STEP=frequency) |
+| `make logic-reset` | the Icarus reset test of the logic |
 
 `make test` is the test command of the project and the one that CI runs. It builds the C++
 measurements and the logic's d_cosim object, runs ctest, then `signoff run` on every configuration
@@ -68,9 +66,11 @@ CMake and a C++17 compiler. `make plots` needs gnuplot (`apt-get install gnuplot
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top `peglock.sp` |
-| logic/ | synthesisable SystemVerilog and the d_cosim wrapper |
+| logic/ | synthesisable SystemVerilog, the d_cosim wrappers, register map in doc/registers.rst |
 | benches/ | command benches for signoff, their decks, and a behavioural loop kept as a design aid |
-| measure/ | C++ measurements of ngspice output (edges, lock error, spur), with ctest tests |
+| measure/ | C++ measurements of ngspice output (edges, lock error, spur, phase response, counts, step), with ctest tests |
+| model/ | the event-driven C++ loop model around the Verilated logic, and the logic bench |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | doc/ | design review, design failures, plots |
 | tests/cases/ | test inputs written by the project |
+| tests/logic/, tests/faults/ | the reset test, and the planted faults that the sign-off applies to a copy |
