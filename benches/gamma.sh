@@ -22,6 +22,7 @@ fit=3
 first_edge=4e-9         # no pulse on this edge, inj_en rises after it
 seed=20
 steps=50                # time steps a ring period
+slot=5.5                # ns a band, six periods of band 7 at ss after 0.5 ns
 
 # The fraction of a period added between pulses is random, not a fixed step. With a fixed step
 # the ring locks to the reference wherever the response equals minus that step, and the sweep stalls.
@@ -37,14 +38,58 @@ reference_edges() {
     printf "\n%.4e\n", last }'
 }
 
+# ---------------------------------------------------------------- band sweep
+# All eight bands at codes 32 and 96, one deck a code, shared by the three rates. A rate takes
+# the band whose mid code lies nearest its frequency and the code between 32 and 96 on a line.
+band_sweep() {
+  local bit b on off sources=""
+  for bit in 2 1 0; do
+    sources+="vb$bit band$bit 0 pwl(0 0"
+    for (( b = 1; b < 8; b++ )); do
+      on=$(awk -v b="$b" -v s="$slot" 'BEGIN { printf "%.2fn", 3 + s * b }')
+      off=$(awk -v b="$b" -v s="$slot" 'BEGIN { printf "%.2fn", 3.02 + s * b }')
+      sources+=" $on $(level $(( (b - 1) >> bit & 1 ))) $off $(level $(( b >> bit & 1 )))"
+    done
+    sources+=")"$'\n'
+  done
+  local stop pid32 pid96
+  stop=$(awk -v s="$slot" 'BEGIN { printf "%.2fn", 3 + 8 * s }')
+  ring_deck sweep32 "$sources" 32 "$stop" > sweep32.status 2>&1 &
+  pid32=$!
+  ring_deck sweep96 "$sources" 96 "$stop" > sweep96.status 2>&1 &
+  pid96=$!
+  wait $pid32 || { cat sweep32.status; return 1; }
+  wait $pid96 || { cat sweep96.status; return 1; }
+
+  local from f32 f96
+  : > bands.txt
+  for (( b = 0; b < 8; b++ )); do
+    from=$(awk -v b="$b" -v s="$slot" 'BEGIN { print 3.5 + s * b }')
+    f32=$(ring_frequency sweep32 "$from") || return 1
+    f96=$(ring_frequency sweep96 "$from") || return 1
+    echo "$b $f32 $f96" >> bands.txt
+  done
+}
+
+# pick_band RATIO: band and code for that rate from bands.txt
+pick_band() {
+  awk -v f="$(awk -v n="$1" -v f="$fref" 'BEGIN { print n * f / 1e9 }')" '
+    { d = ($2 + $3) / 2 - f; d = d < 0 ? -d : d }
+    NR == 1 || d < best { best = d; band = $1; a = $2; b = $3 }
+    END {
+      if (NR != 8) { print "pick_band: " NR " bands in the sweep" > "/dev/stderr"; exit 1 }
+      if (a == b) { print "pick_band: no slope between codes 32 and 96 in band " band > "/dev/stderr"; exit 1 }
+      c = int(32 + (f - a) * 64 / (b - a) + 0.5); if (c < 0) c = 0; if (c > 127) c = 127
+      print band, c }' bands.txt
+}
+
 # ---------------------------------------------------------------- one rate
 gamma_rate() {
   local ratio=$1 target period tmax edges last stop
   target=$(awk -v n="$ratio" -v f="$fref" 'BEGIN { print n * f }')
+  read -r band code < <(pick_band "$ratio")
+  [ -n "$code" ] || { echo "no band for rate $ratio"; return 1; }
   mkdir -p "rate$ratio" && cd "rate$ratio"
-
-  # Called plainly, so that a failed tune run stops this rate at once
-  tune_ring "$target" > tune.status 2>&1
   period=$(awk -v f="$target" 'BEGIN { print 1 / f }')
   tmax=$(awk -v p="$period" -v n="$steps" 'BEGIN { printf "%.3e", p / n }')
   edges=$(reference_edges "$period")
@@ -78,6 +123,7 @@ gamma_rate() {
 }
 
 # ---------------------------------------------------------------- rates side by side
+band_sweep || { echo "band sweep failed"; exit 1; }
 declare -A job
 for ratio in $ratios; do
   ( gamma_rate "$ratio" ) > "rate$ratio.log" 2>&1 &
@@ -86,7 +132,7 @@ done
 failed=0
 for ratio in $ratios; do
   if ! wait "${job[$ratio]}"; then
-    echo "rate $ratio failed:"; tail -20 "rate$ratio.log" "rate$ratio/tune.status" 2>/dev/null; failed=1
+    echo "rate $ratio failed:"; tail -20 "rate$ratio.log"; failed=1
   fi
 done
 (( failed == 0 )) || exit 1
