@@ -7,3 +7,8 @@ MEASURE := $(ROOT)/build/cmake/measure/peglock-measure
 
 lock_transient.png: lock_transient.sh lock_transient.gp $(RUN)/loop.dat
 	./lock_transient.sh $(RUN) $(MEASURE) $@
+
+GAMMA_RUN := $(ROOT)/build/signoff/peglock.sim.gamma/spec/gamma/ss
+
+gamma.png: gamma.sh gamma.gp $(GAMMA_RUN)/gamma_20.txt
+	./gamma.sh $(GAMMA_RUN) $@
