@@ -5,6 +5,8 @@ ROOT    := ../..
 RUN     := $(ROOT)/build/signoff/peglock/spec/loop/tt
 MEASURE := $(ROOT)/build/cmake/measure/peglock-measure
 
+all: lock_transient.png gamma.png
+
 lock_transient.png: lock_transient.sh lock_transient.gp $(RUN)/loop.dat
 	./lock_transient.sh $(RUN) $(MEASURE) $@
 
