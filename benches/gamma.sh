@@ -122,16 +122,14 @@ gamma_rate() {
   } > figures.txt
 }
 
-# ---------------------------------------------------------------- rates side by side
+# ---------------------------------------------------------------- rates in turn
+# The rates run one after another, because the sign-off runs every corner of every bench at once.
 band_sweep || { echo "band sweep failed"; exit 1; }
-declare -A job
-for ratio in $ratios; do
-  ( gamma_rate "$ratio" ) > "rate$ratio.log" 2>&1 &
-  job[$ratio]=$!
-done
 failed=0
 for ratio in $ratios; do
-  if ! wait "${job[$ratio]}"; then
+  # Started apart and waited for at once, so that errexit still holds inside the rate
+  ( gamma_rate "$ratio" ) > "rate$ratio.log" 2>&1 &
+  if ! wait $!; then
     echo "rate $ratio failed:"; tail -20 "rate$ratio.log"; failed=1
   fi
 done
