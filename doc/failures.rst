@@ -174,3 +174,33 @@ With the pulses on and the pump still on, a response that only advances the ring
 at every coarse phase, so the alignment scan found no crossing and the handover timed out. The
 frozen accumulator is now offset slow by an operating correction (a register field, 0.75 code at
 reset), so early/late crosses where the response equals that correction on its restoring side.
+
+19. Loop at ss moved half a ring period
+---------------------------------------
+
+In the clean-clone run at ss the loop bench placed the pulse at 6.27 rad, where the phase response
+falls (slope -0.25 a rad), so the ring moved to the next restoring point half a ring period away
+(the response repeats every half period, because the switch is symmetric) and div settled 194 ps
+late. The run also stops 80 ps after its last reference edge, before that edge's div edge, so the
+lock-error measurement stops the bench. Open, listed under lock.
+
+20. Blocks bench stopped on the pulse-generator deck
+-----------------------------------------------------
+
+The blocks bench's pulse-generator deck gave NaN in its operating point at tt and ff with the
+re-spun pulse generator (it was written against the first cut, and ran at ss), so the bench
+stopped before its ring figures there. At 125 C with the ff supplies the ring deck's frequency
+measure found too few crossings. Open, listed under the band and lv rows.
+
+21. Ring tune window too short at 2.0 GHz
+-----------------------------------------
+
+The shared ring tune measured codes 32 and 96 over 3 ns from their own operating points, which
+holds fewer than six crossings at 2.0 GHz, so the gamma bench stopped at that rate at tt. The gamma
+bench now sweeps the bands once for all three rates with 5.5 ns a band.
+
+22. Settle bench divider fit at ss
+----------------------------------
+
+At ss the settle bench's divider fit found no div edge for retime code 0 and stopped. Open, listed
+under settle.
