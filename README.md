@@ -32,10 +32,10 @@ stopped before the figure, for the reason that `signoff/pending` gives.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | 0.41 ps | - | running | loop, transistors |
-| lock_count: cycles with a wrong ph2 count | 0 | 0 | - | running | loop, transistors |
-| lock_correction: residual 10 cycles after a 30 ps step | 50 % | 0.39 % | - | running | loop, transistors |
-| ref_spur: worst of ph0..ph7 | -35 dBc | -22.1 dBc (ph4), not met | - | running | loop, transistors |
+| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | 0.41 ps | - | - | loop, transistors |
+| lock_count: cycles with a wrong ph2 count | 0 | 0 | - | - | loop, transistors |
+| lock_correction: residual 10 cycles after a 30 ps step | 50 % | 0.39 % | - | - | loop, transistors |
+| ref_spur: worst of ph0..ph7 | -35 dBc | -22.1 dBc (ph4), not met | - | - | loop, transistors |
 | power: both supplies, 40 fF a phase | 40 mW | 24.9 mW | | | loop, transistors |
 | lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 14.2, 14.1, 13.4 MHz | 9.0, 8.3, 6.8 MHz, not met | 19.5, 18.1, 18.4 MHz | gamma, schematic |
 | band_low, band_high | 1.9, 2.6 GHz | - | 1.27, 2.76 GHz | - | blocks, schematic |
@@ -48,7 +48,8 @@ slow on the restoring side of the phase response (3.3 to 37.9 ps at tt), places 
 reference edge 30 ps early, and holds it with the pump off: the first error of 30.3 ps settles to
 -0.87 ps. The whole-loop deck costs 2647 s of CPU at tt. The mean correction of 13.2 ps a cycle
 is also what sets the reference spur at -32 dBc on most phases; ph4's -22.1 dBc is not yet
-explained. The tt lock range comes from `make gamma CORNER=tt` on the landed bench (1119 s of CPU), the
+explained. At ff the loop bench reached its 100-minute limit. The tt lock range comes from
+`make gamma CORNER=tt` on the landed bench (1119 s of CPU), the
 ss and ff figures from the clean-clone run; ten attempts at ss are recorded in
 `doc/attempts/lock_range.rst`.
 
