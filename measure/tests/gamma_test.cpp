@@ -1,9 +1,8 @@
 // ---------------------------------------------------------------- gamma_test.cpp  known-answer tests of the phase response
 
 #include "gamma.hpp"
+#include "harness.hpp"
 #include "waveform.hpp"
-
-#include <sys/wait.h>
 
 #include <algorithm>
 #include <cmath>
@@ -17,34 +16,14 @@
 
 namespace {
 
+using namespace harness;
+
 constexpr double pi = 3.14159265358979323846;
 constexpr double ps = 1e-12;
 constexpr double period = 400 * ps;
 constexpr double pulse_width = 150 * ps;
 constexpr int spacing = 12;             // ring periods between pulses
 constexpr double fref = 125e6;
-
-struct Context {
-    std::string name;
-    std::string tool;
-    int failures = 0;
-};
-
-void check(Context& context, bool ok, const std::string& what)
-{
-    if (!ok) {
-        std::fprintf(stderr, "FAIL %s: %s\n", context.name.c_str(), what.c_str());
-        ++context.failures;
-    }
-}
-
-void check_near(Context& context, double value, double expected, double tolerance, const std::string& what)
-{
-    std::ostringstream text;
-    text.precision(10);
-    text << what << " = " << value << ", expected " << expected << " within " << tolerance;
-    check(context, std::fabs(value - expected) <= tolerance, text.str());
-}
 
 // ---------------------------------------------------------------- synthetic ring
 
@@ -148,53 +127,6 @@ void write_ring(const std::string& path, const Ring& ring, bool gate_column = tr
         std::snprintf(line, sizeof line, " % .12e % .12e % .12e\n", t, difference.at(t), gate.at(t));
         out << line;
     }
-}
-
-// ---------------------------------------------------------------- running the tool
-
-struct Run {
-    int status = -1;
-    std::string out;
-    std::string err;
-    std::map<std::string, double> figures;
-};
-
-std::string slurp(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream buffer;
-    buffer << file.rdbuf();
-    return buffer.str();
-}
-
-Run run_tool(Context& context, const std::vector<std::string>& arguments)
-{
-    std::string command = "'" + context.tool + "'";
-    for (const auto& argument : arguments)
-        command += " '" + argument + "'";
-    std::string out = context.name + ".out";
-    std::string err = context.name + ".err";
-    int raw = std::system((command + " >" + out + " 2>" + err).c_str());
-
-    Run run;
-    run.status = raw != -1 && WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    run.out = slurp(out);
-    run.err = slurp(err);
-    std::istringstream lines(run.out);
-    std::string name;
-    std::string equals;
-    double value = 0.0;
-    while (lines >> name >> equals >> value)
-        run.figures[name] = value;
-    return run;
-}
-
-double figure(Context& context, const Run& run, const std::string& name)
-{
-    check(context, run.status == 0, "exit status " + std::to_string(run.status) + ": " + run.err);
-    auto found = run.figures.find(name);
-    check(context, found != run.figures.end(), "figure " + name + " is missing: " + run.out);
-    return found == run.figures.end() ? std::nan("") : found->second;
 }
 
 void expect_failure(Context& context, const Run& run, int status, const std::string& message)

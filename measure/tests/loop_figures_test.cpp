@@ -1,6 +1,6 @@
 // ---------------------------------------------------------------- loop_figures_test.cpp  known-answer tests of count and step
 
-#include <sys/wait.h>
+#include "harness.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -14,78 +14,12 @@
 
 namespace {
 
+using namespace harness;
+
 constexpr double ps = 1e-12;
 constexpr double ns = 1e-9;
 constexpr double period = 8 * ns;
 constexpr double ramp = 40 * ps;
-
-struct Context {
-    std::string name;
-    std::string tool;
-    int failures = 0;
-};
-
-void check(Context& context, bool ok, const std::string& what)
-{
-    if (!ok) {
-        std::fprintf(stderr, "FAIL %s: %s\n", context.name.c_str(), what.c_str());
-        ++context.failures;
-    }
-}
-
-void check_near(Context& context, double value, double expected, double tolerance, const std::string& what)
-{
-    std::ostringstream text;
-    text.precision(12);
-    text << what << " = " << value << ", expected " << expected << " within " << tolerance;
-    check(context, std::fabs(value - expected) <= tolerance, text.str());
-}
-
-// ---------------------------------------------------------------- running the tool
-
-struct Run {
-    int status = -1;
-    std::string out;
-    std::string err;
-    std::map<std::string, double> figures;
-};
-
-std::string slurp(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream buffer;
-    buffer << file.rdbuf();
-    return buffer.str();
-}
-
-Run run_tool(Context& context, const std::vector<std::string>& arguments)
-{
-    std::string command = "'" + context.tool + "'";
-    for (const auto& argument : arguments)
-        command += " '" + argument + "'";
-    std::string out = context.name + ".out";
-    std::string err = context.name + ".err";
-    int raw = std::system((command + " >" + out + " 2>" + err).c_str());
-
-    Run run;
-    run.status = raw != -1 && WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    run.out = slurp(out);
-    run.err = slurp(err);
-    std::istringstream lines(run.out);
-    std::string name, equals;
-    double value = 0.0;
-    while (lines >> name >> equals >> value)
-        run.figures[name] = value;
-    return run;
-}
-
-double figure(Context& context, const Run& run, const std::string& name)
-{
-    check(context, run.status == 0, "exit status " + std::to_string(run.status) + ": " + run.err);
-    auto found = run.figures.find(name);
-    check(context, found != run.figures.end(), "figure " + name + " is missing: " + run.out);
-    return found == run.figures.end() ? std::nan("") : found->second;
-}
 
 void expect_failure(Context& context, const Run& run, const std::string& message)
 {
