@@ -178,11 +178,19 @@ reset), so early/late crosses where the response equals that correction on its r
 19. Loop at ss moved half a ring period
 ---------------------------------------
 
-In the clean-clone run at ss the loop bench placed the pulse at 6.27 rad, where the phase response
-falls (slope -0.25 a rad), so the ring moved to the next restoring point half a ring period away
-(the response repeats every half period, because the switch is symmetric) and div settled 194 ps
-late. The run also stops 80 ps after its last reference edge, before that edge's div edge, so the
-lock-error measurement stops the bench. Open, listed under lock.
+In the clean-clone run at ss the loop bench placed the pulse where it aimed (the first pulses land at
+5.6 to 5.8 rad on the ring, on the falling side of the response), and the ring held for three
+reference cycles. Then the integral code dithered once from 64 to 63, ctl rose by 1.3 mV instead of
+falling, and the ring period grew from 400.98 to 402.6 ps, some 32 ps a reference cycle of extra
+correction against a hold margin of about 9 ps. The ring slid to the equivalent restoring point half a
+ring period away (the response repeats every half period, because the switch is symmetric) and div
+settled 194 ps late. Cause: the DAC's level shifters pull a switch gate down fast through the hv NMOS
+but up only through the small latch PMOS, so every switch turns on before its partner turns off; at
+the major carry 64 to 63 and back, bits 0 to 5 and bit 6 overlap and the output briefly carries all
+127 units, and the output pole spreads that charge over several cycles. At tt the code sat at 37,
+where a dither flips bit 0 alone. Read from the run's waveforms (ring period between pulses, ctl and
+the code at each reference edge). The run also stopped 0.2 ns after its last reference edge, before
+that edge's late div edge, so the lock-error measurement stopped the bench.
 
 20. Blocks bench stopped on the pulse-generator deck
 -----------------------------------------------------
@@ -204,3 +212,17 @@ bench now sweeps the bands once for all three rates with 5.5 ns a band.
 
 At ss the settle bench's divider fit found no div edge for retime code 0 and stopped. Open, listed
 under settle.
+
+23. ph4 missed an edge after every pulse
+----------------------------------------
+
+The loop bench at tt gave -22.1 dBc of reference spur on ph4 against about -32 dBc on the other
+phases. Reading its waveforms, ph4 has 19 rising edges in each reference cycle instead of 20: the edge
+about 160 ps after each pulse is a runt. A front-end run of bias, ring, pulse generator, DAC and
+buffers with the reference every 8 ns shows the same on ph0 (the ring there locked at the equivalent
+point half a ring period away). Cause: when the switch across stage 0 opens, its channel charge goes
+into both outputs, which rise together by 0.1 to 0.2 V for some 200 ps; the buffer is
+pseudo-differential (each input single-ended through its follower, AC coupling and a self-biased
+inverter, weakly cross-coupled), so it takes that common-mode kick as signal and its first stage
+stays near mid-rail for the next half cycle. A stronger cross coupling made it worse (1.2/2.4 um
+missed more edges, 2/4 um latched). Fix: a buffer input that compares the two inputs.
