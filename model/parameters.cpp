@@ -289,11 +289,17 @@ Blocks read_blocks(const std::string& path)
     if (blocks.pfd_reset < 0)
         throw Error(path + ": pfd_reset_s is negative");
     // Pump currents are signed into the control node, so a pump whose up and dn push the same
-    // way is refused here rather than left to a loop that cannot lock
-    for (std::size_t k = 0; k < blocks.pump_up.size(); ++k)
-        if (!(blocks.pump_up[k] * blocks.pump_down[k] < 0))
+    // way is refused here rather than left to a loop that cannot lock. The blocks bench writes
+    // the magnitudes of the up NMOS and the dn PMOS, so a pair of positive figures is read as
+    // up sinking from the node and dn sourcing into it.
+    for (std::size_t k = 0; k < blocks.pump_up.size(); ++k) {
+        if (blocks.pump_up[k] > 0 && blocks.pump_down[k] > 0)
+            blocks.pump_up[k] = -blocks.pump_up[k];
+        if (!(blocks.pump_up[k] * blocks.pump_down[k] < 0) || !(blocks.pump_down[k] > 0))
             throw Error(path + ": pump_current_a.g" + std::to_string(k) + " and pump_dn_current_a.g" +
-                        std::to_string(k) + " must have opposite signs, as currents into the control node");
+                        std::to_string(k) + " must have opposite signs, as currents into the control node, " +
+                        "or both be magnitudes, dn sourcing");
+    }
     for (double width : blocks.pulse_width)
         if (!(width > 0))
             throw Error(path + ": a pulse_width_s is not positive");
@@ -301,8 +307,9 @@ Blocks read_blocks(const std::string& path)
         if (delay < 0)
             throw Error(path + ": a divider_delay_s is negative");
 
+    // The bench's checks on the DAC and the divider's retime margin ride along unread
     std::set<std::string> known = {"dac_step_a", "dac_offset_a", "dac_pole_s", "ctl_pole_s", "pfd_reset_s",
-                                   "early_offset_s"};
+                                   "early_offset_s", "dac_nonmonotonic", "divider_margin_s"};
     for (const auto& [name, value] : values) {
         auto dot = name.find('.');
         std::string stem = dot == std::string::npos ? name : name.substr(0, dot);

@@ -1,5 +1,6 @@
 // ---------------------------------------------------------------- peglock_model.cpp  loop model command line
 
+#include "locked.hpp"
 #include "logic_bench.hpp"
 #include "loop.hpp"
 #include "parameters.hpp"
@@ -26,13 +27,15 @@ const char* const usage_text =
     "                          [--shift K] [--drop K] [--cycles N] [--compare FILE]\n"
     "       peglock-model compare MODEL_FILE TRANSISTOR_FILE --phase-step S\n"
     "       peglock-model bench DIR\n"
+    "       peglock-model locked DIR [--compare FILE]\n"
     "       peglock-model trace DIR --rate 2.0G|2.25G|2.5G --time US [--every US] [--write ADDRESS=DATA]\n"
     "                           [--scale X]\n"
     "\n"
     "DIR holds ring_tune.txt, gamma_16.txt, gamma_18.txt, gamma_20.txt, blocks.txt and drift.txt\n"
     "as the block benches write them. A phase step is in s, positive when the reference is later;\n"
     "a frequency step is in Hz at the ring. Responses are `cycle error_ps` lines, the divider edge\n"
-    "minus the reference edge; figures are `name = number` lines.\n";
+    "minus the reference edge; figures are `name = number` lines. For locked, DIR holds the loop\n"
+    "bench's gamma_20.txt, state.txt and response.txt, whose cycles set the length of the run.\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -301,6 +304,33 @@ int command_bench(const Arguments& arguments)
     return run_logic_bench(parameters);
 }
 
+
+// ---------------------------------------------------------------- locked
+// The code is held at its value. The tracking step toggles it by one code at most within the
+// run, and the DAC path's pole of several reference cycles spreads that over the whole run.
+int command_locked(const Arguments& arguments)
+{
+    std::string folder = arguments.positional(1)[0];
+    LockedState state = read_locked_state(folder + "/state.txt");
+    PhaseResponse response = read_phase_response(folder + "/gamma_" + std::to_string(state.ratio) + ".txt");
+    std::size_t cycles = read_response(folder + "/response.txt").size();
+    std::vector<double> transistor;
+    if (arguments.has("--compare")) {
+        transistor = read_response(arguments.text("--compare"));
+        if (transistor.size() != cycles)
+            throw Error(arguments.text("--compare") + ": " + std::to_string(transistor.size()) +
+                        " cycles, but response.txt holds " + std::to_string(cycles));
+    }
+
+    auto error = locked_response(response, state, static_cast<int>(cycles));
+    std::printf("# locked at theta %.6f rad, correction %.3f ps, step %.3f ps, ratio %d, code %d held\n",
+                state.lock_theta, state.correction * 1e12, state.step * 1e12, state.ratio, state.code);
+    print_response(error);
+    if (arguments.has("--compare"))
+        std::printf("model_error_pct = %.2f\n", 100 * response_difference(error, transistor, state.step));
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -320,6 +350,8 @@ int main(int argc, char** argv)
             return command_compare(Arguments(argc, argv, {"--phase-step"}));
         if (command == "trace")
             return command_trace(Arguments(argc, argv, {"--rate", "--time", "--every", "--write", "--scale"}));
+        if (command == "locked")
+            return command_locked(Arguments(argc, argv, {"--compare"}));
         if (command == "bench")
             return command_bench(Arguments(argc, argv, {}));
         if (command == "-h" || command == "--help") {

@@ -1,5 +1,6 @@
 // ---------------------------------------------------------------- model_test.cpp  known-answer tests of the loop model
 
+#include "locked.hpp"
 #include "loop.hpp"
 #include "parameters.hpp"
 #include "ring.hpp"
@@ -524,6 +525,13 @@ void files_read(Context& context)
     check_near(context, slow.tune.frequency_at_code(0, 0), 2.70e9, 5e6, "band 0 at code 0 at ss");
     check_near(context, fast.tune.frequency_at_code(7, 127), 1.81e9, 5e6, "band 7 at code 127 at ff");
     check_near(context, slow.drift.temperature, 125, 0, "temperature at ss");
+
+    // magnitudes of both pump currents, as the blocks bench writes them
+    Folder folder(context.cases + "/tt");
+    folder.replace("blocks.txt", "pump_current_a.g2     = -0.0003", "pump_current_a.g2     = 0.0003");
+    Parameters magnitudes = read_parameters(folder.path.string(), {20}, false);
+    check_near(context, magnitudes.blocks.pump_up[2], -300e-6, 1e-12, "up current from its magnitude");
+    check_near(context, magnitudes.blocks.pump_down[2], 296e-6, 1e-12, "dn current from its magnitude");
 }
 
 void files_garbled(Context& context)
@@ -541,7 +549,8 @@ void files_garbled(Context& context)
         {"blocks.txt", "early_offset_s        = 4e-12", "early_offset_s = 4e-12\nearly_offset_s = 4e-12", "twice"},
         {"blocks.txt", "early_offset_s        = 4e-12", "early_offset = 4e-12", "missing"},
         {"blocks.txt", "ctl_pole_s            = 3e-09", "ctl_pole_s 3e-09", "expected `name = value`"},
-        {"blocks.txt", "pump_current_a.g2     = -0.0003", "pump_current_a.g2     = 0.0003", "opposite signs"},
+        {"blocks.txt", "pump_dn_current_a.g2  = 0.000296", "pump_dn_current_a.g2  = -0.000296", "opposite signs"},
+        {"blocks.txt", "early_offset_s        = 4e-12", "early_offset_s = 4e-12\ndivider_slack_s = 1e-11", "unknown name"},
         {"ring_tune.txt", "3 96 ", "3 97 ", "not one of the tuned codes"},
         {"ring_tune.txt", "4 48 ", "8 48 ", "not 0 to 7"},
         {"ring_tune.txt", "5 16 2.004097e+09", "5 16", "expected `band code freq_hz`"},
@@ -675,6 +684,253 @@ void command_step(Context& context)
           "difference 20 cycles on is " + std::to_string(stepped[20] - still[20]) + " ps");
 }
 
+
+// ---------------------------------------------------------------- locked map
+// Ring of 400.5 ps at ratio 20 lags 10 ps a reference cycle. gamma is a line of slope `slope`
+// through the lock at theta 3, cut half a turn away, so the map is exact between theta 0 and 5.9.
+constexpr double locked_ring = 400.5e-12;
+constexpr double locked_theta = 3.0;
+
+LockedState locked_state(double step)
+{
+    LockedState state;
+    state.ring_period = locked_ring;
+    state.reference_period = period;
+    state.ratio = 20;
+    state.correction = 20 * locked_ring - period;
+    state.lock_theta = locked_theta;
+    state.code = 37;
+    state.band = 2;
+    state.hz_per_code = -3.4e6;
+    state.integral_shift = 3;
+    state.integral_drop = 3;
+    state.step = step;
+    return state;
+}
+
+PhaseResponse locked_line(double slope)
+{
+    double lag = 2 * pi * (20 * locked_ring - period) / locked_ring;
+    std::vector<double> theta;
+    std::vector<double> gamma;
+    for (int k = 0; k < 16; ++k) {
+        theta.push_back(k * pi / 8);
+        double offset = theta.back() - locked_theta;
+        if (offset >= pi)
+            offset -= 2 * pi;
+        gamma.push_back(lag + slope * offset);
+    }
+    return PhaseResponse(theta, gamma, {});
+}
+
+void locked_decay(Context& context)
+{
+    for (double step : {-30 * ps, 20 * ps}) {
+        for (double slope : {-0.5, -0.3}) {
+            auto error = locked_response(locked_line(slope), locked_state(step), 27);
+            check(context, error.size() == 27, std::to_string(error.size()) + " cycles");
+            for (std::size_t k = 0; k < error.size(); ++k)
+                check_near(context, error[k], -step * std::pow(1 + slope, k), 1e-18,
+                           "slope " + std::to_string(slope) + ", step " + std::to_string(step / ps) +
+                               " ps, cycle " + std::to_string(k));
+        }
+    }
+}
+
+// A response rising through the lock pushes the pulse further off at every cycle
+void locked_divergence(Context& context)
+{
+    auto error = locked_response(locked_line(0.5), locked_state(-30 * ps), 27);
+    for (std::size_t k = 0; k <= 4; ++k)
+        check_near(context, error[k], 30 * ps * std::pow(1.5, k), 1e-18, "cycle " + std::to_string(k));
+    double worst = 0;
+    for (double value : error)
+        worst = std::max(worst, std::fabs(value));
+    check(context, worst > 200 * ps, "largest error " + std::to_string(worst / ps) + " ps, the ring slips");
+
+    auto settled = locked_response(locked_line(-0.5), locked_state(-30 * ps), 27);
+    check(context, response_difference(error, settled, -30 * ps) > 3, "a diverging model is far from a settling one");
+}
+
+// ---------------------------------------------------------------- locked command
+
+struct LockedFolder {
+    std::filesystem::path path;
+    LockedFolder()
+        : path(std::filesystem::temp_directory_path() / ("model_locked_" + std::to_string(getpid())))
+    {
+        std::filesystem::remove_all(path);
+        std::filesystem::create_directories(path);
+        LockedState state = locked_state(-30 * ps);
+        std::ofstream file(path / "state.txt");
+        file.precision(12);
+        file << "# loop bench state\n"
+             << "ring_period_s      = " << state.ring_period << "\n"
+             << "correction_s       = " << state.correction << "\n"
+             << "lock_theta_rad     = " << state.lock_theta << "\n"
+             << "reference_period_s = " << state.reference_period << "\n"
+             << "ratio              = 20\n"
+             << "code               = 37\n"
+             << "band               = 2\n"
+             << "hz_per_code        = -3.4e6\n"
+             << "integral_shift     = 3\n"
+             << "integral_drop      = 3\n"
+             << "step_s             = -30e-12\n";
+        file.close();
+        std::ofstream gamma(path / "gamma_20.txt");
+        gamma.precision(12);
+        gamma << "# loop probe, corner tt\n";
+        PhaseResponse line = locked_line(-0.5);
+        for (int k = 0; k < 16; ++k)
+            gamma << k * pi / 8 << " " << line.gamma(k * pi / 8) << "\n";
+        gamma.close();
+        write_response("response.txt", {});
+    }
+    ~LockedFolder() { std::filesystem::remove_all(path); }
+
+    // The geometric response with some cycles moved, in ps
+    std::string write_response(const std::string& name, const std::map<int, double>& moved, int cycles = 27) const
+    {
+        std::ofstream file(path / name);
+        file << "# cycle error_ps\n";
+        for (int k = 0; k < cycles; ++k) {
+            double error = 30 * std::pow(0.5, k) - 0.8;
+            auto found = moved.find(k);
+            if (found != moved.end())
+                error += found->second;
+            file << k << " " << error << "\n";
+        }
+        return (path / name).string();
+    }
+
+    void replace(const std::string& from, const std::string& to) const
+    {
+        std::ifstream in(path / "state.txt");
+        std::stringstream text;
+        text << in.rdbuf();
+        std::string content = text.str();
+        auto at = content.find(from);
+        if (at == std::string::npos)
+            throw std::runtime_error("state.txt lacks '" + from + "'");
+        content.replace(at, from.size(), to);
+        std::ofstream(path / "state.txt") << content;
+    }
+};
+
+double printed_figure(const std::string& out, const std::string& name)
+{
+    auto at = out.find(name + " = ");
+    if (at == std::string::npos || out.find(name + " = ", at + 1) != std::string::npos)
+        return std::nan("");
+    return std::strtod(out.c_str() + at + name.size() + 3, nullptr);
+}
+
+void command_locked(Context& context)
+{
+    LockedFolder folder;
+    std::string dir = folder.path.string();
+
+    Run run = run_tool(context, "locked " + dir);
+    check(context, run.status == 0, "locked exits " + std::to_string(run.status) + ": " + run.err);
+    check(context, run.out.find("model_error_pct") == std::string::npos, "no figure without --compare");
+    std::istringstream lines(run.out);
+    std::string line;
+    int count = 0;
+    while (std::getline(lines, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream fields(line);
+        int cycle = -1;
+        double error = 0;
+        fields >> cycle >> error;
+        check(context, cycle == count, "cycle " + std::to_string(cycle) + " printed in order");
+        check_near(context, error, 30 * std::pow(0.5, count), 1e-3, "printed cycle " + std::to_string(count));
+        ++count;
+    }
+    check(context, count == 27, std::to_string(count) + " cycles printed, as response.txt holds");
+
+    // The transistor response differs by 6 ps at cycle 2 and by -4.5 ps at cycle 9
+    std::string moved = folder.write_response("moved.txt", {{2, 6.0}, {9, -4.5}});
+    run = run_tool(context, "locked " + dir + " --compare " + moved);
+    check(context, run.status == 0, "compare exits " + std::to_string(run.status) + ": " + run.err);
+    check_near(context, printed_figure(run.out, "model_error_pct"), 20, 0.01, "model_error_pct, cycle 2 worst");
+    moved = folder.write_response("moved.txt", {{2, 3.0}, {9, -9.0}});
+    run = run_tool(context, "locked " + dir + " --compare " + moved);
+    check_near(context, printed_figure(run.out, "model_error_pct"), 30, 0.01, "model_error_pct, cycle 9 worst");
+    run = run_tool(context, "locked " + dir + " --compare " + dir + "/response.txt");
+    check_near(context, printed_figure(run.out, "model_error_pct"), 0, 0.01, "model_error_pct against itself");
+}
+
+void command_locked_errors(Context& context)
+{
+    struct Case {
+        std::string from;
+        std::string to;
+        std::string message;
+    };
+    std::vector<Case> cases = {
+        {"step_s             = -30e-12", "", "step_s is missing"},
+        {"ratio              = 20", "ratio              = 2O", "not a number"},
+        {"ratio              = 20", "ratio              = 19", "ratio must be 16, 18 or 20"},
+        {"code               = 37", "code               = 37\ncode = 38", "twice"},
+        {"band               = 2", "band               = 2\nwidth = 1", "unknown name width"},
+        {"lock_theta_rad     = 3", "lock_theta_rad     = 7", "outside [0, 2*pi)"},
+        {"correction_s       = 1", "correction_s       = 2", "correction_s is"},
+        {"step_s             = -30e-12", "step_s             = 0", "step_s must be nonzero"},
+    };
+    for (const Case& item : cases) {
+        LockedFolder folder;
+        folder.replace(item.from, item.to);
+        Run run = run_tool(context, "locked " + folder.path.string());
+        check(context, run.status == 1, "'" + item.to + "' exits " + std::to_string(run.status));
+        check(context, run.err.find(item.message) != std::string::npos,
+              "'" + item.to + "' says '" + run.err + "', expected '" + item.message + "'");
+    }
+
+    LockedFolder folder;
+    std::string dir = folder.path.string();
+    std::string shorter = folder.write_response("short.txt", {}, 26);
+    struct Missing {
+        std::string arguments;
+        std::string message;
+    };
+    std::vector<Missing> missing = {
+        {"locked " + dir + " --compare " + shorter, "26 cycles, but response.txt holds 27"},
+        {"locked " + dir + " --compare " + dir + "/none.txt", "none.txt: cannot open"},
+        {"locked " + dir + "/nokit", "state.txt: cannot open"},
+    };
+    for (const Missing& item : missing) {
+        Run run = run_tool(context, item.arguments);
+        check(context, run.status == 1, "'" + item.arguments + "' exits " + std::to_string(run.status));
+        check(context, run.err.find(item.message) != std::string::npos,
+              "'" + item.arguments + "' says '" + run.err + "', expected '" + item.message + "'");
+    }
+    for (std::string file : {"gamma_20.txt", "response.txt"}) {
+        LockedFolder bare;
+        std::filesystem::remove(bare.path / file);
+        Run run = run_tool(context, "locked " + bare.path.string());
+        check(context, run.status == 1 && run.err.find(file + ": cannot open") != std::string::npos,
+              "without " + file + ": '" + run.err + "'");
+    }
+    {
+        LockedFolder garbled;
+        std::ofstream(garbled.path / "response.txt") << "0 30\n1 1S.2\n";
+        Run run = run_tool(context, "locked " + garbled.path.string());
+        check(context, run.status == 1 && run.err.find("not a number") != std::string::npos,
+              "garbled response: '" + run.err + "'");
+    }
+}
+
+// The loop bench's run at tt: the first error is the step, and the figure is printed once
+void command_locked_loop(Context& context)
+{
+    Run run = run_tool(context, "locked " + context.cases + "/locked --compare " + context.cases + "/locked/response.txt");
+    check(context, run.status == 0, "locked exits " + std::to_string(run.status) + ": " + run.err);
+    check(context, run.out.find("\n0 30.000\n") != std::string::npos, "first cycle is the 30 ps step");
+    double figure = printed_figure(run.out, "model_error_pct");
+    check(context, figure >= 0 && figure < 100, "model_error_pct = " + std::to_string(figure));
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -702,6 +958,11 @@ int main(int argc, char** argv)
         {"command_errors", command_errors},
         {"command_compare", command_compare},
         {"command_step", command_step},
+        {"locked_decay", locked_decay},
+        {"locked_divergence", locked_divergence},
+        {"command_locked", command_locked},
+        {"command_locked_errors", command_locked_errors},
+        {"command_locked_loop", command_locked_loop},
     };
     if (argc < 4 || !cases.count(argv[1])) {
         std::fprintf(stderr, "usage: model_test CASE CASES_FOLDER TOOL\n");
