@@ -12,7 +12,7 @@ WHOLE    := logic/peglock_logic.sv logic/peglock_regs.sv logic/peglock_reference
             logic/peglock_integral.sv logic/peglock_logic_cosim.sv
 SETTLE   := $(BUILD)/logic_settle/peglock_logic_cosim.so
 
-.PHONY: all build measure logic logic-reset test unit signoff pending loop settle gamma model bringup \
+.PHONY: all build measure logic logic-reset test unit signoff pending loop settle gamma model model-inputs bringup \
         ring-gds plots check-corner clean
 
 all: build
@@ -89,6 +89,13 @@ PARAMS   ?= tests/cases/model/tt
 
 model: measure
 	$(BUILD)/cmake/model/peglock-model run $(PARAMS) --rate $(RATE) --step $(STEP)
+
+# Phase responses and drift slopes at one corner, then the model, in a folder that holds a blocks
+# run's ring_tune.txt, blocks.txt, header.spice and cells.spice
+model-inputs: check-corner build
+	@test -d $(BUILD)/model_inputs/$(CORNER) || \
+	  { echo "$(BUILD)/model_inputs/$(CORNER) is missing: copy a blocks run at $(CORNER) there"; exit 1; }
+	benches/model_inputs.sh $(BUILD)/model_inputs/$(CORNER) $(CORNER)
 
 bringup ring-gds:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
