@@ -12,8 +12,8 @@ model_fref=125e6
 model_width=1                   # default width code, as the logic starts
 model_fine=8                    # fine delay mid-scale
 model_probes=12                 # pulses across one ring period
-model_gap=3.2e-9                # least time between pulses, in whole ring periods
-model_settle=3                  # ring periods after a pulse left out of the fits
+model_gap=3.6e-9                # least time between pulses, in whole ring periods
+model_settle=4                  # ring periods after a pulse left out of the fits
 model_fit=3
 model_steps=40                  # time steps a ring period
 model_first_edge=2e-9           # no pulse on this edge, inj_en rises after it
@@ -24,19 +24,24 @@ model_vdig_step=0.03
 model_jobs=${MODEL_INPUTS_JOBS:-3}
 
 # ---------------------------------------------------------------- helpers
-# model_launch NAME: runs NAME.sp in the background with its CPU time in NAME.cpu
+# model_launch NAME: runs NAME.sp in the background with its CPU time in NAME.cpu. Each run
+# writes its exit status to NAME.rc, because a status that `wait -n` collected is lost to a
+# later `wait PID`, which then returns 0.
 declare -A model_running=()
 model_launch() {
+  rm -f "$1.rc"
   while (( $(jobs -rp | wc -l) >= model_jobs )); do wait -n || true; done
-  ( TIMEFORMAT='%U %S'; { time run_ngspice "$1.sp" "$1.log" > "$1.status"; } 2> "$1.cpu" ) &
+  ( TIMEFORMAT='%U %S'
+    if { time run_ngspice "$1.sp" "$1.log" > "$1.status"; } 2> "$1.cpu"; then echo 0 > "$1.rc"; else echo 1 > "$1.rc"; fi ) &
   model_running[$1]=$!
 }
 
 # model_finish NAME...: waits for the runs and fails if one failed
 model_finish() {
   local name failed=0
+  for name in "$@"; do wait "${model_running[$name]}" || true; done
   for name in "$@"; do
-    if ! wait "${model_running[$name]}"; then echo "$name:"; cat "$name.status"; failed=1; fi
+    if [ "$(cat "$name.rc" 2> /dev/null)" != 0 ]; then echo "$name:"; cat "$name.status"; failed=1; fi
   done
   (( failed == 0 )) || { echo "a model input simulation failed"; return 1; }
 }
@@ -94,7 +99,9 @@ model_header() {
 # ---------------------------------------------------------------- phase response probe
 # Reference edges whole ring periods and a twelfth apart, so that the pulses land across one
 # period. The pulse generator needs about 2 ns with ref low to recover: edges 2 ns apart
-# gave pulses of 67 ps in place of 186 ps at ss, so the edges are at least model_gap apart.
+# gave pulses of 67 ps in place of 186 ps at ss, so the edges are at least model_gap apart,
+# which also leaves room for the settling and both fits. A pulse at ratio 18 at ss took four
+# ring periods to settle.
 # The first edge makes no pulse, and inj_en rises after it.
 model_probe_deck() {
   local ratio=$1 band=$2 code=$3 hz=$4 period spacing edges stop tmax
