@@ -1,9 +1,7 @@
 #!/usr/bin/env bash
 # ---------------------------------------------------------------- model_inputs.sh  phase responses and drift slopes for the model
-# Sourced by a bench, which then calls `model_inputs DIR` in its run folder with the SIGNOFF_*
-# variables set and ring_tune.txt and blocks.txt already written there. Run on its own as
-# `benches/model_inputs.sh DIR CORNER`, it takes the header, netlist and block files that a
-# blocks run left in DIR.
+# The blocks bench sources this file and calls `model_inputs DIR` once ring_tune.txt and
+# blocks.txt are in DIR. `make model-inputs` runs it on its own.
 
 model_inputs_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 
@@ -27,7 +25,7 @@ model_jobs=${MODEL_INPUTS_JOBS:-3}
 # model_launch NAME: runs NAME.sp in the background with its CPU time in NAME.cpu. Each run
 # writes its exit status to NAME.rc, because a status that `wait -n` collected is lost to a
 # later `wait PID`, which then returns 0.
-declare -A model_running=()
+declare -gA model_running=()
 model_launch() {
   rm -f "$1.rc"
   while (( $(jobs -rp | wc -l) >= model_jobs )); do wait -n || true; done
