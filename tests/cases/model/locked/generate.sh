@@ -29,6 +29,7 @@ word() {
 # ---------------------------------------------------------------- phase response
 {
   echo "# loop probe, corner tt"
+  echo "# Test input written by tests/cases/model/locked/generate.sh"
   sort -g -k3 "$run/probe.sweep" | awk '{ printf "%.6f %.6f\n", $3, $4 }'
 } > "$here/gamma_20.txt"
 
@@ -63,7 +64,8 @@ awk -v ring="$ring" -v lock="$lock" -v reference="$reference" -v ratio="$ratio" 
 half=$(awk -F= '/^\.param vdig=/ { print $2 / 2 }' "$run/header.spice")
 [ -n "$half" ] || { echo "$run/header.spice gives no vdig"; exit 1; }
 {
-  echo "# cycle error_ps, divider minus reference, from the loop bench at tt"
+  echo "# Test input written by tests/cases/model/locked/generate.sh from the loop bench at tt"
+  echo "# cycle error_ps, divider minus reference"
   awk 'FNR == NR { divider[n++] = $3; next }
     {
       best = 1
