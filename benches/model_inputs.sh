@@ -239,13 +239,13 @@ vdig_down   $t $vdd $(awk -v a="$vdig" -v d="$model_vdig_step" 'BEGIN { print a 
       IFS=: read -r condition step label <<< "$pair"
       up=$(model_ring_hz "ring_${condition}_up") && down=$(model_ring_hz "ring_${condition}_down") || return 1
       awk -v u="$up" -v d="$down" -v s="$step" -v l="$label" \
-        'BEGIN { printf "ring_per_%-20s = %.4e\n", l, (u - d) / (2 * s) / ((u + d) / 2) }'
+        'BEGIN { printf "%-24s = %.4e\n", "ring_per_" l, (u - d) / (2 * s) / ((u + d) / 2) }'
     done
     for pair in kelvin:$model_kelvin:kelvin vdd:$model_vdd_step:vdd vdig:$model_vdig_step:vdig; do
       IFS=: read -r condition step label <<< "$pair"
       up=$(model_pulse_delay "pulse_${condition}_up") && down=$(model_pulse_delay "pulse_${condition}_down") || return 1
       awk -v u="$up" -v d="$down" -v s="$step" -v l="$label" \
-        'BEGIN { printf "pulse_delay_s_per_%-7s = %.4e\n", l, (u - d) / (2 * s) }'
+        'BEGIN { printf "%-24s = %.4e\n", "pulse_delay_s_per_" l, (u - d) / (2 * s) }'
     done
   } > drift.txt || { echo "drift slopes failed"; return 1; }
   awk '$1 ~ /^(ring|pulse)_/ { printf "model_drift_%s = %s\n", $1, $3 }' drift.txt
