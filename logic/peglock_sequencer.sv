@@ -96,8 +96,10 @@ module peglock_sequencer #(
   logic [9:0]  first_count;
 
   logic [2:0]  scan;
-  logic        bisecting;
-  logic [1:0]  fine_step;
+  logic        stepping;
+  logic        ascending;
+  logic        raised;
+  logic        refining;
   logic [7:0]  early_map;
   logic [3:0]  least_count;
   logic [2:0]  least_phase;
@@ -151,7 +153,26 @@ module peglock_sequencer #(
   // coarse phase k and late at k + 1, since a later landing must weaken the
   // pulse's advance, and the scan stops at the first one. Without a crossing
   // the phase closest to balance is taken instead.
+  //
+  // The scan runs at mid-scale fine delay, so that the crossing lies between
+  // (k, 8), early, and (k + 1, 8), late. The fine delay is then stepped down
+  // from 8 at phase k + 1 by FINE_STRIDE codes until a step is early, and if
+  // code 0 is still late, up from 8 at phase k until a step is late. The code
+  // between the last two steps is tried last. Every step stays inside that
+  // bracket. A binary search of the fine bits from phase k was not, because
+  // at ss the fine range is more than two coarse steps: its top bit moved the
+  // pulse 61 ps past phase k, beyond the response's least point, where early
+  // came back from the unstable branch and the search ran to code 15.
   localparam int ALIGN_MEASURE = 8;
+  localparam int FINE_MIDDLE   = 8;
+  localparam int FINE_STRIDE   = 2;
+  localparam int FINE_TOP      = 16 - FINE_STRIDE;
+
+  // A scan with no crossing means the target correction lies at or below the
+  // response's least, where no restoring point exists: the ss inputs at 2.25
+  // GHz had every phase early at the reset offset of 0.75 code (0.12 rad
+  // against a least of 0.08 rad). The offset is then added once more to the
+  // frozen level and the phases are scanned again.
 
   logic       is_early;
   logic       mixed;
@@ -163,8 +184,8 @@ module peglock_sequencer #(
   logic       crossing_found;
   logic       scan_done;
   logic [2:0] least_now;
-  logic [3:0] fine_bit;
-  logic [3:0] fine_kept;
+  logic       fine_done;
+  logic [3:0] fine_final;
 
   assign is_early    = early_count > 5'(HALF);
   assign mixed       = early_count != 5'd0 && early_count != 5'(2 * HALF);
@@ -185,8 +206,8 @@ module peglock_sequencer #(
     scan_done = crossing_found || scan == 3'd7;
   end
 
-  assign fine_bit  = 4'b1000 >> fine_step;
-  assign fine_kept = align_early ? align[3:0] : (align[3:0] & ~fine_bit);
+  assign fine_done  = stepping && (refining || (ascending && align_early && align[3:0] >= 4'(FINE_TOP)));
+  assign fine_final = !refining ? 4'd15 : align_early ? align[3:0] : align[3:0] - 4'd1;
 
   // ---------------------------------------------------------------- realignment
   // An omitted pulse shows in early OMIT_LATENCY cycles after the decision:
@@ -246,8 +267,7 @@ module peglock_sequencer #(
 
       ALIGN:
         if (align_override_enable ||
-            (waiting && timer == 12'(ALIGN_MEASURE - 1) && bisecting &&
-             fine_step == 2'd3)) begin
+            (waiting && timer == 12'(ALIGN_MEASURE - 1) && fine_done)) begin
           next_state = HANDOVER;
           start      = 1'b1;
         end
@@ -317,8 +337,10 @@ module peglock_sequencer #(
       first_band       <= '0;
       first_count      <= '0;
       scan             <= '0;
-      bisecting        <= 1'b0;
-      fine_step        <= '0;
+      stepping         <= 1'b0;
+      ascending        <= 1'b0;
+      raised           <= 1'b0;
+      refining         <= 1'b0;
       early_map        <= '0;
       least_count      <= '0;
       align_tally      <= '0;
@@ -399,10 +421,12 @@ module peglock_sequencer #(
           // makes up that correction on the restoring side of its response.
           ALIGN: begin
             if (!align_override_enable)
-              align <= '0;
+              align <= {3'd0, 4'(FINE_MIDDLE)};
             scan         <= '0;
-            bisecting    <= 1'b0;
-            fine_step    <= '0;
+            stepping     <= 1'b0;
+            ascending    <= 1'b0;
+            raised       <= 1'b0;
+            refining     <= 1'b0;
             early_map    <= '0;
             least_count  <= 4'(ALIGN_MEASURE);
             least_phase  <= '0;
@@ -416,7 +440,7 @@ module peglock_sequencer #(
           // handover
           HANDOVER: begin
             if (state == ALIGN && !align_override_enable)
-              align[3:0] <= fine_kept;
+              align[3:0] <= fine_final;
             pump_en         <= 1'b1;
             inj_en          <= 1'b1;
             freeze          <= 1'b0;
@@ -509,7 +533,7 @@ module peglock_sequencer #(
               rail_cycles <= rail_cycles + 1'b1;
           end
 
-          // coarse scan, then fine bisection
+          // coarse scan, then fine steps
           ALIGN:
             if (!waiting) begin
               if (timer == 12'(ALIGN_SETTLE - 1)) begin
@@ -525,24 +549,46 @@ module peglock_sequencer #(
             end else begin
               waiting <= 1'b0;
               timer   <= '0;
-              if (!bisecting) begin
+              if (!stepping) begin
                 early_map   <= map_now;
                 least_phase <= least_now;
                 if (align_total < least_count)
                   least_count <= align_total;
-                if (scan_done) begin
-                  bisecting <= 1'b1;
+                if (scan_done && !crossing_found && !raised) begin
+                  raised       <= 1'b1;
+                  offset_apply <= 1'b1;
+                  scan         <= '0;
+                  early_map    <= '0;
+                  least_count  <= 4'(ALIGN_MEASURE);
+                  least_phase  <= '0;
                   if (!align_override_enable)
-                    align <= {crossing, 4'b1000};
+                    align <= {3'd0, 4'(FINE_MIDDLE)};
+                end else if (scan_done) begin
+                  stepping <= 1'b1;
+                  if (!align_override_enable)
+                    align <= {crossing + 3'd1, 4'(FINE_MIDDLE - FINE_STRIDE)};
                 end else begin
                   scan <= scan + 1'b1;
                   if (!align_override_enable)
-                    align <= {scan + 3'd1, 4'b0000};
+                    align <= {scan + 3'd1, 4'(FINE_MIDDLE)};
                 end
-              end else begin
-                fine_step <= fine_step + 1'b1;
+              end else if (!ascending && !refining) begin
+                if (align_early) begin
+                  refining <= 1'b1;
+                  if (!align_override_enable)
+                    align[3:0] <= align[3:0] + 4'd1;
+                end else if (align[3:0] == 4'd0) begin
+                  ascending <= 1'b1;
+                  if (!align_override_enable)
+                    align <= {align[6:4] - 3'd1, 4'(FINE_MIDDLE + FINE_STRIDE)};
+                end else if (!align_override_enable) begin
+                  align[3:0] <= align[3:0] - 4'(FINE_STRIDE);
+                end
+              end else if (!refining) begin
+                if (!align_early)
+                  refining <= 1'b1;
                 if (!align_override_enable)
-                  align[3:0] <= fine_kept | (fine_bit >> 1);
+                  align[3:0] <= align_early ? align[3:0] + 4'(FINE_STRIDE) : align[3:0] - 4'd1;
               end
             end
 

@@ -167,7 +167,7 @@ void Loop::handle_milestone()
         divider_count_ += 1;
         if (divider_count_ >= ratio_)
             divider_count_ = 0;
-        double delay = parameters_->blocks.divider_delay[(outputs_.align >> 4) & 7];
+        double delay = parameters_->blocks.divider_delay_at((outputs_.align >> 4) & 7, period_ / ratio_);
         if (divider_count_ == 0)
             schedule(now_ + delay, Kind::divider_rise);
         else if (divider_count_ == ratio_ / 2)

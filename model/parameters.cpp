@@ -239,6 +239,22 @@ PhaseResponse read_phase_response(const std::string& path)
 
 // ---------------------------------------------------------------- block figures
 
+// Retime phase k lags phase 0 by k/8 of a ring period, and the flops and gates after it take
+// a fixed time. The bench wraps each delay into one period at the ring it ran, so the fixed
+// part is taken near phase 0's and the phase's share is scaled to the period asked for. Used
+// as measured, the delays of phases 2 to 7 at ss were a 2.5 GHz period too short, which is
+// 33 to 75 ps of div phase at 2.25 and 2.0 GHz.
+double Blocks::divider_delay_at(int phase, double period) const
+{
+    if (!(divider_period > 0))
+        throw Error("the divider's measured ring period is not known");
+    auto wrap = [](double value, double span, double low) { return value - span * std::floor((value - low) / span); };
+    double reference = divider_delay[0];
+    double fixed = wrap(divider_delay[phase] - phase * divider_period / 8, divider_period,
+                        reference - 0.5 * divider_period);
+    return wrap(fixed + phase * period / 8, period, 0.0);
+}
+
 std::map<std::string, double> read_values(const std::string& path)
 {
     std::ifstream in = open(path);
@@ -281,6 +297,8 @@ Blocks read_blocks(const std::string& path)
     blocks.pulse_width = take_all<4>(values, "pulse_width_s", "w", path);
     blocks.pfd_reset = take(values, "pfd_reset_s", path);
     blocks.early_offset = take(values, "early_offset_s", path);
+    if (values.count("divider_period_s"))
+        blocks.divider_period = values.at("divider_period_s");
 
     if (blocks.dac_step == 0)
         throw Error(path + ": dac_step_a is zero");
@@ -306,10 +324,13 @@ Blocks read_blocks(const std::string& path)
     for (double delay : blocks.divider_delay)
         if (delay < 0)
             throw Error(path + ": a divider_delay_s is negative");
+    if (values.count("divider_period_s") && !(blocks.divider_period > 0))
+        throw Error(path + ": divider_period_s is not positive");
 
     // The bench's checks on the DAC and the divider's retime margin ride along unread
-    std::set<std::string> known = {"dac_step_a", "dac_offset_a", "dac_pole_s", "ctl_pole_s", "pfd_reset_s",
-                                   "early_offset_s", "dac_nonmonotonic", "divider_margin_s"};
+    std::set<std::string> known = {"dac_step_a",     "dac_offset_a",     "dac_pole_s",       "ctl_pole_s",
+                                   "pfd_reset_s",    "early_offset_s",   "dac_nonmonotonic", "divider_margin_s",
+                                   "divider_period_s"};
     for (const auto& [name, value] : values) {
         auto dot = name.find('.');
         std::string stem = dot == std::string::npos ? name : name.substr(0, dot);
@@ -358,6 +379,18 @@ Parameters read_parameters(const std::string& folder, const std::vector<int>& ra
     parameters.blocks = read_blocks(folder + "/blocks.txt");
     parameters.tune = read_ring_tune(folder + "/ring_tune.txt", parameters.blocks.dac_offset,
                                      parameters.blocks.dac_step);
+
+    // Without its own figure the divider's ring is the tuned point nearest 2.5 GHz, as the bench chose it
+    if (!(parameters.blocks.divider_period > 0)) {
+        double nearest = 0;
+        for (int band = 0; band < RingTune::bands; ++band)
+            for (int code : RingTune::codes) {
+                double f = parameters.tune.frequency_at_code(band, code);
+                if (nearest == 0 || std::fabs(f - divider_measured_near) < std::fabs(nearest - divider_measured_near))
+                    nearest = f;
+            }
+        parameters.blocks.divider_period = 1 / nearest;
+    }
     for (int ratio : ratios)
         parameters.response[ratio] = read_phase_response(folder + "/gamma_" + std::to_string(ratio) + ".txt");
     if (need_drift) {

@@ -73,11 +73,15 @@ struct Blocks {
     double ctl_pole = 0;
     std::array<double, 4> pump_up{};
     std::array<double, 4> pump_down{};
-    std::array<double, 8> divider_delay{};
+    std::array<double, 8> divider_delay{};   // at divider_period, from a ring crossing
+    double divider_period = 0;                 // ring period at which the divider was measured
     std::array<double, 16> pulse_delay{};
     std::array<double, 4> pulse_width{};
     double pfd_reset = 0;
     double early_offset = 0;
+
+    // Divider delay of a retime phase at another ring period
+    double divider_delay_at(int phase, double period) const;
 };
 
 // ---------------------------------------------------------------- drift slopes
@@ -112,6 +116,9 @@ RingTune read_ring_tune(const std::string& path, double offset, double step);
 PhaseResponse read_phase_response(const std::string& path);
 Blocks read_blocks(const std::string& path);
 Drift read_drift(const std::string& path);
+
+// The blocks bench measures the divider at the tuned point nearest this frequency
+constexpr double divider_measured_near = 2.5e9;
 
 // Folder as a bench writes it, with the phase responses of the listed ratios and drift.txt if asked
 Parameters read_parameters(const std::string& folder, const std::vector<int>& ratios, bool need_drift);

@@ -93,6 +93,7 @@ Parameters known_parameters()
     blocks.pump_down = {100e-6, 150e-6, 300e-6, 400e-6};
     for (int k = 0; k < 8; ++k)
         blocks.divider_delay[k] = 100 * ps + 10 * ps * k;
+    blocks.divider_period = 400 * ps;
     for (int k = 0; k < 16; ++k)
         blocks.pulse_delay[k] = 300 * ps + 5 * ps * k;
     blocks.pulse_width = {100 * ps, 130 * ps, 160 * ps, 190 * ps};
@@ -256,6 +257,21 @@ void divider_delay(Context& context)
         check_near(context, edges[0], 20 / f + (100 + 10 * coarse) * ps, 1e-15, "first divider edge");
         check_near(context, edges[1] - edges[0], 20 / f, 1e-15, "divider period");
     }
+
+    // Phases 2 to 7 wrapped at 400 ps, 50 ps apart after a fixed 330 ps, taken to 500 ps and 444 ps
+    Blocks blocks;
+    blocks.divider_period = 400 * ps;
+    for (int k = 0; k < 8; ++k)
+        blocks.divider_delay[k] = std::fmod(330 * ps + 50 * ps * k, 400 * ps);
+    for (int k = 0; k < 8; ++k) {
+        check_near(context, blocks.divider_delay_at(k, 400 * ps), blocks.divider_delay[k], 1e-16, "same period");
+        check_near(context, blocks.divider_delay_at(k, 500 * ps), std::fmod(330 * ps + 62.5 * ps * k, 500 * ps), 1e-16,
+                   "phase " + std::to_string(k) + " at 2.0 GHz");
+    }
+    check_near(context, blocks.divider_delay_at(2, 4e-9 / 9), 330 * ps + 1e-9 / 9, 1e-16,
+               "phase 2 at 2.25 GHz");
+    blocks.divider_period = 0;
+    check_throws(context, [&] { blocks.divider_delay_at(1, 400 * ps); }, "measured ring period", "no period");
 }
 
 // With the divider late by d, up is on for d plus the reset delay and dn for the reset delay
