@@ -241,6 +241,33 @@ void pulse_kick(Context& context)
     check_near(context, injected.loop->ring().phase() - free.loop->ring().phase(), expected, 1e-9, "phase moved");
 }
 
+// ---------------------------------------------------------------- lock on measured figures
+// The ss inputs were measured by the blocks and model-inputs benches. The least of their phase
+// response at 2.25 GHz, 0.08 rad, lies only 0.03 rad under the reset offset's target, and their fine
+// range spans more than two coarse steps, which left alignment at align 111 and no lock at 2.25 and
+// 2.5 GHz.
+void measured_lock(Context& context)
+{
+    Parameters parameters = read_parameters(context.cases + "/ss", {16, 18, 20}, false);
+    for (int rate = 0; rate < 3; ++rate) {
+        std::string at = "ratio " + std::to_string(ratio_of_rate(rate));
+        auto loop = make_chip_loop(parameters);
+        ColdStart start = cold_start(*loop, rate, 40e-6);
+        check(context, start.locked, at + ": no lock flag within 40 us");
+        if (!start.locked)
+            continue;
+        check(context, start.lock_time < 10e-6,
+              at + ": lock flag after " + std::to_string(start.lock_time * 1e6) + " us, 10 us allowed");
+        check(context, start.injection && !loop->outputs().pump_en, at + ": injection off or pump on at the lock flag");
+
+        std::size_t from = loop->references().size();
+        loop->run_until(loop->time() + 4e-6);
+        check(context, loop->outputs().lock, at + ": lock flag dropped within 4 us");
+        check(context, count_slips(loop->references(), from, loop->references().size(), period) == 0,
+              at + ": cycle slips after lock");
+    }
+}
+
 // ---------------------------------------------------------------- divider, PFD and early flop
 
 void divider_delay(Context& context)
@@ -538,7 +565,8 @@ void files_read(Context& context)
 
     Parameters slow = read_parameters(context.cases + "/ss", {16, 18, 20}, true);
     Parameters fast = read_parameters(context.cases + "/ff", {16, 18, 20}, true);
-    check_near(context, slow.tune.frequency_at_code(0, 0), 2.70e9, 5e6, "band 0 at code 0 at ss");
+    check_near(context, slow.tune.frequency_at_code(0, 0), 2.75744e9, 1e3, "band 0 at code 0 at ss");
+    check_near(context, slow.blocks.divider_period, 1 / 2.4976e9, 1e-16, "divider measured at band 0 code 64 at ss");
     check_near(context, fast.tune.frequency_at_code(7, 127), 1.81e9, 5e6, "band 7 at code 127 at ff");
     check_near(context, slow.drift.temperature, 125, 0, "temperature at ss");
 
@@ -979,6 +1007,7 @@ int main(int argc, char** argv)
         {"command_locked", command_locked},
         {"command_locked_errors", command_locked_errors},
         {"command_locked_loop", command_locked_loop},
+        {"measured_lock", measured_lock},
     };
     if (argc < 4 || !cases.count(argv[1])) {
         std::fprintf(stderr, "usage: model_test CASE CASES_FOLDER TOOL\n");

@@ -1,22 +1,21 @@
 #!/usr/bin/env bash
 # ---------------------------------------------------------------- generate.sh  test inputs of the loop model
-# Writes tt/, ss/ and ff/ from the first loop cut's figures. These are test inputs, not measurements.
+# Writes tt/ and ff/ from the first loop cut's figures. These are test inputs, not measurements.
+# ss/ is not written here: it holds figures that the blocks bench and model_inputs.sh measured.
 set -euo pipefail
 cd "$(dirname "$0")"
 note="# Test input written by tests/cases/model/generate.sh from the first loop cut's figures, not measured"
 
 # ---------------------------------------------------------------- corners
-# speed      ring frequency against tt at every band and code (band 0 tops out at 2.70 GHz at ss,
-#            band 7 bottoms out at 1.80 GHz at ff)
-# gamma      least and largest advance of the pulse, in ps at tt and in rad at ss and ff
-#            (0.8 to 25 ps at tt, 0.062 to 0.318 rad at ss, 9.8 MHz one-sided at ff)
-# fine       pulse delay step (about 4, 6 and 8 ps at ff, tt and ss)
+# speed      ring frequency against tt at every band and code (band 7 bottoms out at 1.80 GHz at ff)
+# gamma      least and largest advance of the pulse, in ps at tt and in rad at ff
+#            (0.8 to 25 ps at tt, 9.8 MHz one-sided at ff)
+# fine       pulse delay step (about 4 and 6 ps at ff and tt)
 # delay      factor on the path delays against tt
 #
 # corner  speed  gamma_low  gamma_high  unit  fine     delay  pump  temperature  vdd   vdig
 corners="
 tt        1.00   0.8e-12    25e-12      s     6e-12    1.00   1.00  27           1.80  1.20
-ss        0.78   0.062      0.318       rad   8e-12    1.25   0.90  125          1.71  1.14
 ff        1.21   0.020      0.510       rad   4e-12    0.80   1.10  -40          1.89  1.26
 "
 
