@@ -168,11 +168,11 @@ module peglock_sequencer #(
   localparam int FINE_STRIDE   = 2;
   localparam int FINE_TOP      = 16 - FINE_STRIDE;
 
-  // A scan with no crossing means the target correction lies at or below the
-  // response's least, where no restoring point exists: the ss inputs at 2.25
-  // GHz had every phase early at the reset offset of 0.75 code (0.12 rad
-  // against a least of 0.08 rad). The offset is then added once more to the
-  // frozen level and the phases are scanned again.
+  // A scan with every phase early means the target correction lies at or
+  // below the response's least, where no restoring point exists: the ss
+  // inputs at 2.25 GHz had every phase early at the reset offset of 0.75 code
+  // (0.12 rad against a least of 0.08 rad). The offset is then added once
+  // more to the frozen level and the phases are scanned again.
 
   logic       is_early;
   logic       mixed;
@@ -554,7 +554,7 @@ module peglock_sequencer #(
                 least_phase <= least_now;
                 if (align_total < least_count)
                   least_count <= align_total;
-                if (scan_done && !crossing_found && !raised) begin
+                if (scan_done && !crossing_found && &map_now && !raised) begin
                   raised       <= 1'b1;
                   offset_apply <= 1'b1;
                   scan         <= '0;
