@@ -145,19 +145,27 @@ module peglock_lock #(
                            (balance_done && !quiet && run_next == RUN_BITS'(LOSS_WINDOWS)));
 
   // ---------------------------------------------------------------- lock flag
+  // The flag is gated by enable as well, because the sequencer drops enable
+  // at the edge that changes band or turns the pulses off on leaving
+  // tracking, and the flop alone held the flag over that edge: the drift run
+  // at ss counted the ring's jump to the new band as five slips in lock.
+  logic lock_held;
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      lock        <= 1'b0;
+      lock_held   <= 1'b0;
       fall_toggle <= 1'b0;
     end else begin
       if (!enable || reference_lost || loss)
-        lock <= 1'b0;
+        lock_held <= 1'b0;
       else if (window_good)
-        lock <= 1'b1;
+        lock_held <= 1'b1;
 
-      if (lock && (!enable || reference_lost || loss))
+      if (lock_held && (!enable || reference_lost || loss))
         fall_toggle <= ~fall_toggle;
     end
   end
+
+  assign lock = lock_held && enable;
 
 endmodule
