@@ -185,11 +185,14 @@ delta-sigma keeps dithering. On entry the operating offset is added to the level
 Each align step is judged on 8 decisions taken ALIGN_SETTLE (20) cycles after the step. A step of
 the retime phase across the ring's period moves div by most of a period, and with the pump and
 the pulses both on that took about 25 cycles to settle on the ss test inputs, where a wait of 8
-cycles misjudged it. The coarse phases are measured in turn at fine delay 0, and the scan stops at
-the first phase k that is early with k + 1 late (7 with 0 last), since a later landing must
-weaken the pulse's advance. If no phase has it, the phase with the fewest early decisions is
-taken. The four fine bits are then found by a binary search that keeps a bit while the step is
-still early.
+cycles misjudged it. The coarse phases are measured at fine delay 8, and the scan stops at the
+first phase k that is early with k + 1 late (7 with 0 last), since a later landing must weaken the
+pulse's advance. If every phase is early, the offset is added to the frozen level once more and
+the phases are scanned again, once. The fine delay then steps down from 8 at phase k + 1 by two
+codes until a step is early, or, if code 0 is still late, up from 8 at phase k until a step is
+late. The code between the last two steps is tried last, and the last early code is kept. Every
+step stays inside that bracket, because at ss the top fine bit alone moves the pulse 61 ps, more
+than a coarse step, and a binary search overshot past the response's least point there.
 
 In TRACK, with realignment enabled and injection on, every REALIGN_INTERVAL (1024) cycles the
 accumulator is frozen for 68 cycles and every fourth pulse is omitted. Early decisions are
@@ -231,33 +234,37 @@ bias wait                       64      0.51 us   BIAS_CYCLES
 band search                     296     2.37 us   4 windows of 8 + 1 + 64 + 1
 pump lock and gear steps        129     1.03 us   7 balance windows, then the end of the
                                                   count window, at most 512
-alignment                       168     1.34 us   6 to 12 steps of 20 + 8, at most 336
-                                                  (2.69 us)
+alignment                       112     0.90 us   4 to 24 steps of 20 + 8, at most 672
+                                                  (5.38 us)
 handover                        18      0.14 us   at most 256
 tracking to the lock flag       65      0.52 us   one count window
-total                           743     5.94 us   7.29 us with the longest alignment
+total                           687     5.50 us   9.98 us with the longest alignment
 ==============================  ======  ========  ==========================================
 
-The lock time of the loop at each corner is the model's figure (row lock_time). On the test
-inputs in ``tests/cases/model``, which are written from the first cut's figures and not measured,
-``peglock-model blocks`` gives the figures in the following table.
+The lock time of the loop at each corner is the model's figure (row lock_time). ``peglock-model
+blocks`` gives the figures in the following table on the inputs in ``tests/cases/model``: at ss they
+were measured by the blocks bench and the model-inputs script, at tt and ff they are written from
+the first cut's figures and not measured.
 
-======  ========  ====  ====  =========  =========
-Corner  Ring      Band  Gain  Bandwidth  Lock time
-======  ========  ====  ====  =========  =========
-tt      2.0 GHz   5     2     3.75 MHz   8.45 us
-tt      2.25 GHz  3     2     4.36 MHz   7.81 us
-tt      2.5 GHz   2     2     4.78 MHz   7.59 us
-ss      2.0 GHz   2     2     4.34 MHz   7.36 us
-ss      2.25 GHz  1     1     3.23 MHz   7.27 us
-ss      2.5 GHz   0     1     3.54 MHz   7.43 us
-ff      2.0 GHz   6     3     4.50 MHz   7.56 us
-ff      2.25 GHz  5     2     3.91 MHz   6.60 us
-ff      2.5 GHz   4     2     4.29 MHz   9.22 us
-======  ========  ====  ====  =========  =========
+======  ========  =========  =========
+Corner  Ring      Bandwidth  Lock time
+======  ========  =========  =========
+tt      2.0 GHz   3.75 MHz   7.88 us
+tt      2.25 GHz  4.36 MHz   7.36 us
+tt      2.5 GHz   4.78 MHz   7.36 us
+ss      2.0 GHz   4.38 MHz   8.96 us
+ss      2.25 GHz  3.34 MHz   8.77 us
+ss      2.5 GHz   3.52 MHz   8.84 us
+ff      2.0 GHz   4.50 MHz   7.43 us
+ff      2.25 GHz  3.91 MHz   7.14 us
+ff      2.5 GHz   4.29 MHz   9.89 us
+======  ========  =========  =========
 
 At ff and 2.5 GHz the coarse phases of the test inputs leave 120 ps between phases 7 and 0, more
-than the fine delay spans, so alignment ends at align 127 and the handover takes about 1.6 us.
+than the fine delay spans, so alignment ends at align 127 and the handover takes longer. The drift
+run loses lock 3 times on the tt inputs and 7 times on the ss inputs (row drift_hold): at ss the
+pulse path's delay moves by -0.88 ps a mV of vdig and the ring by -352 ppm a kelvin, so the code
+rails within its band.
 
 6. Parameters
 -------------
