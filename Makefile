@@ -82,6 +82,16 @@ settle: check-corner build
 gamma: check-corner build
 	signoff sim signoff/peglock.toml gamma --corner $(CORNER)
 
+# The glitch bench runs through signoff with a configuration made here, which adds the bench
+# to the project's, so that the corner's header and netlist are signoff's own.
+.PHONY: dac-glitch
+dac-glitch: check-corner
+	mkdir -p $(BUILD)/dac_glitch/$(CORNER)
+	printf '%s\n' '# made by make dac-glitch' 'include = "signoff/peglock.toml"' '[[bench]]' \
+	  'name = "dac_glitch"' 'command = "benches/dac_glitch.sh $(BUILD)/dac_glitch/$(CORNER)"' \
+	  'cell = ["bias", "ring", "dac"]' 'minutes = 20' > $(BUILD)/dac_glitch/dac_glitch.toml
+	signoff sim $(BUILD)/dac_glitch/dac_glitch.toml dac_glitch --corner $(CORNER)
+
 # ---------------------------------------------------------------- loop model
 RATE     ?= 2.5G
 STEP     ?= phase
