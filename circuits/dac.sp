@@ -1,21 +1,41 @@
 * ---------------------------------------------------------------- dac.sp  7-bit current DAC into ctl
 
 * ---------------------------------------------------------------- level shift
-.subckt dac_shift vdd vdig vss in on off
+* The latch pulls either side down fast through its hv NMOS and up slowly through the
+* weak PMOS. Each side is buffered on to one switch gate, so the switch that turns on
+* always moves first and the one that turns off follows, in both directions alike.
+.subckt dac_shift vdd vdig vss in on off trim=4u
 xinv     inb   in    vdig vss  sg13g2_inv_1
 xmin     on    in    vss  vss  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xminb    off   inb   vss  vss  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xmlat    on    off   vdd  vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmlatb   off   on    vdd  vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmtrim   vss   inb   vss  vss  sg13_hv_nmos w={trim} l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 .ends dac_shift
 
-* ---------------------------------------------------------------- weighted cell
-* Each bit steers n unit sources either into ctl or into vss, so the sources never
-* leave saturation when the code toggles.
-.subckt dac_cell vdd vss pgate on off ctl n=1
+* ---------------------------------------------------------------- switch gate driver
+.subckt dac_drive vdd vss in out
+xmn1     mid   in    vss  vss  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmp1     mid   in    vdd  vdd  sg13_hv_pmos w=1.3u  l=0.5u  ng=1 as=0.44p  ad=0.44p  ps=3.28u  pd=3.28u
+xmn2     out   mid   vss  vss  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 16 switch gates in about 0.1 ns
+xmp2     out   mid   vdd  vdd  sg13_hv_pmos w=5u    l=0.5u  ng=1 as=1.70p  ad=1.70p  ps=10.7u  pd=10.7u   $ rise as fast as the fall
+.ends dac_drive
+
+* ---------------------------------------------------------------- current cell
+* Each cell steers n unit sources into ctl's mirror or into the spill diode, so the
+* sources never leave saturation and both switches see the same drain voltage while
+* they share the current.
+.subckt dac_cell vdd vdig vss pgate in sum spill n=1
+xshift   vdd   vdig  vss  in   lon  loff  dac_shift
+xdron    vdd   vss   lon  gon  dac_drive
+xdroff   vdd   vss   loff goff dac_drive
 xmsrc    tail  pgate vdd  vdd  sg13_hv_pmos w=1u    l=2u    ng=1 m={n} as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xmout    ctl   on    tail vdd  sg13_hv_pmos w=1u    l=0.5u  ng=1 m={n} as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xmdump   vss   off   tail vdd  sg13_hv_pmos w=1u    l=0.5u  ng=1 m={n} as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmout    sum   gon   tail vdd  sg13_hv_pmos w=1u    l=1.5u  ng=1 m={n} as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmdump   spill goff  tail vdd  sg13_hv_pmos w=1u    l=1.5u  ng=1 m={n} as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* wire load, estimated
+cwon     gon   vss   5f
+cwoff    goff  vss   5f
 .ends dac_cell
 
 * ---------------------------------------------------------------- dac
@@ -25,29 +45,53 @@ xmdump   vss   off   tail vdd  sg13_hv_pmos w=1u    l=0.5u  ng=1 m={n} as=0.34p 
 xmref    iref  iref  vdd  vdd  sg13_hv_pmos w=1u    l=2u    ng=1 m=32 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xcref    vdd   iref  cap_cmim w=10u l=10u
 
-* level shifters
-xls6     vdd vdig vss code6 on6 off6 dac_shift
-xls5     vdd vdig vss code5 on5 off5 dac_shift
-xls4     vdd vdig vss code4 on4 off4 dac_shift
-xls3     vdd vdig vss code3 on3 off3 dac_shift
-xls2     vdd vdig vss code2 on2 off2 dac_shift
-xls1     vdd vdig vss code1 on1 off1 dac_shift
-xls0     vdd vdig vss code0 on0 off0 dac_shift
+* ---------------------------------------------------------------- cells
+* The three top bits are unary cells of 16 units, so every large cell has the same
+* driver and load and all of them switch together. Each code input drives four level
+* shifters, real or padding, so the logic sees one load on every bit.
+xbit6a   vdd vdig vss iref code6 sum spill dac_cell n=16
+xbit6b   vdd vdig vss iref code6 sum spill dac_cell n=16
+xbit6c   vdd vdig vss iref code6 sum spill dac_cell n=16
+xbit6d   vdd vdig vss iref code6 sum spill dac_cell n=16
 
-* binary cells
-xbit6    vdd vss iref on6 off6 sum dac_cell n=64
-xbit5    vdd vss iref on5 off5 sum dac_cell n=32
-xbit4    vdd vss iref on4 off4 sum dac_cell n=16
-xbit3    vdd vss iref on3 off3 sum dac_cell n=8
-xbit2    vdd vss iref on2 off2 sum dac_cell n=4
-xbit1    vdd vss iref on1 off1 sum dac_cell n=2
-xbit0    vdd vss iref on0 off0 sum dac_cell n=1
+xbit5a   vdd vdig vss iref code5 sum spill dac_cell n=16
+xbit5b   vdd vdig vss iref code5 sum spill dac_cell n=16
+xpad5a   vdd vdig vss code5 pad5a padb5a dac_shift
+xpad5b   vdd vdig vss code5 pad5b padb5b dac_shift
+
+xbit4    vdd vdig vss iref code4 sum spill dac_cell n=16
+xpad4a   vdd vdig vss code4 pad4a padb4a dac_shift
+xpad4b   vdd vdig vss code4 pad4b padb4b dac_shift
+xpad4c   vdd vdig vss code4 pad4c padb4c dac_shift
+
+xbit3    vdd vdig vss iref code3 sum spill dac_cell n=8
+xpad3a   vdd vdig vss code3 pad3a padb3a dac_shift
+xpad3b   vdd vdig vss code3 pad3b padb3b dac_shift
+xpad3c   vdd vdig vss code3 pad3c padb3c dac_shift
+
+xbit2    vdd vdig vss iref code2 sum spill dac_cell n=4
+xpad2a   vdd vdig vss code2 pad2a padb2a dac_shift
+xpad2b   vdd vdig vss code2 pad2b padb2b dac_shift
+xpad2c   vdd vdig vss code2 pad2c padb2c dac_shift
+
+xbit1    vdd vdig vss iref code1 sum spill dac_cell n=2
+xpad1a   vdd vdig vss code1 pad1a padb1a dac_shift
+xpad1b   vdd vdig vss code1 pad1b padb1b dac_shift
+xpad1c   vdd vdig vss code1 pad1c padb1c dac_shift
+
+xbit0    vdd vdig vss iref code0 sum spill dac_cell n=1
+xpad0a   vdd vdig vss code0 pad0a padb0a dac_shift
+xpad0b   vdd vdig vss code0 pad0b padb0b dac_shift
+xpad0c   vdd vdig vss code0 pad0c padb0c dac_shift
+
+* spill diode, a copy of the sum diode
+xmspill  spill spill vss  vss  sg13_hv_nmos w=60u   l=1u    ng=12 as=20.4p ad=20.4p ps=128u   pd=128u 
 
 * ---------------------------------------------------------------- output mirrors
 * The sum is turned twice so that the pole can sit on a PMOS gate line that carries
 * no code current. Both mirrors are 1:1, which keeps the step and its monotonic codes.
-xmsum    sum   sum   vss  vss  sg13_hv_nmos w=20u   l=1u    ng=4 as=6.8p  ad=6.8p  ps=42.7u  pd=42.7u   $ 0.45 V overdrive at 200 uA
-xmturn   pdio  sum   vss  vss  sg13_hv_nmos w=20u   l=1u    ng=4 as=6.8p  ad=6.8p  ps=42.7u  pd=42.7u
+xmsum    sum   sum   vss  vss  sg13_hv_nmos w=60u   l=1u    ng=12 as=20.4p ad=20.4p ps=128u   pd=128u    $ 0.45 V overdrive at 200 uA
+xmturn   pdio  sum   vss  vss  sg13_hv_nmos w=60u   l=1u    ng=12 as=20.4p ad=20.4p ps=128u   pd=128u 
 xmdio    pdio  pdio  vdd  vdd  sg13_hv_pmos w=40u   l=0.5u  ng=8 as=13.6p ad=13.6p ps=80.7u  pd=80.7u   $ ctl keeps 0.4 V of headroom
 xmout    ctl   gline vdd  vdd  sg13_hv_pmos w=40u   l=0.5u  ng=8 as=13.6p ad=13.6p ps=80.7u  pd=80.7u
 
@@ -59,8 +103,17 @@ xmout    ctl   gline vdd  vdd  sg13_hv_pmos w=40u   l=0.5u  ng=8 as=13.6p ad=13.
 xmpole   gline vdd   pdio vss  sg13_hv_nmos w=2.3u  l=1u    ng=1 as=0.78p  ad=0.78p  ps=5.3u   pd=5.3u    $ 34 ns at tt on the blocks bench
 xcpole   vdd   gline cap_cmim w=18u l=18u                                                       $ 0.5 pF, the gates add to it
 
+* sum and spill filters
+* The switch gates couple into the sum at each toggle, falling edges first and rising ones
+* after, so the sum takes a short dip and a rise of equal charge, which the mirrors and the
+* triode pole would rectify into a net charge. The caps average them. The spill gets the
+* same cap, so that both drains move alike and the shared current still splits evenly.
+xcsum    sum   vss   cap_cmim w=26u l=26u                                                       $ 1 pF, about 2 ns with the sum diode
+xcspill  spill vss   cap_cmim w=26u l=26u
+
 * wire load, estimated
 cwsum    sum   vss   20f
+cwspill  spill vss   20f
 cwline   gline vss   5f
 
 .ends dac
