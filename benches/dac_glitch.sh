@@ -19,7 +19,7 @@ dac_glitch() (
   rm -f dac_glitch_*.txt dac_glitch_*.cpu
 
   # run parameters
-  local cycle=8e-9 first=20e-9 edge=50e-12 stop=330e-9 fit_from=180e-9
+  local cycle=8e-9 first=20e-9 edge=50e-12 stop=250e-9 fit_from=130e-9
   local second
   second=$(awk -v a="$first" -v b="$cycle" 'BEGIN { printf "%.6g", a + b }')
 
@@ -110,7 +110,7 @@ dac_glitch() (
 
 # dac_glitch_transient DATA STOP: the transient and its output current
 dac_glitch_transient() {
-  echo "tran 0.1n $2 0 0.1n"
+  echo "tran 0.1n $2 0 0.5n"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
   echo "let idac = @n.xdac.xmout.nsg13_hv_pmos[ids]"

@@ -4,13 +4,15 @@
 * The latch pulls either side down fast through its hv NMOS and up slowly through the
 * weak PMOS. Each side is buffered on to one switch gate, so the switch that turns on
 * always moves first and the one that turns off follows, in both directions alike.
-.subckt dac_shift vdd vdig vss in on off trim=4u
-xinv     inb   in    vdig vss  sg13g2_inv_1
-xmin     on    in    vss  vss  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xminb    off   inb   vss  vss  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+.subckt dac_shift vdd vdig vss in on off
+xinva    inb   in    vdig vss  sg13g2_inv_1
+xinvb    ina   inb   vdig vss  sg13g2_inv_1
+xinvc    inc   ina   vdig vss  sg13g2_inv_1
+xmin     on    ina   vss  vss  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xminb    off   inb   vss  vss  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xminc    off   inc   vss  vss  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmlat    on    off   vdd  vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmlatb   off   on    vdd  vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xmtrim   vss   inb   vss  vss  sg13_hv_nmos w={trim} l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 .ends dac_shift
 
 * ---------------------------------------------------------------- switch gate driver

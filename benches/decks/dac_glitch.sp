@@ -19,8 +19,9 @@ xring  vdd 0 ctl band2 band1 band0 vdd p0 p1 p2 p3 n0 n1 n2 n3 iring  ring
 xdac   vdd vdig 0 code6 code5 code4 code3 code2 code1 code0 idac ctl  dac
 
 * The ring is left at its operating point without a kick, as on the control node bench,
-* so ctl sees the ring's load and the run stays short.
-.options method=gear klu
+* so ctl sees the ring's load and the run stays short. Gear as there, without KLU, which
+* lost the operating point of the bias core at ss, code 37.
+.options method=gear
 .save v(ctl) @n.xdac.xmout.nsg13_hv_pmos[ids]
 .control
 @CONTROL@
