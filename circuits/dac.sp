@@ -4,12 +4,16 @@
 * The latch pulls either side down fast through its hv NMOS and up slowly through the
 * weak PMOS. Each side is buffered on to one switch gate, so the switch that turns on
 * always moves first and the one that turns off follows, in both directions alike.
+* A cell turns on when on falls, two inverters after the input, and off when off falls,
+* one or three inverters after it. The split pull-down on off lands between the two, so
+* turn-on and turn-off keep the same latency at every corner. A turn-off one stage early
+* moved 30 to 60 ps of 63 units' current out of the sum at the major carry.
 .subckt dac_shift vdd vdig vss in on off
 xinva    inb   in    vdig vss  sg13g2_inv_1
 xinvb    ina   inb   vdig vss  sg13g2_inv_1
 xinvc    inc   ina   vdig vss  sg13g2_inv_1
 xmin     on    ina   vss  vss  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xminb    off   inb   vss  vss  sg13_hv_nmos w=1.28u l=0.5u  ng=1 as=0.44p  ad=0.44p  ps=3.24u  pd=3.24u
+xminb    off   inb   vss  vss  sg13_hv_nmos w=1.28u l=0.5u  ng=1 as=0.44p  ad=0.44p  ps=3.24u  pd=3.24u   $ weights set on the glitch bench at ss, tt, ff
 xminc    off   inc   vss  vss  sg13_hv_nmos w=0.72u l=0.5u  ng=1 as=0.24p  ad=0.24p  ps=2.12u  pd=2.12u
 xmlat    on    off   vdd  vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmlatb   off   on    vdd  vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
@@ -17,7 +21,7 @@ xmlatb   off   on    vdd  vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.
 
 * ---------------------------------------------------------------- switch gate driver
 .subckt dac_drive vdd vss in out
-xmn1     mid   in    vss  vss  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmn1     mid   in    vss  vss  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u   $ mid-rail threshold keeps the switches' overlap
 xmp1     mid   in    vdd  vdd  sg13_hv_pmos w=1.3u  l=0.5u  ng=1 as=0.44p  ad=0.44p  ps=3.28u  pd=3.28u
 xmn2     out   mid   vss  vss  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ 16 switch gates in about 0.1 ns
 xmp2     out   mid   vdd  vdd  sg13_hv_pmos w=5u    l=0.5u  ng=1 as=1.70p  ad=1.70p  ps=10.7u  pd=10.7u   $ rise as fast as the fall
@@ -25,14 +29,14 @@ xmp2     out   mid   vdd  vdd  sg13_hv_pmos w=5u    l=0.5u  ng=1 as=1.70p  ad=1.
 
 * ---------------------------------------------------------------- current cell
 * Each cell steers n unit sources into ctl's mirror or into the spill diode, so the
-* sources never leave saturation and both switches see the same drain voltage while
-* they share the current.
+* sources never leave saturation. Every cell has the same driver, so the cells of the
+* top bits switch together and the smaller ones a little earlier on both edges.
 .subckt dac_cell vdd vdig vss pgate in sum spill n=1
 xshift   vdd   vdig  vss  in   lon  loff  dac_shift
 xdron    vdd   vss   lon  gon  dac_drive
 xdroff   vdd   vss   loff goff dac_drive
 xmsrc    tail  pgate vdd  vdd  sg13_hv_pmos w=1u    l=2u    ng=1 m={n} as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xmout    sum   gon   tail vdd  sg13_hv_pmos w=1u    l=1.5u  ng=1 m={n} as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmout    sum   gon   tail vdd  sg13_hv_pmos w=1u    l=1.5u  ng=1 m={n} as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ long, to stay saturated while both are on
 xmdump   spill goff  tail vdd  sg13_hv_pmos w=1u    l=1.5u  ng=1 m={n} as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * wire load, estimated
@@ -49,8 +53,8 @@ xcref    vdd   iref  cap_cmim w=10u l=10u
 
 * ---------------------------------------------------------------- cells
 * The three top bits are unary cells of 16 units, so every large cell has the same
-* driver and load and all of them switch together. Each code input drives four level
-* shifters, real or padding, so the logic sees one load on every bit.
+* driver and load. Each code input drives four level shifters, real or padding, so the
+* logic sees one load on every bit and all bits arrive together.
 xbit6a   vdd vdig vss iref code6 sum spill dac_cell n=16
 xbit6b   vdd vdig vss iref code6 sum spill dac_cell n=16
 xbit6c   vdd vdig vss iref code6 sum spill dac_cell n=16
@@ -87,12 +91,15 @@ xpad0b   vdd vdig vss code0 pad0b padb0b dac_shift
 xpad0c   vdd vdig vss code0 pad0c padb0c dac_shift
 
 * spill diode, a copy of the sum diode
+* A cell's switches share its current while both are on, so both drains sit on alike
+* diodes. With 20 um diodes and 0.5 um switches the drains parted by 0.16 V at code 32
+* and the uneven share left 0.4 code-cycles of glitch there at tt.
 xmspill  spill spill vss  vss  sg13_hv_nmos w=60u   l=1u    ng=12 as=20.4p ad=20.4p ps=128u   pd=128u 
 
 * ---------------------------------------------------------------- output mirrors
 * The sum is turned twice so that the pole can sit on a PMOS gate line that carries
 * no code current. Both mirrors are 1:1, which keeps the step and its monotonic codes.
-xmsum    sum   sum   vss  vss  sg13_hv_nmos w=60u   l=1u    ng=12 as=20.4p ad=20.4p ps=128u   pd=128u    $ 0.45 V overdrive at 200 uA
+xmsum    sum   sum   vss  vss  sg13_hv_nmos w=60u   l=1u    ng=12 as=20.4p ad=20.4p ps=128u   pd=128u    $ wide, so sum and spill stay close at any code
 xmturn   pdio  sum   vss  vss  sg13_hv_nmos w=60u   l=1u    ng=12 as=20.4p ad=20.4p ps=128u   pd=128u 
 xmdio    pdio  pdio  vdd  vdd  sg13_hv_pmos w=40u   l=0.5u  ng=8 as=13.6p ad=13.6p ps=80.7u  pd=80.7u   $ ctl keeps 0.4 V of headroom
 xmout    ctl   gline vdd  vdd  sg13_hv_pmos w=40u   l=0.5u  ng=8 as=13.6p ad=13.6p ps=80.7u  pd=80.7u
@@ -103,7 +110,7 @@ xmout    ctl   gline vdd  vdd  sg13_hv_pmos w=40u   l=0.5u  ng=8 as=13.6p ad=13.
 * The resistor is a triode NMOS. An rppd here carries no DC current, and with it the
 * ring's operating point fails to converge.
 xmpole   gline vdd   pdio vss  sg13_hv_nmos w=2.3u  l=1u    ng=1 as=0.78p  ad=0.78p  ps=5.3u   pd=5.3u    $ 34 ns at tt on the blocks bench
-xcpole   vdd   gline cap_cmim w=18u l=18u                                                       $ 0.5 pF, the gates add to it
+xcpole   vdd   gline cap_cmim w=17.6u l=17.6u                                                   $ 0.48 pF, the gates add to it
 
 * sum and spill filters
 * The switch gates couple into the sum at each toggle, falling edges first and rising ones
