@@ -71,8 +71,8 @@ dac_glitch() (
     done
 
     # Charge beyond the staircase, trapezoids over each run's own points. The path pole is
-    # slow at low codes (some 300 ns at code 32, tt), so the difference of the two runs is
-    # carried on past the stop time as a single exponential fitted from fit_from on.
+    # slow at low codes (280 ns at code 32 and 170 ns at code 37, tt), so the difference
+    # of the two runs is carried on past the stop time as an exponential fitted from fit_from.
     awk -v name="$name" -v cycle="$cycle" -v fit_from="$fit_from" '
       function at(r, t,   k) { for (k = 2; k <= n[r]; k++) if (time[r, k] >= t) return value[r, k - 1] + (value[r, k] - value[r, k - 1]) * (t - time[r, k - 1]) / (time[r, k] - time[r, k - 1]); return value[r, n[r]] }
       FILENAME ~ /\.log$/ { if ($1 == "dac_point") point[$2] = $3 < 0 ? -$3 : $3; next }
