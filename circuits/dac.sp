@@ -100,7 +100,7 @@ xmspill  spill spill vss  vss  sg13_hv_nmos w=60u   l=1u    ng=12 as=20.4p ad=20
 * The sum is turned twice so that the pole can sit on a PMOS gate line that carries
 * no code current. Both mirrors are 1:1, which keeps the step and its monotonic codes.
 xmsum    sum   sum   vss  vss  sg13_hv_nmos w=60u   l=1u    ng=12 as=20.4p ad=20.4p ps=128u   pd=128u    $ wide, so sum and spill stay close at any code
-xmturn   pdio  sum   vss  vss  sg13_hv_nmos w=60u   l=1u    ng=12 as=20.4p ad=20.4p ps=128u   pd=128u 
+xmturn   pdio  sum   vss  vss  sg13_hv_nmos w=59.04u l=1u   ng=12 as=20.1p ad=20.1p ps=126u   pd=126u    $ 1.6 % short, the wide sum diode sits lower than pdio
 xmdio    pdio  pdio  vdd  vdd  sg13_hv_pmos w=40u   l=0.5u  ng=8 as=13.6p ad=13.6p ps=80.7u  pd=80.7u   $ ctl keeps 0.4 V of headroom
 xmout    ctl   gline vdd  vdd  sg13_hv_pmos w=40u   l=0.5u  ng=8 as=13.6p ad=13.6p ps=80.7u  pd=80.7u
 
