@@ -13,8 +13,8 @@ xinva    inb   in    vdig vss  sg13g2_inv_1
 xinvb    ina   inb   vdig vss  sg13g2_inv_1
 xinvc    inc   ina   vdig vss  sg13g2_inv_1
 xmin     on    ina   vss  vss  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xminb    off   inb   vss  vss  sg13_hv_nmos w=1.28u l=0.5u  ng=1 as=0.44p  ad=0.44p  ps=3.24u  pd=3.24u   $ weights set on the glitch bench at ss, tt, ff
-xminc    off   inc   vss  vss  sg13_hv_nmos w=0.72u l=0.5u  ng=1 as=0.24p  ad=0.24p  ps=2.12u  pd=2.12u
+xminb    off   inb   vss  vss  sg13_hv_nmos w=1.3u  l=0.5u  ng=1 as=0.44p  ad=0.44p  ps=3.28u  pd=3.28u   $ weights set on the glitch bench at ss, tt, ff
+xminc    off   inc   vss  vss  sg13_hv_nmos w=0.7u  l=0.5u  ng=1 as=0.24p  ad=0.24p  ps=2.08u  pd=2.08u
 xmlat    on    off   vdd  vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmlatb   off   on    vdd  vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 .ends dac_shift
