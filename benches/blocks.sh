@@ -9,17 +9,16 @@ measure=$root/build/cmake/measure/peglock-measure
 [ -x "$measure" ] || { echo "missing $measure: run make build first"; exit 1; }
 source "$root/benches/common.sh"
 cd "$SIGNOFF_DIR"
-rm -f blocks.txt ring_tune.txt
+rm -f blocks.txt figures.txt ring_tune.txt
 
 # ---------------------------------------------------------------- run parameters
-codes="0 16 32 48 64 80 96 112 127"
 target=2.5e9
 step_from=64            # DAC pole step, in codes
 step_to=72
 pulse_ns=1              # pump pulse for the current and the node pole
 width_default=1
 fine_default=8
-jobs_max=${BLOCKS_JOBS:-3}    # parallel ngspice runs
+jobs_max=${BLOCKS_JOBS:-2}    # parallel ngspice runs
 
 # ---------------------------------------------------------------- helpers
 # make_deck TEMPLATE NAME [TSTOP]: header, netlist, stop time and the named .part files spliced in
@@ -34,11 +33,23 @@ make_deck() {
     { gsub(/@TSTOP@/, tstop); print }' "$root/benches/decks/$template.sp" > "$name.sp"
 }
 
+# run_deck NAME: runs NAME.sp, and once more without KLU if its operating point failed
+# KLU lost the operating point of the ring at ff and 125 C for some codes, where the
+# default solver finds it.
+run_deck() {
+  run_ngspice "$1.sp" "$1.log" && return 0
+  grep -q 'operating point could not be simulated' "$1.log" || return 1
+  grep -q '^\.options.* klu' "$1.sp" || return 1
+  echo "$1: operating point failed with KLU, run again without it"
+  sed -i 's/^\(\.options.*\) klu/\1/' "$1.sp"
+  run_ngspice "$1.sp" "$1.log"
+}
+
 # launch NAME: runs NAME.sp in the background, at most jobs_max at once
 declare -A running=()
 launch() {
   while (( $(jobs -rp | wc -l) >= jobs_max )); do wait -n || true; done
-  ( TIMEFORMAT='%U %S'; { time run_ngspice "$1.sp" "$1.log" > "$1.status"; } 2> "$1.cpu" ) &
+  ( TIMEFORMAT='%U %S'; { time run_deck "$1" > "$1.status"; } 2> "$1.cpu" ) &
   running[$1]=$!
 }
 
@@ -59,32 +70,77 @@ bits() { # VALUE BITS: the sources' levels, highest bit first
 volts() { (( $1 )) && echo "$SIGNOFF_VDIG" || echo 0; }
 
 # ---------------------------------------------------------------- ring tune decks
-for group in 0 1 2; do
-  : > ring_points.part
-  for band in $(seq $(( group * 3 )) $(( group == 2 ? 7 : group * 3 + 2 ))); do
-    for code in $codes; do
-      read -r -a b <<< "$(bits "$band" 3)"
-      read -r -a c <<< "$(bits "$code" 7)"
-      {
-        echo "alter vb2 dc=$(volts "${b[0]}")"
-        echo "alter vb1 dc=$(volts "${b[1]}")"
-        echo "alter vb0 dc=$(volts "${b[2]}")"
-        for bit in 0 1 2 3 4 5 6; do echo "alter vc$(( 6 - bit )) dc=$(volts "${c[bit]}")"; done
-        echo "tran 1p 6n 0 8p"
-        echo "meas tran t1 when v(p0)=v(n0) rise=1 from=1.5n"
-        echo "meas tran t5 when v(p0)=v(n0) rise=5 from=1.5n"
-        echo "let freq = 4 / (t5 - t1)"
-        echo "let idac = @n.xdac.xmout.nsg13_hv_pmos[ids]"
-        echo "let ioffset = @n.xring.xmpo.nsg13_hv_pmos[ids]"
-        echo "echo \"tune $band $code \$&freq \$&idac \$&ioffset\""
-        echo "destroy all"
-      } >> ring_points.part
-    done
+# Each run holds one code and walks the bands from 0 to 7, so that a code costs one
+# operating point. The ring settles within a period of a band switch, and each band is
+# timed over the last period before the next switch. Code 127 gives every band its
+# longest period, so its run goes first on a guess above the slow corner's periods and
+# lays out the walk of the other codes.
+guess_ps="510 560 620 670 730 790 850 910"
+start_ns=1.5            # start-up from the kick, band 0
+
+# walk PERIODS: one line a band, its start, end and settling time in s
+walk() {
+  awk -v periods="$1" -v start="${start_ns}e-9" 'BEGIN {
+    n = split(periods, t, " "); at = 0
+    for (b = 0; b < n; b++) {
+      settle = b == 0 ? start : 0.3 * t[b + 1]
+      printf "%d %.6e %.6e %.6e\n", b, at, at + settle + 2.1 * t[b + 1], settle
+      at += settle + 2.1 * t[b + 1]
+    }
+  }'
+}
+
+# band_sources WALK: the three band bits stepping at the walk's starts, 20 ps edges
+band_sources() {
+  local bit
+  for bit in 2 1 0; do
+    awk -v bit="$bit" -v v="$SIGNOFF_VDIG" '
+      function level(b) { return int(b / 2 ^ bit) % 2 ? v : 0 }
+      { if ($1 == 0) text = "0 " level(0); else text = text sprintf(" %.6e %s %.6e %s", $2, level($1 - 1), $2 + 20e-12, level($1)) }
+      END { printf "vb%d band%d 0 pwl(%s)\n", bit, bit, text }' "$1"
   done
-  mv ring_points.part POINTS.part
-  make_deck blocks_ring "ring$group"
-  launch "ring$group"
-done
+}
+
+# ring_run NAME WALK CODES: one walk for each code
+ring_run() {
+  local name=$1 schedule=$2 code bit
+  band_sources "$schedule" > BANDS.part
+  : > POINTS.part
+  for code in $3; do
+    read -r -a c <<< "$(bits "$code" 7)"
+    {
+      for bit in 0 1 2 3 4 5 6; do echo "alter vc$(( 6 - bit )) dc=$(volts "${c[bit]}")"; done
+      echo "tran 1p $(awk 'END { printf "%.6e", $3 }' "$schedule") 0 12p"
+      echo "let dp0 = v(p0) - v(n0)"
+      echo "wrdata ${name}_c$code.dat dp0"
+      echo "let idac = @n.xdac.xmout.nsg13_hv_pmos[ids]"
+      echo "let ioffset = @n.xring.xmpo.nsg13_hv_pmos[ids]"
+      echo "echo \"current $code \$&idac \$&ioffset\""
+      echo "destroy all"
+    } >> POINTS.part
+  done
+  make_deck blocks_ring "$name"
+  launch "$name"
+}
+
+# walk_frequencies NAME WALK CODE: band, code and frequency from the last period of each band
+walk_frequencies() {
+  "$measure" edges "$1_c$3.dat" dp0 --threshold 0 | awk '{ print $3 }' |
+    awk -v code="$3" '
+      NR == FNR { start[$1] = $2; end[$1] = $3; settle[$1] = $4; bands = $1 + 1; next }
+      { t[n++] = $1 }
+      END {
+        for (b = 0; b < bands; b++) {
+          k = 0
+          for (i = 0; i < n; i++) if (t[i] > start[b] + settle[b] && t[i] < end[b]) at[k++] = t[i]
+          if (k < 2) { printf "ring tune: code %d band %d crossed %d times in its window\n", code, b, k > "/dev/stderr"; exit 1 }
+          printf "%d %d %.6e\n", b, code, 1 / (at[k - 1] - at[k - 2])
+        }
+      }' "$2" -
+}
+
+walk "$(awk -v p="$guess_ps" 'BEGIN { n = split(p, t, " "); for (i = 1; i <= n; i++) printf "%.6e ", t[i] * 1e-12 }')" > walk_slow.txt
+ring_run ring_slow walk_slow.txt 127
 
 # ---------------------------------------------------------------- lv stress: the lv devices of the top
 # A listing of the flattened top gives every sg13_lv device and its four terminals.
@@ -96,7 +152,7 @@ printf 'vdd    vdd    0  pwl(%s)\nvdig   vdig   0  pwl(%s)\nven    en     0  0\n
 printf 'listing e\nquit 0\n' > WRITE.part
 make_deck blocks_lv lv_list 1n
 sed -i 's/^run$//' lv_list.sp
-run_ngspice lv_list.sp lv_list.log
+( TIMEFORMAT='%U %S'; { time run_ngspice lv_list.sp lv_list.log; } 2> lv_list.cpu )
 awk '$2 == ":" && $3 ~ /^n\./ && $8 ~ /_lv_(n|p)mos_psp$/ { print $3, $4, $5, $6, $7 }' lv_list.log > lv_devices.txt
 [ -s lv_devices.txt ] || { echo "lv stress: no sg13_lv device found in the listing"; exit 1; }
 awk '{ for (i = 2; i <= 5; i++) if ($i != "0") print $i }' lv_devices.txt | sort -u > lv_nodes.txt
@@ -156,10 +212,13 @@ sed -i -e "s|@REFPWL@|pwl($ref_pwl)|" -e "s|@DIVPWL@|pwl($div_pwl)|" pfd.sp
 launch pfd
 
 # ---------------------------------------------------------------- pulse generator
-# Cycle j (reference edge at 2 + 8j ns) runs fine code j - 1 for j = 1..16, then the width codes
+# Cycle j (reference edge at 2 + 8j ns) runs fine code j - 1 for j = 1..16, then the width codes.
+# The codes change 2 ns into the reference pulse before, while ref_b is low, as the logic
+# changes them. Changed while ref was low, a fine switch that closed met ref_b high, and
+# the delays at tt came out up to 28 ps off the monotonic line they now follow.
 fine_changes="0:$fine_default" width_changes="0:$width_default"
 for (( j = 1; j <= 20; j++ )); do
-  t="$(( 8 * j - 1 ))e-9"
+  t="$(( 8 * j - 4 ))e-9"
   if (( j <= 16 )); then fine_changes+=" $t:$(( j - 1 ))"; else fine_changes+=" $t:$fine_default"; fi
   if (( j <= 16 )); then width_changes+=" $t:$width_default"; else width_changes+=" $t:$(( j - 17 ))"; fi
 done
@@ -167,17 +226,33 @@ done
 make_deck blocks_pulse pulse $(( 2 + 8 * 21 ))n
 launch pulse
 
+# ---------------------------------------------------------------- ring tune, the other codes
+finish ring_slow
+walk_frequencies ring_slow walk_slow.txt 127 > ring_slow.txt
+walk "$(awk '{ printf "%.6e ", 1.03 / $3 }' ring_slow.txt)" > walk_fast.txt
+ring_run ring_even walk_fast.txt "0 32 64 96"
+ring_run ring_odd walk_fast.txt "16 48 80 112"
+finish ring_even ring_odd
+
 # ---------------------------------------------------------------- ring tune results
-finish ring0 ring1 ring2
-grep -h '^tune ' ring0.log ring1.log ring2.log | sort -k2,2n -k3,3n > tune_points.txt
+{
+  cat ring_slow.txt
+  for code in 0 32 64 96; do walk_frequencies ring_even walk_fast.txt "$code"; done
+  for code in 16 48 80 112; do walk_frequencies ring_odd walk_fast.txt "$code"; done
+} > ring_points.txt
+grep -h '^current ' ring_slow.log ring_even.log ring_odd.log > ring_currents.txt
+awk 'NR == FNR { idac[$2] = $3; ioffset[$2] = $4; next }
+     { if (!($2 in idac)) { print "ring tune: no currents for code " $2 > "/dev/stderr"; exit 1 }
+       print "tune", $1, $2, $3, idac[$2], ioffset[$2] }' ring_currents.txt ring_points.txt |
+  sort -k2,2n -k3,3n > tune_points.txt
 [ "$(wc -l < tune_points.txt)" -eq $(( 8 * 9 )) ] || { echo "ring tune: $(wc -l < tune_points.txt) of 72 points measured"; exit 1; }
 awk '{ printf "%d %d %.6e\n", $2, $3, $4 }' tune_points.txt > ring_tune.txt
 read -r band code < <(awk -v f="$target" '{ d = $4 - f; d = d < 0 ? -d : d } NR == 1 || d < best { best = d; b = $2; c = $3 } END { print b, c }' tune_points.txt)
 
 # ---------------------------------------------------------------- divider
-# Rate 00 gives the shortest div period. Each coarse code gets a window of two div
-# periods and is measured on the last div edge of its window.
-window_ns=14
+# Rate 00 gives the shortest div period. A counter on div steps the coarse code at each
+# div edge, and the run lasts the start-up and eight periods more.
+period_div=$(awk -v b="$band" -v c="$code" '$2 == b && $3 == c { printf "%.6e", 16 / $4 }' tune_points.txt)
 {
   read -r -a b <<< "$(bits "$band" 3)"
   for bit in 0 1 2; do echo "vb$(( 2 - bit )) band$(( 2 - bit )) 0 $(volts "${b[bit]}")"; done
@@ -185,11 +260,8 @@ window_ns=14
   for bit in 0 1 2 3 4 5 6; do echo "vc$(( 6 - bit )) code$(( 6 - bit )) 0 $(volts "${c[bit]}")"; done
   echo "vr1 rate1 0 0"
   echo "vr0 rate0 0 0"
-  changes="0:0"
-  for align in 1 2 3 4 5 6 7; do changes+=" $(( 4 + window_ns * align ))e-9:$align"; done
-  pwl_sources phase phase 3 "$changes"
 } > SOURCES.part
-make_deck blocks_divider divider $(( 4 + window_ns * 8 ))n
+make_deck blocks_divider divider "$(awk -v p="$period_div" 'BEGIN { printf "%.6e", 4e-9 + 9.3 * p }')"
 launch divider
 
 finish lv control pfd pulse divider
@@ -217,13 +289,15 @@ echo "tune_code = $code"
 # From the band 0 points: the DAC's output device and the ring's fixed offset source
 awk '$2 == 0 && $3 == 0 { i0 = ($5 < 0 ? -$5 : $5); offset = ($6 < 0 ? -$6 : $6) }
      $2 == 0 && $3 == 127 { i127 = ($5 < 0 ? -$5 : $5) }
-     $2 == 0 { i[$3] = ($5 < 0 ? -$5 : $5) }
      END {
        printf "dac_step_a = %.6e\ndac_offset_a = %.6e\n", (i127 - i0) / 127, i0 + offset
+     }' tune_points.txt >> blocks.txt
+awk '$2 == 0 { i[$3] = ($5 < 0 ? -$5 : $5) }
+     END {
        bad = 0; last = -1
        for (c = 0; c <= 127; c++) if (c in i) { if (i[c] <= last) bad++; last = i[c] }
        printf "dac_nonmonotonic = %d\n", bad
-     }' tune_points.txt >> blocks.txt
+     }' tune_points.txt >> figures.txt
 
 # ---------------------------------------------------------------- DAC pole, pump and control node
 awk -v step="$dac_step_at" -v pulse="${pulse_ns}e-9" -v group="${group_ns}e-9" '
@@ -261,9 +335,18 @@ edges divider.dat 'v(div)' --threshold 0.6 > div_edges.txt
 for node in c4 held early; do
   { edges divider.dat "v(xdiv.$node)" --threshold "$half"; "$measure" edges divider.dat "v(xdiv.$node)" --threshold "$half" --falling 2> /dev/null | awk '{ print $3 }' || true; } | sort -g > "node_$node.txt"
 done
-awk -v window="${window_ns}e-9" '
+# The first two div edges come from the start-up. Each later edge shows the code
+# read from the counter 1 ns before it, and each code is measured on its last edge.
+awk -v half="$half" '
+  NR == FNR { edge[n++] = $1; next }
+  FNR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
+  k < n && $1 >= edge[k] - 1e-9 {
+    code = ($(column["v(phase2)"]) > half) * 4 + ($(column["v(phase1)"]) > half) * 2 + ($(column["v(phase0)"]) > half)
+    print edge[k], code; k++
+  }' div_edges.txt divider.dat | awk 'NR > 2' > div_codes.txt
+awk '
   FILENAME == "ring_edges.txt" { ring[nring++] = $1; next }
-  FILENAME == "div_edges.txt" { k = int(($1 - 4e-9) / window); if (k < 8) last[k] = $1; next }
+  { last[$2] = $1 }
   END {
     for (k = 0; k < 8; k++) {
       if (!(k in last)) { printf "divider: no div edge for code %d\n", k > "/dev/stderr"; exit 1 }
@@ -273,24 +356,25 @@ awk -v window="${window_ns}e-9" '
       delay = last[k] - ring[i]; while (delay >= period) delay -= period
       printf "divider_delay_s.a%d = %.4e\n", k, delay
     }
-  }' ring_edges.txt div_edges.txt >> blocks.txt
+  }' ring_edges.txt div_codes.txt >> blocks.txt
 
 # Margin of each retime flop: its data transitions against its clock's rising edges,
-# in the settled half of each code window
+# in the second half of each code's div period
 margin() { # DATA CLOCK CODES
-  awk -v window="${window_ns}e-9" -v codes="$3" '
-    FILENAME == ARGV[1] { data[n++] = $1; next }
+  awk -v period="$period_div" -v codes="$3" '
+    FILENAME == "div_codes.txt" { edge[ne] = $1; code[ne++] = $2; next }
+    FILENAME == ARGV[2] { data[n++] = $1; next }
     { clock[m++] = $1 }
     END {
       split(codes, use, " "); for (u in use) wanted[use[u]] = 1
       worst = 1e99
       for (i = 0; i < n; i++) {
-        k = int((data[i] - 4e-9) / window)
-        if (!(k in wanted) || data[i] < 4e-9 + window * (k + 0.5)) continue
+        for (e = 0; e < ne && edge[e] < data[i]; e++) ;
+        if (e >= ne || !(code[e] in wanted) || edge[e] - data[i] > period / 2) continue
         for (j = 0; j < m; j++) { d = clock[j] - data[i]; d = d < 0 ? -d : d; if (d < worst) worst = d }
       }
       print worst
-    }' "node_$1.txt" "node_$2.txt"
+    }' div_codes.txt "node_$1.txt" "node_$2.txt"
 }
 edges divider.dat 'v(xdiv.clk)' --threshold "$half" > node_clkrise.txt
 edges divider.dat 'v(xdiv.clkb)' --threshold "$half" > node_clkbrise.txt
@@ -300,7 +384,7 @@ edges divider.dat 'v(xdiv.c1)' --threshold "$half" > node_c1rise.txt
   margin early clkrise "0 1 6 7"
   margin held clkbrise "0 1 6 7"
   margin c4 c1rise "0 1 2 3 4 5 6 7"
-} | awk 'NR == 1 || $1 < worst { worst = $1 } END { printf "divider_margin_s = %.4e\n", worst }' >> blocks.txt
+} | awk 'NR == 1 || $1 < worst { worst = $1 } END { printf "divider_margin_s = %.4e\n", worst }' >> figures.txt
 
 # ---------------------------------------------------------------- pulse delay and width
 # Reference at the pin, pulse centre between injg's 0.9 V crossings
@@ -368,6 +452,12 @@ awk '
   END { printf "lv_stress_v = %.4f\n", worst }' lv_devices.txt lv.dat
 
 # ---------------------------------------------------------------- figures
-# blocks.txt keeps the model's dotted names, the figures printed here use underscores
+# blocks.txt holds the model's inputs under their dotted names, printed here with underscores
 sed 's/^\([a-z_]*\)\.\([a-z0-9]*\) =/\1_\2 =/' blocks.txt
+cat figures.txt
+
+# ---------------------------------------------------------------- DAC glitch and the model
+# The DAC glitch deck and the model's inputs and runs join the bench here, ahead of its CPU time.
+
+# ---------------------------------------------------------------- CPU time
 cat ./*.cpu | awk '{ total += $1 + $2 } END { printf "blocks_cpu_s = %.1f\n", total }'

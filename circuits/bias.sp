@@ -4,8 +4,11 @@
 
 * enable level shift
 * The en gate sees 1.2 V at most, so one hv NMOS against a weak pull-up makes the 1.8 V enable.
+* enb must rise with vdd while en is low. The 20 um pull-up it had took about 50 ns, and the
+* bias started and ran the ring in the meantime. xcen lifts enb with the ramp and xmenpu holds it.
 xmen     enb   en    vss  vss  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xmenpu   enb   vss   vdd  vdd  sg13_hv_pmos w=0.3u  l=20u   ng=1 as=0.10p  ad=0.10p  ps=1.28u  pd=1.28u
+xmenpu   enb   vss   vdd  vdd  sg13_hv_pmos w=0.3u  l=2u    ng=1 as=0.10p  ad=0.10p  ps=1.28u  pd=1.28u    $ about 3 uA against xmen
+xcen     vdd   enb   cap_cmim w=4u l=4u                                                              $ 24 fF, twice the gates on enb
 xmeninp  ena   enb   vdd  vdd  sg13_hv_pmos w=2u    l=0.5u  ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xmeninn  ena   enb   vss  vss  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 

@@ -28,13 +28,15 @@ XQTB  tb    biasb vss  vss  npn13G2  Nx=8
 XC0p  outp  vss        cap_cmim      w=3.6u   l=3.6u                    $ 20 fF
 XC0n  outn  vss        cap_cmim      w=3.6u   l=3.6u
 
-* band bank, Cu 2Cu 4Cu
-XK0p  outp  k0p        cap_cmim      w=4.03u  l=4.03u                   $ Cu 25 fF
-XK1p  outp  k1p        cap_cmim      w=4.03u  l=8.06u
-XK2p  outp  k2p        cap_cmim      w=8.06u  l=8.06u
-XK0n  outn  k0n        cap_cmim      w=4.03u  l=4.03u
-XK1n  outn  k1n        cap_cmim      w=4.03u  l=8.06u
-XK2n  outn  k2n        cap_cmim      w=8.06u  l=8.06u
+* band bank, Cu 2Cu 4Cu less 4, 3 and 2.5 %
+* The bank steps are trimmed so that every step, n to n+1 and the carries alike, stays
+* about a third of a band below the band's width at ss, where the DAC range is narrowest.
+XK0p  outp  k0p        cap_cmim      w=3.95u  l=3.95u                   $ Cu 23.4 fF
+XK1p  outp  k1p        cap_cmim      w=3.95u  l=7.98u
+XK2p  outp  k2p        cap_cmim      w=7.96u  l=7.96u
+XK0n  outn  k0n        cap_cmim      w=3.95u  l=3.95u
+XK1n  outn  k1n        cap_cmim      w=3.95u  l=7.98u
+XK2n  outn  k2n        cap_cmim      w=7.96u  l=7.96u
 
 XS0p  k0p   band0 vss  vss  sg13_lv_nmos  w=4u   l=0.13u  ng=1  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
 XS1p  k1p   band1 vss  vss  sg13_lv_nmos  w=8u   l=0.13u  ng=2  as=2.4p  ad=2.4p  ps=17.2u  pd=17.2u

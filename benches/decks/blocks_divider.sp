@@ -6,7 +6,7 @@ vdd    vdd    0  {vdd}
 vdig   vdig   0  {vdig}
 ven    en     0  {vdig}
 
-* registers
+* registers, the coarse code from the counter below
 @SOURCES@
 
 xbias  vdd 0 en iring ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 icp idac  bias
@@ -39,16 +39,23 @@ vdigd  vdigd  0  pwl(0 0 1n {vdig})
 xdiv   vdigd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rate1 rate0 phase2 phase1 phase0 div  divider
 xpfd   vdigd 0 0 div up dn early  pfd
 
+* coarse code from a ripple counter on div
+* Each code is set just after a div edge and holds for a whole div period, so every
+* div edge shows the code of the edge before it, and eight periods show all eight.
+xcount0 phase0 phasen0 div     phasen0 vdigd vdigd 0  sg13g2_dfrbp_1
+xcount1 phase1 phasen1 phasen0 phasen1 vdigd vdigd 0  sg13g2_dfrbp_1
+xcount2 phase2 phasen2 phasen1 phasen2 vdigd vdigd 0  sg13g2_dfrbp_1
+
 .ic v(p0)=1.7 v(n0)=1.4
 .options method=trap klu
 .save v(p0) v(n0) v(div) v(xdiv.c1) v(xdiv.c4) v(xdiv.held) v(xdiv.early)
-+     v(xdiv.clk) v(xdiv.clkb)
++     v(xdiv.clk) v(xdiv.clkb) v(phase2) v(phase1) v(phase0)
 .tran 1p @TSTOP@ 0 8p
 .control
 run
 set wr_singlescale
 set wr_vecnames
 let dp0 = v(p0) - v(n0)
-wrdata divider.dat dp0 v(div) v(xdiv.c1) v(xdiv.c4) v(xdiv.held) v(xdiv.early) v(xdiv.clk) v(xdiv.clkb)
+wrdata divider.dat dp0 v(div) v(xdiv.c1) v(xdiv.c4) v(xdiv.held) v(xdiv.early) v(xdiv.clk) v(xdiv.clkb) v(phase2) v(phase1) v(phase0)
 .endc
 .end

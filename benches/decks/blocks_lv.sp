@@ -27,7 +27,7 @@ cearly early  0  5f                                  $ wire to the logic, estima
 
 .options method=trap klu
 @SAVE@
-.tran 10p @TSTOP@ 0 50p uic
+.tran 10p @TSTOP@ 0 100p uic
 .control
 run
 set wr_singlescale

@@ -28,15 +28,22 @@ vc0    code0  0  0
 vinj   inj_en 0  {vdig}
 @SOURCES@
 
+* The ring's bias input is grounded, so its tails carry no current and the ring stays
+* still. Running, it was started by the first pulse and every later pulse met it at
+* another phase, which moved the delay by some ps from code to code. Still, both ends of
+* the switch sit at vdd, 0.2 to 0.3 V above their running level, which made the delays
+* 3 to 5 ps longer in a 42 ns run at tt; the steps can then be long.
 xbias  vdd 0 en iring ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 icp idac  bias
-xring  vdd 0 ctl band2 band1 band0 injg p0 p1 p2 p3 n0 n1 n2 n3 iring  ring
+xring  vdd 0 ctl band2 band1 band0 injg p0 p1 p2 p3 n0 n1 n2 n3 0  ring
 xdac   vdd vdig 0 code6 code5 code4 code3 code2 code1 code0 idac ctl  dac
 xcpload icp icp vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 xpulse vdd vdig 0 ref inj_en width1 width0 fine3 fine2 fine1 fine0 injg  pulsegen
 
+* The operating point failed at tt and ff without injg's resting level.
+.nodeset v(injg)={vdd}
 .options method=trap klu
 .save v(refin) v(injg)
-.tran 1p @TSTOP@ 0 10p
+.tran 1p @TSTOP@ 0 100p
 .control
 run
 set wr_singlescale

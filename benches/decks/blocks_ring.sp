@@ -6,10 +6,8 @@ vdd    vdd    0  {vdd}
 vdig   vdig   0  {vdig}
 ven    en     0  {vdig}
 
-* registers, set by alter
-vb2    band2  0  0
-vb1    band1  0  0
-vb0    band0  0  0
+* registers, the bands stepping through the run and the code set by alter
+@BANDS@
 vc6    code6  0  0
 vc5    code5  0  0
 vc4    code4  0  0
@@ -45,11 +43,15 @@ xl6    ph6 0 cap_cmim w=5.15u l=5.15u
 xl7    ph7 0 cap_cmim w=5.15u l=5.15u
 
 * The kick starts the ring from its operating point, so ctl and the DAC's gate
-* line are settled at the first edge and a point costs a few ns.
+* line are settled at the first edge and a code costs a few ns a band. Steps of
+* 12 ps give 30 to 60 a period, 21 on band 0 at ff, where 16 ps against 8 ps made
+* a period 0.6 % longer at tt.
 .ic v(p0)=1.7 v(n0)=1.4
 .options method=trap klu
 .save v(p0) v(n0)
 .control
+set wr_singlescale
+set wr_vecnames
 @POINTS@
 .endc
 .end
