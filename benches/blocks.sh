@@ -71,19 +71,20 @@ volts() { (( $1 )) && echo "$SIGNOFF_VDIG" || echo 0; }
 
 # ---------------------------------------------------------------- ring tune decks
 # Each run holds one code and walks the bands from 0 to 7, so that a code costs one
-# operating point. The ring settles within a period of a band switch, and each band is
-# timed over the last period before the next switch. Code 127 gives every band its
+# operating point. The first whole period after a band switch still came out up to 0.2 %
+# short at tt, so each band is timed over its second whole period or a later one, the
+# last before the next switch. Code 127 gives every band its
 # longest period, so its run goes first on a guess above the slow corner's periods and
 # lays out the walk of the other codes.
 guess_ps="510 560 620 670 730 790 850 910"
-start_ns=1.5            # start-up from the kick, band 0
+start_ns=2              # start-up from the kick, band 0
 
 # walk PERIODS: one line a band, its start, end and settling time in s
 walk() {
   awk -v periods="$1" -v start="${start_ns}e-9" 'BEGIN {
     n = split(periods, t, " "); at = 0
     for (b = 0; b < n; b++) {
-      settle = b == 0 ? start : 0.3 * t[b + 1]
+      settle = b == 0 ? start : 1.2 * t[b + 1]
       printf "%d %.6e %.6e %.6e\n", b, at, at + settle + 2.1 * t[b + 1], settle
       at += settle + 2.1 * t[b + 1]
     }
@@ -198,8 +199,8 @@ make_deck blocks_control control $(( 220 + 4 * group_ns ))n
 launch control
 
 # ---------------------------------------------------------------- PFD
-# Reference and div edges at the sources, div offset stepped by 4 ps from -60 ps
-pfd_offsets=$(seq -60 4 60)
+# Reference and div edges at the sources, div offset stepped by 4 ps from -40 ps
+pfd_offsets=$(seq -40 4 40)
 ref_pwl="0 0" div_pwl="0 0" cycle=0
 for offset in 0 0 $pfd_offsets; do
   t=$(( 2000 + 8000 * cycle ))
