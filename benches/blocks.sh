@@ -73,9 +73,8 @@ volts() { (( $1 )) && echo "$SIGNOFF_VDIG" || echo 0; }
 # Each run holds one code and walks the bands from 0 to 7, so that a code costs one
 # operating point. The first whole period after a band switch still came out up to 0.2 %
 # short at tt, so each band is timed over its second whole period or a later one, the
-# last before the next switch. Code 127 gives every band its
-# longest period, so its run goes first on a guess above the slow corner's periods and
-# lays out the walk of the other codes.
+# last before the next switch. Code 127 gives every band its longest period, so its run
+# goes first on a guess above the slow corner's periods and lays out the other walks.
 guess_ps="510 560 620 670 730 790 850 910"
 start_ns=2              # start-up from the kick, band 0
 
@@ -199,8 +198,8 @@ make_deck blocks_control control $(( 220 + 4 * group_ns ))n
 launch control
 
 # ---------------------------------------------------------------- PFD
-# Reference and div edges at the sources, div offset stepped by 4 ps from -40 ps
-pfd_offsets=$(seq -40 4 40)
+# Reference and div edges at the sources, div offset stepped by 4 ps from -60 ps
+pfd_offsets=$(seq -60 4 60)
 ref_pwl="0 0" div_pwl="0 0" cycle=0
 for offset in 0 0 $pfd_offsets; do
   t=$(( 2000 + 8000 * cycle ))
@@ -287,7 +286,7 @@ echo "tune_band = $band"
 echo "tune_code = $code"
 
 # ---------------------------------------------------------------- DAC step and offset
-# From the band 0 points: the DAC's output device and the ring's fixed offset source
+# From the currents of each code's walk: the DAC's output device and the ring's fixed offset source
 awk '$2 == 0 && $3 == 0 { i0 = ($5 < 0 ? -$5 : $5); offset = ($6 < 0 ? -$6 : $6) }
      $2 == 0 && $3 == 127 { i127 = ($5 < 0 ? -$5 : $5) }
      END {

@@ -29,7 +29,7 @@ cearly early  0    5f                              $ wire to the logic, estimate
 
 .options method=trap klu
 .save v(ref) v(div) v(up) v(dn) v(early)
-.tran 1p @TSTOP@ 0 50p
+.tran 1p @TSTOP@ 0 10p
 .control
 run
 set wr_singlescale
