@@ -19,6 +19,7 @@ target=2.5e9
 period=8e-9
 step=30e-12             # reference early against the locked position
 cycles=26               # reference edges from the step on
+tail=1.2e-9             # run on past the last reference edge for its pulse and a div edge up to a slip late
 after=10                # the residual is read this many cycles after the step
 window=16               # cycles of the lock, spur and power figures
 margin=8e-12            # aimed correction above the response's least advance
@@ -368,7 +369,8 @@ let cycles = floor((div_next - $ref_delay - ring_second - lock_time + delay) / t
 let tlock = ring_second + cycles * tring + lock_time - delay
 let tfirst = tlock - $step
 alter @vref[pulse] = [ 0 $SIGNOFF_VDIG \$&tfirst 50p 50p 3.95n 8n ]
-let tend = tfirst + $cycles * $period + 0.2n
+let tlast = tfirst + $(( cycles - 1 )) * $period
+let tend = tlast + $tail
 stop when time = \$&tend
 echo "fine_code = \$&fine"
 echo "loop_correction_s = \$&need"
@@ -377,8 +379,8 @@ echo "ring_period_s = \$&tring"
 echo "ref_start_s = \$&tfirst"
 echo "expected_error_s = \$&expected"
 resume
-let tfrom = tend - $window * $period - 0.2n
-let tto = tend - 0.2n
+let tfrom = tlast - $window * $period
+let tto = tlast
 meas tran ivdd avg i(vdd) from=\$&tfrom to=\$&tto
 meas tran ivdig avg i(vdig) from=\$&tfrom to=\$&tto
 let power = -(ivdd * $SIGNOFF_VDD + ivdig * $SIGNOFF_VDIG) * 1e3
@@ -411,6 +413,31 @@ echo "loop_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' loop.cpu)"
 times > times.txt
 echo "bench_cpu_s = $(awk 'NR == 2 { split($1, u, /[ms]/); split($2, k, /[ms]/); printf "%.1f", u[1] * 60 + u[2] + k[1] * 60 + k[2] }' times.txt)"
 
+# ---------------------------------------------------------------- the model's inputs for the same step
+# The model runs this step from this state, so the ring period and the aimed
+# phase are the whole-loop deck's own, and the step is signed as the model
+# reads it (positive for a later reference).
+mkdir -p model
+{
+  echo "# loop probe, corner $SIGNOFF_CORNER"
+  awk '{ printf "%.6f %.6f\n", $3, $4 }' probe.sweep | sort -g -k1
+} > model/gamma_$ratio.txt
+awk -v ring="$(sed -n 's/^ring_period_s = //p' loop.log)" -v need="$(sed -n 's/^loop_correction_s = //p' loop.log)" \
+    -v phase="$(sed -n 's/^loop_lock_phase_s = //p' loop.log)" -v period="$period" -v ratio="$ratio" -v code="$code" \
+    -v band="$band" -v slope="$slope" -v shift="$shift" -v drop="$drop" -v step="$step" -v pi=3.14159265358979 'BEGIN {
+  if (ring == "" || need == "" || phase == "") { print "loop.log lacks the ring period or the lock phase of the deck" > "/dev/stderr"; exit 1 }
+  printf "ring_period_s      = %.6e\n", ring
+  printf "correction_s       = %.6e\n", need
+  printf "lock_theta_rad     = %.6f\n", 2 * pi * phase / ring
+  printf "reference_period_s = %g\n", period
+  printf "ratio              = %d\n", ratio
+  printf "code               = %d\n", code
+  printf "band               = %d\n", band
+  printf "hz_per_code        = %.6e\n", slope
+  printf "integral_shift     = %d\n", shift
+  printf "integral_drop      = %d\n", drop
+  printf "step_s             = %g\n", -step }' > model/state.txt
+
 # ---------------------------------------------------------------- figures
 grep -E '^(coarse_code|fine_code|ring_period_s|loop_correction_s|loop_lock_phase_s|ref_start_s|expected_error_s|power_mw) = ' loop.log
 tfirst=$(sed -n 's/^ref_start_s = //p' loop.log)
@@ -418,17 +445,18 @@ expected=$(sed -n 's/^expected_error_s = //p' loop.log)
 spur_end=$(sed -n 's/^spur_end_s = //p' loop.log)
 "$measure" lockerror loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period "$period" \
   --cycles "$window"
+mkdir -p model
 "$measure" step loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period "$period" \
-  --step "$step" --after "$after" --cycles "$window" | tee step.txt
+  --step "$step" --after "$after" --cycles "$window" --out model/response.txt | tee step.txt
 "$measure" count loop.dat --ref 'v(xtop.ref)' --clock 'v(ph2)' --threshold "$half" --n "$ratio"
 awk -v e="$expected" -v s="$step" '/^initial_error_ps/ { printf "start_error_ps = %.3f\n", $3 - (e + s) * 1e12 }' step.txt
 for phase in 0 1 2 3 4 5 6 7; do
   "$measure" spur loop.dat --signal "v(ph$phase)" --fref 125e6 --n "$ratio" --cycles "$window" --end "$spur_end"
 done
 
-# every reference edge before the last must have made a pulse, and the pump must have stayed off
-edges=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | awk -v t="$spur_end" '$3 < t' | wc -l)
-pulses=$("$measure" edges loop.dat 'v(xtop.injg)' --threshold "$gate_half" --falling | awk -v t="$spur_end" '$3 < t' | wc -l)
+# every reference edge must have made a pulse, and the pump must have stayed off
+edges=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | wc -l)
+pulses=$("$measure" edges loop.dat 'v(xtop.injg)' --threshold "$gate_half" --falling | wc -l)
 echo "injection_pulses = $pulses"
 [ "$pulses" -eq "$edges" ] || { echo "$edges reference edges made $pulses pulses"; exit 1; }
 if "$measure" edges loop.dat 'v(pump_en)' --threshold "$half" > /dev/null 2>&1; then

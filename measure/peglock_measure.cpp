@@ -31,11 +31,12 @@ const char* const usage_text =
     "                             [--settle N] [--fit N] [--tolerance S] [--out FILE [--header TEXT]]\n"
     "       peglock-measure count FILE --ref COLUMN --clock COLUMN --threshold V --n N\n"
     "       peglock-measure step FILE --ref COLUMN --div COLUMN --threshold V --period S --step S --after N\n"
-    "                            --cycles N\n"
+    "                            --cycles N [--out FILE]\n"
     "\n"
     "FILE is ngspice output of `wrdata` with wr_singlescale and wr_vecnames set.\n"
     "Results are printed as `name = number` lines: edge times in s, edge errors in ps\n"
-    "and spur levels in dBc. gamma writes `theta_rad gamma_rad` lines, sorted by theta, to --out.\n";
+    "and spur levels in dBc. gamma writes `theta_rad gamma_rad` lines, sorted by theta, to --out,\n"
+    "and step writes `cycle error_ps` lines, one for each reference edge from the step on.\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -279,6 +280,19 @@ int run_step(const Arguments& arguments)
     auto result = measure::step_response(reference_edges, divider_edges, period, step, static_cast<std::size_t>(after),
                                          static_cast<std::size_t>(cycles));
 
+    if (arguments.has("--out")) {
+        std::string path = arguments.text("--out");
+        std::ofstream out(path);
+        out << "# cycle error_ps\n";
+        char line[64];
+        for (std::size_t k = 0; k < result.errors.size(); ++k) {
+            std::snprintf(line, sizeof line, "%zu %.4f\n", k, result.errors[k] * 1e12);
+            out << line;
+        }
+        if (!out.flush())
+            throw measure::Error(path + ": cannot write");
+    }
+
     print("step_residual_pct", result.residual_share * 100.0, "%.2f");
     print("initial_error_ps", result.initial * 1e12, "%.4f");
     print("settled_error_ps", result.settled * 1e12, "%.4f");
@@ -311,7 +325,8 @@ int main(int argc, char** argv)
             return run_count(Arguments(argc, argv, {"--ref", "--clock", "--threshold", "--n"}, {}));
         if (command == "step")
             return run_step(Arguments(
-                argc, argv, {"--ref", "--div", "--threshold", "--period", "--step", "--after", "--cycles"}, {}));
+                argc, argv, {"--ref", "--div", "--threshold", "--period", "--step", "--after", "--cycles", "--out"},
+                {}));
         if (command == "-h" || command == "--help" || command == "help") {
             std::fputs(usage_text, stdout);
             return 0;

@@ -206,6 +206,48 @@ void step_early(Context& context)
     check_near(context, figure(context, run, "step_start_ps"), (errors[0] - sum / 16) / ps, 0.01, "step_start_ps");
 }
 
+// Late and early errors in one run, so a swapped sign or a lost or shifted cycle shows
+void step_out(Context& context)
+{
+    std::string file = context.name + ".txt";
+    std::string table = context.name + ".response";
+    auto errors = decay(-30 * ps, 4 * ps, 0.6, 26);
+    write_step_case(file, errors);
+    auto arguments = step_arguments(file);
+    arguments.push_back("--out");
+    arguments.push_back(table);
+    Run run = run_tool(context, arguments);
+    check_near(context, figure(context, run, "initial_error_ps"), -26, 0.01, "initial_error_ps");
+
+    std::ifstream in(table);
+    std::string header;
+    std::getline(in, header);
+    check(context, header == "# cycle error_ps", "header line '" + header + "'");
+    std::size_t rows = 0;
+    double cycle = 0.0;
+    double error = 0.0;
+    while (in >> cycle >> error) {
+        if (rows < errors.size()) {
+            check_near(context, cycle, static_cast<double>(rows), 0, "cycle of row " + std::to_string(rows));
+            check_near(context, error, errors[rows] / ps, 0.01, "error_ps of row " + std::to_string(rows));
+        }
+        ++rows;
+    }
+    check(context, in.eof(), "a row of " + table + " is not `cycle error_ps`");
+    check(context, rows == errors.size(),
+          std::to_string(rows) + " rows in " + table + ", expected " + std::to_string(errors.size()));
+}
+
+void fail_step_out_unwritable(Context& context)
+{
+    std::string file = context.name + ".txt";
+    write_step_case(file, decay(30 * ps, 0, 0.8, 26));
+    auto arguments = step_arguments(file);
+    arguments.push_back("--out");
+    arguments.push_back(context.name + ".missing/response.txt");
+    expect_failure(context, run_tool(context, arguments), "cannot write");
+}
+
 void fail_count_one_edge(Context& context)
 {
     std::string file = context.name + ".txt";
@@ -251,10 +293,12 @@ int main(int argc, char** argv)
         {"count_high_first", count_high_first},
         {"step_late", step_late},
         {"step_early", step_early},
+        {"step_out", step_out},
         {"fail_count_one_edge", fail_count_one_edge},
         {"fail_step_short", fail_step_short},
         {"fail_step_zero", fail_step_zero},
         {"fail_step_missing_div", fail_step_missing_div},
+        {"fail_step_out_unwritable", fail_step_out_unwritable},
     };
     if (argc != 3 || !cases.count(argv[1])) {
         std::fprintf(stderr, "usage: loop_figures_test CASE TOOL\n");
