@@ -23,7 +23,7 @@ tail=1.2e-9             # run on past the last reference edge for its pulse and 
 after=10                # the residual is read this many cycles after the step
 window=16               # cycles of the lock, spur and power figures
 margin=8e-12            # aimed correction above the response's least advance
-floor=1e-12             # least clearance of either end of the response
+floor=3e-12             # least clearance of either end of the response
 gain=2
 width=1
 shift=3                 # integral step 8/256 of a code
@@ -34,6 +34,7 @@ snap_op=8e-9            # the front end's state is taken here after an operating
 snap_ramp=60e-9         # or after a supply ramp, once ctl has settled
 first_stop=10e-9        # div has run by then
 second_stop=19e-9       # one div period after the coarse retime is set
+trial_stop=6e-9         # short whole-loop run for its ring period
 tmax=8e-12
 
 half=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { print v / 2 }')
@@ -197,14 +198,70 @@ idle=$(awk '$5 == "first" { f = $2 } $5 == "spaced" { s = $2 } END { printf "%.6
 echo "pulse_rhythm_shift_ps = $(awk -v v="$rhythm" 'BEGIN { printf "%.3f", v * 1e12 }')"
 echo "first_pulse_extra_ps = $(awk -v v="$idle" 'BEGIN { printf "%.3f", v * 1e12 }')"
 
+# ---------------------------------------------------------------- whole-loop deck writer
+# Every node of the front end's instance is held at its value at the snapshot
+# while the operating point solves the rest; the ring then runs on from there,
+# and the slow nodes (ctl, gate lines, bias) need no settling.
+snapshot_ic() {
+  awk '
+    /^Variables:/ { names = 1; next }
+    /^Values:/ { names = 0; values = 1; next }
+    names { name[$1] = $2; kind[$1] = $3; count = $1 + 1; next }
+    values && NF {
+      if (NF == 2) { index_ = 0; last[0] = $2; next }
+      last[++index_] = $1
+    }
+    END {
+      if (!values || index_ != count - 1) { print "snapshot: no complete point in the raw file" > "/dev/stderr"; exit 1 }
+      for (i = 1; i < count; i++)
+        if (kind[i] == "voltage" && name[i] ~ /^v\(xtop\./) { printf ".ic %s=%s\n", name[i], last[i]; n++ }
+      if (n < 100) { print "snapshot: only " n " front-end nodes" > "/dev/stderr"; exit 1 }
+    }' "$1"
+}
+
+# loop_deck NAME TSTOP PRESET CONTROL: the whole-loop deck with the last registers call's word
+loop_deck() {
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|" \
+      -e "s|@COSIM@|$root/build/logic/peglock_cosim.so|" -e "s|@TSTOP@|$2|" -e "s|@TMAX@|$tmax|" \
+      -e "s|@PRESET@|$SIGNOFF_DIR/$3|" \
+      -e "s|@REGBITS@|$regbits|" -e "s|@REGDIG@|$regdig|" "$root/benches/decks/loop.sp" |
+    awk -v regs="$regsources" -v ctl="$4" '/@REGISTERS@/ { print regs; next } /@CONTROL@/ { print ctl; next } { print }' > "$1.sp"
+}
+
+# ---------------------------------------------------------------- ring of the whole-loop deck
+# At the same code the whole-loop deck runs its ring faster or slower than the
+# front end (4 ps a reference cycle faster at tt, 13 ps faster at ff and 2 ps
+# slower at ss in the clean-clone run), as much as twice what the pulse can
+# retard at ff. A short run of the deck at the probe's code gives that offset,
+# and the code is chosen from the deck's ring.
+registers band:3:$band code:7:$code align:7:8 rate:2:$rate gain:2:$gain width:2:$width ishift:3:$shift \
+          start:1:1 idrop:2:$drop
+snapshot_ic probe.snap.raw > trial.ic
+loop_deck trial "$trial_stop" trial.ic "$(printf 'run\nlet dp0 = v(xtop.p0) - v(xtop.n0)\nwrdata trial.dat dp0\n')"
+
+# The divider's dynamic nodes defeat the operating point, so every node of
+# the top that the front end does not have is held at 0 V for it, as at power-up.
+awk '/^\.control/ { print ".control"; print "listing expand"; skip = 1; next } /^\.endc/ { skip = 0 } !skip' trial.sp > listing.sp
+ngspice -b listing.sp > listing.log 2>&1 || true
+awk 'FNR == NR { sub(/^\.ic v\(/, ""); sub(/\)=.*/, ""); known[$0] = 1; next }
+  / : [a-z]/ { for (i = 4; i <= NF; i++) if ($i ~ /^xtop\.[a-z0-9_.]+$/ && !($i in known)) { known[$i] = 1; print ".ic v(" $i ")=0" } }' \
+  trial.ic listing.log > pinned.ic
+[ -s pinned.ic ] || { echo "listing gave no nodes outside the front end"; exit 1; }
+cat pinned.ic >> trial.ic
+echo "pinned_nodes = $(wc -l < pinned.ic)"
+timed trial
+trial_ring=$(ring_period trial 2e-9 "$trial_stop")
+offset=$(awk -v d="$trial_ring" -v f="$probe_ring" 'BEGIN { printf "%.6e", d - f }')
+echo "deck_ring_ps = $(awk -v t="$trial_ring" 'BEGIN { printf "%.3f", t * 1e12 }')"
+echo "deck_ring_offset_ps = $(awk -v t="$offset" 'BEGIN { printf "%.3f", t * 1e12 }')"
+
 # ---------------------------------------------------------------- operating code and locked phase
 # The response is nearly one-sided, so the ring locks running slow by the
-# correction c. The whole-loop deck runs its ring a few ps a reference cycle
-# faster than the front end (7 ps at tt in the first run), so c is aimed at
-# the margin above the least advance, or a third of the response where that is
-# narrower, and the code nearest that aim is taken.
+# correction c, counted on the deck's ring. c is aimed at the margin above the
+# least advance, or a third of the response where that is narrower, and the
+# code nearest that aim is taken.
 probe_code=$code
-read -r code least most < <(awk -v t="$probe_ring" -v c0="$code" -v s="$slope" -v n="$ratio" -v p="$period" \
+read -r code least most < <(awk -v t="$trial_ring" -v c0="$code" -v s="$slope" -v n="$ratio" -v p="$period" \
     -v m="$margin" -v f="$floor" -v pi=3.14159265358979 '
   NR == 1 || $4 < low { low = $4 } NR == 1 || $4 > high { high = $4 }
   END {
@@ -227,7 +284,8 @@ if [ "$code" -ne "$probe_code" ]; then
   front hold "$code" "$(awk -v s="$snap" 'BEGIN { printf "%.6e", s + 0.2e-9 }')" 0 "$(sources align:4:0)" ||
     { cat hold.status; exit 1; }
 fi
-ring=$(ring_period "$held" "$settled" "$snap")
+front_ring=$(ring_period "$held" "$settled" "$snap")
+ring=$(awk -v r="$front_ring" -v o="$offset" 'BEGIN { printf "%.6e", r + o }')
 correction=$(awk -v t="$ring" -v n="$ratio" -v p="$period" 'BEGIN { printf "%.6e", n * t - p }')
 echo "preset_code = $code"
 echo "correction_ps = $(awk -v c="$correction" 'BEGIN { printf "%.3f", c * 1e12 }')"
@@ -260,9 +318,9 @@ read -r theta descent < <(lock_phase "$correction")
 echo "locked_theta_rad = $theta"
 echo "response_slope = $descent"
 
-# The ring runs a little faster in the whole-loop deck than in the front end
-# (0.34 ps a period at tt), which moves the correction by several ps, so the
-# deck looks its locked phase up again from its own ring period in this table.
+# The offset was taken at the probe's code, and a tenth of a ps a period moves
+# the correction by 2 ps, so the deck looks its locked phase up again from its
+# own ring period in this table.
 awk -v low="$least" -v high="$most" 'BEGIN { for (c = low; c <= high; c += 0.2e-12) printf "%.4e\n", c }' |
   while read -r need; do
     read -r phase _ < <(lock_phase "$need" "$theta" 2> /dev/null) && echo "$need $phase"
@@ -270,23 +328,8 @@ awk -v low="$least" -v high="$most" 'BEGIN { for (c = low; c <= high; c += 0.2e-
 [ -s lock_table.txt ] || { echo "no correction inside the response has a restoring crossing"; exit 1; }
 
 # ---------------------------------------------------------------- preset of the whole-loop deck
-# Every node of the front end's instance is held at its value at the snapshot
-# while the operating point solves the rest; the ring then runs on from there,
-# and the slow nodes (ctl, gate lines, bias) need no settling.
-awk '
-  /^Variables:/ { names = 1; next }
-  /^Values:/ { names = 0; values = 1; next }
-  names { name[$1] = $2; kind[$1] = $3; count = $1 + 1; next }
-  values && NF {
-    if (NF == 2) { index_ = 0; last[0] = $2; next }
-    last[++index_] = $1
-  }
-  END {
-    if (!values || index_ != count - 1) { print "snapshot: no complete point in the raw file" > "/dev/stderr"; exit 1 }
-    for (i = 1; i < count; i++)
-      if (kind[i] == "voltage" && name[i] ~ /^v\(xtop\./) { printf ".ic %s=%s\n", name[i], last[i]; n++ }
-    if (n < 100) { print "snapshot: only " n " front-end nodes" > "/dev/stderr"; exit 1 }
-  }' "$held.snap.raw" > preset.ic
+snapshot_ic "$held.snap.raw" > preset.ic
+cat pinned.ic >> preset.ic
 echo "preset_nodes = $(wc -l < preset.ic)"
 
 # ---------------------------------------------------------------- whole-loop deck
@@ -392,22 +435,7 @@ wrdata loop.dat v(xtop.ref) v(div) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(p
 rusage
 CONTROL
 )
-sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|" \
-    -e "s|@COSIM@|$root/build/logic/peglock_cosim.so|" -e "s|@TSTOP@|$tstop|" -e "s|@TMAX@|$tmax|" \
-    -e "s|@PRESET@|$SIGNOFF_DIR/preset.ic|" \
-    -e "s|@REGBITS@|$regbits|" -e "s|@REGDIG@|$regdig|" "$root/benches/decks/loop.sp" |
-  awk -v regs="$regsources" -v ctl="$control" '/@REGISTERS@/ { print regs; next } /@CONTROL@/ { print ctl; next } { print }' > loop.sp
-
-# The divider's dynamic nodes defeat the operating point, so every node of
-# the top that the front end does not have is held at 0 V for it, as at power-up.
-awk '/^\.control/ { print ".control"; print "listing expand"; skip = 1; next } /^\.endc/ { skip = 0 } !skip' loop.sp > listing.sp
-ngspice -b listing.sp > listing.log 2>&1 || true
-awk 'FNR == NR { sub(/^\.ic v\(/, ""); sub(/\)=.*/, ""); known[$0] = 1; next }
-  / : [a-z]/ { for (i = 4; i <= NF; i++) if ($i ~ /^xtop\.[a-z0-9_.]+$/ && !($i in known)) { known[$i] = 1; print ".ic v(" $i ")=0" } }' \
-  preset.ic listing.log > pinned.ic
-[ -s pinned.ic ] || { echo "listing gave no nodes outside the front end"; exit 1; }
-cat pinned.ic >> preset.ic
-echo "pinned_nodes = $(wc -l < pinned.ic)"
+loop_deck loop "$tstop" preset.ic "$control"
 timed loop
 echo "loop_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' loop.cpu)"
 times > times.txt
