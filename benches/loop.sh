@@ -473,10 +473,24 @@ expected=$(sed -n 's/^expected_error_s = //p' loop.log)
 spur_end=$(sed -n 's/^spur_end_s = //p' loop.log)
 "$measure" lockerror loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period "$period" \
   --cycles "$window"
-mkdir -p model
 "$measure" step loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period "$period" \
   --step "$step" --after "$after" --cycles "$window" --out model/response.txt | tee step.txt
 "$measure" count loop.dat --ref 'v(xtop.ref)' --clock 'v(ph2)' --threshold "$half" --n "$ratio"
+
+# The pulse shrinks stage 0's swing for half a ring period, and the buffer of
+# the phase whose crossing falls inside it can miss that edge (ph4 lost one
+# each reference cycle at tt in the clean-clone run). Gaps of more than one and
+# a half ring periods after the first reference edge count the missing edges.
+missing_total=0
+for phase in 0 1 2 3 4 5 6 7; do
+  missing=$("$measure" edges loop.dat "v(ph$phase)" --threshold "$half" |
+    awk -v from="$tfirst" -v t="$(awk -v p="$period" -v n="$ratio" 'BEGIN { print p / n }')" '
+      $3 > from { if (n++ && $3 - last > 1.5 * t) gaps += int(($3 - last) / t + 0.5) - 1; last = $3 }
+      END { if (n < 2) { print "too few edges" > "/dev/stderr"; exit 1 } print gaps + 0 }')
+  echo "ph${phase}_missing_edges = $missing"
+  missing_total=$(( missing_total + missing ))
+done
+echo "phase_missing_edges = $missing_total"
 awk -v e="$expected" -v s="$step" '/^initial_error_ps/ { printf "start_error_ps = %.3f\n", $3 - (e + s) * 1e12 }' step.txt
 for phase in 0 1 2 3 4 5 6 7; do
   "$measure" spur loop.dat --signal "v(ph$phase)" --fref 125e6 --n "$ratio" --cycles "$window" --end "$spur_end"
