@@ -6,7 +6,7 @@ root=$(pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
 : "${SIGNOFF_VDD:?}" "${SIGNOFF_VDIG:?}"
 measure=$root/build/cmake/measure/peglock-measure
-for file in "$measure" "$root/build/logic/peglock_cosim.so"; do
+for file in "$measure" "$root/build/logic/peglock_cosim.so" "$root/build/cmake/model/peglock-model"; do
   [ -e "$file" ] || { echo "missing $file: run make build first"; exit 1; }
 done
 source "$root/benches/common.sh"
@@ -476,6 +476,10 @@ spur_end=$(sed -n 's/^spur_end_s = //p' loop.log)
 "$measure" step loop.dat --ref 'v(xtop.ref)' --div 'v(div)' --threshold "$half" --period "$period" \
   --step "$step" --after "$after" --cycles "$window" --out model/response.txt | tee step.txt
 "$measure" count loop.dat --ref 'v(xtop.ref)' --clock 'v(ph2)' --threshold "$half" --n "$ratio"
+
+# the model on the same step from the same state
+"$root/build/cmake/model/peglock-model" locked model --compare model/response.txt > model/locked.txt
+grep '^model_error_pct = ' model/locked.txt
 
 # The pulse shrinks stage 0's swing for half a ring period, and the buffer of
 # the phase whose crossing falls inside it can miss that edge (ph4 lost one

@@ -226,3 +226,97 @@ pseudo-differential (each input single-ended through its follower, AC coupling a
 inverter, weakly cross-coupled), so it takes that common-mode kick as signal and its first stage
 stays near mid-rail for the next half cycle. A stronger cross coupling made it worse (1.2/2.4 um
 missed more edges, 2/4 um latched). Fix: a buffer input that compares the two inputs.
+
+24. The DAC's glitch came through its output mirror rectified
+-------------------------------------------------------------
+
+On the DAC glitch bench (``make dac-glitch``) the first-cut DAC put 7.6, 14.4 and 6.8 code-cycles of
+charge into ctl at a 64 to 63 to 64 toggle (tt, ss, ff). The glitch in the summed cell current was
+only 0.47 code-cycles at tt: bit 6's latch drives 64 switch gates through a 0.5 um PMOS, so those
+gates took about 8 ns to rise and the sum swung by 60 uA each way, and the square-law diode and the
+triode pole resistor turned that swing into net charge. Fix: the three top bits as unary 16-unit
+cells, every cell with its own level shifter and buffered gates, the switch that turns on moving
+first, a matched spill diode and 1 pF on the sum. The bench then gives 0.030, 0.085 and 0.100
+code-cycles.
+
+25. Uneven current split in the DAC while both switches conducted
+-----------------------------------------------------------------
+
+With the dumped current into a 20 um spill diode and 0.5 um switches, sum and spill sat 0.16 V apart,
+so the shared tail split unevenly while both switches of a cell were on (0.4 code-cycles at code 32,
+tt). Fix: 1.5 um switches and wider, matched diodes.
+
+26. The whole-loop deck's ring ran faster than the front end's
+--------------------------------------------------------------
+
+At ff the loop bench's deck ran its ring 0.67 ps a period faster than the front end at the same code,
+which asked for -13.9 ps of correction a cycle where the pulse can retard the ring by 6 ps at most.
+The deck fell back to another crossing and placed the reference 128 ps off, and at 17.5 s of CPU a ns
+the deck needed about 66 minutes, so the clean-clone run stopped at its limit with the deck's last
+lines still in ngspice's output buffer. Fix: a 6 ns trial run of the whole-loop deck measures its own
+ring before the code and the locked phase are chosen; ff then takes code 39 and locks.
+
+27. The loop bench stopped on a late divider edge
+-------------------------------------------------
+
+At ss the run stopped 0.2 ns after its last reference edge while div was 193 ps late, so the lock-error
+measurement found no divider edge and stopped the bench. Fix: the run ends 1.2 ns after the last
+reference edge, and a slip shows as failed rows.
+
+28. The first pulse after the preset comes late
+-----------------------------------------------
+
+In the loop deck at tt the first pulse, on the stepped edge, comes 409.9 ps after its reference edge
+against 376.6 ps for every later pulse, and is 154.6 ps wide against 136.5 ps: the pulse generator
+has been idle for some 20 ns after the preset, where the probe's first pulse followed a warm pulse.
+So it lands 0.06 rad past the aimed phase and corrects 4.3 ps, and the model, which applies every
+pulse at the same delay, differs from the transistors by 38.9 % of the step at the first cycle and by
+at most 16 % from the second on. Open, listed under model_agreement.
+
+29. The pulse generator needs 2 ns with ref low
+-----------------------------------------------
+
+At ss reference edges 2 ns apart gave 67 ps pulses instead of 186 ps, and 3 ns apart gave 182.5 ps, so
+a phase-response probe with pulses 2 ns apart measured 0.002 to 0.13 rad where 3.6 ns gives 0.12 to
+0.47 rad. The model-inputs probes keep their pulses 3.6 ns apart.
+
+30. The alignment's target sat on the response's floor at ss
+------------------------------------------------------------
+
+Fed with inputs measured at ss, the model locked only at 2.0 GHz. The operating offset of 0.75 code is
+0.12 to 0.14 rad at 2.25 and 2.5 GHz, where the ss response never falls below 0.08 to 0.12 rad, so the
+restoring crossing was narrow or missing; the fine binary search then overshot (the top fine bit alone
+moves the pulse 61 ps at ss, more than a coarse step) past the response's least point onto the
+unstable branch and ended at fine 15; and the model wrapped the divider's retime delays at the 2.5 GHz
+period at every rate. Fix: the coarse scan at fine delay 8, a fine search bracketed between two coarse
+phases in steps of two, one rescan with the offset added again, and retime delays rescaled to the
+rate's period. The model then locks at 8.96, 8.77 and 8.84 us.
+
+31. The lock flag lagged the sequencer leaving tracking
+-------------------------------------------------------
+
+The lock flag stayed high for one reference cycle after the sequencer had changed band on leaving
+tracking, so the model's drift run counted the ring's jump to the new band as up to five slips in
+lock. Fix: the flag is gated by the sequencer's enable.
+
+32. The bias started with its enable low
+----------------------------------------
+
+On the blocks bench's supply ramp at ss the weak enable pull-up took about 50 ns to hold the enable
+node, so the bias started and ran the ring with the bias disabled. Fix: a stronger pull-up and 24 fF
+from the enable node to vdd; the ring now stays off.
+
+33. The blocks bench's pulse delays stepped back
+------------------------------------------------
+
+The blocks bench changed the pulse generator's fine code while ref was low, so a closing fine switch
+met ref_b high, and the delays stepped back at two codes (563, 534 ps at ss). The loop bench's probe,
+which changes the codes while ref is high, gave a smooth 574 to 707 ps. Fix: the blocks bench changes
+the codes 2 ns into the reference pulse before; tt now gives a monotonic 387 to 489 ps.
+
+34. KLU lost two operating points
+---------------------------------
+
+The blocks bench's ring deck at code 64 and its control deck at ff and 125 C, and the DAC glitch deck
+at ss and code 37, stopped with timestep too small on the bias's npn with KLU. The decks run without
+KLU there (the blocks bench reruns a deck that failed with it once without it).
