@@ -19,9 +19,9 @@ fref=125e6
 target=2.5e9
 phase0=200e-12          # div late against ref at the first edge with the pump on
 width=1                 # the register's reset value
-codes="0 16 32 48 64 80 96 112 127"
-code_time=8             # ns at each code of the tune
-pulses=32               # gamma fit
+codes="0 16 32 48 64 96 127"
+code_time=6             # ns of each code's run
+pulses=24               # gamma fit
 spacing=10
 settle=5
 fit=4
@@ -29,59 +29,68 @@ seed=20
 fine=8
 ref_start=20.5          # ns
 cycles=900              # reference cycles in the settling run
-tmax=100e-12            # cnt runs at 625 MHz and must not lose an edge
+tmax=250e-12            # cnt must not lose an edge, so at least two points in each half cycle
+tracked=32              # reference cycles run after the lock flag rises
 half=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { print v / 2 }')
 
 # ---------------------------------------------------------------- operating point
 tune_ring "$target" > tune.status || { cat tune.status; exit 1; }
 echo "preset_band = $band"
 echo "tune_code = $code"
+divider_band=$(for (( b = 0; b < 8; b++ )); do echo "$b ${fband[b]}"; done |
+  awk -v f="$target" -v band="$band" -v f32="$f32" -v f96="$f96" '
+    { freq[$1] = $2 }
+    END {
+      ratio = (f32 + (f32 - f96) / 2) / freq[band]
+      for (b = 0; b < 8; b++) {
+        d = freq[b] * ratio - f / 1e9; d = d < 0 ? -d : d
+        if (b == 0 || d < best) { best = d; pick = b }
+      }
+      print pick }')
+echo "divider_fit_band = $divider_band"
 band_sources="vb2 band2 0 $(level $(( band >> 2 & 1 )))
 vb1 band1 0 $(level $(( band >> 1 & 1 )))
 vb0 band0 0 $(level $(( band & 1 )))"
 
 # ---------------------------------------------------------------- fit decks
 # ring frequency and v(ctl) at each code of the band
+# Each code runs from its own operating point. The DAC's gate line slews at a
+# few mV/ns after a step up from code 0, so a code stepped within one deck
+# reaches ctl only hundreds of ns later.
 control_fit() {
-  local bit sources="" time code_now previous
-  for (( bit = 6; bit >= 0; bit-- )); do
-    sources+="vc$bit code$bit 0 pwl(0 0"
-    time=12 previous=0
-    for code_now in ${codes#0 }; do
-      sources+=" ${time}n $(level $(( previous >> bit & 1 ))) ${time}.05n $(level $(( code_now >> bit & 1 )))"
-      previous=$code_now time=$(( time + code_time ))
+  local bit sources code_now
+  : > control.txt
+  for code_now in $codes; do
+    sources=""
+    for (( bit = 6; bit >= 0; bit-- )); do
+      sources+="vc$bit code$bit 0 $(level $(( code_now >> bit & 1 )))"$'\n'
     done
-    sources+=")"$'\n'
-  done
-  awk -v bands="$band_sources" -v codes="$sources" -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" \
-      -v tstop="$(( 12 + 8 * code_time ))n" '
-    /^\.include "header.spice"/ { print ".include \"" header "\""; next }
-    /^\.include "cells.spice"/ { print ".include \"" netlist "\""; next }
-    /^vb[0-2] / { if (!done_bands) print bands; done_bands = 1; next }
-    /^vc[0-6] / { if (!done_codes) print codes; done_codes = 1; next }
-    /^\.control/ { print ".save v(p0) v(n0) v(ctl)"; print ".tran 1p " tstop " 0 8p"; print; next }
-    /@CONTROL@/ { print "set wr_singlescale"; print "set wr_vecnames"; print "run";
-                  print "let dp0 = v(p0) - v(n0)"; print "wrdata control.dat dp0 v(ctl)"; next }
-    { print }' "$root/benches/decks/ring_tune.sp" > control.sp
-  run_ngspice control.sp control.log || return 1
+    awk -v bands="$band_sources" -v codes="$sources" -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" \
+        -v tstop="${code_time}n" -v name="control$code_now" '
+      /^\.include "header.spice"/ { print ".include \"" header "\""; next }
+      /^\.include "cells.spice"/ { print ".include \"" netlist "\""; next }
+      /^vb[0-2] / { if (!done_bands) print bands; done_bands = 1; next }
+      /^vc[0-6] / { if (!done_codes) print codes; done_codes = 1; next }
+      /^\.control/ { print ".save v(p0) v(n0) v(ctl)"; print ".tran 1p " tstop " 0 8p"; print; next }
+      /@CONTROL@/ { print "set wr_singlescale"; print "set wr_vecnames"; print "run";
+                    print "let dp0 = v(p0) - v(n0)"; print "wrdata " name ".dat dp0 v(ctl)"; next }
+      { print }' "$root/benches/decks/ring_tune.sp" > control$code_now.sp
+    run_ngspice control$code_now.sp control$code_now.log || return 1
 
-  # five periods and the mean of v(ctl) at the end of each code's time
-  "$measure" edges control.dat dp0 --threshold 0 > control.edges
-  awk -v codes="$codes" -v step="$code_time" -v band="$band" '
-    FILENAME == ARGV[1] { edge[edges++] = $3; next }
-    FNR == 1 { points = 0 }
-    FNR > 1 { time[points] = $1; ctl[points] = $3; points++ }
-    END {
-      count = split(codes, code, " ")
-      for (k = 1; k <= count; k++) {
-        stop = (k == 1 ? 12 : 12 + (k - 1) * step) * 1e-9
-        last = -1
-        for (i = 0; i < edges; i++) if (edge[i] < stop - 0.1e-9) last = i
-        if (last < 5) { print "control_fit: too few edges at code " code[k] > "/dev/stderr"; exit 1 }
-        from = edge[last - 5]; to = edge[last]; sum = 0; n = 0
-        for (j = 0; j < points; j++) if (time[j] >= from && time[j] <= to) { sum += ctl[j]; n++ }
-        printf "%d %d %.6e %.6f\n", band, code[k], 5 / (to - from), sum / n
-      } }' control.edges control.dat > control.txt
+    # five periods from 3 ns on and the mean of v(ctl) over them
+    "$measure" edges control$code_now.dat dp0 --threshold 0 |
+      awk -v from=3e-9 -v band="$band" -v code="$code_now" -v data="control$code_now.dat" '
+        $3 >= from && n < 6 { t[n++] = $3 }
+        END {
+          if (n < 6) { print "control_fit: fewer than six edges at code " code > "/dev/stderr"; exit 1 }
+          while ((getline line < data) > 0) {
+            split(line, f, " ")
+            if (f[1] + 0 >= t[0] && f[1] + 0 <= t[5]) { sum += f[3]; points++ }
+          }
+          if (points == 0) { print "control_fit: no v(ctl) at code " code > "/dev/stderr"; exit 1 }
+          printf "%d %d %.6e %.6f\n", band, code, 5 / (t[5] - t[0]), sum / points
+        }' >> control.txt || return 1
+  done
 }
 
 # the ring's response to pulses at random fractions of its period
@@ -142,7 +151,10 @@ gamma_fit() {
 }
 
 # delay from the ring to div at each retime code, whole cycles kept
-# The first code waits 36 ns for ctl and the dac's gate line to settle.
+# The deck starts from 0 V, and the DAC's gate line then takes hundreds of ns
+# to come down from vdd. The DAC is therefore left at code 0, in the band whose
+# code 0 lies nearest the target, and the delays are kept in ring cycles.
+# The first code waits 36 ns for ctl to settle.
 divider_fit() {
   local bit sources="" phase time start=36 window=10
   for (( bit = 2; bit >= 0; bit-- )); do
@@ -153,7 +165,7 @@ divider_fit() {
     done
     sources+=")"$'\n'
   done
-  registers band:3:$band code:7:$code
+  registers band:3:$divider_band code:7:0
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
       -e "s|@TSTOP@|$(( start + 8 * window ))n|" -e "s|@TMAX@|8e-12|" "$root/benches/behavioural/divider_fit.sp" |
     awk -v regs="$(sed 's/^vreg_/v/; s/ reg_/ /' <<< "$regsources")" -v phases="$sources" \
@@ -204,12 +216,12 @@ awk '{ print $1, $2, $3 }' control.txt > ring_tune.txt
 pulse_width=$(awk '{ printf "%.5f", $1 * 1e9 }' pulse_width.txt)
 nominal=$(awk -v f="$target" 'BEGIN { printf "%.6f", f / 1e9 }')
 wrap_time=$(awk -v t="$ref_start" 'BEGIN { printf "%.3f", t + 4.5 }')
-delay0=$(awk '$1 == 0 { printf "%.6f", $2 * 1e9 }' divider.txt)
+delay0=$(awk '$1 == 0 { printf "%.6f", $2 / $4 }' divider.txt)
 awk -v corner="$SIGNOFF_CORNER" '
   BEGIN { n = 0; m = 0 }
   FILENAME == ARGV[1] { ctl[n] = $4; freq[n] = $3 / 1e9; n++; next }
   FILENAME == ARGV[2] { theta[m] = $1; gamma[m] = $2; m++; next }
-  { delay[$1] = $2 * 1e9 }
+  { cycles[$1] = $2 / $4 }
   END {
     pi = atan2(0, -1)
     print "* ---------------------------------------------------------------- fit.inc  behavioural ring fitted at " corner
@@ -233,7 +245,7 @@ awk -v corner="$SIGNOFF_CORNER" '
     for (i = 0; i < 3; i++) printf "\n+ , %.6f, %.6f", theta[i] + 2 * pi, gamma[i]
     print ")}"
     printf ".func divider_delay(k) {pwl(k"
-    for (k = 0; k < 8; k++) printf ", %d, %.6f", k, delay[k]
+    for (k = 0; k < 8; k++) printf ", %d, %.6f", k, cycles[k]
     print ")}"
   }' control.txt gamma_$ratio.txt divider.txt > fit.inc
 
@@ -265,15 +277,29 @@ let last = length(time) - 1
 let tnow = time[last]
 let frequency = v(xring.freq)[last]
 let tpump = tlast + 8n
-let phase = v(xring.wrapped)[last] + $nominal * $wrap_time + frequency * (tpump + $phase0 - tnow) * 1e9 - frequency * $delay0
+let phase = v(xring.wrapped)[last] + $nominal * $wrap_time + frequency * (tpump + $phase0 - tnow) * 1e9 - $delay0
 let shift = $ratio * ceil(phase / $ratio) - phase
 alter @vshift[dc] = \$&shift
 echo "pump_start_s = \$&tpump"
+stop when v(state0) > $half
 resume
-let code = (64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / $SIGNOFF_VDIG
-let band = (4*v(band2) + 2*v(band1) + v(band0)) / $SIGNOFF_VDIG
-let align = (64*v(align6) + 32*v(align5) + 16*v(align4) + 8*v(align3) + 4*v(align2) + 2*v(align1) + v(align0)) / $SIGNOFF_VDIG
-let state = (4*v(state2) + 2*v(state1) + v(state0)) / $SIGNOFF_VDIG
+delete all
+stop when v(lock) > $half
+stop when v(search) > $half
+resume
+delete all
+let last = length(time) - 1
+let locked = v(lock)[last] gt $half
+if locked
+  let tend = time[last] + $tracked * 8n
+  stop when time > \$&tend
+  resume
+  delete all
+end
+let code = 64*(v(code6) gt $half) + 32*(v(code5) gt $half) + 16*(v(code4) gt $half) + 8*(v(code3) gt $half) + 4*(v(code2) gt $half) + 2*(v(code1) gt $half) + (v(code0) gt $half)
+let band = 4*(v(band2) gt $half) + 2*(v(band1) gt $half) + (v(band0) gt $half)
+let align = 64*(v(align6) gt $half) + 32*(v(align5) gt $half) + 16*(v(align4) gt $half) + 8*(v(align3) gt $half) + 4*(v(align2) gt $half) + 2*(v(align1) gt $half) + (v(align0) gt $half)
+let state = 4*(v(state2) gt $half) + 2*(v(state1) gt $half) + (v(state0) gt $half)
 rusage traniter tranpoints totiter
 wrdata settle.dat v(ref) v(div) v(injg) v(ctl) v(inj_en) v(pump_en) v(early) code band align state v(lock) v(xring.freq) v(xring.theta) v(xring.kick)
 CONTROL
@@ -312,7 +338,7 @@ awk -v vdig="$SIGNOFF_VDIG" 'NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i;
   tee states.txt | awk -F' = ' '/_entry_s/ && seen[$1]++ { next } { print }'
 
 # injection on and the pump off over the measured window
-window=$(awk -v t="$tstop" 'BEGIN { print t - 128e-9 }')
+window=$(tail -1 settle.dat | awk '{ print $1 - 128e-9 }')
 pulses_seen=$("$measure" edges settle.dat 'v(injg)' --threshold 0.9 --falling |
   awk -v from="$window" '$3 >= from { n++ } END { print n + 0 }')
 pump_on=$(awk -v from="$window" -v half="$half" 'NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }

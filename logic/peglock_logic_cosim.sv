@@ -5,10 +5,11 @@
 // their bits with int shifts, so each stays within 32 bits. The bus carries
 // the word address in paddr[4:2] and the low half of pwdata. A write of GAIN
 // or ALIGN from here therefore clears their upper fields.
-// The settling run starts its reference once the bias has settled, so the
-// bias wait is a quarter of the product's 64 cycles.
+// The bias wait keeps the product's 64 cycles. The settling run starts from
+// 0 V, and the DAC's gate line then needs about 300 ns at tt to come down to
+// its level, so a shorter wait starts the pump lock on a moving ring.
 module peglock_logic_cosim #(
-  parameter int BIAS_CYCLES = 16
+  parameter int BIAS_CYCLES = 64
 ) (
   input  logic [28:0] in_word,
   output logic [28:0] out_word

@@ -16,7 +16,9 @@ XQMR  pref  iring vss  vss  npn13G2  Nx=1
 XMP0  pref  pref  vdd  vdd  sg13_hv_pmos  w=12.5u l=0.5u  ng=5   as=3.75p  ad=3.75p  ps=28u   pd=28u    $ 50 uA
 XMPO  ctl   pref  vdd  vdd  sg13_hv_pmos  w=17.5u l=0.5u  ng=7   as=5.25p  ad=5.25p  ps=39u   pd=39u    $ 70 uA offset
 
-XQCT  ctl   ctl   vss  vss  npn13G2  Nx=2
+* The diode runs without self-heating. With it, a long up pulse of the pump
+* that pulled ctl below its range stopped the run on a time step too small.
+XQCT  ctl   ctl   vss  vss  npn13G2  Nx=2  selft=0
 XCS   ctl   vss        cap_cmim      w=51.5u  l=51.5u                                                $ 4 pF
 Cwc   ctl   vss   20f                                  $ wire load, estimated
 
@@ -26,7 +28,7 @@ XSW   vdd   injg  vdd  vdd  sg13_hv_pmos  w=32u  l=0.4u   ng=4  as=9.6p  ad=9.6p
 
 * ---------------------------------------------------------------- frequency and pulse
 * ring_frequency (GHz against v(ctl)), ring_gamma (rad against theta) and
-* divider_delay (ns against the retime code) come from the bench's fit.
+* divider_delay (ring cycles against the retime code) come from the bench's fit.
 bfreq  freq  vss  v = ring_frequency(v(ctl))
 blow   low   vss  v = 0.5 * (1 - tanh((v(injg) - 0.9) / 0.03))
 btheta theta vss  v = 2 * pi * fraction(v(hold) + nominal * wrap_time + v(freq) * pulse_width / 2)
@@ -47,10 +49,10 @@ chold  hold  vss  1p
 bhold  vss   hold i = (1 - v(low)) * (1e-3 * (v(freq) + v(kick)) + 5e-3 * (v(wrapped) - v(hold)))
 
 * ---------------------------------------------------------------- div and cnt
-* div rises divider_delay after every ratio-th rising crossing of p0 - n0, and
+* div rises divider_delay cycles after every ratio-th rising crossing of p0 - n0, and
 * cnt is the ring divided by four.
 bcode  code  vss  v = (4 * v(align6) + 2 * v(align5) + v(align4)) / vdig
-bdiv   div   vss  v = vdig * square(fraction((v(wrapped) + nominal * wrap_time - v(freq) * divider_delay(v(code))) / ratio + 0.25), edge * nominal / (2.2 * ratio))
+bdiv   div   vss  v = vdig * square(fraction((v(wrapped) + nominal * wrap_time - divider_delay(v(code))) / ratio + 0.25), edge * nominal / (2.2 * ratio))
 bcnt   cnt   vss  v = vdig * square(fraction((v(wrapped) + nominal * wrap_time) / 4 + 0.25), count_edge * nominal / 8.8)
 
 .ends ring_phase

@@ -54,6 +54,12 @@ vshift shift  0  0
 xring  vdd 0 iring ctl injg align6 align5 align4 shift div cnt  ring_phase
 +      nominal=@NOMINAL@ ratio=@RATIO@ period=8 wrap_time=@WRAP_TIME@ pulse_width=@PULSE_WIDTH@
 
+* ---------------------------------------------------------------- run monitor
+* High in the band search only. With the band override, a return to it from
+* the pump lock restarts the same pump lock from the preset code, so the run
+* ends there.
+bsearch search 0  v = v(state1) * (1 - v(state0) / {vdig}) * (1 - v(state2) / {vdig})
+
 * ---------------------------------------------------------------- logic through d_cosim
 abridge [@BUS_ANALOG@ early rst_n cnt div ref] [@BUS_DIGITAL@ d_early d_rst_n d_cnt d_div d_ref] to_logic
 .model to_logic adc_bridge(in_low={vdig/2} in_high={vdig/2} rise_delay=1p fall_delay=1p)
