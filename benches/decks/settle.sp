@@ -82,7 +82,7 @@ aout   [d_band2 d_band1 d_band0 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 
 * The operating point of the bias with its start-up does not always converge,
 * so the run starts from every node at 0 V with the supplies ramping in 2 ns.
 .options method=trap klu
-.save v(ref) v(div) v(injg) v(ctl) v(inj_en) v(pump_en) v(early) v(up) v(dn) v(lock)
+.save v(ref) v(div) v(injg) v(ctl) v(inj_en) v(pump_en) v(early) v(search) v(lock)
 +     v(band2) v(band1) v(band0) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 +     v(align6) v(align5) v(align4) v(align3) v(align2) v(align1) v(align0)
 +     v(state2) v(state1) v(state0) v(xring.freq) v(xring.wrapped) v(xring.theta) v(xring.kick)
