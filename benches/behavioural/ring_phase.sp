@@ -11,13 +11,13 @@
 * The devices of circuits/ring.sp that hold ctl, its offset and their mirror,
 * repeated so that the pump, the dac and the bias see their real load. The
 * stage tails' base current, a few percent of the diode's, is left out.
-XQBI  iring iring vss  vss  npn13G2  Nx=2
-XQMR  pref  iring vss  vss  npn13G2  Nx=1
+* The npn devices run without self-heating. With it, the pump lock at tt and
+* ff stopped on a time step too small, with NaN in a device temperature.
+XQBI  iring iring vss  vss  npn13G2  Nx=2  selft=0
+XQMR  pref  iring vss  vss  npn13G2  Nx=1  selft=0
 XMP0  pref  pref  vdd  vdd  sg13_hv_pmos  w=12.5u l=0.5u  ng=5   as=3.75p  ad=3.75p  ps=28u   pd=28u    $ 50 uA
 XMPO  ctl   pref  vdd  vdd  sg13_hv_pmos  w=17.5u l=0.5u  ng=7   as=5.25p  ad=5.25p  ps=39u   pd=39u    $ 70 uA offset
 
-* The diode runs without self-heating. With it, a long up pulse of the pump
-* that pulled ctl below its range stopped the run on a time step too small.
 XQCT  ctl   ctl   vss  vss  npn13G2  Nx=2  selft=0
 XCS   ctl   vss        cap_cmim      w=51.5u  l=51.5u                                                $ 4 pF
 Cwc   ctl   vss   20f                                  $ wire load, estimated
