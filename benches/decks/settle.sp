@@ -54,6 +54,12 @@ vshift shift  0  0
 xring  vdd 0 iring ctl injg align6 align5 align4 shift div cnt  ring_phase
 +      nominal=@NOMINAL@ ratio=@RATIO@ period=8 wrap_time=@WRAP_TIME@ pulse_width=@PULSE_WIDTH@
 
+* ---------------------------------------------------------------- run monitor
+* High in the band search only. With the band override, a return to it from
+* the pump lock restarts the same pump lock from the preset code, so the run
+* ends there.
+bsearch search 0  v = v(state1) * (1 - v(state0) / {vdig}) * (1 - v(state2) / {vdig})
+
 * ---------------------------------------------------------------- logic through d_cosim
 abridge [@BUS_ANALOG@ early rst_n cnt div ref] [@BUS_DIGITAL@ d_early d_rst_n d_cnt d_div d_ref] to_logic
 .model to_logic adc_bridge(in_low={vdig/2} in_high={vdig/2} rise_delay=1p fall_delay=1p)
@@ -76,7 +82,7 @@ aout   [d_band2 d_band1 d_band0 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 
 * The operating point of the bias with its start-up does not always converge,
 * so the run starts from every node at 0 V with the supplies ramping in 2 ns.
 .options method=trap klu
-.save v(ref) v(div) v(injg) v(ctl) v(inj_en) v(pump_en) v(early) v(up) v(dn) v(lock)
+.save v(ref) v(div) v(injg) v(ctl) v(inj_en) v(pump_en) v(early) v(search) v(lock)
 +     v(band2) v(band1) v(band0) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 +     v(align6) v(align5) v(align4) v(align3) v(align2) v(align1) v(align0)
 +     v(state2) v(state1) v(state0) v(xring.freq) v(xring.wrapped) v(xring.theta) v(xring.kick)
