@@ -457,7 +457,12 @@ sed 's/^\([a-z_]*\)\.\([a-z0-9]*\) =/\1_\2 =/' blocks.txt
 cat figures.txt
 
 # ---------------------------------------------------------------- DAC glitch and the model
-# The DAC glitch deck and the model's inputs and runs join the bench here, ahead of its CPU time.
+source "$root/benches/dac_glitch.sh"
+dac_glitch "$SIGNOFF_DIR"
+
+source "$root/benches/model_inputs.sh"
+model_inputs "$SIGNOFF_DIR" || exit 1
+cd "$SIGNOFF_DIR"
 
 # ---------------------------------------------------------------- CPU time
 cat ./*.cpu | awk '{ total += $1 + $2 } END { printf "blocks_cpu_s = %.1f\n", total }'
