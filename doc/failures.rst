@@ -210,8 +210,9 @@ bench now sweeps the bands once for all three rates with 5.5 ns a band.
 22. Settle bench divider fit at ss
 ----------------------------------
 
-At ss the settle bench's divider fit found no div edge for retime code 0 and stopped. Open, listed
-under settle.
+At ss the settle bench's divider fit found no div edge for retime code 0: it ran the divider with the
+ring at 2.76 GHz and the DAC off. Fix: the fit runs at code 0 in the band whose code-0 frequency is
+nearest the target, with its delays in ring cycles.
 
 23. ph4 missed an edge after every pulse
 ----------------------------------------
@@ -320,3 +321,29 @@ the codes 2 ns into the reference pulse before; tt now gives a monotonic 387 to 
 The blocks bench's ring deck at code 64 and its control deck at ff and 125 C, and the DAC glitch deck
 at ss and code 37, stopped with timestep too small on the bias's npn with KLU. The decks run without
 KLU there (the blocks bench reruns a deck that failed with it once without it).
+
+35. The settle bench's ring fit was flat
+----------------------------------------
+
+In the clean-clone run at tt the settle bench's logic reached its failure state with the code at 0.
+Its control fit stepped the code every 8 ns inside one deck, starting from code 0, where the DAC's
+gate line sits at 1.47 V with its triode pole resistor off and then falls at 4 to 8 mV a ns, so ctl
+stayed at 0.7599 V for every code and the fitted curve swung from 2.08 to 3.67 GHz within 20 mV of
+ctl. The integral ran to code 0 and the pump lock timed out. Fix: one short deck a code, each from its
+own operating point.
+
+36. The DAC's path pole depends on the code
+-------------------------------------------
+
+The triode NMOS that sets the DAC's path pole is driven by the gate line's own level, so the pole is
+about 36 ns at codes 64 to 72 (where it was sized) but about 170 ns at code 37 and 280 ns at code 32 at
+tt, on the DAC glitch bench's decks and on a step deck of the settle work. In the settle run at tt ctl
+lagged the code by some 19 codes during the pull-in, the integral overshot from 64 to 14 and the loop
+hunted with a period of about 190 cycles, so pump lock timed out at 512 cycles at tt and ff. Open,
+listed as dac-pole.
+
+37. NaN in the behavioural control network
+------------------------------------------
+
+The settle deck stopped with timestep too small at 909 ns at tt and 5.149 us at ff, with NaN in an
+npn's temperature node. The behavioural ring's npn devices run without self-heating now.
