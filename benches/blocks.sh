@@ -46,18 +46,23 @@ run_deck() {
 }
 
 # launch NAME: runs NAME.sp in the background, at most jobs_max at once
+# Each run writes its exit status to NAME.rc, because a status that `wait -n` collected is lost
+# to a later `wait PID`, which then returns 0.
 declare -A running=()
 launch() {
+  rm -f "$1.rc"
   while (( $(jobs -rp | wc -l) >= jobs_max )); do wait -n || true; done
-  ( TIMEFORMAT='%U %S'; { time run_deck "$1" > "$1.status"; } 2> "$1.cpu" ) &
+  ( TIMEFORMAT='%U %S'
+    if { time run_deck "$1" > "$1.status"; } 2> "$1.cpu"; then echo 0 > "$1.rc"; else echo 1 > "$1.rc"; fi ) &
   running[$1]=$!
 }
 
 # finish NAME...: waits for the runs and fails on the first one that failed
 finish() {
   local name failed=0
+  for name in "$@"; do wait "${running[$name]}" || true; done
   for name in "$@"; do
-    if ! wait "${running[$name]}"; then cat "$name.status"; failed=1; fi
+    if [ "$(cat "$name.rc" 2> /dev/null)" != 0 ]; then cat "$name.status"; failed=1; fi
   done
   (( failed == 0 )) || { echo "a block simulation failed"; exit 1; }
 }

@@ -25,12 +25,27 @@ model_jobs=${MODEL_INPUTS_JOBS:-3}
 # model_launch NAME: runs NAME.sp in the background with its CPU time in NAME.cpu. Each run
 # writes its exit status to NAME.rc, because a status that `wait -n` collected is lost to a
 # later `wait PID`, which then returns 0.
+# model_run_deck NAME: runs NAME.sp, and once more with the other linear solver if its
+# operating point failed. The bias's npn lost the operating point of the ring deck 10 K below
+# tt without KLU, and the blocks bench met the opposite at ff and 125 C.
+model_run_deck() {
+  run_ngspice "$1.sp" "$1.log" && return 0
+  grep -qE 'operating point could not be simulated|Transient op failed' "$1.log" || return 1
+  if grep -q '^\.options.* klu' "$1.sp"; then
+    sed -i 's/^\(\.options.*\) klu/\1/' "$1.sp"
+  else
+    sed -i 's/^\(\.options.*\)$/\1 klu/' "$1.sp"
+  fi
+  echo "$1: operating point failed, run again with the other solver"
+  run_ngspice "$1.sp" "$1.log"
+}
+
 declare -gA model_running=()
 model_launch() {
   rm -f "$1.rc"
   while (( $(jobs -rp | wc -l) >= model_jobs )); do wait -n || true; done
   ( TIMEFORMAT='%U %S'
-    if { time run_ngspice "$1.sp" "$1.log" > "$1.status"; } 2> "$1.cpu"; then echo 0 > "$1.rc"; else echo 1 > "$1.rc"; fi ) &
+    if { time model_run_deck "$1" > "$1.status"; } 2> "$1.cpu"; then echo 0 > "$1.rc"; else echo 1 > "$1.rc"; fi ) &
   model_running[$1]=$!
 }
 
