@@ -11,7 +11,7 @@ model_width=1                   # default width code, as the logic starts
 model_fine=8                    # fine delay mid-scale
 model_probes=12                 # pulses across one ring period
 model_gap=4.4e-9                # least time between pulses, in whole ring periods
-model_settle=5                  # ring periods after a pulse left out of the fits
+model_settle=8                  # ring periods after a pulse left out of the fits
 model_fit=3
 model_steps=40                  # time steps a ring period
 model_first_edge=2e-9           # no pulse on this edge, inj_en rises after it
@@ -114,12 +114,14 @@ model_header() {
 # period. The pulse generator needs about 2 ns with ref low to recover: edges 2 ns apart
 # gave pulses of 67 ps in place of 186 ps at ss, so the edges are at least model_gap apart,
 # which also leaves room for the settling and both fits. A pulse at ratio 18 at ss took four
-# ring periods to settle, and one at ratio 18 at tt five.
+# ring periods to settle, one at ratio 18 at tt five and one at ratio 20 at tt seven, so
+# the edges are also at least the settling, both fits and two periods apart.
 # The first edge makes no pulse, and inj_en rises after it.
 model_probe_deck() {
   local ratio=$1 band=$2 code=$3 hz=$4 period spacing edges stop tmax
   period=$(awk -v f="$hz" 'BEGIN { printf "%.6e", 1 / f }')
-  spacing=$(awk -v t="$period" -v g="$model_gap" 'BEGIN { k = int(g / t); if (k * t < g) k++; print k }')
+  spacing=$(awk -v t="$period" -v g="$model_gap" -v n="$(( model_settle + model_fit + 2 ))" 'BEGIN {
+    k = int(g / t); if (k * t < g) k++; print (k > n ? k : n) }')
   edges=$(awk -v t="$period" -v first="$model_first_edge" -v count="$model_probes" -v k="$spacing" \
               -v high="$SIGNOFF_VDIG" 'BEGIN {
     printf "0 0"
