@@ -208,8 +208,13 @@ bandwidth_min, bandwidth_max and the stretch row lock_range_design). The table g
    * - L-9
      - Each delta-sigma toggle is a whole DAC step for one cycle, 12.4 ps of div phase at tt.
      - medium
-     - A pole of about four reference cycles on the DAC's path.
-     - Rows lock, settle, ref_spur.
+     - A pole of about four reference cycles on the DAC's path. Measured later: the triode
+       resistor of that pole follows the gate line's level, so the pole is about 36 ns at codes
+       64 to 72 but 170 to 280 ns at codes 32 to 37 (tt), and the binary DAC's major carry put
+       up to 14 code-cycles of charge into ctl until its re-spin (DAC glitch bench, now 0.1
+       or less).
+     - Rows lock, settle, ref_spur; the DAC glitch figure of the blocks bench. The pole's code
+       dependence is listed as dac-pole.
    * - L-10
      - About 100 MHz of DAC reserve against 173 MHz of drift from cold to hot, and no exit
        from tracking at a rail.

@@ -190,7 +190,8 @@ the major carry 64 to 63 and back, bits 0 to 5 and bit 6 overlap and the output 
 127 units, and the output pole spreads that charge over several cycles. At tt the code sat at 37,
 where a dither flips bit 0 alone. Read from the run's waveforms (ring period between pulses, ctl and
 the code at each reference edge). The run also stopped 0.2 ns after its last reference edge, before
-that edge's late div edge, so the lock-error measurement stopped the bench.
+that edge's late div edge, so the lock-error measurement stopped the bench. Fix: the DAC re-spin of
+note 24 and the later stop of note 27; with them the loop bench at ss holds lock at code 65.
 
 20. Blocks bench stopped on the pulse-generator deck
 -----------------------------------------------------
@@ -226,7 +227,11 @@ into both outputs, which rise together by 0.1 to 0.2 V for some 200 ps; the buff
 pseudo-differential (each input single-ended through its follower, AC coupling and a self-biased
 inverter, weakly cross-coupled), so it takes that common-mode kick as signal and its first stage
 stays near mid-rail for the next half cycle. A stronger cross coupling made it worse (1.2/2.4 um
-missed more edges, 2/4 um latched). Fix: a buffer input that compares the two inputs.
+missed more edges, 2/4 um latched). Fix under way: a buffer input that compares the two inputs. A
+first one, a bipolar pair ahead of the followers, kept every edge at tt and ff in its development
+runs, but it loads the ring's nodes about three times as much, so the ring runs slower and the loop
+bench's ring tune lost its operating point at tt with it; it is not in the product. Open, listed
+under ref_spur.
 
 24. The DAC's glitch came through its output mirror rectified
 -------------------------------------------------------------
