@@ -23,36 +23,42 @@ drift alone.
 
 ## 1 Results
 
-The figures below come from one clean-clone run of `make test` (every bench at tt, ss and ff on
-schematics with estimated wire loads; nothing is drawn yet). Each figure names its bench. Rows that
-are not met, and parts not built, are listed with their reasons in `signoff/pending`.
-
-The table gives each row that the run measured, with its corners. A dash means that the bench
-stopped before the figure, for the reason that `signoff/pending` gives.
+The figures below come from one clean-clone run of `make test` started at 08:58 on 2026-12-21
+(every bench at tt, ss and ff on schematics with estimated wire loads; nothing is drawn yet), unless
+a row names another run. Each figure names its bench. Rows that are not met, and parts not built,
+are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | 0.41 ps | - | - | loop, transistors |
-| lock_count: cycles with a wrong ph2 count | 0 | 0 | - | - | loop, transistors |
-| lock_correction: residual 10 cycles after a 30 ps step | 50 % | 0.39 % | - | - | loop, transistors |
-| ref_spur: worst of ph0..ph7 | -35 dBc | -22.1 dBc (ph4), not met | - | - | loop, transistors |
-| power: both supplies, 40 fF a phase | 40 mW | 24.9 mW | | | loop, transistors |
-| lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 14.2, 14.1, 13.4 MHz | 9.0, 8.3, 6.8 MHz, not met | 19.5, 18.1, 18.4 MHz | gamma, schematic |
-| band_low, band_high | 1.9, 2.6 GHz | - | 1.27, 2.76 GHz | - | blocks, schematic |
-| band_overlap | 33.4 % | - | 32.84 %, not met | - | blocks, schematic |
-| lv_stress | 1.26 V | - | 1.40 V, not met | - | blocks, schematic |
+| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | not seen (*) | 1.73 ps | not seen (*) | loop, transistors |
+| lock_count: cycles with a wrong ph2 count | 0 | not seen (*) | 0 | not seen (*) | loop, transistors |
+| lock_correction: residual 10 cycles after a 30 ps step | 50 % | not seen (*) | 3.40 % | not seen (*) | loop, transistors |
+| ref_spur: worst of ph0..ph7 | -35 dBc | not seen (*) | -20.4 dBc (ph4), not met | not seen (*) | loop, transistors |
+| model_agreement | 20 % | not seen (*) | 32.7 %, not met | not seen (*) | loop, model against transistors |
+| power: both supplies, 40 fF a phase | 40 mW | not seen (*) | | | loop, transistors |
+| lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 14.4, 13.8, 13.2 MHz | 8.8, 7.9, 7.0 MHz, not met | 18.9, 17.9, 18.2 MHz | gamma, schematic |
+| band_low, band_high | 1.9, 2.6 GHz | 1.53, 3.31 GHz (**) | 1.29, 2.75 GHz (**) | 1.83, 3.95 GHz (**) | blocks, schematic |
+| band_overlap | 33.4 % | 42.3 % (**) | 34.5 % (**) | 47.6 % (**) | blocks, schematic |
+| lv_stress | 1.26 V | 1.49 V (**), not met | 1.39 V (**), not met | 1.61 V (**), not met | blocks, schematic |
+| lock_time at 2.0, 2.25, 2.5 GHz | 10 us | | 8.96, 8.77, 8.84 us (***) | | model |
+| settle | 20 ps | timed out | timed out | timed out | settle |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, model |
 
-At tt the loop bench presets band 2 and code 37, which puts the ring 13.2 ps a reference cycle
-slow on the restoring side of the phase response (3.3 to 37.9 ps at tt), places the first
-reference edge 30 ps early, and holds it with the pump off: the first error of 30.3 ps settles to
--0.87 ps. The whole-loop deck costs 2647 s of CPU at tt. The mean correction of 13.2 ps a cycle
-is also what sets the reference spur at -32 dBc on most phases; ph4's -22.1 dBc is not yet
-explained. At ff the loop bench reached its 100-minute limit. The tt lock range comes from
-`make gamma CORNER=tt` on the landed bench (1119 s of CPU), the
-ss and ff figures from the clean-clone run; ten attempts at ss are recorded in
-`doc/attempts/lock_range.rst`.
+(*) the clean-clone run was still in its tt and ff loop decks when this was written; the previous
+clean-clone run gave 0.41 ps, 0, 0.39 %, -22.1 dBc and 24.9 mW at tt. (**) printed by the clean-clone run's blocks bench before it stopped, so signoff took no figure
+from it: at tt in the model inputs' phase-response probe, at ss and ff on its 45-minute limit while
+the model inputs ran. (***) `peglock-model blocks tests/cases/model/ss`, on inputs
+measured by the blocks bench and the model-inputs script at ss.
 
+The loop bench presets band and code from its own ring tune and a short trial of the whole-loop
+deck, places the first reference edge 30 ps early and holds the loop with the pump off. At ss the
+re-spun DAC (its major-carry glitch cut from 14.4 to 0.085 code-cycles, DAC glitch bench) lets the
+ring hold lock at code 65, where the first DAC slid it half a ring period. The phase that the pulse
+squeezes loses an edge each reference cycle (ph4, 24 missing edges at ss), which sets the spur; a
+buffer with a differential input is built and not yet in the product. The model, fed with the
+loop bench's own phase response and state, differs from the transistors mostly in the first cycle,
+where the pulse generator's first pulse after the preset comes some 33 ps late. Loop deck CPU: 1875 s at ss, and over 58 and 55 minutes at tt and ff.
+CI time: over 97 minutes (the run was still in its loop decks).
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
@@ -74,6 +80,8 @@ Other targets run one bench or tool at a time, at the corner that `CORNER` names
 | `make settle` | the settling run: fitted behavioural ring, transistor pulse path and pump, whole logic |
 | `make model RATE=2.25G STEP=phase` | the C++ loop model around the Verilated logic (also STEP=frequency) |
 | `make logic-reset` | the Icarus reset test of the logic |
+| `make dac-glitch` | the DAC's charge into ctl at code toggles (64, 32 and 37), in code-cycles |
+| `make model-inputs` | phase responses at each rate and drift slopes, then the model, in a folder holding a blocks run |
 
 `make test` is the test command of the project and the one that CI runs. It builds the C++
 measurements and the logic's d_cosim object, runs ctest, then `signoff run` on every configuration
