@@ -30,12 +30,12 @@ are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | not seen (*) | 1.73 ps | not seen (*) | loop, transistors |
-| lock_count: cycles with a wrong ph2 count | 0 | not seen (*) | 0 | not seen (*) | loop, transistors |
-| lock_correction: residual 10 cycles after a 30 ps step | 50 % | not seen (*) | 3.40 % | not seen (*) | loop, transistors |
+| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | 0.53 ps | 1.73 ps | not seen (*) | loop, transistors |
+| lock_count: cycles with a wrong ph2 count | 0 | 0 | 0 | not seen (*) | loop, transistors |
+| lock_correction: residual 10 cycles after a 30 ps step | 50 % | 0.23 % | 3.40 % | not seen (*) | loop, transistors |
 | ref_spur: worst of ph0..ph7 | -35 dBc | not seen (*) | -20.4 dBc (ph4), not met | not seen (*) | loop, transistors |
-| model_agreement | 20 % | not seen (*) | 32.7 %, not met | not seen (*) | loop, model against transistors |
-| power: both supplies, 40 fF a phase | 40 mW | not seen (*) | | | loop, transistors |
+| model_agreement | 20 % | 40.4 %, not met | 32.7 %, not met | not seen (*) | loop, model against transistors |
+| power: both supplies, 40 fF a phase | 40 mW | 24.9 mW | | | loop, transistors |
 | lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 14.4, 13.8, 13.2 MHz | 8.8, 7.9, 7.0 MHz, not met | 18.9, 17.9, 18.2 MHz | gamma, schematic |
 | band_low, band_high | 1.9, 2.6 GHz | 1.53, 3.31 GHz (**) | 1.29, 2.75 GHz (**) | 1.83, 3.95 GHz (**) | blocks, schematic |
 | band_overlap | 33.4 % | 42.3 % (**) | 34.5 % (**) | 47.6 % (**) | blocks, schematic |
@@ -44,8 +44,8 @@ are listed with their reasons in `signoff/pending`.
 | settle | 20 ps | timed out | timed out | timed out | settle |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, model |
 
-(*) the clean-clone run was still in its tt and ff loop decks when this was written; the previous
-clean-clone run gave 0.41 ps, 0, 0.39 %, -22.1 dBc and 24.9 mW at tt. (**) printed by the clean-clone run's blocks bench before it stopped, so signoff took no figure
+(*) the clean-clone run was still in its ff loop deck, and the tt spur lines were not yet all
+printed, when this was written; at tt the loop lost 25 phase edges. (**) printed by the clean-clone run's blocks bench before it stopped, so signoff took no figure
 from it: at tt in the model inputs' phase-response probe, at ss and ff on its 45-minute limit while
 the model inputs ran. (***) `peglock-model blocks tests/cases/model/ss`, on inputs
 measured by the blocks bench and the model-inputs script at ss.
@@ -57,7 +57,7 @@ ring hold lock at code 65, where the first DAC slid it half a ring period. The p
 squeezes loses an edge each reference cycle (ph4, 24 missing edges at ss), which sets the spur; a
 buffer with a differential input is built and not yet in the product. The model, fed with the
 loop bench's own phase response and state, differs from the transistors mostly in the first cycle,
-where the pulse generator's first pulse after the preset comes some 33 ps late. Loop deck CPU: 1875 s at ss, and over 58 and 55 minutes at tt and ff.
+where the pulse generator's first pulse after the preset comes some 33 ps late. Loop deck CPU: 1875 s at ss, 3755 s at tt, and over 55 minutes at ff.
 CI time: over 97 minutes (the run was still in its loop decks).
 
 ![lock transient at tt](doc/plots/lock_transient.png)
