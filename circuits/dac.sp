@@ -53,8 +53,9 @@ xcref    vdd   iref  cap_cmim w=10u l=10u
 
 * ---------------------------------------------------------------- cells
 * The three top bits are unary cells of 16 units, so every large cell has the same
-* driver and load. Each code input drives four level shifters, real or padding, so the
-* logic sees one load on every bit and all bits arrive together.
+* driver and load. Each code input drives four level-shifter inputs, real or padding, so
+* the logic sees one load on every bit and all bits arrive together. A shifter's input
+* is one inverter, so an inverter pads it.
 xbit6a   vdd vdig vss iref code6 sum spill dac_cell n=16
 xbit6b   vdd vdig vss iref code6 sum spill dac_cell n=16
 xbit6c   vdd vdig vss iref code6 sum spill dac_cell n=16
@@ -62,33 +63,33 @@ xbit6d   vdd vdig vss iref code6 sum spill dac_cell n=16
 
 xbit5a   vdd vdig vss iref code5 sum spill dac_cell n=16
 xbit5b   vdd vdig vss iref code5 sum spill dac_cell n=16
-xpad5a   vdd vdig vss code5 pad5a padb5a dac_shift
-xpad5b   vdd vdig vss code5 pad5b padb5b dac_shift
+xpad5a   pad5a  code5 vdig vss  sg13g2_inv_1
+xpad5b   pad5b  code5 vdig vss  sg13g2_inv_1
 
 xbit4    vdd vdig vss iref code4 sum spill dac_cell n=16
-xpad4a   vdd vdig vss code4 pad4a padb4a dac_shift
-xpad4b   vdd vdig vss code4 pad4b padb4b dac_shift
-xpad4c   vdd vdig vss code4 pad4c padb4c dac_shift
+xpad4a   pad4a  code4 vdig vss  sg13g2_inv_1
+xpad4b   pad4b  code4 vdig vss  sg13g2_inv_1
+xpad4c   pad4c  code4 vdig vss  sg13g2_inv_1
 
 xbit3    vdd vdig vss iref code3 sum spill dac_cell n=8
-xpad3a   vdd vdig vss code3 pad3a padb3a dac_shift
-xpad3b   vdd vdig vss code3 pad3b padb3b dac_shift
-xpad3c   vdd vdig vss code3 pad3c padb3c dac_shift
+xpad3a   pad3a  code3 vdig vss  sg13g2_inv_1
+xpad3b   pad3b  code3 vdig vss  sg13g2_inv_1
+xpad3c   pad3c  code3 vdig vss  sg13g2_inv_1
 
 xbit2    vdd vdig vss iref code2 sum spill dac_cell n=4
-xpad2a   vdd vdig vss code2 pad2a padb2a dac_shift
-xpad2b   vdd vdig vss code2 pad2b padb2b dac_shift
-xpad2c   vdd vdig vss code2 pad2c padb2c dac_shift
+xpad2a   pad2a  code2 vdig vss  sg13g2_inv_1
+xpad2b   pad2b  code2 vdig vss  sg13g2_inv_1
+xpad2c   pad2c  code2 vdig vss  sg13g2_inv_1
 
 xbit1    vdd vdig vss iref code1 sum spill dac_cell n=2
-xpad1a   vdd vdig vss code1 pad1a padb1a dac_shift
-xpad1b   vdd vdig vss code1 pad1b padb1b dac_shift
-xpad1c   vdd vdig vss code1 pad1c padb1c dac_shift
+xpad1a   pad1a  code1 vdig vss  sg13g2_inv_1
+xpad1b   pad1b  code1 vdig vss  sg13g2_inv_1
+xpad1c   pad1c  code1 vdig vss  sg13g2_inv_1
 
 xbit0    vdd vdig vss iref code0 sum spill dac_cell n=1
-xpad0a   vdd vdig vss code0 pad0a padb0a dac_shift
-xpad0b   vdd vdig vss code0 pad0b padb0b dac_shift
-xpad0c   vdd vdig vss code0 pad0c padb0c dac_shift
+xpad0a   pad0a  code0 vdig vss  sg13g2_inv_1
+xpad0b   pad0b  code0 vdig vss  sg13g2_inv_1
+xpad0c   pad0c  code0 vdig vss  sg13g2_inv_1
 
 * spill diode, a copy of the sum diode
 * A cell's switches share its current while both are on, so both drains sit on alike
