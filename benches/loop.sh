@@ -36,6 +36,7 @@ first_stop=10e-9        # div has run by then
 second_stop=19e-9       # one div period after the coarse retime is set
 trial_stop=6e-9         # short whole-loop run for its ring period
 tmax=8e-12
+reltol=2e-3             # half the time points of 1e-3; the ring runs 0.08 % slower, the same in every deck here
 
 half=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { print v / 2 }')
 gate_half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
@@ -90,7 +91,7 @@ CONTROL
   registers=$(sources band:3:$band code:7:$code width:2:$width inj_en:1:1 pump_en:1:0 gain:2:$gain)
   registers+=$'\n'"$fine"
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@REFERENCE@|$reference|" \
-      -e "s|@FROM_VDD@|$vdd_from|" -e "s|@FROM_VDIG@|$vdig_from|" -e "s|@KICK@|$kick|" \
+      -e "s|@FROM_VDD@|$vdd_from|" -e "s|@FROM_VDIG@|$vdig_from|" -e "s|@KICK@|$kick|" -e "s|@RELTOL@|$reltol|" \
       "$root/benches/decks/inject_lock.sp" |
     awk -v regs="$registers" -v ctl="$control" '/@REGISTERS@/ { print regs; next } /@CONTROL@/ { print ctl; next } { print }' \
     > "$name.sp"
@@ -222,7 +223,7 @@ snapshot_ic() {
 # loop_deck NAME TSTOP PRESET CONTROL: the whole-loop deck with the last registers call's word
 loop_deck() {
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|" \
-      -e "s|@COSIM@|$root/build/logic/peglock_cosim.so|" -e "s|@TSTOP@|$2|" -e "s|@TMAX@|$tmax|" \
+      -e "s|@COSIM@|$root/build/logic/peglock_cosim.so|" -e "s|@TSTOP@|$2|" -e "s|@TMAX@|$tmax|" -e "s|@RELTOL@|$reltol|" \
       -e "s|@PRESET@|$SIGNOFF_DIR/$3|" \
       -e "s|@REGBITS@|$regbits|" -e "s|@REGDIG@|$regdig|" "$root/benches/decks/loop.sp" |
     awk -v regs="$regsources" -v ctl="$4" '/@REGISTERS@/ { print regs; next } /@CONTROL@/ { print ctl; next } { print }' > "$1.sp"

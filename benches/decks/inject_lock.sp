@@ -62,7 +62,7 @@ xl7 ph7 0 cap_cmim w=5.15u l=5.15u
 * The operating point is held with stage 0 unbalanced, so the ring starts at
 * once while ctl and the gate lines begin settled.
 @KICK@
-.options method=trap klu
+.options method=trap klu reltol=@RELTOL@
 .control
 set wr_singlescale
 set wr_vecnames

@@ -62,7 +62,7 @@ cearly early 0 5f                                    $ wire to the logic, estima
 * every front-end node is held at its value from the front end's run and every
 * other node of the top at 0 V, as at power-up; the transient then frees them.
 .include "@PRESET@"
-.options method=trap klu
+.options method=trap klu reltol=@RELTOL@
 .save v(xtop.ref) v(div) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xtop.injg)
 +     v(xtop.ctl) v(xtop.p0) v(xtop.n0) v(xtop.idac) v(inj_en) v(pump_en) v(early) v(code6) v(code5) v(code4)
 +     v(code3) v(code2) v(code1) v(code0) i(vdd) i(vdig)
