@@ -13,7 +13,7 @@ WHOLE    := logic/peglock_logic.sv logic/peglock_regs.sv logic/peglock_reference
 SETTLE   := $(BUILD)/logic_settle/peglock_logic_cosim.so
 
 .PHONY: all build measure logic logic-reset test unit signoff pending loop settle gamma model model-inputs bringup \
-        ring-gds plots check-corner clean
+        ring-gds plots check-corner clean crossings
 
 all: build
 
@@ -91,6 +91,31 @@ dac-glitch: check-corner
 	  'name = "dac_glitch"' 'command = "benches/dac_glitch.sh $(BUILD)/dac_glitch/$(CORNER)"' \
 	  'cell = ["bias", "ring", "dac"]' 'minutes = 20' > $(BUILD)/dac_glitch/dac_glitch.toml
 	signoff sim $(BUILD)/dac_glitch/dac_glitch.toml dac_glitch --corner $(CORNER)
+
+# ---------------------------------------------------------------- crossings
+# The blocks bench at the corners between the signed-off ones: slow and cold, fast and hot at low
+# supply, and passives against transistors. A configuration made here adds the corners to the
+# project's; each corner's log stays in build/crossings.
+CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
+
+.PHONY: crossings $(BUILD)/crossings/crossings.toml
+crossings: build $(BUILD)/crossings/crossings.toml
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim $(BUILD)/crossings/crossings.toml blocks --corner $$corner > $(BUILD)/crossings/$$corner.log 2>&1 || status=1; \
+	  echo "---------------------------------------------------------------- $$corner"; tail -n 60 $(BUILD)/crossings/$$corner.log; \
+	done; exit $$status
+
+$(BUILD)/crossings/crossings.toml:
+	mkdir -p $(BUILD)/crossings
+	printf '%s\n' '# made by make crossings' 'include = "signoff/peglock.toml"' \
+	  '[[corner]]' 'name = "ss_cold"' 'process = "ss"' 'vdd = 1.71' 'temp = -40' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vdig = 1.14}' \
+	  '[[corner]]' 'name = "ff_hot_low"' 'process = "ff"' 'vdd = 1.71' 'temp = 125' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = {vdig = 1.14}' \
+	  '[[corner]]' 'name = "ss_fast_passives"' 'process = "ss"' 'vdd = 1.71' 'temp = 125' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "wcs"' 'params = {vdig = 1.14}' \
+	  '[[corner]]' 'name = "ff_slow_passives"' 'process = "ff"' 'vdd = 1.89' 'temp = -40' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "bcs"' 'params = {vdig = 1.26}' > $@
 
 # ---------------------------------------------------------------- loop model
 RATE     ?= 2.5G

@@ -307,13 +307,14 @@ Blocks read_blocks(const std::string& path)
     if (blocks.pfd_reset < 0)
         throw Error(path + ": pfd_reset_s is negative");
     // Pump currents are signed into the control node, so a pump whose up and dn push the same
-    // way is refused here rather than left to a loop that cannot lock. The blocks bench writes
-    // the magnitudes of the up NMOS and the dn PMOS, so a pair of positive figures is read as
-    // up sinking from the node and dn sourcing into it.
+    // way is refused here rather than left to a loop that cannot lock. A pump with up and dn
+    // exchanged is read as measured, and the loop that it drives runs away. A pair of positive
+    // figures, as the blocks bench wrote them before it measured the net current into the node,
+    // is read as up sinking from the node and dn sourcing into it.
     for (std::size_t k = 0; k < blocks.pump_up.size(); ++k) {
         if (blocks.pump_up[k] > 0 && blocks.pump_down[k] > 0)
             blocks.pump_up[k] = -blocks.pump_up[k];
-        if (!(blocks.pump_up[k] * blocks.pump_down[k] < 0) || !(blocks.pump_down[k] > 0))
+        if (!(blocks.pump_up[k] * blocks.pump_down[k] < 0))
             throw Error(path + ": pump_current_a.g" + std::to_string(k) + " and pump_dn_current_a.g" +
                         std::to_string(k) + " must have opposite signs, as currents into the control node, " +
                         "or both be magnitudes, dn sourcing");

@@ -576,6 +576,12 @@ void files_read(Context& context)
     Parameters magnitudes = read_parameters(folder.path.string(), {20}, false);
     check_near(context, magnitudes.blocks.pump_up[2], -300e-6, 1e-12, "up current from its magnitude");
     check_near(context, magnitudes.blocks.pump_down[2], 296e-6, 1e-12, "dn current from its magnitude");
+
+    // a pump with up and dn exchanged, signed as measured
+    folder.replace("blocks.txt", "pump_dn_current_a.g2  = 0.000296", "pump_dn_current_a.g2  = -0.000296");
+    Parameters reversed = read_parameters(folder.path.string(), {20}, false);
+    check_near(context, reversed.blocks.pump_up[2], 300e-6, 1e-12, "swapped up current kept as measured");
+    check_near(context, reversed.blocks.pump_down[2], -296e-6, 1e-12, "swapped dn current kept as measured");
 }
 
 void files_garbled(Context& context)
