@@ -9,19 +9,31 @@ xenable  enable       inj_en       ref          vdig         vdig         vss   
 * ---------------------------------------------------------------- start edge, 1.2 V
 * fine delay driver
 XMan     ref_r        ref          vss          vss          sg13_lv_nmos w=3u    l=0.13u ng=3  as=0.9p  ad=0.9p  ps=6.6u   pd=6.6u
-XRf      ref_b        ref_r        vss          rppd         w=0.5u       l=2u                                                       $ sets the fine step with the capacitors
+XRf      ref_b        ref_r        vss          rppd         w=0.5u       l=1.4u                                                     $ sets the fine step with the capacitors
 XMap     ref_b        ref          vdig         vdig         sg13_lv_pmos w=1.5u  l=0.13u ng=2  as=0.45p ad=0.45p ps=3.6u   pd=3.6u
 
-* fine delay, binary capacitors switched at the ground side
-* ref_b is low when the logic changes fine, so a switch that closes then moves it very little.
-XMfs0    fine_bot0    fine0        vss          vss          sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
-XMfs1    fine_bot1    fine1        vss          vss          sg13_lv_nmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
-XMfs2    fine_bot2    fine2        vss          vss          sg13_lv_nmos w=4u    l=0.13u ng=4  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
-XMfs3    fine_bot3    fine3        vss          vss          sg13_lv_nmos w=8u    l=0.13u ng=8  as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
-xCf0     fine_bot0    ref_b        cap_cmim     w=1.7u       l=1.7u                                                                $ 1 unit
-xCf1     fine_bot1    ref_b        cap_cmim     w=1.7u       l=3.4u
-xCf2     fine_bot2    ref_b        cap_cmim     w=3.4u       l=3.4u
-xCf3     fine_bot3    ref_b        cap_cmim     w=3.4u       l=6.8u
+* fine delay, binary capacitors switched at the top plate
+* The switches sit between ref_b and the capacitors, whose bottom plates are grounded. An off
+* capacitor then holds its charge with nothing coupling ref_b into it. Switched at the bottom
+* plate, an off capacitor's plate was pumped up by each edge of ref_b, and the first pulse
+* after the operating point, a pause or a code change came up to 35 ps late.
+* ref_b is low when the logic changes fine, so a capacitor is switched at 0 V.
+xfinv0   fine_n0      fine0        vdig         vss          sg13g2_inv_1
+xfinv1   fine_n1      fine1        vdig         vss          sg13g2_inv_1
+xfinv2   fine_n2      fine2        vdig         vss          sg13g2_inv_1
+xfinv3   fine_n3      fine3        vdig         vss          sg13g2_inv_1
+XMfn0    fine_top0    fine0        ref_b        vss          sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.15p ad=0.15p ps=1.6u   pd=1.6u     $ one unit, scaled with its capacitor
+XMfp0    fine_top0    fine_n0      ref_b        vdig         sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u     $ carries the top half of the fall
+XMfn1    fine_top1    fine1        ref_b        vss          sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
+XMfp1    fine_top1    fine_n1      ref_b        vdig         sg13_lv_pmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
+XMfn2    fine_top2    fine2        ref_b        vss          sg13_lv_nmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
+XMfp2    fine_top2    fine_n2      ref_b        vdig         sg13_lv_pmos w=4u    l=0.13u ng=4  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMfn3    fine_top3    fine3        ref_b        vss          sg13_lv_nmos w=4u    l=0.13u ng=4  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMfp3    fine_top3    fine_n3      ref_b        vdig         sg13_lv_pmos w=8u    l=0.13u ng=8  as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+xCf0     vss          fine_top0    cap_cmim     w=1.42u      l=1.42u                                                               $ 1 unit
+xCf1     vss          fine_top1    cap_cmim     w=1.42u      l=2.84u
+xCf2     vss          fine_top2    cap_cmim     w=2.84u      l=2.84u
+xCf3     vss          fine_top3    cap_cmim     w=2.84u      l=5.8u                                                                $ 2 % over 8 units, for the unit's larger rim
 
 * start is held high while disabled, so the width chain and the shifter rest with the
 * pull-up on and the width capacitors at ground
@@ -31,12 +43,20 @@ XMsp1    start        ref_b        vdig         vdig         sg13_lv_pmos w=6u  
 XMsp2    start        enable       vdig         vdig         sg13_lv_pmos w=3u    l=0.13u ng=3  as=0.9p  ad=0.9p  ps=6.6u   pd=6.6u
 
 * ---------------------------------------------------------------- width delay
-XMw1n    width_b      start        vss          vss          sg13_lv_nmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
+XMw1n    width_b      start        vss          vss          sg13_lv_nmos w=3u    l=0.13u ng=4  as=0.9p  ad=0.9p  ps=6.6u   pd=6.6u     $ sets width code 0
 XMw1p    width_b      start        vdig         vdig         sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
-XMws0    width_bot0   width0       vss          vss          sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
-XMws1    width_bot1   width1       vss          vss          sg13_lv_nmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
-xCw0     width_bot0   width_b      cap_cmim     w=2.9u       l=2.9u
-xCw1     width_bot1   width_b      cap_cmim     w=2.9u       l=5.8u
+
+* width capacitors, switched at the top plate like the fine ones
+* The pulse starts while the switches are set, so they are not timed. The PMOS carries the
+* fall of width_b down to the threshold of XMw2, where the NMOS has no gate drive yet.
+xwinv0   width_n0     width0       vdig         vss          sg13g2_inv_1
+xwinv1   width_n1     width1       vdig         vss          sg13g2_inv_1
+XMwn0    width_top0   width0       width_b      vss          sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
+XMwp0    width_top0   width_n0     width_b      vdig         sg13_lv_pmos w=4u    l=0.13u ng=4  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u     $ larger, fewer ps lost at ss
+XMwn1    width_top1   width1       width_b      vss          sg13_lv_nmos w=2u    l=0.13u ng=2  as=0.6p  ad=0.6p  ps=4.6u   pd=4.6u
+XMwp1    width_top1   width_n1     width_b      vdig         sg13_lv_pmos w=8u    l=0.13u ng=8  as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+xCw0     vss          width_top0   cap_cmim     w=3.6u       l=3.6u
+xCw1     vss          width_top1   cap_cmim     w=3.6u       l=7.2u
 
 XMw2n    width_d      width_b      vss          vss          sg13_lv_nmos w=1.5u  l=0.13u ng=2  as=0.45p ad=0.45p ps=3.6u   pd=3.6u
 XMw2p    width_d      width_b      vdig         vdig         sg13_lv_pmos w=4u    l=0.13u ng=4  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
@@ -72,9 +92,12 @@ XMls4    up_gate_b    up_gate      vdd          vdd          sg13_hv_pmos w=0.5u
 
 * ---------------------------------------------------------------- output stage
 * injg drives the 96 um switch gate of stage 0, about 0.3 pF with the wire
+* XMop turning off at the falling edge of ref lifts injg about 50 mV over vdd. XMkeep brings
+* it back before the next pulse. With a 1 um keeper it took tens of ns, and the first pulse
+* after a pause started 3 ps early and came 5 ps wider at ss.
 XMop     injg         up_gate      vdd          vdd          sg13_hv_pmos w=96u   l=0.4u  ng=48 as=28.8p ad=28.8p ps=192.6u pd=192.6u   $ injg back to vdd in about 120 ps at ss
 XMon     injg         vdig         pull_low     vss          sg13_hv_nmos w=288u  l=0.45u ng=144 as=86.4p ad=86.4p ps=576.6u pd=576.6u $ injg below 0.3 V at ss with 1.14 V of gate drive
-XMkeep   injg         vss          vdd          vdd          sg13_hv_pmos w=1u    l=0.45u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
+XMkeep   injg         vss          vdd          vdd          sg13_hv_pmos w=8u    l=0.45u ng=2  as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u  $ injg back to vdd within 4 ns
 
 * wire load, estimated
 Cwref    ref_b        vss          2f
