@@ -43,12 +43,12 @@ XMsp1    start        ref_b        vdig         vdig         sg13_lv_pmos w=6u  
 XMsp2    start        enable       vdig         vdig         sg13_lv_pmos w=3u    l=0.13u ng=3  as=0.9p  ad=0.9p  ps=6.6u   pd=6.6u
 
 * ---------------------------------------------------------------- width delay
-XMw1n    width_b      start        vss          vss          sg13_lv_nmos w=3u    l=0.13u ng=4  as=0.9p  ad=0.9p  ps=6.6u   pd=6.6u     $ sets width code 0
+XMw1n    width_b      start        vss          vss          sg13_lv_nmos w=3u    l=0.13u ng=4  as=0.9p  ad=0.9p  ps=6.6u   pd=6.6u     $ sets the width at code 0
 XMw1p    width_b      start        vdig         vdig         sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
 
 * width capacitors, switched at the top plate like the fine ones
-* The pulse starts while the switches are set, so they are not timed. The PMOS carries the
-* fall of width_b down to the threshold of XMw2, where the NMOS has no gate drive yet.
+* width changes with fine, while width_b is low, so a capacitor is switched at 0 V. The PMOS
+* carries the fall of width_b down to the threshold of XMw2, where the NMOS has little gate drive.
 xwinv0   width_n0     width0       vdig         vss          sg13g2_inv_1
 xwinv1   width_n1     width1       vdig         vss          sg13g2_inv_1
 XMwn0    width_top0   width0       width_b      vss          sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.3p  ad=0.3p  ps=2.6u   pd=2.6u
