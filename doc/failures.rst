@@ -352,3 +352,23 @@ listed as dac-pole.
 
 The settle deck stopped with timestep too small at 909 ns at tt and 5.149 us at ff, with NaN in an
 npn's temperature node. The behavioural ring's npn devices run without self-heating now.
+
+38. The pulse generator remembered its last pulses
+--------------------------------------------------
+
+The first pulse after the operating point came 24.3 ps late and 18.2 ps wide at tt (35.2 and 31.7 ps
+at ss), and in the loop bench the first pulse after the preset came 33 ps late, which set most of the
+model's 40 % difference from the transistors in the first cycle. The fine and width capacitors were
+switched at their bottom plates, and an off capacitor's bottom plate floated: it sat at 0 V after the
+operating point and each ref_b edge pumped it up through the switch (0.826 V before the second pulse,
+0.850 V before the third, in a pulse deck at tt), so an off capacitor added delay until it had pumped
+up. Fix: each capacitor is switched at its top plate by a transmission gate, with the bottom plate on
+ground. In pulse decks at tt, ss and ff every first pulse, after the operating point, a fine or width
+code change or 30 ns of idle, now lands within 0.1 ps of delay and 0.5 ps of width of the steady value.
+
+39. injg stayed above vdd after each pulse
+------------------------------------------
+
+When the output pull-up turns off, injg is kicked some 50 mV above vdd, and the 1 um keeper took tens
+of ns to bring it back, so the first pulse after a pause came 5 ps wider at ss. The keeper is 8 um
+now, and injg settles within 4 ns.
