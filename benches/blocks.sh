@@ -9,7 +9,7 @@ measure=$root/build/cmake/measure/peglock-measure
 [ -x "$measure" ] || { echo "missing $measure: run make build first"; exit 1; }
 source "$root/benches/common.sh"
 cd "$SIGNOFF_DIR"
-rm -f blocks.txt figures.txt ring_tune.txt
+rm -f blocks.txt figures.txt ring_tune.txt ./*.cpu ./*.rc
 
 # ---------------------------------------------------------------- run parameters
 target=2.5e9
@@ -18,7 +18,7 @@ step_to=72
 pulse_ns=1              # pump pulse for the current and the node pole
 width_default=1
 fine_default=8
-jobs_max=${BLOCKS_JOBS:-2}    # parallel ngspice runs
+deck_jobs=${BLOCKS_JOBS:-2}   # parallel ngspice runs
 
 # ---------------------------------------------------------------- helpers
 # make_deck TEMPLATE NAME [TSTOP]: header, netlist, stop time and the named .part files spliced in
@@ -31,40 +31,6 @@ make_deck() {
     /^\.include "peglock.sp"/ { print ".include \"" top "\""; next }
     /^@[A-Z]+@$/ { file = substr($0, 2, length($0) - 2) ".part"; while ((getline line < file) > 0) print line; close(file); next }
     { gsub(/@TSTOP@/, tstop); print }' "$root/benches/decks/$template.sp" > "$name.sp"
-}
-
-# run_deck NAME: runs NAME.sp, and once more without KLU if its operating point failed
-# KLU lost the operating point of the ring at ff and 125 C for some codes, where the
-# default solver finds it.
-run_deck() {
-  run_ngspice "$1.sp" "$1.log" && return 0
-  grep -q 'operating point could not be simulated' "$1.log" || return 1
-  grep -q '^\.options.* klu' "$1.sp" || return 1
-  echo "$1: operating point failed with KLU, run again without it"
-  sed -i 's/^\(\.options.*\) klu/\1/' "$1.sp"
-  run_ngspice "$1.sp" "$1.log"
-}
-
-# launch NAME: runs NAME.sp in the background, at most jobs_max at once
-# Each run writes its exit status to NAME.rc, because a status that `wait -n` collected is lost
-# to a later `wait PID`, which then returns 0.
-declare -A running=()
-launch() {
-  rm -f "$1.rc"
-  while (( $(jobs -rp | wc -l) >= jobs_max )); do wait -n || true; done
-  ( TIMEFORMAT='%U %S'
-    if { time run_deck "$1" > "$1.status"; } 2> "$1.cpu"; then echo 0 > "$1.rc"; else echo 1 > "$1.rc"; fi ) &
-  running[$1]=$!
-}
-
-# finish NAME...: waits for the runs and fails on the first one that failed
-finish() {
-  local name failed=0
-  for name in "$@"; do wait "${running[$name]}" || true; done
-  for name in "$@"; do
-    if [ "$(cat "$name.rc" 2> /dev/null)" != 0 ]; then cat "$name.status"; failed=1; fi
-  done
-  (( failed == 0 )) || { echo "a block simulation failed"; exit 1; }
 }
 
 bits() { # VALUE BITS: the sources' levels, highest bit first
@@ -106,31 +72,27 @@ band_sources() {
   done
 }
 
-# ring_run NAME WALK CODES: one walk for each code
+# ring_run NAME WALK CODE: one deck a code, so that a failed operating point costs one rerun
 ring_run() {
-  local name=$1 schedule=$2 code bit
+  local name=$1 schedule=$2 code=$3 bit
   band_sources "$schedule" > BANDS.part
-  : > POINTS.part
-  for code in $3; do
-    read -r -a c <<< "$(bits "$code" 7)"
-    {
-      for bit in 0 1 2 3 4 5 6; do echo "alter vc$(( 6 - bit )) dc=$(volts "${c[bit]}")"; done
-      echo "tran 1p $(awk 'END { printf "%.6e", $3 }' "$schedule") 0 12p"
-      echo "let dp0 = v(p0) - v(n0)"
-      echo "wrdata ${name}_c$code.dat dp0"
-      echo "let idac = @n.xdac.xmout.nsg13_hv_pmos[ids]"
-      echo "let ioffset = @n.xring.xmpo.nsg13_hv_pmos[ids]"
-      echo "echo \"current $code \$&idac \$&ioffset\""
-      echo "destroy all"
-    } >> POINTS.part
-  done
+  read -r -a c <<< "$(bits "$code" 7)"
+  {
+    for bit in 0 1 2 3 4 5 6; do echo "alter vc$(( 6 - bit )) dc=$(volts "${c[bit]}")"; done
+    echo "tran 1p $(awk 'END { printf "%.6e", $3 }' "$schedule") 0 12p"
+    echo "let dp0 = v(p0) - v(n0)"
+    echo "wrdata $name.dat dp0"
+    echo "let idac = @n.xdac.xmout.nsg13_hv_pmos[ids]"
+    echo "let ioffset = @n.xring.xmpo.nsg13_hv_pmos[ids]"
+    echo "echo \"current $code \$&idac \$&ioffset\""
+  } > POINTS.part
   make_deck blocks_ring "$name"
   launch "$name"
 }
 
 # walk_frequencies NAME WALK CODE: band, code and frequency from the last period of each band
 walk_frequencies() {
-  "$measure" edges "$1_c$3.dat" dp0 --threshold 0 | awk '{ print $3 }' |
+  "$measure" edges "$1.dat" dp0 --threshold 0 | awk '{ print $3 }' |
     awk -v code="$3" '
       NR == FNR { start[$1] = $2; end[$1] = $3; settle[$1] = $4; bands = $1 + 1; next }
       { t[n++] = $1 }
@@ -145,7 +107,7 @@ walk_frequencies() {
 }
 
 walk "$(awk -v p="$guess_ps" 'BEGIN { n = split(p, t, " "); for (i = 1; i <= n; i++) printf "%.6e ", t[i] * 1e-12 }')" > walk_slow.txt
-ring_run ring_slow walk_slow.txt 127
+ring_run ring_c127 walk_slow.txt 127
 
 # ---------------------------------------------------------------- lv stress: the lv devices of the top
 # A listing of the flattened top gives every sg13_lv device and its four terminals.
@@ -203,8 +165,9 @@ make_deck blocks_control control $(( 220 + 4 * group_ns ))n
 launch control
 
 # ---------------------------------------------------------------- PFD
-# Reference and div edges at the sources, div offset stepped by 4 ps from -60 ps
-pfd_offsets=$(seq -60 4 60)
+# Reference and div edges at the sources, div offset stepped by 4 ps from -40 ps. The
+# decision flipped between -17 and -4 ps at tt, ss, ff and ff at 125 C.
+pfd_offsets=$(seq -40 4 40)
 ref_pwl="0 0" div_pwl="0 0" cycle=0
 for offset in 0 0 $pfd_offsets; do
   t=$(( 2000 + 8000 * cycle ))
@@ -232,20 +195,19 @@ make_deck blocks_pulse pulse $(( 2 + 8 * 21 ))n
 launch pulse
 
 # ---------------------------------------------------------------- ring tune, the other codes
-finish ring_slow
-walk_frequencies ring_slow walk_slow.txt 127 > ring_slow.txt
+ring_codes="0 16 32 48 64 80 96 112"
+finish ring_c127 || { echo "ring tune: code 127 failed"; exit 1; }
+walk_frequencies ring_c127 walk_slow.txt 127 > ring_slow.txt
 walk "$(awk '{ printf "%.6e ", 1.03 / $3 }' ring_slow.txt)" > walk_fast.txt
-ring_run ring_even walk_fast.txt "0 32 64 96"
-ring_run ring_odd walk_fast.txt "16 48 80 112"
-finish ring_even ring_odd
+for code in $ring_codes; do ring_run "ring_c$code" walk_fast.txt "$code"; done
+finish $(printf 'ring_c%s ' $ring_codes) || { echo "ring tune: a code failed"; exit 1; }
 
 # ---------------------------------------------------------------- ring tune results
 {
   cat ring_slow.txt
-  for code in 0 32 64 96; do walk_frequencies ring_even walk_fast.txt "$code"; done
-  for code in 16 48 80 112; do walk_frequencies ring_odd walk_fast.txt "$code"; done
+  for code in $ring_codes; do walk_frequencies "ring_c$code" walk_fast.txt "$code"; done
 } > ring_points.txt
-grep -h '^current ' ring_slow.log ring_even.log ring_odd.log > ring_currents.txt
+grep -h '^current ' ring_c*.log > ring_currents.txt
 awk 'NR == FNR { idac[$2] = $3; ioffset[$2] = $4; next }
      { if (!($2 in idac)) { print "ring tune: no currents for code " $2 > "/dev/stderr"; exit 1 }
        print "tune", $1, $2, $3, idac[$2], ioffset[$2] }' ring_currents.txt ring_points.txt |
@@ -269,7 +231,14 @@ period_div=$(awk -v b="$band" -v c="$code" '$2 == b && $3 == c { printf "%.6e", 
 make_deck blocks_divider divider "$(awk -v p="$period_div" 'BEGIN { printf "%.6e", 4e-9 + 9.3 * p }')"
 launch divider
 
-finish lv control pfd pulse divider
+# ---------------------------------------------------------------- DAC glitch and model decks
+# Started behind the divider, so that the short runs fill the second job's gaps
+source "$root/benches/model_inputs.sh"
+model_inputs_launch "$SIGNOFF_DIR" || exit 1
+source "$root/benches/dac_glitch.sh"
+dac_glitch_launch || exit 1
+
+finish lv control pfd pulse divider || { echo "a block simulation failed"; exit 1; }
 half=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { print v / 2 }')
 edges() { "$measure" edges "$@" | awk '{ print $3 }'; }
 
@@ -362,6 +331,14 @@ awk '
       printf "divider_delay_s.a%d = %.4e\n", k, delay
     }
   }' ring_edges.txt div_codes.txt >> blocks.txt
+
+# The model scales each delay's phase share from this ring period to the rate it runs
+awk 'FILENAME == "div_codes.txt" { if (FNR == 1) from = $1; next }
+     $1 >= from { t[n++] = $1 }
+     END {
+       if (n < 2) { print "divider: no ring edges after the first measured div edge" > "/dev/stderr"; exit 1 }
+       printf "divider_period_s = %.6e\n", (t[n - 1] - t[0]) / (n - 1)
+     }' div_codes.txt ring_edges.txt >> blocks.txt
 
 # Margin of each retime flop: its data transitions against its clock's rising edges,
 # in the second half of each code's div period
@@ -462,12 +439,10 @@ sed 's/^\([a-z_]*\)\.\([a-z0-9]*\) =/\1_\2 =/' blocks.txt
 cat figures.txt
 
 # ---------------------------------------------------------------- DAC glitch and the model
-source "$root/benches/dac_glitch.sh"
-dac_glitch "$SIGNOFF_DIR"
-
-source "$root/benches/model_inputs.sh"
+dac_glitch_figures || exit 1
 model_inputs "$SIGNOFF_DIR" || exit 1
 cd "$SIGNOFF_DIR"
 
 # ---------------------------------------------------------------- CPU time
-cat ./*.cpu | awk '{ total += $1 + $2 } END { printf "blocks_cpu_s = %.1f\n", total }'
+total=$(cpu_seconds ./*.cpu)
+echo "bench_cpu_s = $total"

@@ -104,3 +104,46 @@ ring_frequency() {
       if (n < 6) { print "ring_frequency: fewer than six edges" > "/dev/stderr"; exit 1 }
       printf "%.4f\n", 5 / (t[5] - t[0]) / 1e9 }'
 }
+
+# ---------------------------------------------------------------- parallel deck runs
+# run_deck NAME: runs NAME.sp, and once more with the other linear solver if its operating
+# point failed. The bias's npn lost the operating point of the ring with KLU at ss and at ff
+# and 125 C, and without it 10 K below tt.
+run_deck() {
+  run_ngspice "$1.sp" "$1.log" && return 0
+  grep -qE 'operating point could not be simulated|Transient op failed|initial timepoint' "$1.log" || return 1
+  if grep -q '^\.options.* klu' "$1.sp"; then
+    sed -i 's/^\(\.options.*\) klu/\1/' "$1.sp"
+  else
+    sed -i 's/^\(\.options.*\)$/\1 klu/' "$1.sp"
+  fi
+  echo "$1: operating point failed, run again with the other solver"
+  run_ngspice "$1.sp" "$1.log"
+}
+
+# launch NAME: runs NAME.sp in the background, at most deck_jobs at once, its CPU time in NAME.cpu
+# Each run writes its exit status to NAME.rc, because a status that `wait -n` collected is lost
+# to a later `wait PID`, which then returns 0.
+declare -gA launched=()
+launch() {
+  rm -f "$1.rc"
+  while (( $(jobs -rp | wc -l) >= ${deck_jobs:-2} )); do wait -n || true; done
+  ( TIMEFORMAT='%U %S'
+    if { time run_deck "$1" > "$1.status"; } 2> "$1.cpu"; then echo 0 > "$1.rc"; else echo 1 > "$1.rc"; fi ) &
+  launched[$1]=$!
+}
+
+# finish NAME...: waits for the runs, and fails if one of them failed
+finish() {
+  local name failed=0
+  for name in "$@"; do wait "${launched[$name]}" || true; done
+  for name in "$@"; do
+    if [ "$(cat "$name.rc" 2> /dev/null)" != 0 ]; then echo "$name:"; cat "$name.status"; failed=1; fi
+  done
+  (( failed == 0 ))
+}
+
+# cpu_seconds FILE...: user and system time summed over the runs' .cpu files
+cpu_seconds() {
+  cat "$@" | awk 'NF == 2 { total += $1 + $2; n++ } END { if (n == 0) exit 1; printf "%.1f\n", total }'
+}

@@ -4,26 +4,45 @@
 # dac_glitch [RUN_FOLDER]: toggles the code high, low and high again, one reference cycle
 # apart, for each pair in dac_glitch_pairs, and prints the charge that the DAC's output
 # carries into ctl beyond the ideal staircase, in code-cycles. It runs in RUN_FOLDER, or in
-# $SIGNOFF_DIR without one.
+# $SIGNOFF_DIR without one. dac_glitch_launch starts the runs beside others, and
+# dac_glitch_figures waits for them and measures; both work in the folder.
 dac_glitch_pairs="64:63 32:31 37:36"
+dac_glitch_cycle=8e-9
+dac_glitch_first=20e-9
+dac_glitch_edge=50e-12
+dac_glitch_stop=250e-9
+dac_glitch_fit_from=130e-9
 
-dac_glitch() (
+dac_glitch() {
+  local folder=${1:-${SIGNOFF_DIR:-}}
+  declare -F launch > /dev/null || source "$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)/common.sh"
+  [ -n "$folder" ] || { echo "dac_glitch: no run folder and no SIGNOFF_DIR"; return 1; }
+  mkdir -p "$folder" && cd "$folder" || return 1
+  dac_glitch_launch && dac_glitch_figures
+}
+
+dac_glitch_names() {
+  local pair
+  for pair in $dac_glitch_pairs; do printf 'dac_glitch_c%s dac_glitch_c%s_still ' "${pair%%:*}" "${pair%%:*}"; done
+}
+
+# dac_glitch_launch: writes the decks in the current folder and starts them
+dac_glitch_launch() {
+  local name
+  dac_glitch_decks || return 1
+  for name in $(dac_glitch_names); do launch "$name"; done
+}
+
+dac_glitch_decks() (
   set -euo pipefail
-  local root folder=${1:-${SIGNOFF_DIR:-}}
+  local root
   root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
   : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDIG:?}"
-  [ -n "$folder" ] || { echo "dac_glitch: no run folder and no SIGNOFF_DIR"; return 1; }
-  declare -F run_ngspice > /dev/null || source "$root/benches/common.sh"
-  mkdir -p "$folder"
-  cd "$folder"
   rm -f dac_glitch_*.txt dac_glitch_*.cpu
+  local first=$dac_glitch_first edge=$dac_glitch_edge second
+  second=$(awk -v a="$first" -v b="$dac_glitch_cycle" 'BEGIN { printf "%.6g", a + b }')
 
-  # run parameters
-  local cycle=8e-9 first=20e-9 edge=50e-12 stop=250e-9 fit_from=130e-9
-  local second
-  second=$(awk -v a="$first" -v b="$cycle" 'BEGIN { printf "%.6g", a + b }')
-
-  local pair high low name bit level_high level_low changed deck b h l
+  local pair high low name bit level_high level_low changed b h l
   for pair in $dac_glitch_pairs; do
     high=${pair%%:*} low=${pair##*:} name=c$high
 
@@ -55,20 +74,29 @@ dac_glitch() (
       echo "let ilow = @n.xdac.xmout.nsg13_hv_pmos[ids]"
       echo "echo \"dac_point low \$&ilow\""
       for bit in $changed; do IFS=: read -r b h l <<< "$bit"; echo "alter vc$b dc=$h"; done
-      dac_glitch_transient "dac_glitch_$name.dat" "$stop"
+      dac_glitch_transient "dac_glitch_$name.dat" "$dac_glitch_stop"
     } > "$name.control"
     dac_glitch_deck "$root" "$name.sources" "$name.control" "dac_glitch_$name.sp"
 
     # The same run without the toggle. The transient drifts from the operating point by
     # about 6 % of a step over 300 ns at tt, so the toggle is measured against this run.
     sed 's/ pwl(.*)$//' "$name.sources" > "$name.still.sources"
-    dac_glitch_transient "dac_glitch_${name}_still.dat" "$stop" > "$name.still.control"
+    dac_glitch_transient "dac_glitch_${name}_still.dat" "$dac_glitch_stop" > "$name.still.control"
     dac_glitch_deck "$root" "$name.still.sources" "$name.still.control" "dac_glitch_${name}_still.sp"
+  done
+)
 
-    for deck in "dac_glitch_$name" "dac_glitch_${name}_still"; do
-      ( TIMEFORMAT='%U %S'; { time run_ngspice "$deck.sp" "$deck.log" > "$deck.status"; } 2> "$deck.cpu" ) ||
-        { cat "$deck.status"; echo "dac_glitch: the run $deck failed"; return 1; }
-    done
+# dac_glitch_figures: waits for the runs, then the charge of each pair and the figures
+dac_glitch_figures() {
+  finish $(dac_glitch_names) || { echo "dac_glitch: a run failed"; return 1; }
+  dac_glitch_measure
+}
+
+dac_glitch_measure() (
+  set -euo pipefail
+  local pair name cycle=$dac_glitch_cycle fit_from=$dac_glitch_fit_from
+  for pair in $dac_glitch_pairs; do
+    name=c${pair%%:*}
 
     # Charge beyond the staircase, trapezoids over each run's own points. The path pole is
     # slow at low codes (280 ns at code 32 and 170 ns at code 37, tt), so the difference
@@ -105,7 +133,9 @@ dac_glitch() (
     END {
       if (!("c64" in high) || !("c32" in high)) { print "dac_glitch: codes 64 and 32 are both needed for the step" > "/dev/stderr"; exit 1 }
       printf "dac_glitch_codes = %.4f\ndac_step_ua = %.4f\n", signed, (high["c64"] - high["c32"]) / 32 * 1e6 }'
-  cat dac_glitch_*.cpu | awk '{ total += $1 + $2 } END { printf "dac_glitch_cpu_s = %.1f\n", total }'
+  local cpu
+  cpu=$(cpu_seconds dac_glitch_*.cpu)
+  echo "dac_glitch_cpu_s = $cpu"
 )
 
 # dac_glitch_transient DATA STOP: the transient and its output current

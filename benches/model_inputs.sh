@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # ---------------------------------------------------------------- model_inputs.sh  phase responses and drift slopes for the model
-# The blocks bench sources this file and calls `model_inputs DIR` once ring_tune.txt and
-# blocks.txt are in DIR. `make model-inputs` runs it on its own.
+# The blocks bench sources this file, calls `model_inputs_launch DIR` once ring_tune.txt is
+# in DIR and `model_inputs DIR` once blocks.txt is. `make model-inputs` runs it on its own.
 
 model_inputs_root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 
@@ -10,54 +10,17 @@ model_fref=125e6
 model_width=1                   # default width code, as the logic starts
 model_fine=8                    # fine delay mid-scale
 model_probes=12                 # pulses across one ring period
-model_gap=4.4e-9                # least time between pulses, in whole ring periods
-model_settle=8                  # ring periods after a pulse left out of the fits
+model_gap=3.6e-9                # least time between pulses, in whole ring periods
+model_start=8e-9                # no pulse before the ring's start-up has settled
+model_settle=4                  # ring periods after a pulse left out of the fits, 3 at tt
 model_fit=3
+model_tolerance=1e-12           # straight-line residual of a settled ring
 model_steps=40                  # time steps a ring period
 model_first_edge=2e-9           # no pulse on this edge, inj_en rises after it
 model_drift_ratio=20            # rate whose band and code give the drift slopes
 model_kelvin=10                 # half steps of the drift slopes
 model_vdd_step=0.05
 model_vdig_step=0.03
-model_jobs=${MODEL_INPUTS_JOBS:-3}
-
-# ---------------------------------------------------------------- helpers
-# model_launch NAME: runs NAME.sp in the background with its CPU time in NAME.cpu. Each run
-# writes its exit status to NAME.rc, because a status that `wait -n` collected is lost to a
-# later `wait PID`, which then returns 0.
-# model_run_deck NAME: runs NAME.sp, and once more with the other linear solver if its
-# operating point failed. The bias's npn lost the operating point of the ring deck 10 K below
-# tt without KLU, and the blocks bench met the opposite at ff and 125 C.
-model_run_deck() {
-  run_ngspice "$1.sp" "$1.log" && return 0
-  grep -qE 'operating point could not be simulated|Transient op failed' "$1.log" || return 1
-  if grep -q '^\.options.* klu' "$1.sp"; then
-    sed -i 's/^\(\.options.*\) klu/\1/' "$1.sp"
-  else
-    sed -i 's/^\(\.options.*\)$/\1 klu/' "$1.sp"
-  fi
-  echo "$1: operating point failed, run again with the other solver"
-  run_ngspice "$1.sp" "$1.log"
-}
-
-declare -gA model_running=()
-model_launch() {
-  rm -f "$1.rc"
-  while (( $(jobs -rp | wc -l) >= model_jobs )); do wait -n || true; done
-  ( TIMEFORMAT='%U %S'
-    if { time model_run_deck "$1" > "$1.status"; } 2> "$1.cpu"; then echo 0 > "$1.rc"; else echo 1 > "$1.rc"; fi ) &
-  model_running[$1]=$!
-}
-
-# model_finish NAME...: waits for the runs and fails if one failed
-model_finish() {
-  local name failed=0
-  for name in "$@"; do wait "${model_running[$name]}" || true; done
-  for name in "$@"; do
-    if [ "$(cat "$name.rc" 2> /dev/null)" != 0 ]; then echo "$name:"; cat "$name.status"; failed=1; fi
-  done
-  (( failed == 0 )) || { echo "a model input simulation failed"; return 1; }
-}
 
 model_level() { (( $1 )) && echo '{vdig}' || echo 0; }
 
@@ -112,21 +75,26 @@ model_header() {
 # ---------------------------------------------------------------- phase response probe
 # Reference edges whole ring periods and a twelfth apart, so that the pulses land across one
 # period. The pulse generator needs about 2 ns with ref low to recover: edges 2 ns apart
-# gave pulses of 67 ps in place of 186 ps at ss, so the edges are at least model_gap apart,
-# which also leaves room for the settling and both fits. A pulse at ratio 18 at ss took four
-# ring periods to settle, one at ratio 18 at tt five and one at ratio 20 at tt seven, so
-# the edges are also at least the settling, both fits and two periods apart.
-# The first edge makes no pulse, and inj_en rises after it.
+# gave pulses of 67 ps in place of 186 ps at ss, and 3.6 ns apart gave full pulses. The edges
+# are also at least the settling, the fit and two periods apart.
+# The fits allow the crossings 1 ps off a straight line. After a pulse the ring keeps a slow
+# tail 0.5 to 1 ps off its settled line for up to nine periods at tt, where settled crossings
+# scatter by 0.03 ps, and 1 ps is 0.016 rad at 2.5 GHz, under 3 % of the response's span.
+# The first edge makes no pulse, and inj_en rises after it. The ring starts from a kick, and
+# its period still crept up by 0.07 ps a period 7 ns in at tt, so the first pulse waits until
+# model_start.
 model_probe_deck() {
-  local ratio=$1 band=$2 code=$3 hz=$4 period spacing edges stop tmax
+  local ratio=$1 band=$2 code=$3 hz=$4 period spacing lead edges stop tmax
   period=$(awk -v f="$hz" 'BEGIN { printf "%.6e", 1 / f }')
   spacing=$(awk -v t="$period" -v g="$model_gap" -v n="$(( model_settle + model_fit + 2 ))" 'BEGIN {
     k = int(g / t); if (k * t < g) k++; print (k > n ? k : n) }')
-  edges=$(awk -v t="$period" -v first="$model_first_edge" -v count="$model_probes" -v k="$spacing" \
+  lead=$(awk -v t="$period" -v from="$model_first_edge" -v to="$model_start" -v k="$spacing" 'BEGIN {
+    n = int((to - from) / t); if (n * t < to - from) n++; print (n > k ? n : k) }')
+  edges=$(awk -v t="$period" -v first="$model_first_edge" -v count="$model_probes" -v k="$spacing" -v lead="$lead" \
               -v high="$SIGNOFF_VDIG" 'BEGIN {
     printf "0 0"
     for (j = 0; j <= count; j++) {
-      e = first + j * (k + (j == 0 ? 0 : 1 / count)) * t
+      e = first + (j == 0 ? 0 : (lead + (j - 1) * k + j / count) * t)
       printf " %.5e 0 %.5e %s %.5e %s %.5e 0", e - 25e-12, e + 25e-12, high, e + 1e-9 - 25e-12, high, e + 1e-9 + 25e-12
       last = e
     }
@@ -192,16 +160,19 @@ model_pulse_delay() {
        <("$measure" edges "$1.dat" 'v(injg)' --threshold 0.9)
 }
 
-# ---------------------------------------------------------------- measurement and model
-model_inputs() {
-  local dir=$1 ratio band code hz name names=() drift_band drift_code
-  local measure=$model_inputs_root/build/cmake/measure/peglock-measure
-  local tool=$model_inputs_root/build/cmake/model/peglock-model
-  [ -x "$measure" ] && [ -x "$tool" ] || { echo "missing $measure or $tool: run make build first"; return 1; }
+# ---------------------------------------------------------------- decks
+model_conditions="kelvin_up kelvin_down vdd_up vdd_down vdig_up vdig_down"
+model_names() {
+  local condition
+  printf '%s ' probe16 probe18 probe20
+  for condition in $model_conditions; do printf '%s ' "ring_$condition" "pulse_$condition"; done
+}
+
+# model_inputs_launch DIR: writes the decks and starts them, once ring_tune.txt is in DIR
+model_inputs_launch() {
+  local dir=$1 ratio band code hz drift_band drift_code
   cd "$dir" || return 1
-  for name in ring_tune.txt blocks.txt; do
-    [ -s "$name" ] || { echo "model_inputs: $dir/$name is missing"; return 1; }
-  done
+  [ -s ring_tune.txt ] || { echo "model_inputs: $dir/ring_tune.txt is missing"; return 1; }
   rm -f gamma_16.txt gamma_18.txt gamma_20.txt drift.txt
 
   # probes at each rate's band and code
@@ -209,36 +180,43 @@ model_inputs() {
     read -r band code hz < <(model_tune "$ratio") && [ -n "$hz" ] || { echo "no band for ratio $ratio"; return 1; }
     echo "$band $code" > "probe$ratio.tune"
     model_probe_deck "$ratio" "$band" "$code" "$hz"
-    model_launch "probe$ratio"
-    names+=("probe$ratio")
+    launch "probe$ratio"
   done
 
-  # drift decks at the corner and a small step either side in each of temperature and supplies
+  # drift decks a small step either side of the corner in each of temperature and supplies
   read -r drift_band drift_code < "probe$model_drift_ratio.tune"
-  local t=$SIGNOFF_TEMP vdd=$SIGNOFF_VDD vdig=$SIGNOFF_VDIG
-  local conditions="
-kelvin_up   $(awk -v a="$t" -v d="$model_kelvin" 'BEGIN { print a + d }') $vdd $vdig
+  local t=$SIGNOFF_TEMP vdd=$SIGNOFF_VDD vdig=$SIGNOFF_VDIG condition temperature supply digital
+  while read -r condition temperature supply digital; do
+    model_ring_deck "ring_$condition" "$temperature" "$supply" "$digital"
+    model_pulse_deck "pulse_$condition" "$temperature" "$supply" "$digital"
+    launch "ring_$condition"
+    launch "pulse_$condition"
+  done <<< "kelvin_up   $(awk -v a="$t" -v d="$model_kelvin" 'BEGIN { print a + d }') $vdd $vdig
 kelvin_down $(awk -v a="$t" -v d="$model_kelvin" 'BEGIN { print a - d }') $vdd $vdig
 vdd_up      $t $(awk -v a="$vdd" -v d="$model_vdd_step" 'BEGIN { print a + d }') $vdig
 vdd_down    $t $(awk -v a="$vdd" -v d="$model_vdd_step" 'BEGIN { print a - d }') $vdig
 vdig_up     $t $vdd $(awk -v a="$vdig" -v d="$model_vdig_step" 'BEGIN { print a + d }')
 vdig_down   $t $vdd $(awk -v a="$vdig" -v d="$model_vdig_step" 'BEGIN { print a - d }')"
-  local condition temperature supply digital pair step label
-  while read -r condition temperature supply digital; do
-    [ -n "$condition" ] || continue
-    model_ring_deck "ring_$condition" "$temperature" "$supply" "$digital"
-    model_pulse_deck "pulse_$condition" "$temperature" "$supply" "$digital"
-    model_launch "ring_$condition"
-    model_launch "pulse_$condition"
-    names+=("ring_$condition" "pulse_$condition")
-  done <<< "$conditions"
-  model_finish "${names[@]}" || return 1
+}
+
+# ---------------------------------------------------------------- measurement and model
+# model_inputs DIR: waits for the decks, then the phase responses, drift slopes and the model
+model_inputs() {
+  local dir=$1 ratio band code name drift_band drift_code condition pair step label
+  local measure=$model_inputs_root/build/cmake/measure/peglock-measure
+  local tool=$model_inputs_root/build/cmake/model/peglock-model
+  local t=$SIGNOFF_TEMP vdd=$SIGNOFF_VDD vdig=$SIGNOFF_VDIG
+  [ -x "$measure" ] && [ -x "$tool" ] || { echo "missing $measure or $tool: run make build first"; return 1; }
+  cd "$dir" || return 1
+  [ -s blocks.txt ] || { echo "model_inputs: $dir/blocks.txt is missing"; return 1; }
+  finish $(model_names) || { echo "a model input simulation failed"; return 1; }
+  read -r drift_band drift_code < "probe$model_drift_ratio.tune"
 
   # phase responses
   for ratio in 16 18 20; do
     read -r band code < "probe$ratio.tune"
     "$measure" gamma "probe$ratio.dat" --ring dp0 --gate 'v(injg)' --gate-threshold 0.9 --fref "$model_fref" \
-      --settle "$model_settle" --fit "$model_fit" --out "gamma_$ratio.txt" \
+      --settle "$model_settle" --fit "$model_fit" --tolerance "$model_tolerance" --out "gamma_$ratio.txt" \
       --header "band $band code $code width $model_width corner $SIGNOFF_CORNER" > "probe$ratio.figures" ||
       { echo "phase response at ratio $ratio:"; cat "probe$ratio.figures"; return 1; }
     awk -v n="$ratio" '$1 == "gamma_min_rad" || $1 == "gamma_max_rad" || $1 == "gamma_pulses" {
@@ -267,8 +245,9 @@ vdig_down   $t $vdd $(awk -v a="$vdig" -v d="$model_vdig_step" 'BEGIN { print a 
   } > drift.txt || { echo "drift slopes failed"; return 1; }
   awk '$1 ~ /^(ring|pulse)_/ { printf "model_drift_%s = %s\n", $1, $3 }' drift.txt
 
-  for name in "${names[@]}"; do cat "$name.cpu"; done |
-    awk '{ u += $1; s += $2 } END { printf "model_inputs_cpu_s = %.1f\n", u + s }'
+  local cpu
+  cpu=$(cpu_seconds $(for name in $(model_names); do echo "$name.cpu"; done)) || return 1
+  echo "model_inputs_cpu_s = $cpu"
   local status=0
   "$tool" blocks "$dir" > model.txt 2> model.log || status=$?
   cat model.txt
@@ -301,5 +280,7 @@ if [ "${BASH_SOURCE[0]}" = "$0" ]; then
     export SPICE_USERINIT_DIR=$dir/spice
   fi
   source "$model_inputs_root/benches/common.sh"
+  deck_jobs=${BLOCKS_JOBS:-2}
+  model_inputs_launch "$dir"
   model_inputs "$dir"
 fi

@@ -46,11 +46,13 @@ xcount0 phase0 phasen0 div     phasen0 vdigd vdigd 0  sg13g2_dfrbp_1
 xcount1 phase1 phasen1 phasen0 phasen1 vdigd vdigd 0  sg13g2_dfrbp_1
 xcount2 phase2 phasen2 phasen1 phasen2 vdigd vdigd 0  sg13g2_dfrbp_1
 
+* Steps of 12 ps as on the ring tune. Against 8 ps they moved the delays by under 1 ps at tt
+* and cut the run's CPU time by a third.
 .ic v(p0)=1.7 v(n0)=1.4
 .options method=trap klu
 .save v(p0) v(n0) v(div) v(xdiv.c1) v(xdiv.c4) v(xdiv.held) v(xdiv.early)
 +     v(xdiv.clk) v(xdiv.clkb) v(phase2) v(phase1) v(phase0)
-.tran 1p @TSTOP@ 0 8p
+.tran 1p @TSTOP@ 0 12p
 .control
 run
 set wr_singlescale
