@@ -108,17 +108,29 @@ ring_frequency() {
 # ---------------------------------------------------------------- parallel deck runs
 # run_deck NAME: runs NAME.sp, and once more with the other linear solver if its operating
 # point failed. The bias's npn lost the operating point of the ring with KLU at ss and at ff
-# and 125 C, and without it 10 K below tt.
+# and 125 C, and without it 10 K below tt. A swap that worked is kept in solver_swaps.txt,
+# and later decks with the same options line start on the solver that worked.
 run_deck() {
+  local options swap
+  options=$(grep -m1 '^\.options' "$1.sp" || true)
+  swap=$(awk -F'|' -v options="$options" '$1 == options { line = $2 } END { print line }' solver_swaps.txt 2> /dev/null || true)
+  [ -n "$swap" ] && deck_options "$1.sp" "$swap"
   run_ngspice "$1.sp" "$1.log" && return 0
   grep -qE 'operating point could not be simulated|Transient op failed|initial timepoint' "$1.log" || return 1
   if grep -q '^\.options.* klu' "$1.sp"; then
-    sed -i 's/^\(\.options.*\) klu/\1/' "$1.sp"
+    swap=$(grep -m1 '^\.options' "$1.sp" | sed 's/ klu//')
   else
-    sed -i 's/^\(\.options.*\)$/\1 klu/' "$1.sp"
+    swap="$(grep -m1 '^\.options' "$1.sp") klu"
   fi
+  deck_options "$1.sp" "$swap"
   echo "$1: operating point failed, run again with the other solver"
-  run_ngspice "$1.sp" "$1.log"
+  run_ngspice "$1.sp" "$1.log" || return 1
+  [ -z "$options" ] || echo "$options|$swap" >> solver_swaps.txt
+}
+
+# deck_options DECK LINE: puts LINE in place of the deck's first .options line
+deck_options() {
+  awk -v line="$2" '!done && /^\.options/ { print line; done = 1; next } { print }' "$1" > "$1.swap" && mv "$1.swap" "$1"
 }
 
 # launch NAME: runs NAME.sp in the background, at most deck_jobs at once, its CPU time in NAME.cpu
