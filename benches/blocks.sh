@@ -9,7 +9,7 @@ measure=$root/build/cmake/measure/peglock-measure
 [ -x "$measure" ] || { echo "missing $measure: run make build first"; exit 1; }
 source "$root/benches/common.sh"
 cd "$SIGNOFF_DIR"
-rm -f blocks.txt figures.txt ring_tune.txt ./*.cpu ./*.rc
+rm -f blocks.txt figures.txt ring_tune.txt solver_swaps.txt ./*.cpu ./*.rc
 
 # ---------------------------------------------------------------- run parameters
 target=2.5e9
