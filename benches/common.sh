@@ -104,3 +104,58 @@ ring_frequency() {
       if (n < 6) { print "ring_frequency: fewer than six edges" > "/dev/stderr"; exit 1 }
       printf "%.4f\n", 5 / (t[5] - t[0]) / 1e9 }'
 }
+
+# ---------------------------------------------------------------- parallel deck runs
+# run_deck NAME: runs NAME.sp, and once more with the other linear solver if its operating
+# point failed. The bias's npn lost the operating point of the ring with KLU at ss and at ff
+# and 125 C, and without it 10 K below tt. A swap that worked is kept in solver_swaps.txt,
+# and later decks with the same options line start on the solver that worked.
+run_deck() {
+  local options swap
+  options=$(grep -m1 '^\.options' "$1.sp" || true)
+  swap=$(awk -F'|' -v options="$options" '$1 == options { line = $2 } END { print line }' solver_swaps.txt 2> /dev/null || true)
+  [ -n "$swap" ] && deck_options "$1.sp" "$swap"
+  run_ngspice "$1.sp" "$1.log" && return 0
+  grep -qE 'operating point could not be simulated|Transient op failed|initial timepoint' "$1.log" || return 1
+  if grep -q '^\.options.* klu' "$1.sp"; then
+    swap=$(grep -m1 '^\.options' "$1.sp" | sed 's/ klu//')
+  else
+    swap="$(grep -m1 '^\.options' "$1.sp") klu"
+  fi
+  deck_options "$1.sp" "$swap"
+  echo "$1: operating point failed, run again with the other solver"
+  run_ngspice "$1.sp" "$1.log" || return 1
+  [ -z "$options" ] || echo "$options|$swap" >> solver_swaps.txt
+}
+
+# deck_options DECK LINE: puts LINE in place of the deck's first .options line
+deck_options() {
+  awk -v line="$2" '!done && /^\.options/ { print line; done = 1; next } { print }' "$1" > "$1.swap" && mv "$1.swap" "$1"
+}
+
+# launch NAME: runs NAME.sp in the background, at most deck_jobs at once, its CPU time in NAME.cpu
+# Each run writes its exit status to NAME.rc, because a status that `wait -n` collected is lost
+# to a later `wait PID`, which then returns 0.
+declare -gA launched=()
+launch() {
+  rm -f "$1.rc"
+  while (( $(jobs -rp | wc -l) >= ${deck_jobs:-2} )); do wait -n || true; done
+  ( TIMEFORMAT='%U %S'
+    if { time run_deck "$1" > "$1.status"; } 2> "$1.cpu"; then echo 0 > "$1.rc"; else echo 1 > "$1.rc"; fi ) &
+  launched[$1]=$!
+}
+
+# finish NAME...: waits for the runs, and fails if one of them failed
+finish() {
+  local name failed=0
+  for name in "$@"; do wait "${launched[$name]}" || true; done
+  for name in "$@"; do
+    if [ "$(cat "$name.rc" 2> /dev/null)" != 0 ]; then echo "$name:"; cat "$name.status"; failed=1; fi
+  done
+  (( failed == 0 ))
+}
+
+# cpu_seconds FILE...: user and system time summed over the runs' .cpu files
+cpu_seconds() {
+  cat "$@" | awk 'NF == 2 { total += $1 + $2; n++ } END { if (n == 0) exit 1; printf "%.1f\n", total }'
+}
