@@ -274,18 +274,22 @@ awk '$2 == 0 { i[$3] = ($5 < 0 ? -$5 : $5) }
      }' tune_points.txt >> figures.txt
 
 # ---------------------------------------------------------------- DAC pole, pump and control node
+# The pump's figures are the net current into ctl in its up and dn windows, signed, so a pump
+# whose up and dn are exchanged reaches the model as it is. Both device columns read positive
+# out of ctl: in the ff run at 125 C ctl fell 15.6 mV in the up window at gain 0 and rose
+# 15.7 mV in the dn window, with +141 uA and -149 uA in them.
 awk -v step="$dac_step_at" -v pulse="${pulse_ns}e-9" -v group="${group_ns}e-9" '
   NR == 1 { next }
   function abs(x) { return x < 0 ? -x : x }
   {
-    t = $1; ctl = $2; idac = abs($3); iup = abs($4); idn = abs($5)
+    t = $1; ctl = $2; idac = abs($3); into = -($4 + $5)
     if (t <= step) before = idac
     if (t <= step + 200e-9) after = idac
     time[NR] = t; dac[NR] = idac; node[NR] = ctl
     for (g = 0; g < 4; g++) {
       start = 220e-9 + g * group
-      if (t > start + 25e-9 + 0.2e-9 && t <= start + 25e-9 + pulse) { up[g] += iup; nup[g]++ }
-      if (t > start + 45e-9 + 0.2e-9 && t <= start + 45e-9 + pulse) { dn[g] += idn; ndn[g]++ }
+      if (t > start + 25e-9 + 0.2e-9 && t <= start + 25e-9 + pulse) { up[g] += into; nup[g]++ }
+      if (t > start + 45e-9 + 0.2e-9 && t <= start + 45e-9 + pulse) { dn[g] += into; ndn[g]++ }
     }
     if (t <= 220e-9 + 25e-9) rest = ctl
   }
