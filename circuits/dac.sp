@@ -108,9 +108,15 @@ xmout    ctl   gline vdd  vdd  sg13_hv_pmos w=40u   l=0.5u  ng=8 as=13.6p ad=13.
 * path pole
 * About four reference cycles on the gate line spread each delta-sigma toggle over
 * several cycles. The pump enters ctl directly and keeps its own speed.
-* The resistor is a triode NMOS. An rppd here carries no DC current, and with it the
-* ring's operating point fails to converge.
-xmpole   gline vdd   pdio vss  sg13_hv_nmos w=2.3u  l=1u    ng=1 as=0.78p  ad=0.78p  ps=5.3u   pd=5.3u    $ 34 ns at tt on the blocks bench
+* The resistor is a transmission gate. pdio falls as the code rises, so the NMOS with
+* its gate on vdd conducts more and the PMOS with its gate on vss less. The PMOS sits
+* in its own well on pdio, free of body effect, and carries the low codes, where the
+* NMOS alone gave 280 ns at code 32. An rppd here carries no DC current, and with it
+* the operating point failed to converge, alone or beside the gate. One-LSB code steps
+* from 16 to 112 gave 29 to 34 ns at tt, 36 to 53 ns at ss and 18 to 20 ns at ff. The
+* PMOS's spread over temperature sets the corners apart.
+xmpole   gline vdd   pdio vss   sg13_hv_nmos w=1.3u  l=2u    ng=1 as=0.44p  ad=0.44p  ps=3.28u   pd=3.28u   $ sized with the PMOS for a flat pole over the codes
+xmpolep  gline vss   pdio pdio  sg13_hv_pmos w=2.2u  l=2u    ng=1 as=0.75p  ad=0.75p  ps=5.08u   pd=5.08u
 xcpole   vdd   gline cap_cmim w=17.6u l=17.6u                                                   $ 0.48 pF, the gates add to it
 
 * sum and spill filters
