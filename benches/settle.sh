@@ -19,9 +19,9 @@ fref=125e6
 target=2.5e9
 phase0=200e-12          # div late against ref at the first edge with the pump on
 width=1                 # the register's reset value
-codes="0 16 32 48 64 96 127"
-code_time=6             # ns of each code's run
-pulses=24               # gamma fit
+codes="0 32 64 96 127"    # frequency fit; 32 and 96 come from the tune
+code_time=5.5           # ns of each code's run
+pulses=16               # gamma fit
 spacing=10
 settle=5
 fit=4
@@ -53,43 +53,62 @@ vb1 band1 0 $(level $(( band >> 1 & 1 )))
 vb0 band0 0 $(level $(( band & 1 )))"
 
 # ---------------------------------------------------------------- fit decks
-# ring frequency and v(ctl) at each code of the band
-# Each code runs from its own operating point. The DAC's gate line slews at a
-# few mV/ns after a step up from code 0, so a code stepped within one deck
-# reaches ctl only hundreds of ns later.
+# v(ctl) at each code from the operating point of the still ring
+# The settling run's ring holds ctl with the still ring's devices, so its ctl
+# at a code is this one. One deck serves every code, each from its own point.
+control_points() {
+  local bit code_now steps=""
+  for code_now in $codes; do
+    for (( bit = 6; bit >= 0; bit-- )); do
+      steps+="alter vc$bit dc=$( (( code_now >> bit & 1 )) && echo "$SIGNOFF_VDIG" || echo 0)"$'\n'
+    done
+    steps+="op"$'\n'"echo \"ctl_point $code_now \$&v(ctl)\""$'\n'
+  done
+  awk -v bands="$band_sources" -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" -v steps="$steps" '
+    /^\.include "header.spice"/ { print ".include \"" header "\""; next }
+    /^\.include "cells.spice"/ { print ".include \"" netlist "\""; next }
+    /^vb[0-2] / { if (!done_bands) print bands; done_bands = 1; next }
+    /^vc[0-6] / { sub(/ 0 [^ ]*$/, " 0 dc 0"); print; next }
+    /^\.ic / { next }
+    /@CONTROL@/ { print steps; next }
+    { print }' "$root/benches/decks/ring_tune.sp" > control_points.sp
+  run_ngspice control_points.sp control_points.log || return 1
+  awk '$1 == "ctl_point" { print $2, $3 }' control_points.log > control_points.txt
+  (( $(wc -l < control_points.txt) == $(wc -w <<< "$codes") )) || { echo "control_points: a code has no operating point"; return 1; }
+}
+
+# ring frequency at each code of the band, v(ctl) from control_points
+# Codes 32 and 96 are the tune's own runs. The others run from their own
+# operating point, because the DAC's gate line and ctl take tens of ns to
+# follow a code stepped within one deck.
 control_fit() {
-  local bit sources code_now
+  local bit sources code_now frequency
   : > control.txt
   for code_now in $codes; do
-    sources=""
-    for (( bit = 6; bit >= 0; bit-- )); do
-      sources+="vc$bit code$bit 0 $(level $(( code_now >> bit & 1 )))"$'\n'
-    done
-    awk -v bands="$band_sources" -v codes="$sources" -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" \
-        -v tstop="${code_time}n" -v name="control$code_now" '
-      /^\.include "header.spice"/ { print ".include \"" header "\""; next }
-      /^\.include "cells.spice"/ { print ".include \"" netlist "\""; next }
-      /^vb[0-2] / { if (!done_bands) print bands; done_bands = 1; next }
-      /^vc[0-6] / { if (!done_codes) print codes; done_codes = 1; next }
-      /^\.control/ { print ".save v(p0) v(n0) v(ctl)"; print ".tran 1p " tstop " 0 8p"; print; next }
-      /@CONTROL@/ { print "set wr_singlescale"; print "set wr_vecnames"; print "run";
-                    print "let dp0 = v(p0) - v(n0)"; print "wrdata " name ".dat dp0 v(ctl)"; next }
-      { print }' "$root/benches/decks/ring_tune.sp" > control$code_now.sp
-    run_ngspice control$code_now.sp control$code_now.log || return 1
-
-    # five periods from 3 ns on and the mean of v(ctl) over them
-    "$measure" edges control$code_now.dat dp0 --threshold 0 |
-      awk -v from=3e-9 -v band="$band" -v code="$code_now" -v data="control$code_now.dat" '
-        $3 >= from && n < 6 { t[n++] = $3 }
-        END {
-          if (n < 6) { print "control_fit: fewer than six edges at code " code > "/dev/stderr"; exit 1 }
-          while ((getline line < data) > 0) {
-            split(line, f, " ")
-            if (f[1] + 0 >= t[0] && f[1] + 0 <= t[5]) { sum += f[3]; points++ }
-          }
-          if (points == 0) { print "control_fit: no v(ctl) at code " code > "/dev/stderr"; exit 1 }
-          printf "%d %d %.6e %.6f\n", band, code, 5 / (t[5] - t[0]), sum / points
-        }' >> control.txt || return 1
+    case $code_now in
+      32) frequency=$f32 ;;
+      96) frequency=$f96 ;;
+      *)
+        sources=""
+        for (( bit = 6; bit >= 0; bit-- )); do
+          sources+="vc$bit code$bit 0 $(level $(( code_now >> bit & 1 )))"$'\n'
+        done
+        awk -v bands="$band_sources" -v codes="$sources" -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" \
+            -v tstop="${code_time}n" -v name="control$code_now" '
+          /^\.include "header.spice"/ { print ".include \"" header "\""; next }
+          /^\.include "cells.spice"/ { print ".include \"" netlist "\""; next }
+          /^vb[0-2] / { if (!done_bands) print bands; done_bands = 1; next }
+          /^vc[0-6] / { if (!done_codes) print codes; done_codes = 1; next }
+          /^\.control/ { print ".save v(p0) v(n0)"; print ".tran 1p " tstop " 0 8p"; print; next }
+          /@CONTROL@/ { print "set wr_singlescale"; print "set wr_vecnames"; print "run";
+                        print "let dp0 = v(p0) - v(n0)"; print "wrdata " name ".dat dp0"; next }
+          { print }' "$root/benches/decks/ring_tune.sp" > control$code_now.sp
+        run_ngspice control$code_now.sp control$code_now.log || return 1
+        frequency=$(ring_frequency control$code_now 3) || return 1 ;;
+    esac
+    awk -v band="$band" -v code="$code_now" -v f="$frequency" '
+      $1 == code { printf "%d %d %.6e %.6f\n", band, code, f * 1e9, $2; found = 1 }
+      END { if (!found) { print "control_fit: no v(ctl) at code " code > "/dev/stderr"; exit 1 } }' control_points.txt >> control.txt || return 1
   done
 }
 
@@ -99,7 +118,7 @@ gamma_fit() {
   period=$(awk -v f="$target" 'BEGIN { print 1 / f }')
   edges=$(awk -v period="$period" -v count="$pulses" -v spacing="$spacing" -v seed="$seed" \
               -v high="$SIGNOFF_VDIG" 'BEGIN {
-    srand(seed); t = 12e-9
+    srand(seed); t = 6e-9
     printf "0 0"
     for (k = 0; k <= count; k++) {
       printf " %.4e 0 %.4e %s %.4e %s %.4e 0", t - 25e-12, t + 25e-12, high, t + 1.5e-9 - 25e-12, high, t + 1.5e-9 + 25e-12
@@ -110,7 +129,7 @@ gamma_fit() {
   stop=$(awk -v t="$last" -v p="$period" -v n="$spacing" 'BEGIN { printf "%.4e", t + (n + 1) * p }')
   registers band:3:$band code:7:$code width:2:$width fine:4:$fine
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
-      -e "s|@TSTOP@|$stop|" -e "s|@TMAX@|8e-12|" -e "s|@INJ_ON@|12.3e-9|" -e "s|@INJ_RISE@|12.35e-9|" \
+      -e "s|@TSTOP@|$stop|" -e "s|@TMAX@|12e-12|" -e "s|@INJ_ON@|6.3e-9|" -e "s|@INJ_RISE@|6.35e-9|" \
       -e "s|@REFERENCE@|$(head -1 <<< "$edges")|" "$root/benches/behavioural/gamma_fit.sp" |
     awk -v regs="$(sed 's/^vreg_/v/; s/ reg_/ /' <<< "$regsources")" '/@REGISTERS@/ { print regs; next } { print }' > gamma.sp
   run_ngspice gamma.sp gamma.log || return 1
@@ -151,12 +170,14 @@ gamma_fit() {
 }
 
 # delay from the ring to div at each retime code, whole cycles kept
-# The deck starts from 0 V, and the DAC's gate line then takes hundreds of ns
-# to come down from vdd. The DAC is therefore left at code 0, in the band whose
-# code 0 lies nearest the target, and the delays are kept in ring cycles.
-# The first code waits 36 ns for ctl to settle.
+# The deck starts from 0 V with ctl preset to its operating point at code 0,
+# where the DAC carries no current. The DAC is therefore left at code 0, in the
+# band whose code 0 lies nearest the target, and the delays are kept in ring
+# cycles. Charged by its offset alone, ctl took 36 ns to settle.
 divider_fit() {
-  local bit sources="" phase time start=36 window=10
+  local bit sources="" phase time start=12 window=10 preset
+  preset=$(awk '$1 == 0 { print ".ic v(ctl)=" $2 }' control_points.txt)
+  [ -n "$preset" ] || { echo "divider_fit: no v(ctl) at code 0"; return 1; }
   for (( bit = 2; bit >= 0; bit-- )); do
     sources+="vphase$bit phase$bit 0 pwl(0 0"
     for (( phase = 1; phase < 8; phase++ )); do
@@ -165,11 +186,11 @@ divider_fit() {
     done
     sources+=")"$'\n'
   done
-  registers band:3:$divider_band code:7:0
+  registers band:3:$divider_band
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
-      -e "s|@TSTOP@|$(( start + 8 * window ))n|" -e "s|@TMAX@|8e-12|" "$root/benches/behavioural/divider_fit.sp" |
-    awk -v regs="$(sed 's/^vreg_/v/; s/ reg_/ /' <<< "$regsources")" -v phases="$sources" \
-      '/@REGISTERS@/ { print regs; next } /@PHASES@/ { print phases; next } { print }' > divider.sp
+      -e "s|@TSTOP@|$(( start + 8 * window ))n|" -e "s|@TMAX@|12e-12|" "$root/benches/behavioural/divider_fit.sp" |
+    awk -v regs="$(sed 's/^vreg_/v/; s/ reg_/ /' <<< "$regsources")" -v phases="$sources" -v preset="$preset" \
+      '/@REGISTERS@/ { print regs; next } /@PHASES@/ { print phases; print preset; next } { print }' > divider.sp
   run_ngspice divider.sp divider.log || return 1
 
   "$measure" edges divider.dat dp0 --threshold 0 | awk '{ print "z", $3 }' > divider.edges
@@ -193,6 +214,7 @@ divider_fit() {
 
 # Two fit decks run side by side, or one after the other with SETTLE_JOBS=1
 # when two corners run at once.
+control_points > fit_points.log 2>&1 || { echo "operating points failed:"; tail -20 fit_points.log; exit 1; }
 failed=0
 if (( ${SETTLE_JOBS:-2} > 1 )); then
   { control_fit && gamma_fit; } > fit_a.log 2>&1 &
@@ -316,6 +338,8 @@ sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@R
 TIMEFORMAT='%U %S'
 { time run_ngspice settle.sp settle.log > settle.status; } 2> settle.cpu || { cat settle.status; exit 1; }
 echo "settle_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' settle.cpu)"
+times | awk '{ for (i = 1; i <= NF; i++) { split($i, f, "m"); total += f[1] * 60 + f[2] } }
+  END { printf "bench_cpu_s = %.1f\n", total }'
 
 # ---------------------------------------------------------------- fitted figures
 echo "fit_band = $band"
@@ -336,6 +360,11 @@ awk -v vdig="$SIGNOFF_VDIG" 'NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i;
   { state = int($column["state"] + 0.5); if (state != previous || NR == 2) { printf "state%d_entry_s = %.4e\n", state, $1; previous = state } }
   END { printf "final_state = %d\nfinal_code = %d\nfinal_align = %d\n", state, int($column["code"] + 0.5), int($column["align"] + 0.5) }' settle.dat |
   tee states.txt | awk -F' = ' '/_entry_s/ && seen[$1]++ { next } { print }'
+
+# time the lock flag rose
+awk -v half="$half" 'NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
+  $column["v(lock)"] > half { printf "lock_time_s = %.4e\n", $1; found = 1; exit }
+  END { if (!found) print "the lock flag never rose" }' settle.dat
 
 # injection on and the pump off over the measured window
 window=$(tail -1 settle.dat | awk '{ print $1 - 128e-9 }')

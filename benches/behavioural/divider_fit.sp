@@ -16,11 +16,15 @@ vrate0 rate0  0  0
 * ---------------------------------------------------------------- blocks
 xbias  vdd 0 en iring ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 icp idac  bias
 xring  vdd 0 ctl band2 band1 band0 vdd p0 p1 p2 p3 n0 n1 n2 n3 iring  ring
-xdac   vdd vdig 0 code6 code5 code4 code3 code2 code1 code0 idac ctl  dac
 xdiv   vdig 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rate1 rate0 phase2 phase1 phase0 div  divider
 
 * pump reference sunk by a diode, as in the cp
 xcpload icp icp vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* The DAC sits at code 0, where it carries no current. Its reference diode and its
+* output device, off, stand in for it, and the run skips its switches and shifters.
+xdacref idac idac vdd vdd sg13_hv_pmos w=1u  l=2u   ng=1 m=32 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u   $ the DAC's reference diode
+xdacout ctl  vdd  vdd vdd sg13_hv_pmos w=40u l=0.5u ng=8      as=13.6p  ad=13.6p  ps=80.7u pd=80.7u   $ the DAC's output device
 
 * the pfd as the divider's load, its reference input held low
 xpfd   vdig 0 0 div up dn early  pfd
