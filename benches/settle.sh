@@ -173,11 +173,9 @@ gamma_fit() {
 # The deck starts from 0 V with ctl preset to its operating point at code 0,
 # where the DAC carries no current. The DAC is therefore left at code 0, in the
 # band whose code 0 lies nearest the target, and the delays are kept in ring
-# cycles. Charged by its offset alone, ctl took 36 ns to settle. Preset, the
-# ring's period still grows by 1 % over the first four codes at tt, and the
-# delays stay within 0.005 cycles of the 36 ns start's.
+# cycles. The first code waits 36 ns, as at ss div gave no edge before 34 ns.
 divider_fit() {
-  local bit sources="" phase time start=12 window=10 preset
+  local bit sources="" phase time start=36 window=10 preset
   preset=$(awk '$1 == 0 { print ".ic v(ctl)=" $2 }' control_points.txt)
   [ -n "$preset" ] || { echo "divider_fit: no v(ctl) at code 0"; return 1; }
   for (( bit = 2; bit >= 0; bit-- )); do
