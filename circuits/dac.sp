@@ -113,8 +113,8 @@ xmout    ctl   gline vdd  vdd  sg13_hv_pmos w=40u   l=0.5u  ng=8 as=13.6p ad=13.
 * in its own well on pdio, free of body effect, and carries the low codes, where the
 * NMOS alone gave 280 ns at code 32. An rppd here carries no DC current, and with it
 * the operating point failed to converge, alone or beside the gate. One-LSB code steps
-* from 16 to 112 gave 29 to 34 ns at tt, 36 to 53 ns at ss and 18 to 20 ns at ff. The
-* PMOS's spread over temperature sets the corners apart.
+* at codes 16, 64 and 112 gave 29 to 34 ns at tt, 36 to 53 ns at ss and 18 to 20 ns at
+* ff. The PMOS's spread over process and temperature sets the corners apart.
 xmpole   gline vdd   pdio vss   sg13_hv_nmos w=1.3u  l=2u    ng=1 as=0.44p  ad=0.44p  ps=3.28u   pd=3.28u   $ sized with the PMOS for a flat pole over the codes
 xmpolep  gline vss   pdio pdio  sg13_hv_pmos w=2.2u  l=2u    ng=1 as=0.75p  ad=0.75p  ps=5.08u   pd=5.08u
 xcpole   vdd   gline cap_cmim w=17.6u l=17.6u                                                   $ 0.48 pF, the gates add to it
