@@ -15,14 +15,18 @@ ratios="16 18 20"
 fref=125e6
 width=1                 # default width code
 fine=8                  # fine delay mid-scale
-pulses=24
-spacing=7               # whole ring periods between pulses, plus a random fraction
-settle=3                # ring periods after a pulse left out of the fits
+pulses=20
+spacing=6               # whole ring periods between pulses, plus a random fraction
+settle=2                # ring periods after a pulse left out of the fits, the slowest recovery seen
 fit=3
 first_edge=4e-9         # no pulse on this edge, inj_en rises after it
 seed=20
 steps=50                # time steps a ring period
-slot=5.5                # ns a band, six periods of band 7 at ss after 0.5 ns
+
+# band sweep
+start=6                 # ns of start-up at band 0, as the ring's bias settles for 5 ns
+slot_base=2.4           # ns at band 0, 0.5 ns and four periods of band 0 at ss with a tenth to spare
+slot_step=0.2           # ns more a band, four times the period's growth a band at ss
 
 # The fraction of a period added between pulses is random, not a fixed step. With a fixed step
 # the ring locks to the reference wherever the response equals minus that step, and the sweep stalls.
@@ -39,21 +43,42 @@ reference_edges() {
 }
 
 # ---------------------------------------------------------------- band sweep
+# switch_time B: ns at which band B starts, band 0 after the start-up and band 8 at the end
+switch_time() {
+  awk -v b="$1" -v start="$start" -v base="$slot_base" -v step="$slot_step" \
+    'BEGIN { printf "%.2f", start + base * b + step * b * (b - 1) / 2 }'
+}
+
+# band_frequency NAME B: GHz over three periods of band B, from 0.5 ns after its switch. Fails when
+# the band's slot holds fewer than four rising crossings, so that a slow ring never reads the next band.
+band_frequency() {
+  local name=$1 b=$2 from to
+  from=$(awk -v t="$(switch_time "$b")" 'BEGIN { print t + 0.5 }')
+  to=$(switch_time $(( b + 1 )))
+  "$measure" edges "$name.dat" dp0 --threshold 0 |
+    awk -v from="${from}e-9" -v to="${to}e-9" -v b="$b" '$3 >= from && $3 < to { t[n++] = $3 } END {
+      if (n < 4) { print "band_frequency: " n " crossings of band " b " before its slot ends" > "/dev/stderr"; exit 1 }
+      printf "%.4f\n", 3 / (t[3] - t[0]) / 1e9 }'
+}
+
 # All eight bands at codes 32 and 96, one deck a code, shared by the three rates. A rate takes
 # the band whose mid code lies nearest its frequency and the code between 32 and 96 on a line.
+# Bands switch in a few ps, so each one gets 0.5 ns to settle and three periods measured.
+# A band measured before the bias has settled reads up to 0.1 % fast.
 band_sweep() {
   local bit b on off sources=""
   for bit in 2 1 0; do
     sources+="vb$bit band$bit 0 pwl(0 0"
     for (( b = 1; b < 8; b++ )); do
-      on=$(awk -v b="$b" -v s="$slot" 'BEGIN { printf "%.2fn", 3 + s * b }')
-      off=$(awk -v b="$b" -v s="$slot" 'BEGIN { printf "%.2fn", 3.02 + s * b }')
-      sources+=" $on $(level $(( (b - 1) >> bit & 1 ))) $off $(level $(( b >> bit & 1 )))"
+      on=$(switch_time "$b")
+      off=$(awk -v t="$on" 'BEGIN { printf "%.2f", t + 0.02 }')
+      sources+=" ${on}n $(level $(( (b - 1) >> bit & 1 ))) ${off}n $(level $(( b >> bit & 1 )))"
     done
     sources+=")"$'\n'
   done
   local stop pid32 pid96
-  stop=$(awk -v s="$slot" 'BEGIN { printf "%.2fn", 3 + 8 * s }')
+  # A stop at 27.80 ns ended both decks in a time step too small at the stop
+  stop=$(awk -v t="$(switch_time 8)" 'BEGIN { printf "%dn", t + 1 }')
   ring_deck sweep32 "$sources" 32 "$stop" > sweep32.status 2>&1 &
   pid32=$!
   ring_deck sweep96 "$sources" 96 "$stop" > sweep96.status 2>&1 &
@@ -61,12 +86,11 @@ band_sweep() {
   wait $pid32 || { cat sweep32.status; return 1; }
   wait $pid96 || { cat sweep96.status; return 1; }
 
-  local from f32 f96
+  local f32 f96
   : > bands.txt
   for (( b = 0; b < 8; b++ )); do
-    from=$(awk -v b="$b" -v s="$slot" 'BEGIN { print 3.5 + s * b }')
-    f32=$(ring_frequency sweep32 "$from") || return 1
-    f96=$(ring_frequency sweep96 "$from") || return 1
+    f32=$(band_frequency sweep32 "$b") || return 1
+    f96=$(band_frequency sweep96 "$b") || return 1
     echo "$b $f32 $f96" >> bands.txt
   done
 }
@@ -123,8 +147,14 @@ gamma_rate() {
 }
 
 # ---------------------------------------------------------------- rates in turn
+# cpu_seconds FILE: children's CPU seconds from what times wrote
+cpu_seconds() {
+  awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.1f\n", 60 * u[1] + u[2] + 60 * s[1] + s[2] }' "$1"
+}
+
 # The rates run one after another, because the sign-off runs every corner of every bench at once.
 band_sweep || { echo "band sweep failed"; exit 1; }
+times > cpu_sweep.txt
 failed=0
 for ratio in $ratios; do
   # Started apart and waited for at once, so that errexit still holds inside the rate
@@ -132,12 +162,19 @@ for ratio in $ratios; do
   if ! wait $!; then
     echo "rate $ratio failed:"; tail -20 "rate$ratio.log"; failed=1
   fi
+  times > "cpu_rate$ratio.txt"
 done
 (( failed == 0 )) || exit 1
 
 # ---------------------------------------------------------------- figures
+echo "sweep_cpu_s = $(cpu_seconds cpu_sweep.txt)"
+before=$(cpu_seconds cpu_sweep.txt)
 for ratio in $ratios; do
   cat "rate$ratio/figures.txt"
+  after=$(cpu_seconds "cpu_rate$ratio.txt")
+  awk -v a="$before" -v b="$after" 'BEGIN { printf "rate_cpu_s = %.1f\n", b - a }'
+  grep -E '^Transient (timepoints|iterations) =' "rate$ratio/gamma.log" |
+    awk '{ printf "rate_%s = %d\n", $2, $4 }'
+  before=$after
 done
-times > cpu.txt
-awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "gamma_cpu_s = %.1f\n", 60 * u[1] + u[2] + 60 * s[1] + s[2] }' cpu.txt
+echo "bench_cpu_s = $before"

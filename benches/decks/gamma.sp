@@ -71,6 +71,6 @@ let ring_mw = -iring * @VDD@ * 1e3
 let pulse_mw = -(ipulse * @VDD@ + ipdig * @VDIG@) * 1e3
 echo "ring_power_mw = $&ring_mw"
 echo "pulse_power_mw = $&pulse_mw"
-rusage time
+rusage all
 .endc
 .end
