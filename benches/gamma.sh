@@ -21,18 +21,17 @@ settle=3                # ring periods after a pulse left out of the fits
 fit=3
 first_edge=4e-9         # no pulse on this edge, inj_en rises after it
 seed=20
-steps=50                # time steps a ring period
+steps=50                # time steps a ring period, as 40 left crossings off the settled line
 
 # band sweep
 start=6                 # ns of start-up at band 0, as the ring's bias settles for 5 ns
 slot_base=2.4           # ns at band 0, 0.5 ns and four periods of band 0 at ss with a tenth to spare
 slot_step=0.2           # ns more a band, four times the period's growth a band at ss
 
-# Six periods between pulses, with two to settle, read the response 0.013 rad low on average at ss
-# and 2.5 GHz, as the ring still drifts back below the fits' tolerance there. Keep seven.
-
 # The fraction of a period added between pulses is random, not a fixed step. With a fixed step
 # the ring locks to the reference wherever the response equals minus that step, and the sweep stalls.
+# Six whole periods, with two to settle, read the response 0.013 rad low on average at ss and
+# 2.5 GHz, as the ring still drifts back below the fits' tolerance there.
 reference_edges() {
   awk -v period="$1" -v count="$pulses" -v spacing="$spacing" -v first="$first_edge" -v seed="$seed" \
       -v high="$SIGNOFF_VDIG" 'BEGIN {
