@@ -212,9 +212,10 @@ bandwidth_min, bandwidth_max and the stretch row lock_range_design). The table g
        resistor of that pole follows the gate line's level, so the pole is about 36 ns at codes
        64 to 72 but 170 to 280 ns at codes 32 to 37 (tt), and the binary DAC's major carry put
        up to 14 code-cycles of charge into ctl until its re-spin (DAC glitch bench, now 0.1
-       or less).
-     - Rows lock, settle, ref_spur; the DAC glitch figure of the blocks bench. The pole's code
-       dependence is listed as dac-pole.
+       or less). The pole's resistor is a transmission gate now: 28.6 to 33.7 ns over codes 16
+       to 112 at tt, 35.9 to 52.9 ns at ss and 18 to 20 ns at ff on one-LSB step decks.
+     - Rows lock, settle, ref_spur; the DAC glitch figure of the blocks bench. The pole's spread
+       over corners is listed as dac-pole.
    * - L-10
      - About 100 MHz of DAC reserve against 173 MHz of drift from cold to hot, and no exit
        from tracking at a rail.

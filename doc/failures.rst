@@ -344,8 +344,12 @@ The triode NMOS that sets the DAC's path pole is driven by the gate line's own l
 about 36 ns at codes 64 to 72 (where it was sized) but about 170 ns at code 37 and 280 ns at code 32 at
 tt, on the DAC glitch bench's decks and on a step deck of the settle work. In the settle run at tt ctl
 lagged the code by some 19 codes during the pull-in, the integral overshot from 64 to 14 and the loop
-hunted with a period of about 190 cycles, so pump lock timed out at 512 cycles at tt and ff. Open,
-listed as dac-pole.
+hunted with a period of about 190 cycles, so pump lock timed out at 512 cycles at tt and ff. Fix,
+in part: the resistor is a transmission gate now, the NMOS beside a PMOS with its gate on vss and its
+well on pdio, so as the code rises the NMOS conducts more and the PMOS less. On step decks of one LSB
+the pole is 32.2, 33.7 and 28.6 ns at codes 16, 64 and 112 at tt, but 52.9 to 35.9 ns at ss and 18 to
+20 ns at ff, outside the factor of 1.5 about 32 ns that was aimed at; the PMOS's spread over process
+and temperature sets that. Still listed as dac-pole.
 
 37. NaN in the behavioural control network
 ------------------------------------------
@@ -372,3 +376,42 @@ code change or 30 ns of idle, now lands within 0.1 ps of delay and 0.5 ps of wid
 When the output pull-up turns off, injg is kicked some 50 mV above vdd, and the 1 um keeper took tens
 of ns to bring it back, so the first pulse after a pause came 5 ps wider at ss. The keeper is 8 um
 now, and injg settles within 4 ns.
+
+40. The blocks bench's model-input probe failed at tt and timed out at ss and ff
+--------------------------------------------------------------------------------
+
+At tt the probe's settling test failed on the first pulse of the run: the ring's period was still
+creeping up after its start-up kick, about 0.07 ps a period at 8 ns, and each pulse leaves a tail 0.5
+to 1 ps off the settled line, so every longer settle count only exposed more drift. At ss, ff and ff at
+125 C the bench needed 3000 to 3800 s of CPU, the three probes 1150 to 1430 s of it, and a failed KLU
+operating point reran a whole four-code ring deck. Fix: a 1 ps fit tolerance (0.016 rad at 2.5 GHz), no
+probe pulse before 8 ns, four settle periods, pulses at least 3.6 ns apart, one ring-tune deck a code,
+and the divider, DAC-glitch and model decks side by side. The bench now runs to its end at tt, ss, ff
+and ff at 125 C in 26 to 40 minutes of CPU.
+
+41. KLU lost the bias's operating point at ss and 125 C
+-------------------------------------------------------
+
+With KLU the operating point went to NaN at xbias.xq1 for eight of nine ring-tune codes and for the
+pulse deck at ss. Without KLU it converges. The blocks bench reruns a deck that fails with one solver on
+the other, and later decks with the same options start on the solver that worked.
+
+42. An rppd for the DAC's path pole
+-----------------------------------
+
+An rppd in place of the triode resistor, beside a small NMOS or alone, left the operating point
+unconverged in 7 of 21 step decks (tt codes 80 to 112, ff codes 16 to 96), with singular-matrix
+warnings at the ring's rppd internal nodes. Cause not found; the pole uses a transmission gate.
+
+43. The settle bench's divider fit at ss found no edge
+------------------------------------------------------
+
+With a 12 ns start the divider gave no edge before 34 ns at ss. The fit starts at 36 ns again. Its
+delays at codes 0 and 1 at ss (0.78 and 1.64 cycles, against 0.06 to 0.66 at codes 2 to 7) look like
+start-up still, and are not yet checked.
+
+44. A gamma sweep stopped at its own stop time
+----------------------------------------------
+
+A band sweep deck stopped at 27.80 ns ended both sweep decks with timestep too small exactly at the
+stop. A stop on a whole ns works, and the sweep decks stop on one.
