@@ -338,8 +338,10 @@ sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@R
 TIMEFORMAT='%U %S'
 { time run_ngspice settle.sp settle.log > settle.status; } 2> settle.cpu || { cat settle.status; exit 1; }
 echo "settle_cpu_s = $(awk '{ printf "%.1f", $1 + $2 }' settle.cpu)"
-times | awk '{ for (i = 1; i <= NF; i++) { split($i, f, "m"); total += f[1] * 60 + f[2] } }
-  END { printf "bench_cpu_s = %.1f\n", total }'
+# times runs in this shell, since in a pipeline it would report the pipeline's own subshell
+times > times.txt
+awk '{ for (i = 1; i <= NF; i++) { split($i, f, "m"); total += f[1] * 60 + f[2] } }
+  END { if (total <= 0) { print "bench CPU time not read" > "/dev/stderr"; exit 1 } printf "bench_cpu_s = %.1f\n", total }' times.txt
 
 # ---------------------------------------------------------------- fitted figures
 echo "fit_band = $band"
