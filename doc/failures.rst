@@ -415,3 +415,15 @@ start-up still, and are not yet checked.
 
 A band sweep deck stopped at 27.80 ns ended both sweep decks with timestep too small exactly at the
 stop. A stop on a whole ns works, and the sweep decks stop on one.
+
+45. The differential-input buffer lost the ring's operating point
+-----------------------------------------------------------------
+
+With an npn input pair on a mirror tail, the ring-tune deck's operating point failed at tt and ff
+and the loop bench's front end at ss, for every stepping method: self-heating in the new npn devices
+gave a NaN temperature on the first iteration. The pair's npn devices run with their thermal node on
+vss now, with base and emitter resistors and a resistor tail. Two slips on the way: bases named like
+the second inverters' outputs joined the two nets, so the operating point converged with the ring's
+common mode at 1.35 V and no oscillation; and a tail node that touched only rppd terminals had no
+diagonal matrix entry, so the loop bench's snapshot could not pin it (a 2 fF wire load gives it one).
+This buffer is on its own branch until its whole-loop runs are done.

@@ -23,42 +23,46 @@ drift alone.
 
 ## 1 Results
 
-The figures below come from one clean-clone run of `make test` started at 08:58 on 2026-12-21
+The figures below come from one clean-clone run of `make test` started at 14:39 on 2026-12-21
 (every bench at tt, ss and ff on schematics with estimated wire loads; nothing is drawn yet), unless
 a row names another run. Each figure names its bench. Rows that are not met, and parts not built,
 are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | 0.53 ps | 1.73 ps | not seen (*) | loop, transistors |
-| lock_count: cycles with a wrong ph2 count | 0 | 0 | 0 | not seen (*) | loop, transistors |
-| lock_correction: residual 10 cycles after a 30 ps step | 50 % | 0.23 % | 3.40 % | not seen (*) | loop, transistors |
-| ref_spur: worst of ph0..ph7 | -35 dBc | not seen (*) | -20.4 dBc (ph4), not met | not seen (*) | loop, transistors |
-| model_agreement | 20 % | 40.4 %, not met | 32.7 %, not met | not seen (*) | loop, model against transistors |
+| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | 1.68 ps | 4.76 ps | 3.18 ps | loop, transistors |
+| lock_count: cycles with a wrong ph2 count | 0 | 0 | 0 | 0 | loop, transistors |
+| lock_correction: residual 10 cycles after a 30 ps step | 50 % | 3.48 % | 3.77 % | 1.29 % | loop, transistors |
+| ref_spur: worst of ph0..ph7 | -35 dBc | -22.1 dBc (ph4), not met | -20.9 dBc (ph4), not met | one phase above -35 dBc, not met (*) | loop, transistors |
+| model_agreement | 20 % | 11.96 % | 47.45 %, not met | 25.11 %, not met | loop, model against transistors |
 | power: both supplies, 40 fF a phase | 40 mW | 24.9 mW | | | loop, transistors |
-| lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 14.4, 13.8, 13.2 MHz | 8.8, 7.9, 7.0 MHz, not met | 18.9, 17.9, 18.2 MHz | gamma, schematic |
-| band_low, band_high | 1.9, 2.6 GHz | 1.53, 3.31 GHz (**) | 1.29, 2.75 GHz (**) | 1.83, 3.95 GHz (**) | blocks, schematic |
-| band_overlap | 33.4 % | 42.3 % (**) | 34.5 % (**) | 47.6 % (**) | blocks, schematic |
-| lv_stress | 1.26 V | 1.49 V (**), not met | 1.39 V (**), not met | 1.61 V (**), not met | blocks, schematic |
-| lock_time at 2.0, 2.25, 2.5 GHz | 10 us | | 8.96, 8.77, 8.84 us (***) | | model |
-| settle | 20 ps | timed out | timed out | timed out | settle |
+| settle: edge error pp after settling from 200 ps | 20 ps | 9.15 ps | 13.86 ps | 7.42 ps | settle, fitted ring |
+| lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 14.0, 13.8, 13.3 MHz | 9.15, 8.06, 6.85 MHz, not met | 18.9, 18.0, 18.3 MHz | gamma, schematic |
+| band_low, band_high | 1.9, 2.6 GHz | 1.53, 3.31 GHz | 1.29, 2.75 GHz | 1.83, 3.95 GHz | blocks, schematic |
+| band_overlap | 33.4 % | 42.3 % | 34.5 % | 47.8 % | blocks, schematic |
+| lv_stress (lv_stress_hot at ff, 125 C) | 1.26 V | 1.45 V, not met | 1.39 V, not met | 1.61 V (1.90 V), not met | blocks, schematic |
+| lock_time at 2.0, 2.25, 2.5 GHz | 10 us | 7.36, 7.68, 8.07 us | 7.81, 9.16, 7.88 us | 8.32, 7.65, 7.14 us | blocks, model |
+| bandwidth_min, bandwidth_max at the three rates | 3.2 to 4.8 MHz | 4.28, 4.80, 5.24 MHz, not met | 4.43, 3.22, 3.58 MHz | 5.50, 4.14, 4.62 MHz, not met | blocks, model |
+| drift_hold: lock losses in the drift run | 0 | 10, not met | 7, not met | 3, not met | blocks, model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, model |
 
-(*) the clean-clone run was still in its ff loop deck, and the tt spur lines were not yet all
-printed, when this was written; at tt the loop lost 25 phase edges. (**) printed by the clean-clone run's blocks bench before it stopped, so signoff took no figure
-from it: at tt in the model inputs' phase-response probe, at ss and ff on its 45-minute limit while
-the model inputs ran. (***) `peglock-model blocks tests/cases/model/ss`, on inputs
-measured by the blocks bench and the model-inputs script at ss.
+(*) At ff no phase loses an edge; the sign-off's report gives one of the eight phases above -35 dBc
+and the others down to -46.8 dBc. The loop bench run at ff before the pulse generator's re-spin gave
+-34.2 dBc on ph4 and -42.4 to -47.4 dBc on the others.
 
 The loop bench presets band and code from its own ring tune and a short trial of the whole-loop
-deck, places the first reference edge 30 ps early and holds the loop with the pump off. At ss the
-re-spun DAC (its major-carry glitch cut from 14.4 to 0.085 code-cycles, DAC glitch bench) lets the
-ring hold lock at code 65, where the first DAC slid it half a ring period. The phase that the pulse
-squeezes loses an edge each reference cycle (ph4, 24 missing edges at ss), which sets the spur; a
-buffer with a differential input is built and not yet in the product. The model, fed with the
-loop bench's own phase response and state, differs from the transistors mostly in the first cycle,
-where the pulse generator's first pulse after the preset comes some 33 ps late. Loop deck CPU: 1875 s at ss, 3755 s at tt, and over 55 minutes at ff.
-CI time: over 97 minutes (the run was still in its loop decks).
+deck, places the first reference edge 30 ps early and holds the loop with the pump off. The phase
+that the pulse squeezes loses an edge in each reference cycle at tt and ss (ph4, 26 missing edges at
+tt and 5 at ss), which sets the spur; a buffer with a differential input is built and not yet in
+the product. At ss the transistor loop settles 14.2 ps from the aimed phase after the step, which
+the model does not reproduce. The pulse generator's fine and width capacitors are switched at their
+top plates since this run's re-spin, so a pulse no longer depends on the pulses before it, and the
+model now agrees within 12 % at tt. The settling run locks at every corner in 4.6 to 5.2 us and
+settles to 7.4 to 13.9 ps pp.
+
+CPU of each bench a corner in that run: loop 1782 s (tt), 1810 s (ss), 3162 s (ff), of which the
+whole-loop deck 1241, 1227 and 2449 s; settle deck 1801, 1795, 1699 s plus its fits; blocks 1628,
+1742, 2300 s and 1677 s at ff and 125 C; gamma 1029, 1049, 1299 s. CI time: about 75 minutes.
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
