@@ -62,7 +62,8 @@ settles to 7.4 to 13.9 ps pp.
 
 CPU of each bench a corner in that run: loop 1782 s (tt), 1810 s (ss), 3162 s (ff), of which the
 whole-loop deck 1241, 1227 and 2449 s; settle deck 1801, 1795, 1699 s plus its fits; blocks 1628,
-1742, 2300 s and 1677 s at ff and 125 C; gamma 1029, 1049, 1299 s. CI time: about 75 minutes.
+1742, 2300 s and 1677 s at ff and 125 C; gamma 1029, 1049, 1299 s. CI time: about 75 minutes. A second
+clean-clone run started at 15:54 printed the same figures, ended SIGNOFF OPEN and took 4622 s.
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
