@@ -67,7 +67,8 @@ clean-clone run started at 15:54 printed the same figures, ended SIGNOFF OPEN an
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
-The lock transient is made by `doc/plots/lock_transient.sh` from the tt run of the loop bench, and
+The lock transient is made by `doc/plots/lock_transient.sh` from a tt run of the loop bench of an
+earlier session, before the pulse generator's re-spin, not from the run above; it is not yet renewed, and
 the phase response plot `doc/plots/gamma.png` by `doc/plots/gamma.sh` from a gamma bench run.
 
 ## 2 Use
