@@ -92,6 +92,16 @@ dac-glitch: check-corner
 	  'cell = ["bias", "ring", "dac"]' 'minutes = 20' > $(BUILD)/dac_glitch/dac_glitch.toml
 	signoff sim $(BUILD)/dac_glitch/dac_glitch.toml dac_glitch --corner $(CORNER)
 
+# The divider and its counting clock at the ring's top frequency, through a configuration made
+# here as for the glitch bench.
+.PHONY: divider-top
+divider-top: check-corner build
+	mkdir -p $(BUILD)/divider_top/$(CORNER)
+	printf '%s\n' '# made by make divider-top' 'include = "signoff/peglock.toml"' '[[bench]]' \
+	  'name = "divider_top"' 'command = "benches/divider_top.sh"' \
+	  'cell = ["bias", "ring", "buffer", "divider", "pfd", "dac"]' 'minutes = 20' > $(BUILD)/divider_top/divider_top.toml
+	signoff sim $(BUILD)/divider_top/divider_top.toml divider_top --corner $(CORNER)
+
 # ---------------------------------------------------------------- crossings
 # The blocks bench at the corners between the signed-off ones: slow and cold, fast and hot at low
 # supply, and passives against transistors. A configuration made here adds the corners to the

@@ -6,7 +6,8 @@ root=$(pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
 : "${SIGNOFF_VDD:?}" "${SIGNOFF_VDIG:?}"
 measure=$root/build/cmake/measure/peglock-measure
-for file in "$measure" "$root/build/logic/peglock_cosim.so" "$root/build/cmake/model/peglock-model"; do
+cosim=$root/build/logic_settle/peglock_logic_cosim.so
+for file in "$measure" "$cosim" "$root/build/cmake/model/peglock-model"; do
   [ -e "$file" ] || { echo "missing $file: run make build first"; exit 1; }
 done
 source "$root/benches/common.sh"
@@ -26,8 +27,11 @@ margin=8e-12            # aimed correction above the response's least advance
 floor=3e-12             # least clearance of either end of the response
 gain=2
 width=1
-shift=3                 # integral step 8/256 of a code
-drop=3                  # tracking step 1/256
+fraction=0              # restored with the code, as the front end ran it
+window_code=0           # lock window of 16 cycles
+shift=7                 # integral shift and tracking drop at their reset values:
+drop=6                  # tracking step 2/256
+pclk_period=4e-9        # bus clock, 250 MHz
 probes=16               # pulses across the ring period, one for each fine code
 spacing=7               # ring periods between probe pulses
 snap_op=8e-9            # the front end's state is taken here after an operating point
@@ -220,13 +224,93 @@ snapshot_ic() {
     }' "$1"
 }
 
-# loop_deck NAME TSTOP PRESET CONTROL: the whole-loop deck with the last registers call's word
+# ---------------------------------------------------------------- register bus
+# bus_plan CODE TSTOP [STOP...]: the bus sources of the whole-loop deck in $bus.
+# The first pclk edge resets the registers while presetn is low; a burst of
+# edges 40 ps apart then writes CONTROL, RESTORE_CODE and RESTORE, so that
+# the restored codes reach the blocks within 0.4 ns of the start. At each
+# stop RESTORE is written again with the align that the control section set
+# on the sources valign6..0, which add to data6..0. The restore is still
+# waiting for the reference then, so only its fields change. pclk runs on
+# for the handshakes that carry the restore into the reference domain.
+bus_plan() {
+  local code=$1 tstop=$2 stops="${*:3}" control_word restore_code_word restore_word bit
+  control_word=$(( rate | 1 << 4 | width << 8 | window_code << 12 ))
+  restore_code_word=$(( code | fraction << 8 ))
+  restore_word=$(( 8 | band << 8 | gain << 12 | 1 << 15 ))
+  restore_high=$(( restore_word & ~127 ))
+  bus=$(awk -v vdig="$SIGNOFF_VDIG" -v tstop="$tstop" -v stops="$stops" -v period="$pclk_period" \
+      -v control="$control_word" -v restore_code="$restore_code_word" -v restore="$restore_word" \
+      -v high="$restore_high" '
+    function event(t, name, value) { times[n] = t; names[n] = name; values[n] = value; n++ }
+    function word(t, address, data,   b) {
+      for (b = 0; b < 3; b++) event(t, "addr" (b + 2), int(address / 2 ^ b) % 2)
+      for (b = 0; b < 16; b++) event(t, "data" b, int(data / 2 ^ b) % 2)
+    }
+    function idle(t) { event(t, "psel", 0); event(t, "penable", 0); event(t, "pwrite", 0); word(t, 0, 0) }
+    function transfer(t, address, data) {
+      event(t - 20e-12, "psel", 1); event(t - 20e-12, "pwrite", 1); event(t - 20e-12, "penable", 0)
+      word(t - 20e-12, address, data); event(t + 20e-12, "penable", 1)
+      edges[e++] = t; edges[e++] = t + 40e-12
+    }
+    BEGIN {
+      n = 0; e = 0
+      event(0, "pclk", 0); event(0, "presetn", 0); idle(0)
+
+      # reset edge, then the three writes
+      edges[e++] = 20e-12; event(40e-12, "presetn", 1)
+      transfer(60e-12, 0, control)
+      transfer(140e-12, 6, restore_code)
+      transfer(220e-12, 7, restore)
+      idle(280e-12)
+
+      count = split(stops, stop, " ")
+      for (k = 1; k <= count; k++) { transfer(stop[k] + 80e-12, 7, high); idle(stop[k] + 140e-12) }
+
+      # free-running pclk, clear of the bursts
+      for (t = 1e-9; t < tstop; t += period) {
+        clear = 1
+        for (k = 1; k <= count; k++) if (t > stop[k] - 0.1e-9 && t < stop[k] + 0.3e-9) clear = 0
+        if (clear) edges[e++] = t
+      }
+      for (k = 0; k < e; k++) { event(edges[k], "pclk", 1); event(edges[k] + 20e-12, "pclk", 0) }
+
+      # one pwl a signal, 5 ps edges
+      for (k = 0; k < n; k++) order[k] = k
+      for (i = 1; i < n; i++) {
+        j = i; key = order[i]
+        while (j > 0 && (times[order[j - 1]] > times[key] || (times[order[j - 1]] == times[key] && order[j - 1] > key))) { order[j] = order[j - 1]; j-- }
+        order[j] = key
+      }
+      for (k = 0; k < n; k++) {
+        i = order[k]; name = names[i]; v = values[i] * vdig
+        if (!(name in level)) { level[name] = v; line[name] = sprintf("0 %s", v); list[m++] = name; continue }
+        if (v == level[name]) continue
+        line[name] = line[name] sprintf(" %.4e %s %.4e %s", times[i], level[name], times[i] + 5e-12, v)
+        level[name] = v
+      }
+      for (k = 0; k < m; k++) {
+        name = list[k]; node = name
+        if (name ~ /^data[0-6]$/) node = name "m"
+        if (line[name] ~ / .* /) printf "v%-8s %-8s 0  pwl(%s)\n", name, node, line[name]
+        else printf "v%-8s %-8s 0  %s\n", name, node, level[name]
+      }
+      for (b = 6; b >= 0; b--) printf "valign%d  data%d    data%dm  0\n", b, b, b
+    }')
+  bus_analog="pclk presetn psel penable pwrite addr2 addr3 addr4"
+  bus_word=""
+  for (( bit = 15; bit >= 0; bit-- )); do bus_analog+=" data$bit"; bus_word+="d_data$bit "; done
+  bus_word+="d_addr4 d_addr3 d_addr2 d_pwrite d_penable d_psel d_presetn d_pclk"
+  bus_digital=$(sed 's/\([a-z0-9]*\)/d_\1/g' <<< "$bus_analog")
+}
+
+# loop_deck NAME TSTOP PRESET CONTROL: the whole-loop deck with the last bus_plan's sources
 loop_deck() {
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|" \
-      -e "s|@COSIM@|$root/build/logic/peglock_cosim.so|" -e "s|@TSTOP@|$2|" -e "s|@TMAX@|$tmax|" -e "s|@RELTOL@|$reltol|" \
-      -e "s|@PRESET@|$SIGNOFF_DIR/$3|" \
-      -e "s|@REGBITS@|$regbits|" -e "s|@REGDIG@|$regdig|" "$root/benches/decks/loop.sp" |
-    awk -v regs="$regsources" -v ctl="$4" '/@REGISTERS@/ { print regs; next } /@CONTROL@/ { print ctl; next } { print }' > "$1.sp"
+      -e "s|@COSIM@|$cosim|" -e "s|@TSTOP@|$2|" -e "s|@TMAX@|$tmax|" -e "s|@RELTOL@|$reltol|" \
+      -e "s|@PRESET@|$SIGNOFF_DIR/$3|" -e "s|@BUS_ANALOG@|$bus_analog|" -e "s|@BUS_DIGITAL@|$bus_digital|" \
+      -e "s|@BUS_WORD@|$bus_word|" "$root/benches/decks/loop.sp" |
+    awk -v bus="$bus" -v ctl="$4" '/@BUS@/ { print bus; next } /@CONTROL@/ { print ctl; next } { print }' > "$1.sp"
 }
 
 # ---------------------------------------------------------------- ring of the whole-loop deck
@@ -235,8 +319,7 @@ loop_deck() {
 # slower at ss in the clean-clone run), as much as twice what the pulse can
 # retard at ff. A short run of the deck at the probe's code gives that offset,
 # and the code is chosen from the deck's ring.
-registers band:3:$band code:7:$code align:7:8 rate:2:$rate gain:2:$gain width:2:$width ishift:3:$shift \
-          start:1:1 idrop:2:$drop
+bus_plan "$code" "$trial_stop"
 snapshot_ic probe.snap.raw > trial.ic
 loop_deck trial "$trial_stop" trial.ic "$(printf 'run\nlet dp0 = v(xtop.p0) - v(xtop.n0)\nwrdata trial.dat dp0\n')"
 
@@ -334,11 +417,9 @@ cat pinned.ic >> preset.ic
 echo "preset_nodes = $(wc -l < preset.ic)"
 
 # ---------------------------------------------------------------- whole-loop deck
-registers band:3:$band code:7:$code align:7:8 rate:2:$rate gain:2:$gain width:2:$width ishift:3:$shift \
-          start:1:1 idrop:2:$drop
-
 theta_s=$(awk -v a="$theta" -v t="$ring" 'BEGIN { printf "%.6e", a / (2 * 3.14159265358979) * t }')
 tstop=$(awk -v s="$second_stop" -v p="$period" -v n="$cycles" 'BEGIN { printf "%.6e", s + (n + 1.5) * p }')
+bus_plan "$code" "$tstop" "$first_stop" "$second_stop"
 
 # At the first stop the coarse retime moves div to within an eighth of a ring
 # period of its locked place; at the second the fine delay trims the rest and
@@ -358,9 +439,10 @@ let coarse = coarse - 8 * floor(coarse / 8)
 let bit6 = floor(coarse / 4) * $SIGNOFF_VDIG
 let bit5 = (floor(coarse / 2) - 2 * floor(coarse / 4)) * $SIGNOFF_VDIG
 let bit4 = (coarse - 2 * floor(coarse / 2)) * $SIGNOFF_VDIG
-alter vreg_align6 = \$&bit6
-alter vreg_align5 = \$&bit5
-alter vreg_align4 = \$&bit4
+alter valign6 = \$&bit6
+alter valign5 = \$&bit5
+alter valign4 = \$&bit4
+alter valign3 = $SIGNOFF_VDIG
 echo "coarse_code = \$&coarse"
 resume
 let dp0 = v(xtop.p0) - v(xtop.n0)
@@ -401,10 +483,10 @@ let bit3 = floor(fine / 8) * $SIGNOFF_VDIG
 let bit2 = (floor(fine / 4) - 2 * floor(fine / 8)) * $SIGNOFF_VDIG
 let bit1 = (floor(fine / 2) - 2 * floor(fine / 4)) * $SIGNOFF_VDIG
 let bit0 = (fine - 2 * floor(fine / 2)) * $SIGNOFF_VDIG
-alter vreg_align3 = \$&bit3
-alter vreg_align2 = \$&bit2
-alter vreg_align1 = \$&bit1
-alter vreg_align0 = \$&bit0
+alter valign3 = \$&bit3
+alter valign2 = \$&bit2
+alter valign1 = \$&bit1
+alter valign0 = \$&bit0
 let div_next = div_second + $ratio * tring
 if div_next < $second_stop + 1n
   let div_next = div_next + $ratio * tring
@@ -432,7 +514,8 @@ echo "power_mw = \$&power"
 echo "spur_end_s = \$&tto"
 let code = (64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / $SIGNOFF_VDIG
 let dp0 = v(xtop.p0) - v(xtop.n0)
-wrdata loop.dat v(xtop.ref) v(div) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xtop.injg) v(xtop.ctl) v(inj_en) v(pump_en) code v(early) dp0
+let align = (64*v(align6) + 32*v(align5) + 16*v(align4) + 8*v(align3) + 4*v(align2) + 2*v(align1) + v(align0)) / $SIGNOFF_VDIG
+wrdata loop.dat v(xtop.ref) v(div) v(cnt) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xtop.injg) v(xtop.ctl) v(inj_en) v(pump_en) code align v(early) v(lock) dp0
 rusage
 CONTROL
 )
@@ -501,6 +584,18 @@ for phase in 0 1 2 3 4 5 6 7; do
   "$measure" spur loop.dat --signal "v(ph$phase)" --fref 125e6 --n "$ratio" --cycles "$window" --end "$spur_end"
 done
 
+# ---------------------------------------------------------------- lock flag
+# A restore never sets the flag, so it rises only from a counted window of
+# cnt. The cycle is counted from the first reference edge, which is cycle 0.
+lock_rise=$("$measure" edges loop.dat 'v(lock)' --threshold "$half" 2> /dev/null | awk 'NR == 1 { print $3 }' || true)
+lock_fall=$("$measure" edges loop.dat 'v(lock)' --threshold "$half" --falling 2> /dev/null | awk -v r="${lock_rise:-0}" '$3 > r { print $3; exit }' || true)
+if [ -n "$lock_rise" ]; then
+  lock_cycle=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | awk -v t="$lock_rise" '$3 < t { k++ } END { print k - 1 }')
+  echo "lock_flag_cycle = $lock_cycle"
+else
+  echo "lock_flag_cycle = none"
+fi
+
 # every reference edge must have made a pulse, and the pump must have stayed off
 edges=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | wc -l)
 pulses=$("$measure" edges loop.dat 'v(xtop.injg)' --threshold "$gate_half" --falling | wc -l)
@@ -509,3 +604,5 @@ echo "injection_pulses = $pulses"
 if "$measure" edges loop.dat 'v(pump_en)' --threshold "$half" > /dev/null 2>&1; then
   echo "the pump was enabled during the run"; exit 1
 fi
+[ -n "$lock_rise" ] || { echo "the lock flag never rose"; exit 1; }
+[ -z "$lock_fall" ] || { echo "the lock flag fell at $lock_fall s after rising"; exit 1; }

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------- divider.sp  divide by 16, 18 or 20 with retime
-.subckt divider vdig vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rate1 rate0 phase2 phase1 phase0 div
+.subckt divider vdig vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rate1 rate0 phase2 phase1 phase0 div cnt
 
 * ---------------------------------------------------------------- prescaler
 * The prescaler runs on ph2 because stage 2 carries only a dummy switch. On ph0 it
@@ -102,11 +102,18 @@ xpick20 pick0   out   phase2n phase2  vdig vss  divider_pass
 xpick21 pick1   out   phase2  phase2n vdig vss  divider_pass
 xout    div out vdig vss sg13g2_buf_2
 
+* ---------------------------------------------------------------- counting clock
+* The logic's frequency counter takes the ring divided by 4, from c1.
+xcount  vdig vss c1 cntq div2_count
+xcntout cnt cntq vdig vss sg13g2_buf_2                  $ the wire to the logic's counter
+
 * wire load, estimated
 cwclk   clk   vss  4f
 cwclkb  clkb  vss  4f
 cwmsel  msel  vss  2f
-cwc1    c1    vss  3f
+cwc1    c1    vss  4f
+cwcntq  cntq  vss  1f
+cwcnt   cnt   vss  10f                                 $ across to the logic
 .ends
 
 * ---------------------------------------------------------------- transmission gate

@@ -2,7 +2,7 @@
 * Included by the benches, not listed as a cell. The logic drives the register
 * ports from outside; ph0..ph7 carry the samplers' load in the bench.
 
-.subckt peglock vdd vdig vss refin en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div early
+.subckt peglock vdd vdig vss refin en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div cnt early
 + band2 band1 band0 code6 code5 code4 code3 code2 code1 code0 pump_en gain1 gain0
 + inj_en width1 width0 align6 align5 align4 align3 align2 align1 align0 rate1 rate0
 
@@ -31,7 +31,7 @@ xbuf6  vdd vdig vss n2 p2 ph6 ibuf6  buffer
 xbuf7  vdd vdig vss n3 p3 ph7 ibuf7  buffer
 
 * feedback divider and phase detector
-xdiv   vdig vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rate1 rate0 align6 align5 align4 div  divider
+xdiv   vdig vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rate1 rate0 align6 align5 align4 div cnt  divider
 xpfd   vdig vss ref div up dn early  pfd
 
 * proportional and integral currents

@@ -36,7 +36,7 @@ xl7    ph7 0 cap_cmim w=5.15u l=5.15u
 * The divider's supply comes up after the operating point. With the TSPC flops powered
 * the operating point does not converge, and a start under uic costs 100 ns of settling.
 vdigd  vdigd  0  pwl(0 0 1n {vdig})
-xdiv   vdigd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rate1 rate0 phase2 phase1 phase0 div  divider
+xdiv   vdigd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rate1 rate0 phase2 phase1 phase0 div cnt  divider
 xpfd   vdigd 0 0 div up dn early  pfd
 
 * coarse code from a ripple counter on div

@@ -11,7 +11,7 @@ rref   refin  0  50
 cpad   refin  0  100f                                $ pad and wire
 
 * The logic holds its reset values from its own supply, band at 111 and the rest at 0.
-xtop vdd vdig 0 refin en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div early
+xtop vdd vdig 0 refin en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div cnt early
 +    vdig vdig vdig 0 0 0 0 0 0 0 0 0 0
 +    0 0 0 0 0 0 0 0 0 0 0 0  peglock
 
