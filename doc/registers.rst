@@ -12,7 +12,8 @@ SystemVerilog with four clocks. The reference (``ref_clk``, 125 MHz) clocks the 
 integral path and the lock detector. The divider output (``div_clk``) clocks the loss-of-reference
 detector, because it keeps running when the reference stops. The counting clock (``cnt_clk``) is
 the ring frequency divided by four (500 to 625 MHz) and drives only a six-flop Johnson
-prescaler. The bus clock (``pclk``) clocks the registers. Every crossing passes two flops.
+prescaler. The bus clock (``pclk``) clocks the registers. Every crossing passes two flops, with
+one exception, the outputs during a calibration restore (section 4).
 
 The modules are listed in the following table.
 
@@ -37,16 +38,18 @@ takes ``rst_n`` directly, which is safe because only its first stage can change 
 The registers are 32 bits wide at word addresses. Every access completes without wait states
 (``pready`` is always high). The map is given in the following table.
 
-=======  =======  ======  ============================================================
-Address  Name     Access  Contents
-=======  =======  ======  ============================================================
-0x00     CONTROL  rw      rate, injection enable, pulse width
-0x04     BAND     rw      band override
-0x08     GAIN     rw      pump gain of each band, integral gain, tracking drop
-0x0C     ALIGN    rw      align override, realignment enable and target
-0x10     STATUS   r, w1c  lock, sticky flags, failure, state, band, code, align
-0x14     COUNT    r       last frequency count and its target
-=======  =======  ======  ============================================================
+=======  ============  ======  ============================================================
+Address  Name          Access  Contents
+=======  ============  ======  ============================================================
+0x00     CONTROL       rw      rate, injection enable, pulse width, lock window
+0x04     BAND          rw      band override
+0x08     GAIN          rw      pump gain of each band, integral gain, tracking drop
+0x0C     ALIGN         rw      align override, realignment enable and target
+0x10     STATUS        r, w1c  lock, sticky flags, failure, state, band, code, align
+0x14     COUNT         r       last frequency count and its target
+0x18     RESTORE_CODE  rw      code and its fraction for a calibration restore
+0x1C     RESTORE       rw      align, band and pump gain for a restore, restore command
+=======  ============  ======  ============================================================
 
 An access to any other address returns zero with ``pslverr`` set and changes nothing. A write to
 COUNT is ignored and also answered with ``pslverr``. Bits outside the fields below read as zero.
@@ -59,6 +62,7 @@ Register  Bits     Reset  Field
 CONTROL   1:0      2      rate (0 divides by 16, 1 by 18, 2 by 20). A write of 3 is stored as 2
 CONTROL   4        1      injection enable. At 0 the loop stays on the pump in tracking
 CONTROL   9:8      1      pulse width code
+CONTROL   13:12    2      lock window, 16 << value reference cycles (16, 32, 64, 128)
 BAND      2:0      0      band override value
 BAND      8        0      band override enable. The band search is skipped
 GAIN      15:0     FAA5   pump gain of band b in bits 2b+1 and 2b (1, 1, 2, 2, 2, 2, 3, 3)
@@ -68,7 +72,7 @@ GAIN      22:20    6      tracking drop d. Tracking steps by 2^(s-d)/256, or 1/2
 
 The default pump gains rise with the band, because the ring's gain falls from band 0 to band 7.
 They were chosen on the model's test inputs so that the bandwidth with the pump alone falls
-between 3.2 and 4.8 MHz at every rate and corner (section 5). The integral shift sets the first
+between 3.2 and 4.8 MHz at every rate and corner (section 6). The integral shift sets the first
 pump-lock step (1/2 of a code at reset) and the tracking drop sets the tracking step (2/256 of a
 code at reset).
 
@@ -98,6 +102,20 @@ GHz), and one code moves the ring by 0.13 to 0.19 rad a reference cycle in the b
 GHz. The reset value of 0.75 code puts c at about 0.12 rad at tt and 0.14 rad at ss, 2.5 GHz. With
 0.625 code, the drift run of ``peglock-model blocks`` on the ss test inputs slipped at 2.0 and
 2.25 GHz, because c then lies only 0.02 to 0.03 rad above the least correction at ss.
+
+The fields of RESTORE_CODE and RESTORE are given in the following table. The restore itself is
+described in section 4.
+
+============  =======  =====  ==============================================================
+Register      Bits     Reset  Field
+============  =======  =====  ==============================================================
+RESTORE_CODE  6:0      64     code
+RESTORE_CODE  15:8     0      fraction of the code in 1/256, the accumulator's fraction bits
+RESTORE       6:0      0      align, coarse retime phase in 6:4, fine delay in 3:0
+RESTORE       10:8     0      band
+RESTORE       13:12    0      pump gain
+RESTORE       15       0      restore. A write of 1 starts the restore. Reads as 0
+============  =======  =====  ==============================================================
 
 The fields of STATUS and COUNT are given in the following table.
 
@@ -136,13 +154,15 @@ State  Name      Pump  Inj   Integral    Leaves when
 3      PUMP      1     0     pump gain   a good count window once the step has come down to
                                          the tracking step (state 4, or 6 with injection
                                          disabled). At PUMP_TIMEOUT (512) to state 2, or to
-                                         7 when the code has sat at a rail for 16 cycles
+                                         7 when the code has sat at a rail for 16 cycles or
+                                         on the fourth retry in a row
 4      ALIGN     1     1     frozen      after the coarse scan and four fine steps
 5      HANDOVER  1     1     tracking    a balance window with both early and late decisions
-                                         (state 6). At HANDOVER_TIMEOUT (256) back to state 3
+                                         (state 6). At HANDOVER_TIMEOUT (256) back to state
+                                         3, or to 7 on the fourth retry in a row
 6      TRACK     0     1     tracking    loss of lock or a code at a rail for 16 cycles
                                          (state 2)
-7      FAIL      0     0     frozen      only by reset or a change of rate
+7      FAIL      0     0     frozen      only by reset, a change of rate or a restore
 =====  ========  ====  ====  ==========  =====================================================
 
 The band search is a binary search over three windows. A trial band is kept when its count is at
@@ -153,15 +173,22 @@ misses the target by more than half the difference of the two counts. Half the m
 used because the step between bands differs across the bank. Each window starts SETTLE_CYCLES
 (8) after the band changes.
 
-The target count is WINDOW * N / COUNT_DIVIDE, that is 256, 288 and 320 for N of 16, 18 and 20
-with the default window of 64 cycles. One count is then 0.39 % of f at N = 16.
+Every timeout of PUMP or HANDOVER is a retry. The fourth retry in a row ends in FAIL with the
+calibration failure flag set, and entering TRACK or FAIL clears the count of retries.
+
+The target count is window * N / COUNT_DIVIDE. Outside TRACK the window is WINDOW (64 cycles),
+which gives 256, 288 and 320 for N of 16, 18 and 20, and one count is 0.39 % of f at N = 16. In
+TRACK the window is the lock window of CONTROL, read on entry to TRACK, so a new lock window
+takes effect at the next entry. At 16 cycles the target is 80 at N = 20 and one count is 1.25 %
+of f, so the count only catches a wrong band or a dead counting clock, and the early/late
+balance decides the lock.
 
 A balance window is 16 cycles. It is balanced with 4 to 12 early decisions and saturated with 0
 or 16. A count window is good when the count is within 2 of the target and a quarter to three
 quarters of its decisions were early. The balance is judged over the whole count window, because
 the integral path hunts with a period of about 50 cycles, so single balance windows saturate in
 turn while the phase error stays within a few ps. The lock flag is set in TRACK after a good
-count window in which no pulse was omitted. Loss of lock is a count more than 2 from the target
+count window in which no pulse was omitted, and never otherwise. Loss of lock is a count more than 2 from the target
 or eight balance windows in a row saturated the same way. Eight windows at the tracking step move
 the code by a whole step, more than the pulses' hold-in, while a step of the ring within the
 hold-in saturates fewer windows before the integral path has taken it up. Windows in which
@@ -205,7 +232,36 @@ Clearing the injection enable in TRACK returns to PUMP. After a loss of referenc
 restarts at PUMP with injection off and keeps band, code and align, then aligns again, and it
 clears the loss flag as it restarts.
 
-4. Loss of reference
+4. Calibration restore
+----------------------
+
+A driver that has kept an operating point can enter tracking without the start-up sequence. It
+writes CONTROL, then RESTORE_CODE, then RESTORE with bit 15 set. The restore loads band, align
+and pump gain into the sequencer and the code with its fraction into the accumulator, and enters
+TRACK from any state. The pulses follow the injection enable, the pump is off, even with
+injection disabled, and the integral path runs at its tracking step. The restored pump gain is
+used until the next band search. A restore clears the lock flag and never sets it. The flag
+rises only from a good count window in TRACK, as after a cold start.
+
+The restore reaches the reference domain in the settings handshake, together with the CONTROL
+word written before it. The sequencer answers through two bus-clock flops, and a restore written
+while the previous one is still in this handshake is ignored. The bus clock must keep running
+until the answer, and the restore waits for the reference if it is absent.
+
+Timing exception. From the bus edge that writes bit 15 until the sequencer takes the restore,
+the outputs band, code, align, gain and inj_en come straight from the bus-domain fields of
+RESTORE_CODE, RESTORE and the injection enable of CONTROL, and pump_en is 0. These paths have no
+synchroniser and are false paths for timing. They are safe because the fields are static from
+the write on, and the sequencer loads the same values on the reference edge that ends the bypass,
+so no output moves at the switch-over. A run whose reference starts only after the restore
+therefore injects from its first reference edge. While ``rst_n`` is low, band still reads 111.
+
+The d_cosim wrapper ``logic/peglock_logic_cosim.sv`` holds its output word at zero until the first
+reference edge or the first bus clock edge that carries a write. A run that writes the restore
+before its reference sees the restored outputs at once, and a run whose first write follows its
+reference is unchanged.
+
+5. Loss of reference
 --------------------
 
 The detector samples a three-bit Gray count of reference edges on the falling edge of div,
@@ -219,7 +275,7 @@ its flops are clocked by the stopped reference. When the reference returns, the 
 to two integral steps before the synchronised flag reaches the sequencer. The flag stays set
 until the sequencer clears it, and a missing reference wins over the clear.
 
-5. Lock time
+6. Lock time
 ------------
 
 The following table gives the time that the logic itself spends in each step at the default
@@ -266,7 +322,7 @@ run loses lock 3 times on the tt inputs and 7 times on the ss inputs (row drift_
 pulse path's delay moves by -0.88 ps a mV of vdig and the ring by -352 ppm a kelvin, so the code
 rails within its band.
 
-6. Parameters
+7. Parameters
 -------------
 
 The module parameters of ``peglock_logic`` are given in the following table. The defaults are
@@ -275,7 +331,7 @@ the product's values. A bench may shorten the windows and waits.
 ================  =======  ===========================================================
 Parameter         Default  Use
 ================  =======  ===========================================================
-WINDOW            64       reference cycles of a count window
+WINDOW            64       reference cycles of a count window outside TRACK
 COUNT_DIVIDE      4        ring cycles for each cnt_clk cycle
 BIAS_CYCLES       64       bias and ring start wait
 SETTLE_CYCLES     8        wait after a band change in the search
@@ -287,13 +343,15 @@ OMIT_LATENCY      4        cycles from an omit decision to the early decision it
 MISSING           16       div cycles without a reference edge before loss of reference
 ================  =======  ===========================================================
 
-7. Reset test
+8. Reset test
 -------------
 
 ``make logic-reset`` compiles the logic and ``tests/logic/reset_test.sv`` with Icarus Verilog and
 runs it with all four clocks running. It checks every output bit of ``peglock_logic`` for x or z
 on each bus clock cycle through both resets, six register settings held across a reset of the
 loop (reset values, all zeros, all ones with rate 3 and a realignment target of 31, rate 3 alone,
-both overrides, injection off), a stopped reference and a reference absent from reset. It prints
+both overrides, injection off), a stopped reference, a reference absent from reset, and a
+restore written while the reference is absent. The restored outputs are checked at once and the
+state in STATUS once the reference runs. It prints
 ``unknowns = N`` and fails when the compile fails, when the run does not finish, or when a
 register reads back other than this table gives.

@@ -2,7 +2,6 @@
 `timescale 1ns / 1ps
 
 module peglock_counter #(
-  parameter int WINDOW = 64,
   parameter int STAGES = 6
 ) (
   input  logic       cnt_clk,
@@ -10,13 +9,14 @@ module peglock_counter #(
   input  logic       ref_clk,
   input  logic       ref_rst_n,
   input  logic       restart,
+  input  logic [7:0] window,
   output logic       done,
   output logic [9:0] count
 );
 
   localparam int PHASES        = 2 * STAGES;
   localparam int PHASE_BITS    = $clog2(PHASES);
-  localparam int POSITION_BITS = $clog2(WINDOW);
+  localparam int POSITION_BITS = 8;
 
   // ---------------------------------------------------------------- Johnson prescaler on cnt_clk
   // The reset is released without a synchroniser. From all zeros only the
@@ -65,6 +65,8 @@ module peglock_counter #(
                                        : phase + PHASE_BITS'(PHASES) - previous;
 
   // ---------------------------------------------------------------- window
+  // The length may shrink while a window runs, so the window ends at or past
+  // its last cycle.
   logic [POSITION_BITS-1:0] position;
   logic [9:0]               total;
   logic                     finished;
@@ -82,7 +84,7 @@ module peglock_counter #(
       if (restart) begin
         position <= '0;
         total    <= '0;
-      end else if (position == POSITION_BITS'(WINDOW - 1)) begin
+      end else if (position >= window - 8'd1) begin
         position <= '0;
         total    <= '0;
         count    <= total + 10'(advance);

@@ -13,6 +13,8 @@ module peglock_integral (
   input  logic        load = 1'b0,
   input  logic        offset_apply = 1'b0,
   input  logic [7:0]  offset = '0,
+  input  logic        restore = 1'b0,
+  input  logic [14:0] restore_level = '0,
   output logic [6:0]  code
 );
 
@@ -70,14 +72,19 @@ module peglock_integral (
   // ---------------------------------------------------------------- registers
   // The preset is loaded on the first edge after reset, which keeps every
   // asynchronous reset value a constant. load defaults to low so that an
-  // instance without it keeps the original behaviour, and so do offset_apply
-  // and offset.
+  // instance without it keeps the original behaviour, and so do offset_apply,
+  // offset and restore.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       loaded  <= 1'b0;
       level   <= '0;
       residue <= '0;
       code_q  <= '0;
+    end else if (restore) begin
+      loaded  <= 1'b1;
+      level   <= restore_level;
+      residue <= '0;
+      code_q  <= restore_level[WIDTH-1:FRACTION];
     end else if (!loaded || load) begin
       loaded  <= 1'b1;
       level   <= {preset, {FRACTION{1'b0}}};

@@ -2,7 +2,6 @@
 `timescale 1ns / 1ps
 
 module peglock_lock #(
-  parameter int WINDOW            = 64,
   parameter int COUNT_TOLERANCE   = 2,
   parameter int BALANCE_TOLERANCE = 4,
   parameter int LOSS_WINDOWS      = 8
@@ -13,11 +12,13 @@ module peglock_lock #(
   input  logic       balance_restart,
   input  logic       count_restart,
   input  logic       count_done,
+  input  logic [7:0] window,
   input  logic [9:0] count,
   input  logic [9:0] target,
   input  logic       enable,
   input  logic       quiet,
   input  logic       reference_lost,
+  input  logic       restore,
   output logic       balance_done,
   output logic [4:0] early_count,
   output logic       balanced,
@@ -122,22 +123,24 @@ module peglock_lock #(
   // The hunt lasts about 50 cycles, so 16-cycle windows may saturate in turn
   // while the phase error stays within a few ps. Lock is judged on the early
   // share of the whole count window, which spans a full period.
-  localparam int TALLY_BITS = $clog2(WINDOW + 1);
-
-  logic [TALLY_BITS-1:0] window_tally;
-  logic                  window_balanced, window_good;
+  // The window's length comes from the sequencer, the lock window of CONTROL
+  // in tracking.
+  logic [7:0] window_tally;
+  logic [9:0] quarter_tally;
+  logic       window_balanced, window_good;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)
       window_tally <= '0;
     else if (count_done || count_restart)
       window_tally <= '0;
-    else if (early && window_tally != TALLY_BITS'(WINDOW))
+    else if (early && window_tally != 8'hFF)
       window_tally <= window_tally + 1'b1;
   end
 
-  assign window_balanced = window_tally >= TALLY_BITS'(WINDOW / 4) &&
-                           window_tally <= TALLY_BITS'(3 * WINDOW / 4);
+  assign quarter_tally   = {window_tally, 2'b00};
+  assign window_balanced = quarter_tally >= {2'b00, window} &&
+                           quarter_tally <= 10'(3 * int'(window));
   assign window_settled  = count_done && count_good && window_balanced;
   assign window_good     = window_settled && !disturbed;
 
@@ -156,12 +159,12 @@ module peglock_lock #(
       lock_held   <= 1'b0;
       fall_toggle <= 1'b0;
     end else begin
-      if (!enable || reference_lost || loss)
+      if (!enable || reference_lost || loss || restore)
         lock_held <= 1'b0;
       else if (window_good)
         lock_held <= 1'b1;
 
-      if (lock_held && (!enable || reference_lost || loss))
+      if (lock_held && (!enable || reference_lost || loss || restore))
         fall_toggle <= ~fall_toggle;
     end
   end

@@ -59,9 +59,21 @@ module peglock_logic #(
   logic [4:0]  realign_target;
   logic [7:0]  operating_offset;
   logic [15:0] pump_gains;
+  logic [1:0]  lock_window;
+
+  logic        restore_request, restore_load, restore_taken;
+  logic [2:0]  restore_band;
+  logic [14:0] restore_level;
+  logic [6:0]  restore_align;
+  logic [1:0]  restore_gain;
+
+  logic        direct_restore, direct_injection;
+  logic [2:0]  direct_band;
+  logic [6:0]  direct_code, direct_align;
+  logic [1:0]  direct_gain;
 
   logic [2:0]  state, band_used;
-  logic [6:0]  align_used;
+  logic [6:0]  code_used, align_used;
   logic [9:0]  count, target;
   logic        failure, lock_flag, lock_fall_toggle, lost;
 
@@ -91,16 +103,29 @@ module peglock_logic #(
     .realign_enable        (realign_enable),
     .realign_target        (realign_target),
     .operating_offset      (operating_offset),
+    .lock_window           (lock_window),
+    .restore_request       (restore_request),
+    .restore_band          (restore_band),
+    .restore_level         (restore_level),
+    .restore_align         (restore_align),
+    .restore_gain          (restore_gain),
+    .direct_restore        (direct_restore),
+    .direct_injection      (direct_injection),
+    .direct_band           (direct_band),
+    .direct_code           (direct_code),
+    .direct_align          (direct_align),
+    .direct_gain           (direct_gain),
     .lock                  (lock),
     .failure               (failure),
     .state                 (state),
-    .band                  (band),
-    .code                  (code),
+    .band                  (band_used),
+    .code                  (code_used),
     .align                 (align_used),
     .count                 (count),
     .target                (target),
     .lock_fall_toggle      (lock_fall_toggle),
-    .reference_lost        (lost)
+    .reference_lost        (lost),
+    .restore_taken         (restore_taken)
   );
 
   // ---------------------------------------------------------------- loss of reference
@@ -128,16 +153,16 @@ module peglock_logic #(
   end
 
   // ---------------------------------------------------------------- frequency counter
-  logic count_restart, count_done;
+  logic       count_restart, count_done;
+  logic [7:0] window;
 
-  peglock_counter #(
-    .WINDOW (WINDOW)
-  ) counter (
+  peglock_counter counter (
     .cnt_clk   (cnt_clk),
     .rst_n     (rst_n),
     .ref_clk   (ref_clk),
     .ref_rst_n (ref_rst_n),
     .restart   (count_restart),
+    .window    (window),
     .done      (count_done),
     .count     (count)
   );
@@ -148,20 +173,20 @@ module peglock_logic #(
   logic       realigning;
   logic [4:0] early_count;
 
-  peglock_lock #(
-    .WINDOW (WINDOW)
-  ) lock_detector (
+  peglock_lock lock_detector (
     .ref_clk         (ref_clk),
     .rst_n           (ref_rst_n),
     .early           (early),
     .balance_restart (balance_restart),
     .count_restart   (count_restart),
     .count_done      (count_done),
+    .window          (window),
     .count           (count),
     .target          (target),
     .enable          (lock_enable),
     .quiet           (realigning),
     .reference_lost  (lost_second),
+    .restore         (restore_load),
     .balance_done    (balance_done),
     .early_count     (early_count),
     .balanced        (balanced),
@@ -173,6 +198,8 @@ module peglock_logic #(
 
   // ---------------------------------------------------------------- sequencer
   logic       pump_used, injection_used, freeze, track, load, offset_apply;
+  logic       gain_restored;
+  logic [1:0] restored_gain;
   logic [2:0] gear, shift_used;
 
   peglock_sequencer #(
@@ -197,6 +224,11 @@ module peglock_logic #(
     .realign_enable        (realign_enable),
     .realign_target        (realign_target),
     .tracking_drop         (tracking_drop),
+    .lock_window           (lock_window),
+    .restore_request       (restore_request),
+    .restore_band          (restore_band),
+    .restore_align         (restore_align),
+    .restore_gain          (restore_gain),
     .early                 (early),
     .count_done            (count_done),
     .count                 (count),
@@ -206,7 +238,7 @@ module peglock_logic #(
     .window_settled        (window_settled),
     .lock_loss             (lock_loss),
     .reference_lost        (lost_second),
-    .code                  (code),
+    .code                  (code_used),
     .band                  (band_used),
     .align                 (align_used),
     .pump_en               (pump_used),
@@ -223,6 +255,11 @@ module peglock_logic #(
     .reference_clear       (reference_clear),
     .failure               (failure),
     .target                (target),
+    .window                (window),
+    .restore_load          (restore_load),
+    .restore_taken         (restore_taken),
+    .gain_restored         (gain_restored),
+    .restored_gain         (restored_gain),
     .state                 (state)
   );
 
@@ -233,29 +270,43 @@ module peglock_logic #(
   assign shift_used = (integral_shift > gear) ? integral_shift - gear : 3'd0;
 
   peglock_integral integral (
-    .ref_clk      (ref_clk),
-    .rst_n        (ref_rst_n),
-    .early        (early),
-    .freeze       (freeze),
-    .track        (track),
-    .gain_shift   (shift_used),
-    .track_drop   (tracking_drop),
-    .preset       (7'd64),
-    .load         (load),
-    .offset_apply (offset_apply),
-    .offset       (operating_offset),
-    .code         (code)
+    .ref_clk       (ref_clk),
+    .rst_n         (ref_rst_n),
+    .early         (early),
+    .freeze        (freeze),
+    .track         (track),
+    .gain_shift    (shift_used),
+    .track_drop    (tracking_drop),
+    .preset        (7'd64),
+    .load          (load),
+    .offset_apply  (offset_apply),
+    .offset        (operating_offset),
+    .restore       (restore_load),
+    .restore_level (restore_level),
+    .code          (code_used)
   );
 
   // ---------------------------------------------------------------- outputs
   // Every bank switch is on while reset is asserted, so band follows rst_n
   // itself. The div-clocked loss flag gates the pump, the pulses and the lock
   // flag at once, because the ref-clocked logic stops with the reference.
-  assign band    = rst_n ? band_used : 3'b111;
-  assign align   = align_used;
-  assign gain    = pump_gains[2*band_used +: 2];
-  assign pump_en = pump_used && !lost;
-  assign inj_en  = injection_used && !lost;
+  //
+  // Timing exception: from the bus edge that writes a restore until the
+  // sequencer takes it, the outputs come from the bus-domain restore fields.
+  // Those are static from the write on, and the sequencer loads the same
+  // values on the edge that ends the bypass, so the outputs do not move.
+  logic       bypass;
+  logic [1:0] gain_used;
+
+  assign bypass    = direct_restore && !restore_taken;
+  assign gain_used = gain_restored ? restored_gain : pump_gains[2*band_used +: 2];
+
+  assign band    = !rst_n ? 3'b111 : bypass ? direct_band : band_used;
+  assign code    = bypass ? direct_code : code_used;
+  assign align   = bypass ? direct_align : align_used;
+  assign gain    = bypass ? direct_gain : gain_used;
+  assign pump_en = !bypass && pump_used && !lost;
+  assign inj_en  = (bypass ? direct_injection : injection_used) && !lost;
   assign lock    = lock_flag && !lost;
 
 endmodule

@@ -60,13 +60,18 @@ module peglock_logic_cosim #(
   // ---------------------------------------------------------------- output word
   // d_cosim passes an output bit only when it changes, so a bit that is high
   // from the start would never reach its bridge. The word is held at zero
-  // until the first reference edge. The sequencer state is read through the
-  // hierarchy.
+  // until the first reference edge or the first bus clock edge that carries a
+  // write, so a restore written before the reference reaches the outputs at
+  // once. Idle bus clock edges do not wake it, which keeps the word of a run
+  // whose first write follows its reference as it was. The sequencer state is
+  // read through the hierarchy.
   logic [28:0] word;
   logic        awake = 1'b0;
 
-  always_ff @(posedge in_word[0])
-    awake <= 1'b1;
+  always @(posedge in_word[0] or posedge in_word[5]) begin
+    if (in_word[0] || (in_word[7] && in_word[9]))
+      awake <= 1'b1;
+  end
 
   assign word[28:26] = band;
   assign word[25:19] = code;

@@ -32,6 +32,19 @@ module peglock_regs (
   output logic        realign_enable,
   output logic [4:0]  realign_target,
   output logic [7:0]  operating_offset,
+  output logic [1:0]  lock_window,
+  output logic        restore_request,
+  output logic [2:0]  restore_band,
+  output logic [14:0] restore_level,
+  output logic [6:0]  restore_align,
+  output logic [1:0]  restore_gain,
+
+  output logic        direct_restore,
+  output logic        direct_injection,
+  output logic [2:0]  direct_band,
+  output logic [6:0]  direct_code,
+  output logic [6:0]  direct_align,
+  output logic [1:0]  direct_gain,
 
   input  logic        lock,
   input  logic        failure,
@@ -42,16 +55,19 @@ module peglock_regs (
   input  logic [9:0]  count,
   input  logic [9:0]  target,
   input  logic        lock_fall_toggle,
-  input  logic        reference_lost
+  input  logic        reference_lost,
+  input  logic        restore_taken
 );
 
   // ---------------------------------------------------------------- addresses
-  localparam logic [7:0] CONTROL = 8'h00;
-  localparam logic [7:0] BAND    = 8'h04;
-  localparam logic [7:0] GAIN    = 8'h08;
-  localparam logic [7:0] ALIGN   = 8'h0C;
-  localparam logic [7:0] STATUS  = 8'h10;
-  localparam logic [7:0] COUNT   = 8'h14;
+  localparam logic [7:0] CONTROL      = 8'h00;
+  localparam logic [7:0] BAND         = 8'h04;
+  localparam logic [7:0] GAIN         = 8'h08;
+  localparam logic [7:0] ALIGN        = 8'h0C;
+  localparam logic [7:0] STATUS       = 8'h10;
+  localparam logic [7:0] COUNT        = 8'h14;
+  localparam logic [7:0] RESTORE_CODE = 8'h18;
+  localparam logic [7:0] RESTORE      = 8'h1C;
 
   // ---------------------------------------------------------------- words crossing the domains
   typedef struct packed {
@@ -68,6 +84,13 @@ module peglock_regs (
     logic        realign_enable;
     logic [4:0]  realign_target;
     logic [7:0]  operating_offset;
+    logic [1:0]  lock_window;
+    logic        restore;
+    logic [2:0]  restore_band;
+    logic [6:0]  restore_code;
+    logic [7:0]  restore_fraction;
+    logic [6:0]  restore_align;
+    logic [1:0]  restore_gain;
   } settings_t;
 
   typedef struct packed {
@@ -96,7 +119,14 @@ module peglock_regs (
     7'd0,        // align override
     1'b0,        // realignment enable
     5'd8,        // realignment target
-    8'd48        // operating offset
+    8'd48,       // operating offset
+    2'd2,        // lock window of 64 cycles
+    1'b0,        // restore pending
+    3'd0,        // restore band
+    7'd64,       // restore code
+    8'd0,        // restore fraction
+    7'd0,        // restore align
+    2'd0         // restore pump gain
   };
 
   localparam status_t STATUS_RESET = {2'b00, 3'd0, 3'b111, 7'd0, 7'd0, 10'd0, 10'd0};
@@ -112,15 +142,18 @@ module peglock_regs (
   assign write    = psel && penable && pwrite;
   assign read     = psel && !pwrite;
   assign mapped   = paddr == CONTROL || paddr == BAND || paddr == GAIN ||
-                    paddr == ALIGN || paddr == STATUS || paddr == COUNT;
+                    paddr == ALIGN || paddr == STATUS || paddr == COUNT ||
+                    paddr == RESTORE_CODE || paddr == RESTORE;
   assign writable = mapped && paddr != COUNT;
 
   assign pready  = 1'b1;
   assign pslverr = psel && penable && (pwrite ? !writable : !mapped);
 
   logic [31:0] control_word, band_word, gain_word, align_word, status_word, count_word;
+  logic [31:0] restore_code_word, restore_word;
 
-  assign control_word = {22'd0, settings.width, 3'd0, settings.injection_enable, 2'd0, settings.rate};
+  assign control_word = {18'd0, settings.lock_window, 2'd0, settings.width, 3'd0,
+                         settings.injection_enable, 2'd0, settings.rate};
   assign band_word    = {23'd0, settings.band_override_enable, 5'd0, settings.band_override};
   assign gain_word    = {9'd0, settings.tracking_drop, 1'b0, settings.integral_shift,
                          settings.pump_gains};
@@ -132,20 +165,50 @@ module peglock_regs (
                          status.lock};
   assign count_word   = {6'd0, status.target, 6'd0, status.count};
 
+  assign restore_code_word = {16'd0, settings.restore_fraction, 1'b0, settings.restore_code};
+  assign restore_word      = {18'd0, settings.restore_gain, 1'b0, settings.restore_band, 1'b0,
+                              settings.restore_align};
+
   always_comb begin
     prdata = '0;
     if (read) begin
       case (paddr)
-        CONTROL: prdata = control_word;
-        BAND:    prdata = band_word;
-        GAIN:    prdata = gain_word;
-        ALIGN:   prdata = align_word;
-        STATUS:  prdata = status_word;
-        COUNT:   prdata = count_word;
+        CONTROL:      prdata = control_word;
+        BAND:         prdata = band_word;
+        GAIN:         prdata = gain_word;
+        ALIGN:        prdata = align_word;
+        STATUS:       prdata = status_word;
+        COUNT:        prdata = count_word;
+        RESTORE_CODE: prdata = restore_code_word;
+        RESTORE:      prdata = restore_word;
         default: ;
       endcase
     end
   end
+
+  // ---------------------------------------------------------------- restore handshake
+  // The pending restore rides in the settings word. The reference domain
+  // answers with restore_taken once the sequencer has loaded it, and the
+  // pending flag falls at its rising edge. A restore written while the last
+  // one is still in the handshake is ignored, since a second request could
+  // otherwise merge with the first and never be answered.
+  logic taken_first, taken_second, taken_previous;
+  logic restore_busy, restore_answered;
+
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn) begin
+      taken_first    <= 1'b0;
+      taken_second   <= 1'b0;
+      taken_previous <= 1'b0;
+    end else begin
+      taken_first    <= restore_taken;
+      taken_second   <= taken_first;
+      taken_previous <= taken_second;
+    end
+  end
+
+  assign restore_answered = taken_second && !taken_previous;
+  assign restore_busy     = settings.restore || taken_second;
 
   // ---------------------------------------------------------------- registers
   // Rate code 3 is stored as 2 and a realignment target above 16 as 16, so a
@@ -153,31 +216,48 @@ module peglock_regs (
   always_ff @(posedge pclk or negedge presetn) begin
     if (!presetn) begin
       settings <= SETTINGS_RESET;
-    end else if (write) begin
-      case (paddr)
-        CONTROL: begin
-          settings.rate             <= (pwdata[1:0] == 2'b11) ? 2'b10 : pwdata[1:0];
-          settings.injection_enable <= pwdata[4];
-          settings.width            <= pwdata[9:8];
-        end
-        BAND: begin
-          settings.band_override        <= pwdata[2:0];
-          settings.band_override_enable <= pwdata[8];
-        end
-        GAIN: begin
-          settings.pump_gains     <= pwdata[15:0];
-          settings.integral_shift <= pwdata[18:16];
-          settings.tracking_drop  <= pwdata[22:20];
-        end
-        ALIGN: begin
-          settings.align_override        <= pwdata[6:0];
-          settings.align_override_enable <= pwdata[8];
-          settings.realign_enable        <= pwdata[12];
-          settings.realign_target        <= (pwdata[20:16] > 5'd16) ? 5'd16 : pwdata[20:16];
-          settings.operating_offset      <= pwdata[31:24];
-        end
-        default: ;
-      endcase
+    end else begin
+      if (restore_answered)
+        settings.restore <= 1'b0;
+
+      if (write) begin
+        case (paddr)
+          CONTROL: begin
+            settings.rate             <= (pwdata[1:0] == 2'b11) ? 2'b10 : pwdata[1:0];
+            settings.injection_enable <= pwdata[4];
+            settings.width            <= pwdata[9:8];
+            settings.lock_window      <= pwdata[13:12];
+          end
+          BAND: begin
+            settings.band_override        <= pwdata[2:0];
+            settings.band_override_enable <= pwdata[8];
+          end
+          GAIN: begin
+            settings.pump_gains     <= pwdata[15:0];
+            settings.integral_shift <= pwdata[18:16];
+            settings.tracking_drop  <= pwdata[22:20];
+          end
+          ALIGN: begin
+            settings.align_override        <= pwdata[6:0];
+            settings.align_override_enable <= pwdata[8];
+            settings.realign_enable        <= pwdata[12];
+            settings.realign_target        <= (pwdata[20:16] > 5'd16) ? 5'd16 : pwdata[20:16];
+            settings.operating_offset      <= pwdata[31:24];
+          end
+          RESTORE_CODE: begin
+            settings.restore_code     <= pwdata[6:0];
+            settings.restore_fraction <= pwdata[15:8];
+          end
+          RESTORE: begin
+            settings.restore_align <= pwdata[6:0];
+            settings.restore_band  <= pwdata[10:8];
+            settings.restore_gain  <= pwdata[13:12];
+            if (pwdata[15] && !restore_busy)
+              settings.restore <= 1'b1;
+          end
+          default: ;
+        endcase
+      end
     end
   end
 
@@ -271,6 +351,24 @@ module peglock_regs (
   assign realign_enable        = settings_ref.realign_enable;
   assign realign_target        = settings_ref.realign_target;
   assign operating_offset      = settings_ref.operating_offset;
+  assign lock_window           = settings_ref.lock_window;
+  assign restore_request       = settings_ref.restore;
+  assign restore_band          = settings_ref.restore_band;
+  assign restore_level         = {settings_ref.restore_code, settings_ref.restore_fraction};
+  assign restore_align         = settings_ref.restore_align;
+  assign restore_gain          = settings_ref.restore_gain;
+
+  // ---------------------------------------------------------------- restore seen from the bus side
+  // Timing exception: these bus-domain registers drive the outputs directly
+  // while a restore waits for the reference domain, without a synchroniser.
+  // They are static from the write on, and the sequencer takes over with the
+  // same values.
+  assign direct_restore   = settings.restore;
+  assign direct_injection = settings.injection_enable;
+  assign direct_band      = settings.restore_band;
+  assign direct_code      = settings.restore_code;
+  assign direct_align     = settings.restore_align;
+  assign direct_gain      = settings.restore_gain;
 
   // ---------------------------------------------------------------- status into the pclk domain
   status_t status_now, status_hold;

@@ -24,6 +24,12 @@ module peglock_sequencer #(
   input  logic       realign_enable,
   input  logic [4:0] realign_target,
   input  logic [2:0] tracking_drop,
+  input  logic [1:0] lock_window,
+
+  input  logic       restore_request,
+  input  logic [2:0] restore_band,
+  input  logic [6:0] restore_align,
+  input  logic [1:0] restore_gain,
 
   input  logic       early,
   input  logic       count_done,
@@ -52,6 +58,11 @@ module peglock_sequencer #(
   output logic       reference_clear,
   output logic       failure,
   output logic [9:0] target,
+  output logic [7:0] window,
+  output logic       restore_load,
+  output logic       restore_taken,
+  output logic       gain_restored,
+  output logic [1:0] restored_gain,
   output logic [2:0] state
 );
 
@@ -65,27 +76,31 @@ module peglock_sequencer #(
   localparam logic [2:0] TRACK    = 3'd6;
   localparam logic [2:0] FAIL     = 3'd7;
 
-  localparam int MEASURE    = 64;
-  localparam int RAIL_LIMIT = 16;
-  localparam int HALF       = 8;
+  localparam int MEASURE     = 64;
+  localparam int RAIL_LIMIT  = 16;
+  localparam int HALF        = 8;
+  localparam int RETRY_LIMIT = 4;
 
-  // ---------------------------------------------------------------- target count
-  // A count is one cnt_clk cycle (f_ring / COUNT_DIVIDE) over WINDOW reference
-  // cycles, so the target is WINDOW * N / COUNT_DIVIDE: 256, 288 and 320 at the
-  // default window. Rate code 3 divides by 20 like code 2.
-  function automatic logic [9:0] target_count(input logic [1:0] rate_code);
+  // ---------------------------------------------------------------- count window and target
+  // Tracking counts over the lock window of CONTROL (16 << code cycles), every
+  // other state over WINDOW. A count is one cnt_clk cycle (f_ring /
+  // COUNT_DIVIDE), so the target is window * N / COUNT_DIVIDE: 256, 288 and
+  // 320 over 64 cycles. Rate code 3 divides by 20 like code 2.
+  function automatic logic [9:0] target_count(input logic [1:0] rate_code, input logic [7:0] cycles);
     int ratio;
     case (rate_code)
       2'b00:   ratio = 16;
       2'b01:   ratio = 18;
       default: ratio = 20;
     endcase
-    return 10'(WINDOW * ratio / COUNT_DIVIDE);
+    return 10'(int'(cycles) * ratio / COUNT_DIVIDE);
   endfunction
 
   logic [1:0] rate_used;
+  logic [1:0] window_used;
 
-  assign target = target_count(rate_used);
+  assign window = (state == TRACK) ? 8'd16 << window_used : 8'(WINDOW);
+  assign target = target_count(rate_used, window);
 
   // ---------------------------------------------------------------- registers
   logic [11:0] timer;
@@ -222,9 +237,23 @@ module peglock_sequencer #(
                               realign_position[1:0] == 2'd0;
   assign realign_difference = {1'b0, normal_early} - {1'b0, omitted_early};
 
+  // ---------------------------------------------------------------- calibration restore
+  // A restore enters tracking from any state. The integral path loads its
+  // level on the same edge, so restore_load is not registered.
+  assign restore_load = restore_request && !restore_taken;
+
+  // ---------------------------------------------------------------- retries
+  // Timeouts of pump lock and handover are retries. The last one allowed
+  // ends in the failure state, and tracking clears the run.
+  logic [1:0] retries;
+  logic       retry_spent;
+
+  assign retry_spent = retries == 2'(RETRY_LIMIT - 1);
+
   // ---------------------------------------------------------------- next state
   logic [2:0] next_state;
   logic       start;
+  logic       timed_out;
   logic       at_rail;
   logic       active;
 
@@ -234,6 +263,7 @@ module peglock_sequencer #(
   always_comb begin
     next_state = state;
     start      = 1'b0;
+    timed_out  = 1'b0;
 
     case (state)
       RESET: begin
@@ -261,8 +291,9 @@ module peglock_sequencer #(
           next_state = injection_enable ? ALIGN : TRACK;
           start      = 1'b1;
         end else if (timer == 12'(PUMP_TIMEOUT - 1)) begin
-          next_state = (rail_cycles >= 5'(RAIL_LIMIT)) ? FAIL : SEARCH;
+          next_state = (rail_cycles >= 5'(RAIL_LIMIT) || retry_spent) ? FAIL : SEARCH;
           start      = 1'b1;
+          timed_out  = 1'b1;
         end
 
       ALIGN:
@@ -279,8 +310,9 @@ module peglock_sequencer #(
           next_state = TRACK;
           start      = 1'b1;
         end else if (timer == 12'(HANDOVER_TIMEOUT - 1)) begin
-          next_state = PUMP;
+          next_state = retry_spent ? FAIL : PUMP;
           start      = 1'b1;
+          timed_out  = 1'b1;
         end
 
       TRACK:
@@ -295,20 +327,29 @@ module peglock_sequencer #(
       default: ;
     endcase
 
-    // A new rate or band override starts the search again. After a loss of
-    // reference the loop restarts on the pump with band, code and align kept.
-    if (state != RESET && state != BIAS && rate != rate_used) begin
+    // A restore goes straight to tracking. A new rate or band override starts
+    // the search again. After a loss of reference the loop restarts on the
+    // pump with band, code and align kept.
+    if (restore_load) begin
+      next_state = TRACK;
+      start      = 1'b1;
+      timed_out  = 1'b0;
+    end else if (state != RESET && state != BIAS && rate != rate_used) begin
       next_state = SEARCH;
       start      = 1'b1;
+      timed_out  = 1'b0;
     end else if (active && band_override_enable && band_override != band) begin
       next_state = SEARCH;
       start      = 1'b1;
+      timed_out  = 1'b0;
     end else if (reference_lost && active) begin
       next_state = PUMP;
       start      = 1'b1;
+      timed_out  = 1'b0;
     end else if (reference_lost && state == SEARCH) begin
       next_state = SEARCH;
       start      = 1'b1;
+      timed_out  = 1'b0;
     end
   end
 
@@ -331,6 +372,11 @@ module peglock_sequencer #(
       reference_clear  <= 1'b0;
       failure          <= 1'b0;
       rate_used        <= 2'b10;
+      window_used      <= 2'd2;
+      restore_taken    <= 1'b0;
+      gain_restored    <= 1'b0;
+      restored_gain    <= '0;
+      retries          <= '0;
       timer            <= '0;
       waiting          <= 1'b0;
       search_step      <= '0;
@@ -364,6 +410,11 @@ module peglock_sequencer #(
       reference_clear <= reference_lost;
       omit_history    <= {omit_history[OMIT_LATENCY-2:0], omit_now};
 
+      if (restore_load)
+        restore_taken <= 1'b1;
+      else if (!restore_request)
+        restore_taken <= 1'b0;
+
       if (align_override_enable)
         align <= align_override;
 
@@ -379,6 +430,11 @@ module peglock_sequencer #(
         window_seen     <= 1'b0;
         direction_known <= 1'b0;
 
+        if (next_state == TRACK || next_state == FAIL)
+          retries <= '0;
+        else if (timed_out)
+          retries <= retries + 1'b1;
+
         case (next_state)
           // bias wait
           BIAS: begin
@@ -392,8 +448,9 @@ module peglock_sequencer #(
 
           // band search
           SEARCH: begin
-            rate_used   <= rate;
-            band        <= 3'b100;
+            rate_used     <= rate;
+            gain_restored <= 1'b0;
+            band          <= 3'b100;
             search_step <= '0;
             pump_en     <= 1'b0;
             inj_en      <= 1'b0;
@@ -448,9 +505,19 @@ module peglock_sequencer #(
             balance_restart <= 1'b1;
           end
 
-          // tracking
+          // tracking, or a restore
+          // A restore keeps the pump off even with injection disabled.
           TRACK: begin
-            pump_en       <= !injection_enable;
+            if (restore_load) begin
+              rate_used     <= rate;
+              band          <= restore_band;
+              gain_restored <= 1'b1;
+              restored_gain <= restore_gain;
+              if (!align_override_enable)
+                align <= restore_align;
+            end
+            window_used   <= lock_window;
+            pump_en       <= !injection_enable && !restore_load;
             inj_en        <= injection_enable;
             freeze        <= 1'b0;
             track         <= 1'b1;

@@ -107,7 +107,7 @@ module reset_test;
   // (rate code 3 and a realignment target of 31 among them), bad rate alone, both overrides,
   // injection off.
   localparam int CASES = 6;
-  logic [31:0] control_value [CASES] = '{32'h0000_0112, 32'h0, 32'hFFFF_FFFF, 32'h0000_0013,
+  logic [31:0] control_value [CASES] = '{32'h0000_2112, 32'h0, 32'hFFFF_FFFF, 32'h0000_0013,
                                           32'h0000_0110, 32'h0000_0301};
   logic [31:0] band_value    [CASES] = '{32'h0, 32'h0, 32'hFFFF_FFFF, 32'h0, 32'h0000_0105, 32'h0};
   logic [31:0] gain_value    [CASES] = '{32'h0067_FAA5, 32'h0, 32'hFFFF_FFFF, 32'h0067_FAA5,
@@ -116,7 +116,7 @@ module reset_test;
                                           32'h0010_1155, 32'h0000_0000};
 
   // Expected read-back of CONTROL and ALIGN, where rate 3 reads as 2 and a target above 16 as 16
-  logic [31:0] control_read  [CASES] = '{32'h0000_0112, 32'h0, 32'h0000_0312, 32'h0000_0012,
+  logic [31:0] control_read  [CASES] = '{32'h0000_2112, 32'h0, 32'h0000_3312, 32'h0000_0012,
                                           32'h0000_0110, 32'h0000_0301};
   logic [31:0] align_read    [CASES] = '{32'h3008_0000, 32'h0, 32'hFF10_117F, 32'h3008_0000,
                                           32'h0010_1155, 32'h0000_0000};
@@ -135,13 +135,15 @@ module reset_test;
     // register reset values
     presetn = 1'b1;
     watch(4, "bus reset released");
-    expect_register(8'h00, 32'h0000_0112, 1'b0);
+    expect_register(8'h00, 32'h0000_2112, 1'b0);
     expect_register(8'h04, 32'h0000_0000, 1'b0);
     expect_register(8'h08, 32'h0067_FAA5, 1'b0);
     expect_register(8'h0C, 32'h3008_0000, 1'b0);
     expect_register(8'h10, 32'h0000_0700, 1'b0);
     expect_register(8'h14, 32'h0000_0000, 1'b0);
-    expect_register(8'h18, 32'h0000_0000, 1'b1);
+    expect_register(8'h18, 32'h0000_0040, 1'b0);
+    expect_register(8'h1C, 32'h0000_0000, 1'b0);
+    expect_register(8'h20, 32'h0000_0000, 1'b1);
 
     // loop reset under each setting
     for (int k = 0; k < CASES; k++) begin
@@ -180,14 +182,39 @@ module reset_test;
     rst_n   = 1'b1;
     watch(100, "no reference");
 
+    // restore with the reference absent
+    apb_write(8'h00, 32'h0000_0112);
+    apb_write(8'h18, 32'h0000_8035);
+    apb_write(8'h1C, 32'h0000_A523);
+    watch(2, "restore without reference");
+    if (band !== 3'd5 || code !== 7'h35 || align !== 7'h23 || gain !== 2'd2 || pump_en !== 1'b0 ||
+        inj_en !== 1'b1 || lock !== 1'b0) begin
+      mismatches++;
+      $display("restore without reference: band %0d code %h align %h gain %0d pump_en %b inj_en %b lock %b",
+               band, code, align, gain, pump_en, inj_en, lock);
+    end
+    expect_register(8'h18, 32'h0000_8035, 1'b0);
+    expect_register(8'h1C, 32'h0000_2523, 1'b0);
+
+    // reference starts after the restore
+    ref_run = 1'b1;
+    watch(60, "restored");
+    apb_read(8'h10, data, error);
+    if (data[6:4] !== 3'd6 || data[10:8] !== 3'd5) begin
+      mismatches++;
+      $display("after the restore: STATUS %h, expected state 6 and band 5", data);
+    end
+    ref_run = 1'b0;
+
     // bus reset restores the reset values
     presetn = 1'b0;
     watch(4, "bus reset");
     presetn = 1'b1;
     ref_run = 1'b1;
     watch(4, "bus reset released");
-    expect_register(8'h00, 32'h0000_0112, 1'b0);
+    expect_register(8'h00, 32'h0000_2112, 1'b0);
     expect_register(8'h0C, 32'h3008_0000, 1'b0);
+    expect_register(8'h1C, 32'h0000_0000, 1'b0);
 
     $display("samples = %0d", samples);
     $display("register_mismatches = %0d", mismatches);
