@@ -561,6 +561,18 @@ spur_end=$(sed -n 's/^spur_end_s = //p' loop.log)
   --step "$step" --after "$after" --cycles "$window" --out model/response.txt | tee step.txt
 "$measure" count loop.dat --ref 'v(xtop.ref)' --clock 'v(ph2)' --threshold "$half" --n "$ratio"
 
+# ---------------------------------------------------------------- lock flag
+# A restore never sets the flag, so it rises only from a counted window of
+# cnt. The cycle is counted from the first reference edge, which is cycle 0.
+lock_rise=$("$measure" edges loop.dat 'v(lock)' --threshold "$half" 2> /dev/null | awk 'NR == 1 { print $3 }' || true)
+lock_fall=$("$measure" edges loop.dat 'v(lock)' --threshold "$half" --falling 2> /dev/null | awk -v r="${lock_rise:-0}" '$3 > r { print $3; exit }' || true)
+if [ -n "$lock_rise" ]; then
+  lock_cycle=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | awk -v t="$lock_rise" '$3 < t { k++ } END { print k - 1 }')
+  echo "lock_flag_cycle = $lock_cycle"
+else
+  echo "lock_flag_cycle = none"
+fi
+
 # the model on the same step from the same state
 "$root/build/cmake/model/peglock-model" locked model --compare model/response.txt > model/locked.txt
 grep '^model_error_pct = ' model/locked.txt
@@ -583,18 +595,6 @@ awk -v e="$expected" -v s="$step" '/^initial_error_ps/ { printf "start_error_ps 
 for phase in 0 1 2 3 4 5 6 7; do
   "$measure" spur loop.dat --signal "v(ph$phase)" --fref 125e6 --n "$ratio" --cycles "$window" --end "$spur_end"
 done
-
-# ---------------------------------------------------------------- lock flag
-# A restore never sets the flag, so it rises only from a counted window of
-# cnt. The cycle is counted from the first reference edge, which is cycle 0.
-lock_rise=$("$measure" edges loop.dat 'v(lock)' --threshold "$half" 2> /dev/null | awk 'NR == 1 { print $3 }' || true)
-lock_fall=$("$measure" edges loop.dat 'v(lock)' --threshold "$half" --falling 2> /dev/null | awk -v r="${lock_rise:-0}" '$3 > r { print $3; exit }' || true)
-if [ -n "$lock_rise" ]; then
-  lock_cycle=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | awk -v t="$lock_rise" '$3 < t { k++ } END { print k - 1 }')
-  echo "lock_flag_cycle = $lock_cycle"
-else
-  echo "lock_flag_cycle = none"
-fi
 
 # every reference edge must have made a pulse, and the pump must have stayed off
 edges=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | wc -l)

@@ -427,3 +427,23 @@ the second inverters' outputs joined the two nets, so the operating point conver
 common mode at 1.35 V and no oscillation; and a tail node that touched only rppd terminals had no
 diagonal matrix entry, so the loop bench's snapshot could not pin it (a 2 fF wire load gives it one).
 This buffer is on its own branch until its whole-loop runs are done.
+
+46. The logic counted a clock that the transistor top did not have
+------------------------------------------------------------------
+
+The logic's frequency counter and lock check take cnt_clk, the ring divided by four, but only the
+behavioural ring of the settling run made one. The transistor top had no such port, so on silicon
+the count would have stayed at zero: the band search would end in failure and tracking would flag
+a loss of lock every window. The stand-in logic of the loop run never read a count, which hid it.
+The divider now has a counting divide-by-2 on c1 (``div2_count``) behind a ``sg13g2_buf_2``, the top
+exports it as cnt, and the loop bench runs the product logic, whose lock flag rises only from a
+counted window.
+
+47. div stops at the ring's top frequency at ss
+-----------------------------------------------
+
+The divider_top deck (``make divider-top``) runs the ring at band 0 and code 0 with the divider at
+/20. At ss (2.75 GHz) c4 and held toggle, but the selected clock of the phase mux never crosses
+mid-rail, so div stays high from 3 ns on. The same deck without the counting divide-by-2 on c1 gives
+the same result. At ff (3.96 GHz) div and cnt both run. cnt is taken from c1 ahead of the mux and
+runs at ss too. The mux is not changed yet.

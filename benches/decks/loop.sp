@@ -98,6 +98,9 @@ cearly early 0 5f                                    $ wire to the logic, estima
 .control
 set wr_singlescale
 set wr_vecnames
+* With d_cosim in the deck ngspice cuts trtol from 7 to 1, which doubled the
+* Newton iterations at ff. xtrtol keeps the default.
+set xtrtol=7
 @CONTROL@
 .endc
 .end
