@@ -17,15 +17,23 @@ rref   refsrc refin  50
 cpad   refin  0  100f                                $ pad and wire
 
 * ---------------------------------------------------------------- reset and register bus
-* rst_n is high from the start, and the logic's reference domain leaves reset
-* through its own synchroniser on the first reference edges. The bus resets
-* the registers on its first pclk edge, then writes the calibration restore.
-vrst   rst_n  0  {vdig}
+* The Verilated flops start at zero, and a reset that starts low has no
+* falling edge, so the reference domain takes its reset values only on a
+* ref_clk edge while rst_n is low. One edge that only the logic sees stands
+* in for a reference that runs during reset; without it rate and width read 0
+* until the reference starts, and div ran at /16 before it. The domain then
+* leaves reset through its synchroniser on the first two reference edges.
+* The bus resets the registers on its first pclk edge, then writes the
+* calibration restore.
+vrst   rst_n  0  pwl(0 0 30p 0 35p {vdig})
+vwake  wake   0  pwl(0 0 10p 0 12p {vdig} 20p {vdig} 22p 0)
 @BUS@
 
 * ---------------------------------------------------------------- logic through d_cosim
-abridge [@BUS_ANALOG@ early rst_n cnt div refin] [@BUS_DIGITAL@ d_early d_rst_n d_cnt d_div d_ref] to_logic
+abridge [@BUS_ANALOG@ early rst_n cnt div refin wake] [@BUS_DIGITAL@ d_early d_rst_n d_cnt d_div d_pad d_wake] to_logic
 .model to_logic adc_bridge(in_low={vdig/2} in_high={vdig/2} rise_delay=1p fall_delay=1p)
+aref   [d_pad d_wake] d_ref  ref_or
+.model ref_or d_or(rise_delay=1p fall_delay=1p)
 alogic [@BUS_WORD@ d_early d_rst_n d_cnt d_div d_ref]
 +      [d_band2 d_band1 d_band0 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 +       d_pump_en d_gain1 d_gain0 d_inj_en d_width1 d_width0
