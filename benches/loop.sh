@@ -31,7 +31,7 @@ fraction=0              # restored with the code, as the front end ran it
 window_code=0           # lock window of 16 cycles
 shift=7                 # integral shift and tracking drop at their reset values:
 drop=6                  # tracking step 2/256
-pclk_period=4e-9        # bus clock, 250 MHz
+trim_cycles=4           # the restore's fraction is trimmed after this many reference cycles
 probes=16               # pulses across the ring period, one for each fine code
 spacing=7               # ring periods between probe pulses
 snap_op=8e-9            # the front end's state is taken here after an operating point
@@ -231,15 +231,18 @@ snapshot_ic() {
 # the restored codes reach the blocks within 0.4 ns of the start. At each
 # stop RESTORE is written again with the align that the control section set
 # on the sources valign6..0, which add to data6..0. The restore is still
-# waiting for the reference then, so only its fields change. pclk runs on
-# for the handshakes that carry the restore into the reference domain.
+# waiting for the reference then, so only its fields change. pclk then stays
+# still, so the restore waits in its handshake, until the trim stop writes
+# RESTORE_CODE once more: valign6..0 carry the code there and vtrim7..0 the
+# fraction, and vclock and vstrobe, placed by the control section, give
+# pclk from then on and the one penable of the write.
 bus_plan() {
   local code=$1 tstop=$2 stops="${*:3}" control_word restore_code_word restore_word bit
   control_word=$(( rate | 1 << 4 | width << 8 | window_code << 12 ))
   restore_code_word=$(( code | fraction << 8 ))
   restore_word=$(( 8 | band << 8 | gain << 12 | 1 << 15 ))
   restore_high=$(( restore_word & ~127 ))
-  bus=$(awk -v vdig="$SIGNOFF_VDIG" -v tstop="$tstop" -v stops="$stops" -v period="$pclk_period" \
+  bus=$(awk -v vdig="$SIGNOFF_VDIG" -v tstop="$tstop" -v stops="$stops" \
       -v control="$control_word" -v restore_code="$restore_code_word" -v restore="$restore_word" \
       -v high="$restore_high" '
     function event(t, name, value) { times[n] = t; names[n] = name; values[n] = value; n++ }
@@ -267,11 +270,10 @@ bus_plan() {
       count = split(stops, stop, " ")
       for (k = 1; k <= count; k++) { transfer(stop[k] + 80e-12, 7, high); idle(stop[k] + 140e-12) }
 
-      # free-running pclk, clear of the bursts
-      for (t = 1e-9; t < tstop; t += period) {
-        clear = 1
-        for (k = 1; k <= count; k++) if (t > stop[k] - 0.1e-9 && t < stop[k] + 0.3e-9) clear = 0
-        if (clear) edges[e++] = t
+      # RESTORE_CODE set up for the trim write, which vclock and vstrobe make
+      if (count) {
+        t = stop[count] + 200e-12
+        event(t, "psel", 1); event(t, "pwrite", 1); event(t, "addr3", 1); event(t, "addr4", 1)
       }
       for (k = 0; k < e; k++) { event(edges[k], "pclk", 1); event(edges[k] + 20e-12, "pclk", 0) }
 
@@ -291,11 +293,14 @@ bus_plan() {
       }
       for (k = 0; k < m; k++) {
         name = list[k]; node = name
-        if (name ~ /^data[0-6]$/) node = name "m"
+        if (name ~ /^(data([0-6]|8|9|1[0-5])|pclk|penable)$/) node = name "m"
         if (line[name] ~ / .* /) printf "v%-8s %-8s 0  pwl(%s)\n", name, node, line[name]
         else printf "v%-8s %-8s 0  %s\n", name, node, level[name]
       }
       for (b = 6; b >= 0; b--) printf "valign%d  data%d    data%dm  0\n", b, b, b
+      for (b = 7; b >= 0; b--) printf "vtrim%d   data%d    data%dm  0\n", b, b + 8, b + 8
+      printf "vclock   pclk     pclkm    pulse(0 %s 1 20p 20p 980p 2n)\n", vdig
+      printf "vstrobe  penable  penablem pulse(0 %s 1 20p 20p 2n 1)\n", vdig
     }')
   bus_analog="pclk presetn psel penable pwrite addr2 addr3 addr4"
   bus_word=""
@@ -418,6 +423,13 @@ echo "preset_nodes = $(wc -l < preset.ic)"
 
 # ---------------------------------------------------------------- whole-loop deck
 theta_s=$(awk -v a="$theta" -v t="$ring" 'BEGIN { printf "%.6e", a / (2 * 3.14159265358979) * t }')
+
+# The fine code is aimed one step below the phase detector's balance, so the
+# run settles with div early, and the fraction trimmed in at the trim stop
+# moves it to the balance with the code raised. The lock flag needs early and
+# late in one window, and the tracking steps alone move the lock by some
+# 0.2 ps a cycle.
+below=$(sort -n -k1 probe.sweep | awk 'NR == 1 { first = $2 } { last = $2; n = NR } END { printf "%.6e", (last - first) / (n - 1) }')
 tstop=$(awk -v s="$second_stop" -v p="$period" -v n="$cycles" 'BEGIN { printf "%.6e", s + (n + 1.5) * p }')
 bus_plan "$code" "$tstop" "$first_stop" "$second_stop"
 
@@ -470,8 +482,8 @@ CONTROL
     cat <<CONTROL
 let error = base + $delay
 let error = error - tring * floor(error / tring + 0.5)
-if abs(error) < best
-  let best = abs(error)
+if abs(error + $below) < best
+  let best = abs(error + $below)
   let fine = $fine
   let delay = $delay
   let expected = error
@@ -497,6 +509,8 @@ let tfirst = tlock - $step
 alter @vref[pulse] = [ 0 $SIGNOFF_VDIG \$&tfirst 50p 50p 3.95n 8n ]
 let tlast = tfirst + $cycles * $period
 let tend = tlast + $tail
+let tcheck = tfirst + $trim_cycles * $period + 1n
+stop when time = \$&tcheck
 stop when time = \$&tend
 echo "fine_code = \$&fine"
 echo "loop_correction_s = \$&need"
@@ -504,6 +518,49 @@ echo "loop_lock_phase_s = \$&lock_time"
 echo "ring_period_s = \$&tring"
 echo "ref_start_s = \$&tfirst"
 echo "expected_error_s = \$&expected"
+resume
+CONTROL
+  # error at the phase detector after three reference edges, and where it settles
+  for (( edge = trim_cycles - 2; edge <= trim_cycles; edge++ )); do
+    cat <<CONTROL
+let tref = tfirst + $edge * $period - 0.5n
+meas tran ref$edge when v(xtop.ref)=$half rise=1 td=\$&tref
+let tdiv = ref$edge - 1n
+meas tran div$edge when v(div)=$half rise=1 td=\$&tdiv
+let error$edge = div$edge - ref$edge
+CONTROL
+  done
+  cat <<CONTROL
+let first = error$(( trim_cycles - 2 ))
+let second = error$(( trim_cycles - 1 ))
+let third = error$trim_cycles
+let settled = third
+let curve = (third - second) - (second - first)
+if abs(curve) > 0.05p
+  let settled = third - (third - second) * (third - second) / curve
+end
+let trim = floor(256 * $descent * settled / ($ratio * $(awk -v s="$slope" 'BEGIN { printf "%.6e", -s }') * tring * tring) + 0.5)
+if trim < 0
+  let trim = 0
+end
+if trim > 255
+  let trim = 255
+end
+CONTROL
+  for bit in 6 5 4 3 2 1 0; do
+    echo "alter valign$bit = $( (( code >> bit & 1 )) && echo "$SIGNOFF_VDIG" || echo 0 )"
+  done
+  for bit in 7 6 5 4 3 2 1 0; do
+    echo "let level = (floor(trim / $(( 1 << bit ))) - 2 * floor(trim / $(( 2 << bit )))) * $SIGNOFF_VDIG"
+    echo "alter vtrim$bit = \$&level"
+  done
+  cat <<CONTROL
+let tclock = tcheck + 0.5n
+let tstrobe = tcheck + 1.5n
+alter @vclock[pulse] = [ 0 $SIGNOFF_VDIG \$&tclock 20p 20p 980p 2n ]
+alter @vstrobe[pulse] = [ 0 $SIGNOFF_VDIG \$&tstrobe 20p 20p 2n 1 ]
+echo "trim_settled_error_s = \$&settled"
+echo "trim_fraction = \$&trim"
 resume
 let tfrom = tlast - $window * $period
 let tto = tlast

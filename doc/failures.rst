@@ -447,3 +447,14 @@ The divider_top deck (``make divider-top``) runs the ring at band 0 and code 0 w
 mid-rail, so div stays high from 3 ns on. The same deck without the counting divide-by-2 on c1 gives
 the same result. At ff (3.96 GHz) div and cnt both run. cnt is taken from c1 ahead of the mux and
 runs at ss too. The mux is not changed yet.
+
+48. div ran at /16 ahead of the reference in the loop run
+---------------------------------------------------------
+
+The first loop bench run with the product logic (tt) placed the reference 1.6 ns, four ring periods,
+away from div, so early never changed and the lock flag never rose, while count_errors stayed 0 and
+lock_error_pp_ps was 1.21 ps. The Verilated flops start at zero and a reset that starts low has no
+falling edge, so the reference domain kept rate 0 until the first reference edge, and the divider's
+two edges ahead of the reference were 16 ring periods apart. The bench placed the reference from
+them as if they were 20 apart. The loop deck now gives the logic alone one ref_clk edge while rst_n
+is low, which sets the reference domain to its reset values (rate 2, width 1), as on silicon.
