@@ -458,3 +458,14 @@ falling edge, so the reference domain kept rate 0 until the first reference edge
 two edges ahead of the reference were 16 ring periods apart. The bench placed the reference from
 them as if they were 20 apart. The loop deck now gives the logic alone one ref_clk edge while rst_n
 is low, which sets the reference domain to its reset values (rate 2, width 1), as on silicon.
+
+49. The lock flag did not rise in the 26-cycle loop run
+-------------------------------------------------------
+
+With div and the reference lined up, the loop run at tt settled 5.4 ps late at the phase detector
+(run tt, the bench's own prediction was 1.8 ps) and the one at ss 16.1 ps early (prediction
+-0.5 ps). early then held one value in every cycle, so no 16-cycle window was balanced, and the
+tracking steps of 2/256 of a code move the lock by only about 0.2 ps a cycle at tt. The bench now
+aims the fine code one step early of the balance, takes the settled error from the first four
+cycles after the step, and writes the restore's fraction before the restore reaches the reference
+domain, so that tracking starts at the balance.
