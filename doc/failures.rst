@@ -468,4 +468,7 @@ With div and the reference lined up, the loop run at tt settled 5.4 ps late at t
 tracking steps of 2/256 of a code move the lock by only about 0.2 ps a cycle at tt. The bench now
 aims the fine code one step early of the balance, takes the settled error from the first four
 cycles after the step, and writes the restore's fraction before the restore reaches the reference
-domain, so that tracking starts at the balance.
+domain, so that tracking starts at the balance. With it the ff run's flag rose at cycle 26
+(fraction 70/256), while the tt run settled at -0.95 ps, where early came in only 3 cycles of
+the window (fraction 1/256), so its flag still did not rise: early turns with div about 1 to 1.5 ps
+ahead of the reference there, not at 0.
