@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------- peglock_measure.cpp  measurement command line
 
 #include "cycle_count.hpp"
+#include "edge_jitter.hpp"
 #include "edges.hpp"
 #include "gamma.hpp"
 #include "lock_error.hpp"
@@ -32,11 +33,15 @@ const char* const usage_text =
     "       peglock-measure count FILE --ref COLUMN --clock COLUMN --threshold V --n N\n"
     "       peglock-measure step FILE --ref COLUMN --div COLUMN --threshold V --period S --step S --after N\n"
     "                            --cycles N [--out FILE]\n"
+    "       peglock-measure edgejitter FILE --phases COLUMN,...,COLUMN --threshold V --period S --n N\n"
+    "                                  --cycles N --end T\n"
     "\n"
     "FILE is ngspice output of `wrdata` with wr_singlescale and wr_vecnames set.\n"
     "Results are printed as `name = number` lines: edge times in s, edge errors in ps\n"
     "and spur levels in dBc. gamma writes `theta_rad gamma_rad` lines, sorted by theta, to --out,\n"
-    "and step writes `cycle error_ps` lines, one for each reference edge from the step on.\n";
+    "and step writes `cycle error_ps` lines, one for each reference edge from the step on.\n"
+    "edgejitter takes the eight phases in order, ph0 first, and prints errors as measured minus\n"
+    "ideal edge time, so a late edge is positive.\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -300,6 +305,59 @@ int run_step(const Arguments& arguments)
     return 0;
 }
 
+// ---------------------------------------------------------------- every edge against the grid
+
+std::vector<std::string> split_names(const std::string& list)
+{
+    std::vector<std::string> names;
+    std::size_t from = 0;
+    while (true) {
+        std::size_t comma = list.find(',', from);
+        std::string name = list.substr(from, comma == std::string::npos ? std::string::npos : comma - from);
+        if (name.empty())
+            throw UsageError("--phases '" + list + "' holds an empty column name");
+        if (std::find(names.begin(), names.end(), name) != names.end())
+            throw UsageError("--phases names " + name + " twice");
+        names.push_back(name);
+        if (comma == std::string::npos)
+            return names;
+        from = comma + 1;
+    }
+}
+
+int run_edge_jitter(const Arguments& arguments)
+{
+    const auto& files = arguments.positional(1);
+    auto names = split_names(arguments.text("--phases"));
+    if (names.size() != 8)
+        throw UsageError("--phases needs 8 columns, ph0 to ph7, got " + std::to_string(names.size()));
+    measure::EdgeGridSettings settings;
+    settings.threshold = arguments.number("--threshold");
+    settings.reference_period = arguments.number("--period");
+    settings.ratio = arguments.count("--n");
+    settings.cycles = arguments.count("--cycles");
+    settings.end = arguments.number("--end");
+    if (!(settings.reference_period > 0.0))
+        throw UsageError("--period must be positive");
+    if (settings.ratio < 2)
+        throw UsageError("--n must be at least 2");
+
+    measure::Table table = measure::read_wrdata(files[0]);
+    std::vector<measure::Waveform> phases;
+    for (const auto& name : names)
+        phases.push_back(table.waveform(name));
+    auto result = measure::edge_jitter(phases, settings);
+
+    print("edge_jitter_pp_ps", result.peak_to_peak * 1e12, "%.4f");
+    print("edge_jitter_worst_phase", static_cast<double>(result.worst_phase), "%.0f");
+    print("edge_worst_error_ps", result.worst * 1e12, "%.4f");
+    for (std::size_t k = 0; k < result.phases.size(); ++k)
+        print("ph" + std::to_string(k) + "_edge_pp_ps", result.phases[k].peak_to_peak * 1e12, "%.4f");
+    print("edge_count", static_cast<double>(result.edges), "%.0f");
+    print("edge_missing", static_cast<double>(result.missing), "%.0f");
+    return 0;
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------- main
@@ -327,6 +385,9 @@ int main(int argc, char** argv)
             return run_step(Arguments(
                 argc, argv, {"--ref", "--div", "--threshold", "--period", "--step", "--after", "--cycles", "--out"},
                 {}));
+        if (command == "edgejitter")
+            return run_edge_jitter(Arguments(
+                argc, argv, {"--phases", "--threshold", "--period", "--n", "--cycles", "--end"}, {}));
         if (command == "-h" || command == "--help" || command == "help") {
             std::fputs(usage_text, stdout);
             return 0;
