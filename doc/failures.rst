@@ -427,3 +427,16 @@ the second inverters' outputs joined the two nets, so the operating point conver
 common mode at 1.35 V and no oscillation; and a tail node that touched only rppd terminals had no
 diagonal matrix entry, so the loop bench's snapshot could not pin it (a 2 fF wire load gives it one).
 This buffer is on its own branch until its whole-loop runs are done.
+
+46. One edge a cycle hid the edges after the pulse
+--------------------------------------------------
+
+The lock error is taken on one divider edge a reference cycle, and read 1.7 ps at tt and 4.8 ps at
+ss, while the edges after each pulse moved by up to 18 ps at tt and 56 ps peak to peak on ph4 at ss,
+and ph4 lost the edge after each pulse at tt. Every rising edge of every phase is now measured
+against one ideal eight-phase grid (``peglock-measure edgejitter``), with the ring period taken from
+the reference and the grid's offset fitted. A ring period slot without an edge is counted as
+missing and raises the figure to at least one ring period, because a lost edge would otherwise
+leave a smaller spread than a late one. The offset is found from the circular mean of the edges
+before the median sets it, because a plain median of errors taken modulo the ring period splits
+into two clusters when the grid falls near half a period from the window's start.

@@ -216,6 +216,15 @@ void sawtooth(Context& context)
     check_figures(context, run, {10.0, std::vector<double>(8, 10.0)});
 }
 
+// The same ramp half a ring period from the window's start, where the errors wrap
+void sawtooth_half_period(Context& context)
+{
+    std::string file = context.name + ".txt";
+    write_case(file, [](int, int slot) { return 198 * ps + 10 * ps * ((slot % ratio) / (ratio - 1.0) - 0.5); });
+    Run run = run_tool(context, arguments_for(file));
+    check_figures(context, run, {10.0, std::vector<double>(8, 10.0)});
+}
+
 void sawtooth_unequal(Context& context)
 {
     std::string file = context.name + ".txt";
@@ -455,6 +464,7 @@ int main(int argc, char** argv)
         {"clean_grid", clean_grid},
         {"clean_offset", clean_offset},
         {"sawtooth", sawtooth},
+        {"sawtooth_half_period", sawtooth_half_period},
         {"sawtooth_unequal", sawtooth_unequal},
         {"single_late", single_late},
         {"single_early", single_early},
