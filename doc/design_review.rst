@@ -103,11 +103,13 @@ binding row or lock is lost, medium where margin is lost, and low where only a b
        generator's delay moves by 0.034 ps/mV of vdd but by 0.41 ps/mV of vdig at ss (25 ps for a
        5 % fall of vdig), and the divider path slows in the same direction, so the two add.
      - high
-     - Realignment in tracking, and after loss of reference, by the sequencer (omitted pulses
-       compared with normal ones, fine delay stepped until they agree); the fine delay must span
-       the drift. Not built.
-     - Listed as logic-alignment in the pending list; the supply bench and a model drift run
-       cover it once built.
+     - Realignment in tracking by the sequencer. Every 1024 cycles the accumulator is frozen
+       for 68 cycles and every fourth pulse is omitted, and the fine delay steps by one code toward
+       the point where the normal cycles hold more early decisions than the omitted ones by the
+       target. After a loss of reference the sequencer aligns again. Built, but off after
+       reset, and whether the fine delay spans the drift has not been checked.
+     - No case of the logic bench enables realignment, and the model's drift run keeps it off
+       (listed as logic-alignment). Supply bench: not built.
    * - R2-2
      - The DAC reserve left after band search cannot follow drift after lock. The ring moves by
        -1.05 MHz/K (2.47 GHz at -40 C to 2.30 GHz at 125 C, band 2, 100 uA, tt models) and by
@@ -123,24 +125,35 @@ binding row or lock is lost, medium where margin is lost, and low where only a b
      - The divider's retime flop can be clocked near its own data edge for one phase code, and a
        later drift moves div by a ring period.
      - high
-     - Already handled by the divider's retime chain: the data is retimed on a fixed phase
-       first, then taken to the selected phase from whichever of two fixed phases gives margin.
-       The worst setup or hold margin over the eight codes was 77 ps at ss, tt and ff.
-     - The divider's development decks; the crossing runs (listed as crossings) repeat it.
+     - The divider retimes the data on a fixed phase first, then takes it to the selected
+       phase from whichever of two last flops gives margin. The first cut's retime gave at least
+       77 ps over the eight codes in development decks that are not committed. The divider on ph2
+       with its transmission-gate tree gives 31.4 ps at ss against the 70 ps aimed at, 78.9 ps at
+       tt and 82.9 ps at ff (blocks bench, clean-clone run of .ci/run started 14:39), so the case
+       is still open at ss.
+     - The blocks bench's divider margin at every corner (exists, listed as
+       divider-retime-margin). The crossing runs of ``make crossings`` have not been run.
    * - R2-4
      - With the bias off at 1.89 V and 125 C, the buffer's lv gates could see 1.44 V.
      - medium
      - Already handled: the inputs are AC-coupled, so with the bias off at 1.89 V and 125 C the
        follower emitters sit at 1.21 V and the lv gates at 0.64 V or less. Switching overshoot
        of lv nodes at ff (1.29 to 1.40 V in the buffer and the pulse generator) is still open.
-     - Row lv_stress (blocks bench, pending), which must include that corner.
+     - Row lv_stress at ff and 125 C (blocks bench, exists, not met). Its deck holds the bias
+       off and the reference at rest, so the switching overshoot is not covered. The figures in
+       this row come from short runs that are not committed. Stress bench in operation: not
+       built.
    * - R2-5
      - A frozen frequency error a quarter step off biases the alignment search by 6 ps, and a
        preset align code in the loop run hides it.
      - medium
-     - Average the accumulator to a tenth of a step before freezing it; start the loop run from
-       the code that the logic's search finds. Not built.
-     - Listed as logic-alignment in the pending list.
+     - Bring the accumulator near balance before freezing it, and start the loop run from the
+       code that the logic's search finds. Pump lock's integral step is geared down to the
+       tracking step of 2/256 code before the accumulator is frozen for alignment (built). The
+       transistor run still takes its alignment from its own measured edges, not from the
+       logic's search (not built).
+     - The logic bench's alignment_restoring case on the model (exists). Listed as
+       logic-alignment in the pending list.
 
 Review of the first loop on transistors
 ---------------------------------------
@@ -187,8 +200,11 @@ bandwidth_min, bandwidth_max and the stretch row lock_range_design). The table g
    * - L-5
      - At ss ph0 loses rising edges when the pulse lands near stage 0's transition.
      - high
-     - The divide-by-2 is clocked by ph2.
-     - Row lock_count at every corner.
+     - The divide-by-2 is clocked by ph2, from stage 2, which carries only a dummy switch
+       (built).
+     - Row lock_count at every corner (loop bench, exists, 0 at tt, ss and ff in the clean-clone
+       run of .ci/run started 14:39). ph4, from stage 0, still loses the edge after each pulse
+       (ref_spur).
    * - L-6
      - Pump gain 2 gives 5.9 MHz of bandwidth at tt; the ring gain falls about as f squared
        across the bands.
@@ -198,8 +214,13 @@ bandwidth_min, bandwidth_max and the stretch row lock_range_design). The table g
    * - L-7
      - At ff three lv nodes of the pulse generator reach 1.31 to 1.36 V at the pulse edge.
      - high
-     - The hv NMOS that meet lv nodes are gated from vdig.
-     - Rows lv_stress and lv_stress_hot (blocks bench).
+     - XMls2 and XMon, hv NMOS that meet lv nodes, are gated from vdig (built). XMls1 keeps its
+       gate at vdd, because gated from vdig it ended the pulse about 100 ps later at ss. The lv
+       nodes still reached 1.34 to 1.345 V at ff through the lv inverters' own gate-drain
+       coupling, in runs of the pulse generator that are not committed.
+     - Rows lv_stress and lv_stress_hot (blocks bench, exists, not met). Its deck holds the
+       reference at rest with the bias off, so the pulse generator never switches in it. Stress
+       bench in operation: not built.
    * - L-8
      - The whole transistor loop costs 33 to over 70 minutes a corner, and CI took 88 minutes.
      - medium
@@ -212,8 +233,10 @@ bandwidth_min, bandwidth_max and the stretch row lock_range_design). The table g
        resistor of that pole follows the gate line's level, so the pole is about 36 ns at codes
        64 to 72 but 170 to 280 ns at codes 32 to 37 (tt), and the binary DAC's major carry put
        up to 14 code-cycles of charge into ctl until its re-spin (DAC glitch bench, now 0.1
-       or less). The pole's resistor is a transmission gate now: 28.6 to 33.7 ns over codes 16
-       to 112 at tt, 35.9 to 52.9 ns at ss and 18 to 20 ns at ff on one-LSB step decks.
+       or less). The pole's resistor is a transmission gate now. One-LSB step decks at codes 16,
+       64 and 112, which are not committed, gave 28.6 to 33.7 ns at tt, 35.9 to 52.9 ns at ss and
+       18 to 20 ns at ff. The blocks bench, stepping from code 64, gave 36.6, 47.6 and 23.2 ns at
+       tt, ss and ff in the clean-clone run of .ci/run started 14:39.
      - Rows lock, settle, ref_spur; the DAC glitch figure of the blocks bench. The pole's spread
        over corners is listed as dac-pole.
    * - L-10
@@ -232,7 +255,9 @@ bandwidth_min, bandwidth_max and the stretch row lock_range_design). The table g
      - Figures cited uncommitted decks, wire loads were missing from six blocks, and two size
        reasons were wrong.
      - low
-     - Each figure names a committed bench; every block carries estimated wire loads.
+     - Each figure names a committed bench, and every block carries estimated wire loads. Not
+       done in full: bias, buffer, pump, PFD and the divider's cells still carry no wire load
+       (T-11), and some figures still came from decks that are not committed (T-12).
      - Reading at each review.
 
 Review of the revised plan
@@ -289,3 +314,207 @@ between the parts. The table gives each finding.
      - medium
      - The DAC-path pole; fine steps of realignment taken while the integral path holds.
      - Rows lock and ref_spur.
+
+Review of the corners landing
+-----------------------------
+
+The landing of the logic, the model and the corners was read as netlists, benches, logic, model
+and waveforms, with the clean-clone run of .ci/run started 14:39 and a few short runs at ss and
+ff made for the review. The figures below come from that run and from the review's own reading
+and short runs, which are not committed. No limit moved. The locked limits now take the band rows
+from a bench ``tune``, the lv rows from a bench ``stress`` (supply ramps and operation) and
+jitter_rms from a bench ``jitter``, model_agreement names the event-driven model, and a stretch row
+edge_jitter is added. The table gives each finding, with the state of its test in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T-1
+     - The logic counts cnt_clk (the ring divided by 4) for the band search and the lock check,
+       but the transistor top has no such port and the divider no such tap. Only the settling
+       run's behavioural ring makes one. On silicon the count stays 0, the band search fails and
+       tracking flags loss of lock every window.
+     - high
+     - The divider gives cnt from a TSPC /2 on its /2 output, loaded like the rest, and the top
+       exports it to every transistor deck. Not built.
+     - The transistor run with the product logic (T-2): not built. The logic bench exists, but
+       its ring is the model's, which makes cnt.
+   * - T-2
+     - The transistor run drives DAC and pump from a stand-in (peglock_core, with the integral
+       path and a three-state mode), so the counter and the lock and loss-of-reference detectors
+       never see transistors. T-1 went unseen for that reason.
+     - high
+     - The run uses peglock_logic through d_cosim, entered in tracking by a calibration restore
+       of band, code, align and pump gain, which a driver can also use for a warm start. Not
+       built.
+     - Rows lock and lock_count with the run's lock flag printed: not built.
+   * - T-3
+     - model_agreement compares the transistors with a pulse map that reads only the deck's own
+       phase response and lag, not the event-driven model behind lock_time, bandwidth and
+       drift_losses. The map returns to the aimed phase by construction, so the figure measures
+       the preset. At ss the transistors settle 14.2 ps off the aim (47.45 %), because the
+       response in the loop at 8 ns spacing lies 0.065 rad above the probe's at 2.8 ns.
+     - high
+     - The event-driven model runs the step from the deck's measured start state, with the phase
+       response and free-running period taken at the loop's rhythm. The pulse map stays as a
+       diagnostic. Not built.
+     - Row model_agreement on the event-driven comparison: not built. The loop bench's pulse-map
+       figure exists.
+   * - T-4
+     - The spur is the operating correction c. Every clean phase carries a sawtooth of c, and ph4
+       loses (tt) or delays (ss) the edge after each pulse. The reset offset of 0.75 code alone
+       gives c of 7.6 ps at tt and 8.9 ps at ss, -34.4 and -33 dBc before any other term. The
+       edges after the pulse move by up to 56 ps pp (ss, ph4) while lock_error_pp_ps, taken on
+       one edge a cycle, reads 1.7 and 4.8 ps.
+     - high
+     - c at most 4.5 ps at every corner (offset reset near 0.35 code, presets in fractional
+       codes), a narrower pulse at ss, a buffer that ignores the switch's common-mode kick, and
+       every edge measured. Not built.
+     - Row ref_spur (loop bench, exists, not met). Stretch row edge_jitter: not built.
+   * - T-5
+     - One ring node carries 189 fF at ss (the switch or a dummy 48 fF where its comment says
+       30), so band 0 tops out at 2.75 GHz on the schematic, short of the 3.1 to 3.25 GHz that
+       extraction needs.
+     - high
+     - At most 165 fF: switch and dummies folded with shared diffusion, bank switches halved
+       with shared drains, Rb raised to hold the overlap, then the ring drawn. Not built.
+     - Rows band_high and band_overlap on the bench tune: not built. The blocks bench gives both
+       today (exists). The extracted ring: not built.
+   * - T-6
+     - The code rails in the drift run (10, 7 and 3 losses at tt, ss and ff). The ring moves
+       -352 ppm/K at ss, 5.8 % over the range, while a band's DAC range is 10.8 to 19.2 % of f
+       and the band search can leave the code a sixth of a band from a rail. Realignment is off
+       after reset while the pulse path moves 106 ps over the sweep.
+     - high
+     - The offset current into ctl gets its own temperature slope, about -0.41 uA/K against the
+       PTAT total, leaving about 1 %, and realignment is on after reset. Not built.
+     - Row drift_hold (blocks bench and model, exists, not met).
+   * - T-7
+     - The pump's four gains are 1.94, 1.46 and 1.27 times apart and chosen from a table by
+       band, while the ring gain at the chosen band spreads 1.7 times over the corners, which
+       gives 3.22 to 5.50 MHz.
+     - high
+     - 16 pump steps no coarser than 1.125 times, set by the logic from the ring gain that it
+       measures in the chosen band. Not built.
+     - Rows bandwidth_min, bandwidth_max and lock_time (blocks bench and model, exist,
+       bandwidth_max not met).
+   * - T-8
+     - The stress deck's trap integrator with a 100 ps largest step rings on 50 ps edges, and
+       the 1.896 V at ff and 125 C and the PFD's 1.41 V are ringing. With gear and 20 ps steps
+       the worst is 1.444 V, real, in the divider's TSPC flops. A stopped TSPC chain at 125 C
+       leaks and clocks itself within 50 ns, and the same race may occur at 2.5 GHz, where
+       nothing checks it.
+     - high
+     - Gear with 20 ps steps in the stress decks, the buffers resting low while the bias is off,
+       reset devices on the flops whose outputs are clocks, and the flops' inner nodes checked at
+       2.5 GHz, ff and 125 C. Not built.
+     - Rows lv_stress and lv_stress_hot on the bench stress, in supply ramps and in operation:
+       not built. The blocks bench's supply-ramp deck gives both rows today (exists, not met).
+   * - T-9
+     - The benches spend 26,400 s of CPU, about 220 minutes on two cores. The ff loop bench alone
+       takes 3,162 s, the two circuit faults would rerun the whole blocks bench at three corners
+       (11,300 s more), and settle, queued last, would time out on a small machine.
+     - medium
+     - A verification budget of 14,000 s of CPU in all, the benches split so that the faults
+       rerun short ones, and each bench's time limit set from the budget. Not built.
+     - CI time printed by .ci/run and each bench's own CPU figure (exist). The split of the
+       blocks bench into tune, blocks and stress and the two circuit faults: not built.
+   * - T-10
+     - The settling run's behavioural ring loads injg with a 32 um switch, a third of the real
+       gate, while the pulse width is fitted on the real load.
+     - medium
+     - The load is the 96 um switch as drawn in ring_stage. Not built.
+     - Row settle (settle bench, exists). The 96 um load: not built.
+   * - T-11
+     - bias, buffer, cp and pfd carry no wire load, nor div2 and div23 inside the divider, and
+       buffer, pfd and div23 give no reason for any size, so L-12's "every block" is not true.
+     - low
+     - Wire loads and size reasons on every block. Not done.
+     - Reading at each review.
+   * - T-12
+     - Claims without a run. A differential-input buffer was described as built, but its
+       netlist is not in the repository. R2-3 gave a 77 ps retime margin where the blocks bench
+       gives 31.4 ps at ss. R2-1 and R2-5 said not built where realignment exists. Several
+       figures cited decks that are not committed.
+     - low
+     - Each claim names a committed bench or run, or is removed. The README, the pending list,
+       the attempt records and this table now say that the buffer is not committed, and R2-1,
+       R2-3, R2-5, L-5, L-7 and L-9 follow the code and the runs. The buffer's netlist and its
+       bench are not committed.
+     - Reading at each review.
+   * - T-13
+     - Retries of pump lock and alignment can cycle for ever without the failure flag.
+     - medium
+     - The fourth retry in a row ends in the failure state. Not built.
+     - A logic-bench case: not built.
+
+Review of the plan revised after the corners landing
+----------------------------------------------------
+
+The plan revised after the corners landing was read once more against the specification, the
+locked limits and the measured figures, hunting faults between its new parts, and each finding
+was checked by arithmetic on the cited figures. The table gives each finding, with the state of
+its test in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q-1
+     - With c at most 4.5 ps and a least advance of about 1 ps, the fast-side hold-in at ss is
+       3.5 ps (1.1 MHz), while the integral path's mean error (2.95 ps), the dither after the
+       pole (about 2 ps) and the supply row's ripple (about 3 ps) need about 8 ps. The probe also
+       reads the ss response 4 ps low against the loop.
+     - high
+     - c less the least advance, both taken at the loop's 8 ns rhythm, must cover the fast
+       disturbances at ss. Either a restoring null (least advance -3.5 ps or lower) at today's
+       terms, or the terms shrunk to about 4 ps with the least advance near zero. Switch width
+       alone did not reach a null at ss, so both levers stand. Not built.
+     - Rows ref_spur, lock and drift_hold (exist). The gamma bench at the loop's rhythm: not
+       built, as the bench spaces its pulses seven ring periods apart.
+   * - Q-2
+     - One offset slope cannot cancel the drift in every band, because a current moves f in
+       proportion to the band's DAC range (17.4 % in band 1 and 10.8 % in band 7 at ss). That
+       leaves 1.4 % plus 0.7 % of supply against band 7's 1.8 % margin.
+     - high
+     - The slope scales with the band, or the cancellation sits inside the stage, and the drift
+       run covers the highest and lowest band in use. Not built.
+     - Row drift_hold at both bands: not built. The drift slopes are measured at one band and
+       code today.
+   * - Q-3
+     - Two calibration windows add 1.15 us to a worst lock time of 9.16 us, and one count of a
+       64-cycle window is 7 % of the gain in band 7, so the pump setting could miss the whole
+       bandwidth window.
+     - medium
+     - One added window against the band search's count at 64 cycles, with the divider's /2 and
+       /4 state read at the window's ends (about 2 % a count), and 0.6 us in the lock-time
+       budget. Not built.
+     - Rows lock_time, bandwidth_min and bandwidth_max (blocks bench and model, exist). The
+       measured ring gain: not built.
+   * - Q-4
+     - The CPU table summed to 12,490 s before the faults' reruns (1,800 s more), over the
+       ceiling and 119 minutes on two cores before the build.
+     - medium
+     - Each line of the budget set from its measured deck and a named cut, the faults' reruns
+       counted and their benches short, about 14,000 s in all. Not built.
+     - CI time printed by .ci/run and each bench's own CPU figure (exist). The budget's split of
+       the benches: not built.
+   * - Q-5
+     - The transistor run (26 cycles) is shorter than a 64-cycle lock window, so a restored flag
+       proves nothing and a dead counting clock still passes.
+     - high
+     - A restore never sets the flag. The window is a register, 16 cycles in the run, which
+       must see the flag rise from a counted window. A logic-bench case restores a code 5 MHz
+       fast. Not built.
+     - The loop bench's lock_flag_cycle and the logic-bench restore case: not built.
