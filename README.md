@@ -24,9 +24,11 @@ drift alone.
 ## 1 Results
 
 The figures below come from one clean-clone run of `make test` started at 14:39 on 2026-12-21
-(every bench at tt, ss and ff on schematics with estimated wire loads; nothing is drawn yet), unless
-a row names another run. Each figure names its bench. Rows that are not met, and parts not built,
-are listed with their reasons in `signoff/pending`.
+(every bench at tt, ss and ff on schematics; nothing is drawn yet), unless a row names another
+run. The ring, pulse generator, DAC, divider and reference input carry estimated wire loads, and
+the bias, buffers, pump, PFD and the divider's cells do not yet. Each figure names its bench. Rows
+that are not met, and parts not built, are listed with their reasons in `signoff/pending`, and
+the attempts at the rows still missed are recorded in `doc/attempts/`.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -47,15 +49,20 @@ are listed with their reasons in `signoff/pending`.
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, model |
 
 (*) At ff no phase loses an edge; the sign-off's report gives one of the eight phases above -35 dBc
-and the others down to -46.8 dBc. The loop bench run at ff before the pulse generator's re-spin gave
--34.2 dBc on ph4 and -42.4 to -47.4 dBc on the others.
+and the others down to -46.8 dBc. The loop bench run in signoff sim at ff before the pulse generator's
+re-spin gave -34.2 dBc on ph4 and -42.4 to -47.4 dBc on the others.
+
+Since that run the locked limits take the band rows from a bench `tune`, the lv rows from a bench
+`stress` and jitter_rms from a bench `jitter`. None of the three is built yet, so the band and lv
+figures above are the blocks bench's.
 
 The loop bench presets band and code from its own ring tune and a short trial of the whole-loop
 deck, places the first reference edge 30 ps early and holds the loop with the pump off. The phase
 that the pulse squeezes loses an edge in each reference cycle at tt and ss (ph4, 26 missing edges at
-tt and 5 at ss), which sets the spur; a buffer with a differential input is built and not yet in
-the product. At ss the transistor loop settles 14.2 ps from the aimed phase after the step, which
-the model does not reproduce. The pulse generator's fine and width capacitors are switched at their
+tt and 5 at ss), which sets the spur. A buffer with a differential input was tried in
+development runs, but its netlist is not committed and it has had no loop run (failure notes 23
+and 45). At ss the transistor loop settles 14.2 ps from the aimed phase after the step, which the
+model does not reproduce. The pulse generator's fine and width capacitors are switched at their
 top plates since this run's re-spin, so a pulse no longer depends on the pulses before it, and the
 model now agrees within 12 % at tt. The settling run locks at every corner in 4.6 to 5.2 us and
 settles to 7.4 to 13.9 ps pp.
@@ -67,9 +74,10 @@ clean-clone run started at 15:54 printed the same figures, ended SIGNOFF OPEN an
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
-The lock transient is made by `doc/plots/lock_transient.sh` from a tt run of the loop bench of an
-earlier session, before the pulse generator's re-spin, not from the run above; it is not yet renewed, and
-the phase response plot `doc/plots/gamma.png` by `doc/plots/gamma.sh` from a gamma bench run.
+The lock transient is made by `doc/plots/lock_transient.sh` from the tt loop bench of the clean-clone
+run of .ci/run started 02:32 on 2026-12-21, before the pulse generator's re-spin, not from the run
+above, and it is not yet renewed. The phase response plot `doc/plots/gamma.png` is made by
+`doc/plots/gamma.sh` from a run of `make gamma CORNER=ss` made before that re-spin.
 
 ## 2 Use
 
@@ -111,6 +119,6 @@ CMake and a C++17 compiler. `make plots` needs gnuplot (`apt-get install gnuplot
 | measure/ | C++ measurements of ngspice output (edges, lock error, spur, phase response, counts, step), with ctest tests |
 | model/ | the event-driven C++ loop model around the Verilated logic, and the logic bench |
 | signoff/ | the locked limits, the project's configuration and the pending list |
-| doc/ | design review, design failures, plots |
+| doc/ | design review, design failures, attempt records of the rows still missed, plots |
 | tests/cases/ | test inputs written by the project |
 | tests/logic/, tests/faults/ | the reset test, and the planted faults that the sign-off applies to a copy |
