@@ -227,8 +227,8 @@ into both outputs, which rise together by 0.1 to 0.2 V for some 200 ps; the buff
 pseudo-differential (each input single-ended through its follower, AC coupling and a self-biased
 inverter, weakly cross-coupled), so it takes that common-mode kick as signal and its first stage
 stays near mid-rail for the next half cycle. A stronger cross coupling made it worse (1.2/2.4 um
-missed more edges, 2/4 um latched). Fix under way: a buffer input that compares the two inputs. A
-first one, a bipolar pair ahead of the followers, kept every edge at tt and ff in its development
+missed more edges, 2/4 um latched). The fix tried is a buffer input that compares the two inputs.
+A first one, a bipolar pair ahead of the followers, kept every edge at tt and ff in its development
 runs, but it loads the ring's nodes about three times as much, so the ring runs slower and the loop
 bench's ring tune lost its operating point at tt with it; it is not in the product. Open, listed
 under ref_spur.
@@ -426,4 +426,4 @@ vss now, with base and emitter resistors and a resistor tail. Two slips on the w
 the second inverters' outputs joined the two nets, so the operating point converged with the ring's
 common mode at 1.35 V and no oscillation; and a tail node that touched only rppd terminals had no
 diagonal matrix entry, so the loop bench's snapshot could not pin it (a 2 fF wire load gives it one).
-This buffer is on its own branch until its whole-loop runs are done.
+This buffer's netlist is not committed, and no whole-loop run was made with it.
