@@ -182,8 +182,10 @@ bandwidth_min, bandwidth_max and the stretch row lock_range_design). The table g
    * - L-2
      - Band 0 tops out at 2.70 GHz at ss on the schematic, leaving nothing for extraction.
      - high
-     - Schematic reaches 3.1 GHz at ss and 1.9 GHz at ff, with estimated wire loads.
-     - Rows band_low, band_high, band_overlap (blocks bench).
+     - The schematic with estimated wire loads must reach 3.1 GHz at ss and 1.9 GHz at ff. Not
+       met: the blocks bench gives 2.75 GHz at ss and 1.83 GHz at ff in the clean-clone run of
+       .ci/run started 14:39 (T-5).
+     - Rows band_low, band_high, band_overlap (blocks bench, exists, met on the schematic).
    * - L-3
      - The loop deck measured div from 24 ns while ctl settled only at 33 to 50 ns, which gave the
        703 ps starting error.
@@ -279,9 +281,12 @@ between the parts. The table gives each finding.
      - The band search can leave the target a sixth of a band from a rail while drift after lock
        moves the ring about 3.5 %, and counting div resolves only 1.6 % a count.
      - high
-     - The integral range of each band covers half the band step plus the drift; the counter
-       counts a quarter of the ring's frequency to 0.39 % a count.
-     - Row drift_hold; the logic bench's band-search cases.
+     - The integral range of each band covers half the band step plus the drift, and the
+       counter counts a quarter of the ring's frequency to 0.39 % a count. The logic counts
+       cnt_clk, but only the model and the settling run's ring drive it, as the transistor
+       divider has no such tap (T-1), and the DAC range does not yet cover the drift (T-6).
+     - Row drift_hold (exists, not met); the logic bench's calibration and rate-change cases,
+       which run the band search (exist).
    * - P-2
      - The lock range and the 3.1 GHz top at ss pull against each other through the switch's
        capacitance.
@@ -293,8 +298,9 @@ between the parts. The table gives each finding.
      - Early/late changes sign twice a ring period, so a bisection of align can stop on the
        unstable crossing or a seam.
      - high
-     - The sequencer scans the eight coarse phases for the restoring crossing, then bisects the
-       fine bits.
+     - The sequencer scans the eight coarse phases for the restoring crossing, then steps the
+       fine delay inside the bracket of that crossing, because a binary search overshot past the
+       response's least point at ss (failure note 30).
      - The logic bench's alignment case; rows settle and model_agreement.
    * - P-4
      - Counting ph0 edges between div edges always gives N, and a step at the first edge has no
