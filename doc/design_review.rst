@@ -182,9 +182,9 @@ bandwidth_min, bandwidth_max and the stretch row lock_range_design). The table g
    * - L-2
      - Band 0 tops out at 2.70 GHz at ss on the schematic, leaving nothing for extraction.
      - high
-     - The schematic with estimated wire loads must reach 3.1 GHz at ss and 1.9 GHz at ff. Not
-       met: the blocks bench gives 2.75 GHz at ss and 1.83 GHz at ff in the clean-clone run of
-       .ci/run started 14:39 (T-5).
+     - The schematic with estimated wire loads must reach up to at least 3.1 GHz at ss and down
+       to at most 1.9 GHz at ff. The blocks bench gives 1.83 GHz at ff but only 2.75 GHz at ss
+       in the clean-clone run of .ci/run started 14:39, so the ss top is not met (T-5).
      - Rows band_low, band_high, band_overlap (blocks bench, exists, met on the schematic).
    * - L-3
      - The loop deck measured div from 24 ns while ctl settled only at 33 to 50 ns, which gave the
