@@ -12,7 +12,7 @@ gives what changed, the spur it gave and the run that gave it.
    .ci/run started 17:55 on 2026-12-20 gave -32.3 dBc on ph0 and -34.2 to -35.1 dBc on the other
    phases at tt, with the edge error still at 46.3 ps pp. ss did not lock and gave no figure.
 2. Transistor run started in lock on the restoring side of the phase response, at the code whose
-   correction c clears the response's least advance by a margin, with a pole of about four
+   correction c lies nearest a margin above the response's least advance, with a pole of about four
    reference cycles on the DAC's path (L-9) and a tracking step of 1/256 code. The margin was
    raised from 2 to 8 ps before the run, because the whole-loop deck's ring ran some 7 ps a
    reference cycle faster than the front end's. The clean-clone run of .ci/run started 02:32 on
