@@ -63,8 +63,9 @@ tt and 5 at ss), which sets the spur. A buffer with a differential input was tri
 development runs, but its netlist is not committed and it has had no loop run (failure notes 23
 and 45). At ss the transistor loop settles 14.2 ps from the aimed phase after the step, which the
 model does not reproduce. The pulse generator's fine and width capacitors are switched at their
-top plates since this run's re-spin, so a pulse no longer depends on the pulses before it, and the
-model now agrees within 12 % at tt. The settling run locks at every corner in 4.6 to 5.2 us and
+top plates since this run's re-spin. In pulse decks that are not committed this removed the first
+pulse's dependence on the pulses before it (failure note 38), and in this run the model agrees
+within 12 % at tt. The settling run locks at every corner in 4.6 to 5.2 us and
 settles to 7.4 to 13.9 ps pp.
 
 CPU of each bench a corner in that run: loop 1782 s (tt), 1810 s (ss), 3162 s (ff), of which the
