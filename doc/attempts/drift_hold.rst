@@ -4,11 +4,11 @@ Lock held through drift
 =======================
 
 The lock flag must never drop in the drift run, in which temperature and supplies sweep across
-their range with the loop in tracking. The run is the event-driven model's (``peglock-model``)
-around the Verilated logic, fed by the blocks bench with the ring's and the pulse path's drift
-slopes measured at the corner, and it counts each drop of the lock flag and each slip as a loss.
-In the logic as first built, tracking returns to the band search when the code stays at a rail or lock is
-lost (L-10). Each attempt gives what changed, the figure it gave and the run that gave it.
+their range with the loop in tracking. The run is made by the event-driven model
+(``peglock-model``) around the Verilated logic, which the blocks bench feeds with the ring's and
+the pulse path's drift slopes measured at the corner, and each drop of the lock flag and each slip
+counts as a loss. In the logic as first built, tracking returns to the band search when the code
+stays at a rail or lock is lost (L-10). Each attempt gives what changed, the figure it gave and the run that gave it.
 
 1. Operating offset of 0.75 code at reset instead of 0.625 code. At 0.625 code the drift run of
    ``peglock-model blocks`` on the ss test inputs, then written from the first cut's figures,

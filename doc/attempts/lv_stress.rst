@@ -31,8 +31,7 @@ reaches 1.41 V at ff. The stress deck also integrates with trap and a 100 ps lar
 edges, which rings. For the review of the corners landing (T-8 in the design review) the deck was
 rerun at ff and 125 C with gear and 20 ps steps, and the worst difference fell from 1.896 V to
 1.444 V, a real overshoot in the divider's TSPC flops. The PFD's 1.41 V at ff was read there as
-ringing too. That rerun is not committed here, and the committed deck
-still uses trap.
+ringing too. That rerun is not committed here, and the committed deck still uses trap.
 
 Three attempts are recorded, one of them without a stress figure, and none aimed at the divider's
 flops or the buffers' rest state, which set the figure now. The row is therefore not shown out of
