@@ -3,9 +3,10 @@
 Stress on the lv devices
 ========================
 
-No two terminals of an sg13_lv device may be more than 1.26 V apart at tt, ss and ff. The blocks
-bench ramps vdd and vdig up, down and up again with the bias enable low and the reference at rest,
-and prints the worst difference over every lv device of the top. The first cut already carried a
+No two terminals of an sg13_lv device may be more than 1.26 V apart at tt, ss and ff, through
+supply ramps with the bias disabled and in operation at 2.5 GHz. The blocks bench covers the ramps
+only. It ramps vdd and vdig up, down and up again with the bias enable low and the reference at
+rest, and prints the worst difference over every lv device of the top. The first cut already carried a
 bleed resistor on every follower emitter and bank drain and held the band at 111 in reset (DR-8).
 Each attempt gives what changed, the figure it gave and the run that gave it.
 
