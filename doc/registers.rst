@@ -243,18 +243,25 @@ injection disabled, and the integral path runs at its tracking step. The restore
 used until the next band search. A restore clears the lock flag and never sets it. The flag
 rises only from a good count window in TRACK, as after a cold start.
 
-The restore reaches the reference domain in the settings handshake, together with the CONTROL
-word written before it. The sequencer answers through two bus-clock flops, and a restore written
-while the previous one is still in this handshake is ignored. The bus clock must keep running
-until the answer, and the restore waits for the reference if it is absent.
+The pending restore crosses into the reference domain through two flops. On the edge that takes
+it, the reference domain loads the whole settings word from the bus domain, qualified by that
+flag, so the restore and the CONTROL word written before it arrive together, and a settings
+handshake already under way is discarded. The bus must therefore not be written from the restore
+until STATUS shows state 6, while reads are allowed. The sequencer answers through two bus-clock
+flops, and a restore written before that answer is ignored. The bus clock must keep running until
+the answer, and the restore waits for the reference if it is absent. When the reference starts
+after the restore, the loop's reset is released on the second reference edge, the flag passes
+its two flops on the third and fourth, and the sequencer takes the restore on the fifth.
 
 Timing exception. From the bus edge that writes bit 15 until the sequencer takes the restore,
-the outputs band, code, align, gain and inj_en come straight from the bus-domain fields of
-RESTORE_CODE, RESTORE and the injection enable of CONTROL, and pump_en is 0. These paths have no
-synchroniser and are false paths for timing. They are safe because the fields are static from
-the write on, and the sequencer loads the same values on the reference edge that ends the bypass,
-so no output moves at the switch-over. A run whose reference starts only after the restore
-therefore injects from its first reference edge. While ``rst_n`` is low, band still reads 111.
+the outputs band, code, align, gain, rate, width and inj_en come straight from the bus-domain
+fields of RESTORE_CODE, RESTORE and CONTROL, and pump_en is 0. These paths have no synchroniser
+and are false paths for timing. They are safe because the fields are static from the write on,
+and the sequencer loads the same values on the reference edge that ends the bypass, so no output
+moves at the switch-over. A run whose reference starts only after the restore therefore injects
+from its first reference edge. While ``rst_n`` is low, band still reads 111. Until the take, code
+is the whole code without its fraction, so the ring runs up to one code fast for those five
+cycles.
 
 The d_cosim wrapper ``logic/peglock_logic_cosim.sv`` holds its output word at zero until the first
 reference edge or the first bus clock edge that carries a write. A run that writes the restore

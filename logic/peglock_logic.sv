@@ -54,6 +54,7 @@ module peglock_logic #(
 
   // ---------------------------------------------------------------- registers
   logic        injection_enable, band_override_enable, align_override_enable, realign_enable;
+  logic [1:0]  rate_setting, width_setting;
   logic [2:0]  band_override, integral_shift, tracking_drop;
   logic [6:0]  align_override;
   logic [4:0]  realign_target;
@@ -70,7 +71,7 @@ module peglock_logic #(
   logic        direct_restore, direct_injection;
   logic [2:0]  direct_band;
   logic [6:0]  direct_code, direct_align;
-  logic [1:0]  direct_gain;
+  logic [1:0]  direct_gain, direct_rate, direct_width;
 
   logic [2:0]  state, band_used;
   logic [6:0]  code_used, align_used;
@@ -90,9 +91,9 @@ module peglock_logic #(
     .pslverr               (pslverr),
     .ref_clk               (ref_clk),
     .ref_rst_n             (ref_rst_n),
-    .rate                  (rate),
+    .rate                  (rate_setting),
     .injection_enable      (injection_enable),
-    .width                 (width),
+    .width                 (width_setting),
     .band_override_enable  (band_override_enable),
     .band_override         (band_override),
     .pump_gains            (pump_gains),
@@ -115,6 +116,8 @@ module peglock_logic #(
     .direct_code           (direct_code),
     .direct_align          (direct_align),
     .direct_gain           (direct_gain),
+    .direct_rate           (direct_rate),
+    .direct_width          (direct_width),
     .lock                  (lock),
     .failure               (failure),
     .state                 (state),
@@ -215,7 +218,7 @@ module peglock_logic #(
   ) sequencer (
     .ref_clk               (ref_clk),
     .rst_n                 (ref_rst_n),
-    .rate                  (rate),
+    .rate                  (rate_setting),
     .injection_enable      (injection_enable),
     .band_override_enable  (band_override_enable),
     .band_override         (band_override),
@@ -292,7 +295,8 @@ module peglock_logic #(
   // flag at once, because the ref-clocked logic stops with the reference.
   //
   // Timing exception: from the bus edge that writes a restore until the
-  // sequencer takes it, the outputs come from the bus-domain restore fields.
+  // sequencer takes it, the outputs come from the bus-domain restore fields
+  // and CONTROL.
   // Those are static from the write on, and the sequencer loads the same
   // values on the edge that ends the bypass, so the outputs do not move.
   logic       bypass;
@@ -307,6 +311,8 @@ module peglock_logic #(
   assign gain    = bypass ? direct_gain : gain_used;
   assign pump_en = !bypass && pump_used && !lost;
   assign inj_en  = (bypass ? direct_injection : injection_used) && !lost;
+  assign rate    = bypass ? direct_rate : rate_setting;
+  assign width   = bypass ? direct_width : width_setting;
   assign lock    = lock_flag && !lost;
 
 endmodule

@@ -45,6 +45,8 @@ module peglock_regs (
   output logic [6:0]  direct_code,
   output logic [6:0]  direct_align,
   output logic [1:0]  direct_gain,
+  output logic [1:0]  direct_rate,
+  output logic [1:0]  direct_width,
 
   input  logic        lock,
   input  logic        failure,
@@ -187,11 +189,11 @@ module peglock_regs (
   end
 
   // ---------------------------------------------------------------- restore handshake
-  // The pending restore rides in the settings word. The reference domain
-  // answers with restore_taken once the sequencer has loaded it, and the
-  // pending flag falls at its rising edge. A restore written while the last
-  // one is still in the handshake is ignored, since a second request could
-  // otherwise merge with the first and never be answered.
+  // The reference domain answers a pending restore with restore_taken once
+  // the sequencer has loaded it, and the pending flag falls at its rising
+  // edge. A restore written while the last one is still being answered is
+  // ignored, since a second request could otherwise merge with the first and
+  // never be answered.
   logic taken_first, taken_second, taken_previous;
   logic restore_busy, restore_answered;
 
@@ -320,43 +322,79 @@ module peglock_regs (
     end
   end
 
+  // A restore takes the whole settings word straight from the bus domain,
+  // qualified by the synchronised restore flag (below). A handshake round
+  // already under way may carry a word from before the restore, so its
+  // capture is dropped.
+  logic      restore_first, restore_second, taking, stale;
+  settings_t settings_used;
+
+  assign taking = restore_second && !restore_taken;
+
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       settings_acknowledge_first  <= 1'b0;
       settings_acknowledge_second <= 1'b0;
       settings_request            <= 1'b0;
       settings_ref                <= SETTINGS_RESET;
+      stale                       <= 1'b0;
     end else begin
       settings_acknowledge_first  <= settings_acknowledge;
       settings_acknowledge_second <= settings_acknowledge_first;
-      if (!settings_request && !settings_acknowledge_second) begin
+
+      if (taking)
+        settings_ref <= settings;
+      else if (settings_request && settings_acknowledge_second && !stale)
+        settings_ref <= settings_hold;
+
+      if (settings_request && settings_acknowledge_second)
+        stale <= 1'b0;
+      else if (taking)
+        stale <= settings_request;
+
+      if (!settings_request && !settings_acknowledge_second)
         settings_request <= 1'b1;
-      end else if (settings_request && settings_acknowledge_second) begin
-        settings_ref     <= settings_hold;
+      else if (settings_request && settings_acknowledge_second)
         settings_request <= 1'b0;
-      end
     end
   end
 
-  assign rate                  = settings_ref.rate;
-  assign injection_enable      = settings_ref.injection_enable;
-  assign width                 = settings_ref.width;
-  assign band_override_enable  = settings_ref.band_override_enable;
-  assign band_override         = settings_ref.band_override;
-  assign pump_gains            = settings_ref.pump_gains;
-  assign integral_shift        = settings_ref.integral_shift;
-  assign tracking_drop         = settings_ref.tracking_drop;
-  assign align_override_enable = settings_ref.align_override_enable;
-  assign align_override        = settings_ref.align_override;
-  assign realign_enable        = settings_ref.realign_enable;
-  assign realign_target        = settings_ref.realign_target;
-  assign operating_offset      = settings_ref.operating_offset;
-  assign lock_window           = settings_ref.lock_window;
-  assign restore_request       = settings_ref.restore;
-  assign restore_band          = settings_ref.restore_band;
-  assign restore_level         = {settings_ref.restore_code, settings_ref.restore_fraction};
-  assign restore_align         = settings_ref.restore_align;
-  assign restore_gain          = settings_ref.restore_gain;
+  assign settings_used = taking ? settings : settings_ref;
+
+  assign rate                  = settings_used.rate;
+  assign injection_enable      = settings_used.injection_enable;
+  assign width                 = settings_used.width;
+  assign band_override_enable  = settings_used.band_override_enable;
+  assign band_override         = settings_used.band_override;
+  assign pump_gains            = settings_used.pump_gains;
+  assign integral_shift        = settings_used.integral_shift;
+  assign tracking_drop         = settings_used.tracking_drop;
+  assign align_override_enable = settings_used.align_override_enable;
+  assign align_override        = settings_used.align_override;
+  assign realign_enable        = settings_used.realign_enable;
+  assign realign_target        = settings_used.realign_target;
+  assign operating_offset      = settings_used.operating_offset;
+  assign lock_window           = settings_used.lock_window;
+  assign restore_band          = settings_used.restore_band;
+  assign restore_level         = {settings_used.restore_code, settings_used.restore_fraction};
+  assign restore_align         = settings_used.restore_align;
+  assign restore_gain          = settings_used.restore_gain;
+
+  // ---------------------------------------------------------------- restore into the ref domain
+  // The pending flag crosses through two flops. The fields it qualifies are
+  // static from the write on, as long as the bus writes nothing until the
+  // sequencer has taken the restore.
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      restore_first  <= 1'b0;
+      restore_second <= 1'b0;
+    end else begin
+      restore_first  <= settings.restore;
+      restore_second <= restore_first;
+    end
+  end
+
+  assign restore_request = restore_second;
 
   // ---------------------------------------------------------------- restore seen from the bus side
   // Timing exception: these bus-domain registers drive the outputs directly
@@ -369,6 +407,8 @@ module peglock_regs (
   assign direct_code      = settings.restore_code;
   assign direct_align     = settings.restore_align;
   assign direct_gain      = settings.restore_gain;
+  assign direct_rate      = settings.rate;
+  assign direct_width     = settings.width;
 
   // ---------------------------------------------------------------- status into the pclk domain
   status_t status_now, status_hold;

@@ -9,6 +9,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <memory>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -27,8 +28,16 @@ constexpr double run_limit      = 40e-6;
 constexpr double reference_rate = 125e6;
 
 // ---------------------------------------------------------------- register map
-constexpr std::uint8_t  control_register = 0x00;
-constexpr std::uint32_t control_word     = (1u << 8) | (1u << 4);   // width code 1, injection on
+constexpr std::uint8_t  control_register      = 0x00;
+constexpr std::uint8_t  band_register         = 0x04;
+constexpr std::uint8_t  count_register        = 0x14;
+constexpr std::uint8_t  restore_code_register = 0x18;
+constexpr std::uint8_t  restore_register      = 0x1C;
+constexpr std::uint32_t control_word          = (1u << 8) | (1u << 4);   // width code 1, injection on
+constexpr std::uint32_t band_override_bit     = 1u << 8;
+constexpr std::uint32_t restore_bit           = 1u << 15;
+constexpr int           lock_window_16        = 0;
+constexpr int           lock_window_64        = 2;
 
 // ---------------------------------------------------------------- known misses
 // Cases that fail on the logic as it stands, with their causes, for the model's test inputs of
@@ -38,6 +47,13 @@ struct Miss {
     std::string name;
     std::string cause;
 };
+
+const char* const fast_restore_cause =
+    "a ring 5 MHz fast needs the pulses to retard it by about 0.25 rad a cycle less their operating correction, "
+    "while the response only advances (0.013 to 0.39 rad on the tt inputs), so the ring slips forward and early "
+    "saturates. Eight saturated balance windows (128 cycles) call a loss of lock before the tracking step of "
+    "2/256 code a cycle has moved the code the 1.6 codes of 5 MHz (tt inputs), and the sequencer restarts at the "
+    "band search";
 
 const std::vector<Miss> known_misses = {
     {"tests/cases/model/ss", "code_at_rail",
@@ -52,7 +68,17 @@ const std::vector<Miss> known_misses = {
      "the scan to phase 6 turns it 0.80 cycle, which the slip count takes for a slip. The test inputs' "
      "coarse steps of 40 ps also leave 120 ps between phases 7 and 0, more than the fine delay spans, "
      "so alignment ends at align 127"},
+    {"tests/cases/model/tt", "restore_5mhz_tracking", fast_restore_cause},
+    {"tests/cases/model/ss", "restore_5mhz_tracking", fast_restore_cause},
+    {"tests/cases/model/ff", "restore_5mhz_tracking", fast_restore_cause},
 };
+
+// CONTROL as the cold start writes it, with the lock window at its reset value of 64 cycles,
+// which the start's own write of CONTROL would otherwise set to 16
+std::vector<RegisterWrite> window_64(int rate)
+{
+    return {{control_register, control_word | static_cast<std::uint32_t>(lock_window_64 << 12 | rate)}};
+}
 
 const Miss* known_miss(const std::string& folder, const std::string& name)
 {
@@ -147,7 +173,7 @@ void cold_start_case(Case& test, const Parameters& parameters, int rate)
 {
     int ratio = ratio_of_rate(rate);
     auto loop = make_chip_loop(parameters);
-    ColdStart start = cold_start(*loop, rate, run_limit);
+    ColdStart start = cold_start(*loop, rate, run_limit, window_64(rate));
     test.check(start.locked, "no lock flag within 40 us");
     if (!start.locked)
         return;
@@ -169,7 +195,7 @@ void calibration_case(Case& test, const Parameters& base, double factor)
     Parameters parameters = base;
     parameters.tune = base.tune.scaled(factor);
     auto loop = make_chip_loop(parameters);
-    release_reset(*loop, 2);
+    release_reset(*loop, 2, window_64(2));
     auto samples = watch(*loop, loop->time() + run_limit, 1e-6);
 
     const Sample& last = samples.back();
@@ -186,7 +212,7 @@ void calibration_case(Case& test, const Parameters& base, double factor)
 void handover_case(Case& test, const Parameters& parameters)
 {
     auto loop = make_chip_loop(parameters);
-    ColdStart start = cold_start(*loop, 2, run_limit);
+    ColdStart start = cold_start(*loop, 2, run_limit, window_64(2));
     test.check(start.locked, "no lock flag within 40 us");
     if (!start.locked)
         return;
@@ -213,7 +239,7 @@ void handover_case(Case& test, const Parameters& parameters)
 void alignment_case(Case& test, const Parameters& parameters)
 {
     auto loop = make_chip_loop(parameters);
-    ColdStart start = cold_start(*loop, 2, run_limit);
+    ColdStart start = cold_start(*loop, 2, run_limit, window_64(2));
     test.check(start.locked, "no lock flag within 40 us");
     if (!start.locked)
         return;
@@ -238,7 +264,7 @@ void alignment_case(Case& test, const Parameters& parameters)
 void reference_stop_case(Case& test, const Parameters& parameters)
 {
     auto loop = make_chip_loop(parameters);
-    ColdStart start = cold_start(*loop, 2, run_limit);
+    ColdStart start = cold_start(*loop, 2, run_limit, window_64(2));
     test.check(start.locked, "no lock flag within 40 us");
     if (!start.locked)
         return;
@@ -273,7 +299,7 @@ void reference_stop_case(Case& test, const Parameters& parameters)
 void rail_case(Case& test, const Parameters& parameters)
 {
     auto loop = make_chip_loop(parameters);
-    ColdStart start = cold_start(*loop, 2, run_limit);
+    ColdStart start = cold_start(*loop, 2, run_limit, window_64(2));
     test.check(start.locked, "no lock flag within 40 us");
     if (!start.locked)
         return;
@@ -306,14 +332,14 @@ void rail_case(Case& test, const Parameters& parameters)
 void rate_change_case(Case& test, const Parameters& parameters)
 {
     auto loop = make_chip_loop(parameters);
-    ColdStart start = cold_start(*loop, 2, run_limit);
+    ColdStart start = cold_start(*loop, 2, run_limit, window_64(2));
     test.check(start.locked, "no lock flag within 40 us");
     if (!start.locked)
         return;
     loop->run_until(loop->time() + 1e-6);
 
     // rate code 0 divides by 16
-    loop->write(control_register, control_word);
+    loop->write(control_register, control_word | lock_window_64 << 12);
     double written = loop->time();
     bool dropped = loop->run_until([&loop] { return !loop->outputs().lock; }, written + 2e-6);
     test.check(dropped, "lock flag held through the rate change");
@@ -331,7 +357,7 @@ void rate_change_case(Case& test, const Parameters& parameters)
 void delta_sigma_case(Case& test, const Parameters& parameters)
 {
     auto loop = make_chip_loop(parameters);
-    ColdStart start = cold_start(*loop, 2, run_limit);
+    ColdStart start = cold_start(*loop, 2, run_limit, window_64(2));
     test.check(start.locked, "no lock flag within 40 us");
     if (!start.locked)
         return;
@@ -370,6 +396,298 @@ void delta_sigma_case(Case& test, const Parameters& parameters)
     test.check(worst <= 0.25, format("16-cycle mean code %.3f steps from balance", worst));
 }
 
+// ---------------------------------------------------------------- counting clock held
+// The chip logic with its cnt input held low while `held` is set, as by a dead divide-by-four
+class HeldCount : public Logic {
+public:
+    HeldCount(std::unique_ptr<Logic> inner, std::shared_ptr<bool> held) : inner_(std::move(inner)), held_(std::move(held))
+    {
+    }
+
+    void evaluate(const LogicInputs& inputs) override
+    {
+        LogicInputs used = inputs;
+        if (*held_)
+            used.count = false;
+        inner_->evaluate(used);
+    }
+
+    LogicOutputs outputs() const override { return inner_->outputs(); }
+
+private:
+    std::unique_ptr<Logic> inner_;
+    std::shared_ptr<bool> held_;
+};
+
+std::unique_ptr<Loop> make_held_loop(const Parameters& parameters, std::shared_ptr<bool> held)
+{
+    auto loop = std::make_unique<Loop>(parameters, std::make_unique<HeldCount>(make_chip_logic(), std::move(held)));
+    loop->set_bus_reset(true);
+    loop->set_reset(true);
+    loop->preset(loop->outputs().band, loop->outputs().code, loop->ratio());
+    return loop;
+}
+
+// ---------------------------------------------------------------- operating point
+// Band, fractional code, align and pump gain of a cold start in tracking, and where the divider
+// edge sits against the reference there
+struct OperatingPoint {
+    bool found = false;
+    int band = 0;
+    double code = 0;
+    int align = 0;
+    int gain = 0;
+    double error = 0;
+    double phase = 0;
+};
+
+OperatingPoint operating_point(const Parameters& parameters)
+{
+    OperatingPoint point;
+    auto loop = make_chip_loop(parameters);
+    ColdStart start = cold_start(*loop, 2, run_limit, window_64(2));
+    if (!start.locked)
+        return point;
+    loop->run_until(loop->time() + 4e-6);
+
+    const auto& records = loop->references();
+    const std::size_t cycles = 256;
+    double code = 0;
+    for (std::size_t k = records.size() - cycles; k < records.size(); ++k)
+        code += records[k].code;
+    auto errors = edge_errors(edge_times(*loop, records.size() - 17, records.size() - 1), loop->divider_edges(),
+                              loop->reference_period());
+    double error = 0;
+    for (double value : errors)
+        error += value;
+
+    point.found = true;
+    point.band = loop->outputs().band;
+    point.code = code / cycles;
+    point.align = loop->outputs().align;
+    point.gain = loop->outputs().gain;
+    point.error = error / errors.size();
+    point.phase = std::fmod(records.back().phase, 2 * pi);
+    return point;
+}
+
+// ---------------------------------------------------------------- restore
+// The transistor run's start: both resets released with the reference absent, CONTROL with
+// the lock window and the restore written, then the reference placed so that the divider
+// edge lands where it sat in tracking. The outputs must carry the restore before the reference.
+struct Restored {
+    double reference_start = 0;
+    std::size_t first_record = 0;
+};
+
+Restored restore_before_reference(Case& test, Loop& loop, const OperatingPoint& point, double code, int window)
+{
+    loop.preset(point.band, code, ratio_of_rate(2));
+    loop.run_until(40e-9);
+    loop.set_bus_reset(false);
+    loop.set_reset(false);
+    loop.write(control_register, control_word | 2u | static_cast<std::uint32_t>(window) << 12);
+
+    int whole = static_cast<int>(std::floor(code));
+    int fraction = static_cast<int>(std::lround((code - whole) * 256));
+    if (fraction == 256) {
+        whole += 1;
+        fraction = 0;
+    }
+    loop.write(restore_code_register, static_cast<std::uint32_t>(fraction << 8 | whole));
+    loop.write(restore_register, restore_bit | static_cast<std::uint32_t>(point.gain << 12 | point.band << 8 | point.align));
+
+    const LogicOutputs& out = loop.outputs();
+    test.check(out.band == point.band && out.code == whole && out.align == point.align && out.gain == point.gain,
+               "outputs before the reference: band " + std::to_string(out.band) + ", code " +
+                   std::to_string(out.code) + ", align " + std::to_string(out.align) + ", gain " +
+                   std::to_string(out.gain));
+    test.check(out.inj_en && !out.pump_en && !out.lock, "before the reference: pulses off, pump on or lock flag set");
+
+    // The reference starts where the ring's phase and the divider's edge stood at a reference
+    // edge in tracking, as the transistor run places it, once the ring has settled on the
+    // restored code. A later start is a whole number of ring cycles later.
+    loop.run_until(loop.time() + 300e-9);
+    double frequency = loop.ring().frequency();
+    double now = loop.time();
+    double ahead = std::fmod(point.phase - std::fmod(loop.ring().phase(), 2 * pi) + 4 * pi, 2 * pi);
+    double aligned = now + ahead / (2 * pi * frequency);
+    const auto& edges = loop.divider_edges();
+    test.check(!edges.empty(), "no divider edge before the reference");
+    double rise = edges.empty() ? now : edges.back();
+    while (rise < now + 40e-9)
+        rise += ratio_of_rate(2) / frequency;
+
+    Restored restored;
+    restored.reference_start = aligned + std::round((rise - point.error - aligned) * frequency) / frequency;
+    restored.first_record = loop.references().size();
+    loop.start_reference(restored.reference_start);
+    return restored;
+}
+
+// Count window that set the flag. COUNT is read 12 cycles after the rise, once the status
+// handshake has carried that window's count and before the next window ends.
+void check_lock_window(Case& test, Loop& loop, int window_cycles)
+{
+    loop.run_until(loop.time() + 12 * loop.reference_period());
+    std::uint32_t word = loop.read(count_register);
+    int count = static_cast<int>(word & 1023);
+    int target = static_cast<int>(word >> 16 & 1023);
+    int expected = window_cycles * ratio_of_rate(2) / 4;
+    test.check(target == expected, "target " + std::to_string(target) + ", not " + std::to_string(expected) +
+                                       " of a " + std::to_string(window_cycles) + "-cycle window");
+    test.check(std::abs(count - target) <= 2, "count " + std::to_string(count) + " against " + std::to_string(target));
+}
+
+void restore_case(Case& test, const Parameters& parameters, bool counting)
+{
+    OperatingPoint point = operating_point(parameters);
+    test.check(point.found, "no lock flag in the cold start that gives the operating point");
+    if (!point.found)
+        return;
+
+    auto held = std::make_shared<bool>(!counting);
+    auto loop = make_held_loop(parameters, held);
+    Restored restored = restore_before_reference(test, *loop, point, point.code, lock_window_16);
+
+    double period = loop->reference_period();
+    double limit = restored.reference_start + (counting ? 4e-6 : 10e-6);
+    bool locked = loop->run_until([&loop] { return loop->outputs().lock; }, limit);
+    if (!counting) {
+        test.check(!locked, format("lock flag with the counting clock held, %.2f us after the reference",
+                                   (loop->time() - restored.reference_start) * 1e6));
+        return;
+    }
+    test.check(locked, "no lock flag within 4 us of the reference");
+    if (!locked)
+        return;
+    double rise = loop->time() - restored.reference_start;
+    test.check(rise >= 16 * period, format("lock flag %.0f ns after the reference, before one window", rise * 1e9));
+    std::printf("     %-22s lock flag %.0f ns (%.0f reference cycles) after the first reference edge\n",
+                test.name.c_str(), rise * 1e9, std::floor(rise / period) + 1);
+
+    // no step of band, align, pulses or pump where the sequencer takes over from the bus fields
+    const auto& early = loop->references();
+    int whole = static_cast<int>(std::floor(point.code));
+    bool steady = true;
+    for (std::size_t k = restored.first_record; k < std::min(early.size(), restored.first_record + 16); ++k)
+        steady = steady && early[k].band == point.band && early[k].align == point.align && early[k].inj_en &&
+                 !early[k].pump_en && std::abs(early[k].code - whole) <= 1;
+    test.check(steady, "band, align, code, pulses or pump moved in the first 16 cycles");
+    check_lock_window(test, *loop, 16);
+
+    loop->run_until(loop->time() + 2e-6);
+    const auto& records = loop->references();
+    test.check(count_slips(records, restored.first_record + 16, records.size(), period) == 0,
+               "cycle slips after the restore");
+    test.check(loop->outputs().lock, "lock flag dropped within 2 us");
+}
+
+// Restore at a code whose natural frequency is 5 MHz above the operating point's. The flag
+// must stay low until the code is within half of that, and then rise from a 16-cycle window.
+// With `staying` the sequencer must also stay in tracking, with the pulses on, until then.
+void restore_fast_case(Case& test, const Parameters& parameters, bool staying)
+{
+    OperatingPoint point = operating_point(parameters);
+    test.check(point.found, "no lock flag in the cold start that gives the operating point");
+    if (!point.found)
+        return;
+
+    double natural = parameters.tune.frequency_at_code(point.band, point.code);
+    double fast = code_for(parameters, point.band, natural + 5e6);
+    auto loop = make_held_loop(parameters, std::make_shared<bool>(false));
+    Restored restored = restore_before_reference(test, *loop, point, fast, lock_window_16);
+
+    bool locked = loop->run_until([&loop] { return loop->outputs().lock; }, restored.reference_start + 20e-6);
+    test.check(locked, "no lock flag within 20 us of the reference");
+    if (!locked)
+        return;
+
+    const auto& records = loop->references();
+    double code = 0;
+    for (std::size_t k = records.size() - 16; k < records.size(); ++k)
+        code += records[k].code;
+    double left = parameters.tune.frequency_at_code(point.band, code / 16) - natural;
+    double rise = loop->time() - restored.reference_start;
+
+    if (staying) {
+        std::size_t left_at = restored.first_record;
+        while (left_at < records.size() && records[left_at].inj_en)
+            ++left_at;
+        if (left_at < records.size())
+            test.check(false, format("pulses off and tracking left %.2f us after the reference",
+                                     (records[left_at].time - restored.reference_start) * 1e6));
+        return;
+    }
+
+    std::printf("     %-22s lock flag %.2f us after the first reference edge, %.2f MHz of the 5 MHz left\n",
+                test.name.c_str(), rise * 1e6, left * 1e-6);
+    test.check(std::fabs(left) <= 2.5e6, format("lock flag with %.2f MHz of the 5 MHz left", left * 1e-6));
+    check_lock_window(test, *loop, 16);
+}
+
+// ---------------------------------------------------------------- retries
+// Pump-lock stretches (pump on, pulses off) that began in records [from, to)
+int pump_entries(const std::vector<ReferenceRecord>& records, std::size_t from, std::size_t to)
+{
+    int entries = 0;
+    for (std::size_t k = std::max<std::size_t>(from, 1); k < std::min(to, records.size()); ++k)
+        if (records[k].pump_en && !records[k].inj_en && !records[k - 1].pump_en)
+            ++entries;
+    return entries;
+}
+
+// With the counting clock held no count window is good, so pump lock times out. The fourth
+// timeout in a row fails; three, then a lock, then four more show that the lock cleared the count.
+void retry_case(Case& test, const Parameters& parameters)
+{
+    OperatingPoint point = operating_point(parameters);
+    test.check(point.found, "no lock flag in the cold start that gives the operating point");
+    if (!point.found)
+        return;
+    std::vector<RegisterWrite> override = window_64(2);
+    override.push_back({band_register, band_override_bit | static_cast<std::uint32_t>(point.band)});
+    double timeout = 512 * 8e-9;
+
+    // four in a row
+    {
+        auto held = std::make_shared<bool>(true);
+        auto loop = make_held_loop(parameters, held);
+        release_reset(*loop, 2, override);
+        auto samples = watch(*loop, loop->time() + 6 * timeout, 1e-6);
+        int entries = pump_entries(loop->references(), 0, loop->references().size());
+        test.check(samples.back().status.failure && samples.back().status.state == state_fail,
+                   "no failure state after " + std::to_string(entries) + " pump-lock timeouts");
+        test.check(entries == 4, std::to_string(entries) + " pump-lock entries before the failure state, not 4");
+        std::printf("     %-22s %d pump-lock entries, then the failure state\n", test.name.c_str(), entries);
+    }
+
+    // three, a lock, then four
+    {
+        auto held = std::make_shared<bool>(true);
+        auto loop = make_held_loop(parameters, held);
+        release_reset(*loop, 2, override);
+        loop->run_until([&loop] { return pump_entries(loop->references(), 0, loop->references().size()) == 4; },
+                        loop->time() + 5 * timeout);
+        *held = false;
+        bool locked = loop->run_until([&loop] { return loop->outputs().lock; }, loop->time() + run_limit);
+        Status status = read_status(*loop);
+        test.check(locked && !status.failure, "no lock flag after three timeouts and a live counting clock");
+        if (!locked)
+            return;
+
+        std::size_t from = loop->references().size();
+        *held = true;
+        auto samples = watch(*loop, loop->time() + 7 * timeout, 1e-6);
+        int entries = pump_entries(loop->references(), from, loop->references().size());
+        test.check(samples.back().status.state == state_fail,
+                   "no failure state after the lock and " + std::to_string(entries) + " pump-lock entries");
+        test.check(entries == 4, std::to_string(entries) + " pump-lock entries after the lock, not 4");
+        std::printf("     %-22s 3 timeouts, a lock, then %d pump-lock entries and the failure state\n",
+                    test.name.c_str(), entries);
+    }
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------- bench
@@ -388,6 +706,11 @@ int run_logic_bench(const Parameters& parameters)
         {"code_at_rail", [&](Case& test) { rail_case(test, parameters); }},
         {"rate_change", [&](Case& test) { rate_change_case(test, parameters); }},
         {"delta_sigma_mean", [&](Case& test) { delta_sigma_case(test, parameters); }},
+        {"restore_right_code", [&](Case& test) { restore_case(test, parameters, true); }},
+        {"restore_count_held", [&](Case& test) { restore_case(test, parameters, false); }},
+        {"restore_5mhz_fast", [&](Case& test) { restore_fast_case(test, parameters, false); }},
+        {"restore_5mhz_tracking", [&](Case& test) { restore_fast_case(test, parameters, true); }},
+        {"retry_limit", [&](Case& test) { retry_case(test, parameters); }},
     };
 
     int failures = 0;
