@@ -427,3 +427,42 @@ the second inverters' outputs joined the two nets, so the operating point conver
 common mode at 1.35 V and no oscillation; and a tail node that touched only rppd terminals had no
 diagonal matrix entry, so the loop bench's snapshot could not pin it (a 2 fF wire load gives it one).
 This buffer is on its own branch until its whole-loop runs are done.
+
+46. A restore 5 MHz fast leaves tracking before it is pulled in
+----------------------------------------------------------------
+
+A calibration restore at a code whose ring runs 5 MHz fast (logic bench, case
+restore_5mhz_tracking, on the tt, ss and ff model inputs) left tracking 1.05 to 1.18 us after the
+first reference edge. The ring then needs the pulses to retard it, while the response only
+advances, so it slips forward and early saturates. Eight saturated balance windows call a loss of
+lock after 128 cycles, while the tracking step (2/256 code a cycle) needs about 200 cycles to move
+the code the 1.6 codes of 5 MHz on the tt inputs. The sequencer then restarts at the band search,
+and the flag rose 8.4 to 10.4 us after the reference, from a good 16-cycle window. The flag never
+rose early, so the case stays in as a listed miss and nothing is changed.
+
+47. The Verilated logic started its reference domain at zero
+-------------------------------------------------------------
+
+The reference-domain flops take their reset from ``ref_rst_n``, which is low from time zero without
+an edge, so Verilator leaves them at zero rather than their reset values until the first settings
+handshake. Before the first reference edge the logic bench's restore saw rate 0, and the divider
+ran by 16. During a restore, rate and width now come from the bus-domain CONTROL with the other
+bypassed outputs.
+
+48. A restore through the settings handshake came too late for a short run
+--------------------------------------------------------------------------
+
+The first restore rode in the settings handshake, and with the reference starting after the
+restore the sequencer took it on the tenth reference edge (an Icarus run of the logic with a
+100 MHz bus clock, outside the test set), so a 16-cycle window could end only after the 26th edge.
+The restore flag now passes two flops and qualifies a load of the whole settings word, and the
+sequencer takes it on the fifth edge, which ``make logic-reset`` checks.
+
+49. A 16-cycle lock window lengthens the cold start at ff
+----------------------------------------------------------
+
+With the lock window at 16 cycles, ``peglock-model blocks`` on the ff model inputs gave a lock time
+of 10.02 us at 2.5 GHz, against 9.89 us with 64 cycles, because 16 cycles are shorter than the
+integral path's hunt of about 50 cycles and single windows fail the balance test in turn. The
+model's cold start writes CONTROL with bits 13:12 at 0, which selects 16 cycles. The logic bench's
+cold starts write 64 cycles, the reset value.

@@ -358,7 +358,7 @@ runs it with all four clocks running. It checks every output bit of ``peglock_lo
 on each bus clock cycle through both resets, six register settings held across a reset of the
 loop (reset values, all zeros, all ones with rate 3 and a realignment target of 31, rate 3 alone,
 both overrides, injection off), a stopped reference, a reference absent from reset, and a
-restore written while the reference is absent. The restored outputs are checked at once and the
-state in STATUS once the reference runs. It prints
-``unknowns = N`` and fails when the compile fails, when the run does not finish, or when a
-register reads back other than this table gives.
+restore written while the reference is absent. The restored outputs are checked at once, the
+sequencer must take the restore on the fifth reference edge, and STATUS must then show state 6
+and the restored band. It prints ``unknowns = N`` and fails when the compile fails, when the run
+does not finish, or when a register reads back other than this table gives.

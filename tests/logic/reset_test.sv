@@ -123,6 +123,7 @@ module reset_test;
 
   logic [31:0] data;
   logic        error;
+  int          edges;
 
   initial begin
     // both resets, clocks running
@@ -196,8 +197,18 @@ module reset_test;
     expect_register(8'h18, 32'h0000_8035, 1'b0);
     expect_register(8'h1C, 32'h0000_2523, 1'b0);
 
-    // reference starts after the restore
+    // reference starts after the restore, taken on its fifth edge
     ref_run = 1'b1;
+    edges   = 0;
+    while (dut.sequencer.state !== 3'd6 && edges < 20) begin
+      @(posedge ref_clk);
+      edges++;
+      #1;
+    end
+    if (edges != 5) begin
+      mismatches++;
+      $display("restore taken on reference edge %0d, expected 5", edges);
+    end
     watch(60, "restored");
     apb_read(8'h10, data, error);
     if (data[6:4] !== 3'd6 || data[10:8] !== 3'd5) begin
