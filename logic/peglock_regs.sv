@@ -327,7 +327,11 @@ module peglock_regs (
   // already under way may carry a word from before the restore, so its
   // capture is dropped.
   logic      restore_first, restore_second, taking, stale;
+
+  // The word's own restore flag is read through restore_first instead.
+  /* verilator lint_off UNUSEDSIGNAL */
   settings_t settings_used;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   assign taking = restore_second && !restore_taken;
 
