@@ -244,7 +244,7 @@ module peglock_sequencer #(
 
   // ---------------------------------------------------------------- retries
   // Timeouts of pump lock and handover are retries. The last one allowed
-  // ends in the failure state, and tracking clears the run.
+  // ends in the failure state, and entering tracking clears the count.
   logic [1:0] retries;
   logic       retry_spent;
 
@@ -451,12 +451,12 @@ module peglock_sequencer #(
             rate_used     <= rate;
             gain_restored <= 1'b0;
             band          <= 3'b100;
-            search_step <= '0;
-            pump_en     <= 1'b0;
-            inj_en      <= 1'b0;
-            freeze      <= 1'b1;
-            track       <= 1'b0;
-            load        <= 1'b1;
+            search_step   <= '0;
+            pump_en       <= 1'b0;
+            inj_en        <= 1'b0;
+            freeze        <= 1'b1;
+            track         <= 1'b0;
+            load          <= 1'b1;
           end
 
           // pump lock

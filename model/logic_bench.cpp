@@ -659,7 +659,8 @@ void retry_case(Case& test, const Parameters& parameters)
         test.check(samples.back().status.failure && samples.back().status.state == state_fail,
                    "no failure state after " + std::to_string(entries) + " pump-lock timeouts");
         test.check(entries == 4, std::to_string(entries) + " pump-lock entries before the failure state, not 4");
-        std::printf("     %-22s %d pump-lock entries, then the failure state\n", test.name.c_str(), entries);
+        std::printf("     %-22s %d pump-lock entries, then state %d\n", test.name.c_str(), entries,
+                    samples.back().status.state);
     }
 
     // three, a lock, then four
@@ -667,8 +668,10 @@ void retry_case(Case& test, const Parameters& parameters)
         auto held = std::make_shared<bool>(true);
         auto loop = make_held_loop(parameters, held);
         release_reset(*loop, 2, override);
-        loop->run_until([&loop] { return pump_entries(loop->references(), 0, loop->references().size()) == 4; },
-                        loop->time() + 5 * timeout);
+        bool fourth = loop->run_until(
+            [&loop] { return pump_entries(loop->references(), 0, loop->references().size()) == 4; },
+            loop->time() + 5 * timeout);
+        test.check(fourth, "no fourth pump-lock entry after three timeouts");
         *held = false;
         bool locked = loop->run_until([&loop] { return loop->outputs().lock; }, loop->time() + run_limit);
         Status status = read_status(*loop);
@@ -683,8 +686,8 @@ void retry_case(Case& test, const Parameters& parameters)
         test.check(samples.back().status.state == state_fail,
                    "no failure state after the lock and " + std::to_string(entries) + " pump-lock entries");
         test.check(entries == 4, std::to_string(entries) + " pump-lock entries after the lock, not 4");
-        std::printf("     %-22s 3 timeouts, a lock, then %d pump-lock entries and the failure state\n",
-                    test.name.c_str(), entries);
+        std::printf("     %-22s 3 timeouts, a lock, then %d pump-lock entries and state %d\n",
+                    test.name.c_str(), entries, samples.back().status.state);
     }
 }
 
