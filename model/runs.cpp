@@ -16,6 +16,7 @@ constexpr std::uint8_t control_register = 0x00;
 constexpr std::uint8_t status_register  = 0x10;
 constexpr std::uint32_t injection_bit   = 1u << 4;
 constexpr std::uint32_t default_width   = 1u << 8;
+constexpr std::uint32_t window_64       = 2u << 12;
 
 // ---------------------------------------------------------------- supplies
 // The specification's nominal supplies, each within 5% either way
@@ -67,7 +68,7 @@ void release_reset(Loop& loop, int rate, const std::vector<RegisterWrite>& write
     loop.start_reference(reference_first);
     loop.run_until(bus_release);
     loop.set_bus_reset(false);
-    loop.write(control_register, default_width | injection_bit | static_cast<std::uint32_t>(rate));
+    loop.write(control_register, window_64 | default_width | injection_bit | static_cast<std::uint32_t>(rate));
     for (const RegisterWrite& write : writes)
         loop.write(write.address, write.data);
     loop.run_until(std::max(chip_release, loop.time() + 20e-9));
