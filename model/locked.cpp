@@ -36,7 +36,10 @@ LockedState read_locked_state(const std::string& path)
     auto values = read_values(path);
     const std::set<std::string> names = {"ring_period_s", "correction_s", "lock_theta_rad", "reference_period_s",
                                          "ratio", "code", "band", "hz_per_code", "integral_shift",
-                                         "integral_drop", "step_s"};
+                                         "integral_drop", "step_s",
+                                         // read by the deck run
+                                         "start_error_s", "first_theta_rad", "first_gamma_rad",
+                                         "first_pulse_shift_s", "dac_pole_s", "early_offset_s"};
     for (const auto& [name, value] : values)
         if (!names.count(name))
             throw Error(path + ": unknown name " + name);

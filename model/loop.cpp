@@ -184,6 +184,8 @@ void Loop::handle(const Event& event)
     case Kind::reference_rise: {
         bool inject = outputs_.inj_en;
         double delay = inject ? pulse_delay() : 0;
+        if (inject && pulses_.empty())
+            delay += first_pulse_shift_;
 
         ReferenceRecord record{now_, ring_.phase(), ring_.control_current(), outputs_.band, outputs_.code,
                                outputs_.align, outputs_.gain, ratio_, early_retimed_, outputs_.lock, outputs_.inj_en,

@@ -56,6 +56,9 @@ public:
     void set_environment(std::function<Environment(double)> environment);
     void set_frequency_offset(double relative) { frequency_offset_ = relative; }
 
+    // The first pulse after an idle stretch comes this much later than one in the loop's rhythm
+    void set_first_pulse_shift(double shift) { first_pulse_shift_ = shift; }
+
     // Moves the divider's count by whole ring cycles after its next rising edge, positive for later edges
     void shift_divider(int cycles) { divider_shift_ = cycles; }
 
@@ -150,6 +153,7 @@ private:
     std::function<Environment(double)> environment_;
     double frequency_offset_ = 0;
     double pulse_drift_ = 0;
+    double first_pulse_shift_ = 0;
 
     // logic
     LogicInputs inputs_;

@@ -169,6 +169,14 @@ PhaseResponse::PhaseResponse(std::vector<double> theta, std::vector<double> gamm
 {
 }
 
+PhaseResponse PhaseResponse::shifted(double offset) const
+{
+    std::vector<double> gamma = gamma_;
+    for (double& value : gamma)
+        value += offset;
+    return PhaseResponse(theta_, gamma, header_);
+}
+
 double PhaseResponse::gamma(double theta) const
 {
     theta = std::fmod(theta, 2 * pi);

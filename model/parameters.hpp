@@ -57,6 +57,9 @@ public:
 
     double minimum() const;
     double maximum() const;
+
+    // The same response with every gamma moved by offset, rad
+    PhaseResponse shifted(double offset) const;
     const std::map<std::string, std::string>& header() const { return header_; }
 
 private:

@@ -1,5 +1,6 @@
 // ---------------------------------------------------------------- peglock_model.cpp  loop model command line
 
+#include "deck.hpp"
 #include "locked.hpp"
 #include "logic_bench.hpp"
 #include "loop.hpp"
@@ -28,14 +29,17 @@ const char* const usage_text =
     "       peglock-model compare MODEL_FILE TRANSISTOR_FILE --phase-step S\n"
     "       peglock-model bench DIR\n"
     "       peglock-model locked DIR [--compare FILE]\n"
+    "       peglock-model deck DIR [--compare FILE]\n"
     "       peglock-model trace DIR --rate 2.0G|2.25G|2.5G --time US [--every US] [--write ADDRESS=DATA]\n"
     "                           [--scale X]\n"
     "\n"
     "DIR holds ring_tune.txt, gamma_16.txt, gamma_18.txt, gamma_20.txt, blocks.txt and drift.txt\n"
     "as the block benches write them. A phase step is in s, positive when the reference is later;\n"
     "a frequency step is in Hz at the ring. Responses are `cycle error_ps` lines, the divider edge\n"
-    "minus the reference edge; figures are `name = number` lines. For locked, DIR holds the loop\n"
-    "bench's gamma_20.txt, state.txt and response.txt, whose cycles set the length of the run.\n";
+    "minus the reference edge; figures are `name = number` lines. For locked and deck, DIR holds\n"
+    "the loop bench's gamma_20.txt, state.txt and response.txt, whose cycles set the length of the\n"
+    "run. deck runs the loop model from the deck's first edge and prints model_error_pct; locked is\n"
+    "the one-line pulse map, whose figure is pulse_map_error_pct.\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -327,7 +331,41 @@ int command_locked(const Arguments& arguments)
                 state.lock_theta, state.correction * 1e12, state.step * 1e12, state.ratio, state.code);
     print_response(error);
     if (arguments.has("--compare"))
-        std::printf("model_error_pct = %.2f\n", 100 * response_difference(error, transistor, state.step));
+        std::printf("pulse_map_error_pct = %.2f\n", 100 * response_difference(error, transistor, state.step));
+    return 0;
+}
+
+// ---------------------------------------------------------------- deck
+int command_deck(const Arguments& arguments)
+{
+    std::string folder = arguments.positional(1)[0];
+    DeckState state = read_deck_state(folder + "/state.txt");
+    const LockedState& locked = state.locked;
+    PhaseResponse probe = read_phase_response(folder + "/gamma_" + std::to_string(locked.ratio) + ".txt");
+    std::size_t cycles = read_response(folder + "/response.txt").size();
+    std::vector<double> transistor;
+    if (arguments.has("--compare")) {
+        transistor = read_response(arguments.text("--compare"));
+        if (transistor.size() != cycles)
+            throw Error(arguments.text("--compare") + ": " + std::to_string(transistor.size()) +
+                        " cycles, but response.txt holds " + std::to_string(cycles));
+    }
+
+    DeckResponse response = deck_response(probe, state, static_cast<int>(cycles));
+    std::printf("# from the deck's first edge: error %.3f ps, pulse at theta %.6f rad with gamma %.6f rad\n",
+                state.start_error * 1e12, state.first_theta, state.first_gamma);
+    std::printf("# ring %.4f ps, ratio %d, band %d, code %d, DAC pole %.2f ns, probe response moved %+.6f rad\n",
+                locked.ring_period * 1e12, locked.ratio, locked.band, locked.code, state.dac_pole * 1e9,
+                response.gamma_offset);
+    std::printf("# cycle error_ps code theta_rad gamma_rad\n");
+    for (std::size_t k = 0; k < response.error.size(); ++k) {
+        std::printf("%zu %.3f %d", k, response.error[k] * 1e12, response.code[k]);
+        if (k < response.theta.size())
+            std::printf(" %.6f %.6f", response.theta[k], response.gamma[k]);
+        std::printf("\n");
+    }
+    if (arguments.has("--compare"))
+        std::printf("model_error_pct = %.2f\n", 100 * largest_difference(response.error, transistor, locked.step));
     return 0;
 }
 
@@ -352,6 +390,8 @@ int main(int argc, char** argv)
             return command_trace(Arguments(argc, argv, {"--rate", "--time", "--every", "--write", "--scale"}));
         if (command == "locked")
             return command_locked(Arguments(argc, argv, {"--compare"}));
+        if (command == "deck")
+            return command_deck(Arguments(argc, argv, {"--compare"}));
         if (command == "bench")
             return command_bench(Arguments(argc, argv, {}));
         if (command == "-h" || command == "--help") {

@@ -21,7 +21,7 @@ Ring::Ring(const RingTune& tune, const Blocks& blocks)
     : tune_(&tune), dac_pole_(blocks.dac_pole), ctl_pole_(blocks.ctl_pole)
 {
     // Equal poles would make the closed form divide by zero, so one is moved by a part in a million
-    if (std::fabs(dac_pole_ - ctl_pole_) < 1e-6 * dac_pole_)
+    if (ctl_pole_ > 0 && std::fabs(dac_pole_ - ctl_pole_) < 1e-6 * dac_pole_)
         ctl_pole_ = dac_pole_ * (1 + 1e-6);
 }
 
@@ -53,11 +53,16 @@ double Ring::theta() const
 // ---------------------------------------------------------------- two poles in cascade
 // dac:     tau_d * d' = u - d
 // control: tau_c * c' = d + p - c
+// A control pole of zero leaves the DAC's pole alone, c = d + p.
 Ring::Currents Ring::currents_after(double dt) const
 {
     double u = dac_input_;
     double p = pump_;
     double decay_dac = std::exp(-dt / dac_pole_);
+    if (!(ctl_pole_ > 0)) {
+        double dac = u + (dac_ - u) * decay_dac;
+        return {dac, dac + p};
+    }
     double decay_ctl = std::exp(-dt / ctl_pole_);
     double a = (dac_ - u) * dac_pole_ / (dac_pole_ - ctl_pole_);
     double b = control_ - (u + p) - a;
@@ -68,7 +73,8 @@ double Ring::phase_after(double dt) const
 {
     if (dt <= 0)
         return phase_;
-    int pieces = 1 + static_cast<int>(dt / (0.25 * std::min(ctl_pole_, dac_pole_)));
+    double shortest = ctl_pole_ > 0 ? std::min(ctl_pole_, dac_pole_) : dac_pole_;
+    int pieces = 1 + static_cast<int>(dt / (0.25 * shortest));
     double piece = dt / pieces;
     double cycles = 0;
     for (int k = 0; k < pieces; ++k) {

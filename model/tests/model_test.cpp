@@ -1,5 +1,6 @@
 // ---------------------------------------------------------------- model_test.cpp  known-answer tests of the loop model
 
+#include "deck.hpp"
 #include "locked.hpp"
 #include "loop.hpp"
 #include "parameters.hpp"
@@ -882,7 +883,7 @@ void command_locked(Context& context)
 
     Run run = run_tool(context, "locked " + dir);
     check(context, run.status == 0, "locked exits " + std::to_string(run.status) + ": " + run.err);
-    check(context, run.out.find("model_error_pct") == std::string::npos, "no figure without --compare");
+    check(context, run.out.find("error_pct") == std::string::npos, "no figure without --compare");
     std::istringstream lines(run.out);
     std::string line;
     int count = 0;
@@ -903,12 +904,12 @@ void command_locked(Context& context)
     std::string moved = folder.write_response("moved.txt", {{2, 6.0}, {9, -4.5}});
     run = run_tool(context, "locked " + dir + " --compare " + moved);
     check(context, run.status == 0, "compare exits " + std::to_string(run.status) + ": " + run.err);
-    check_near(context, printed_figure(run.out, "model_error_pct"), 20, 0.01, "model_error_pct, cycle 2 worst");
+    check_near(context, printed_figure(run.out, "pulse_map_error_pct"), 20, 0.01, "pulse_map_error_pct, cycle 2 worst");
     moved = folder.write_response("moved.txt", {{2, 3.0}, {9, -9.0}});
     run = run_tool(context, "locked " + dir + " --compare " + moved);
-    check_near(context, printed_figure(run.out, "model_error_pct"), 30, 0.01, "model_error_pct, cycle 9 worst");
+    check_near(context, printed_figure(run.out, "pulse_map_error_pct"), 30, 0.01, "pulse_map_error_pct, cycle 9 worst");
     run = run_tool(context, "locked " + dir + " --compare " + dir + "/response.txt");
-    check_near(context, printed_figure(run.out, "model_error_pct"), 0, 0.01, "model_error_pct against itself");
+    check_near(context, printed_figure(run.out, "pulse_map_error_pct"), 0, 0.01, "pulse_map_error_pct against itself");
 }
 
 void command_locked_errors(Context& context)
@@ -971,14 +972,186 @@ void command_locked_errors(Context& context)
     }
 }
 
-// The loop bench's run at tt: the first error is the step, and the figure is printed once
+// The loop bench's run at tt: the first error is the step, and only the map's own figure is printed
 void command_locked_loop(Context& context)
 {
     Run run = run_tool(context, "locked " + context.cases + "/locked --compare " + context.cases + "/locked/response.txt");
     check(context, run.status == 0, "locked exits " + std::to_string(run.status) + ": " + run.err);
     check(context, run.out.find("\n0 30.000\n") != std::string::npos, "first cycle is the 30 ps step");
+    double figure = printed_figure(run.out, "pulse_map_error_pct");
+    check(context, figure >= 0 && figure < 100, "pulse_map_error_pct = " + std::to_string(figure));
+    check(context, run.out.find("model_error_pct") == std::string::npos, "the map prints no model_error_pct");
+}
+
+// ---------------------------------------------------------------- deck run
+// The locked map's ring and line, started 30 ps late at the divider. The ring's gain is a
+// hundredth of a hertz a code, so the integral path's dither cannot move the edges.
+DeckState deck_state(double slope, double probe_offset)
+{
+    DeckState state;
+    state.locked = locked_state(-30 * ps);
+    state.locked.hz_per_code = -0.01;
+    state.start_error = 30 * ps;
+    state.first_theta = locked_theta - 2 * pi * 30 * ps / locked_ring;
+    state.first_gamma = locked_line(slope).gamma(state.first_theta) + probe_offset;
+    state.first_pulse_shift = 0;
+    state.dac_pole = 30e-9;
+    state.early_offset = 0;
+    return state;
+}
+
+// The pulses alone pull the step back by (1 + slope) a cycle, whatever the probe's offset
+void deck_decay(Context& context)
+{
+    for (double slope : {-0.5, -0.3}) {
+        for (double offset : {0.0, 0.02}) {
+            PhaseResponse probe = locked_line(slope).shifted(-offset);
+            DeckResponse response = deck_response(probe, deck_state(slope, 0), 27);
+            check(context, response.error.size() == 27, std::to_string(response.error.size()) + " cycles");
+            check_near(context, response.gamma_offset, offset, 1e-12, "offset onto the deck's first pulse");
+            for (std::size_t k = 0; k < response.error.size(); ++k)
+                check_near(context, response.error[k], 30 * ps * std::pow(1 + slope, k), 0.01 * ps,
+                           "slope " + std::to_string(slope) + ", offset " + std::to_string(offset) + ", cycle " +
+                               std::to_string(k));
+        }
+    }
+}
+
+// The first pulse lands late by the shift, so the second is early against the line by as much
+void deck_first_pulse(Context& context)
+{
+    DeckState state = deck_state(-0.5, 0);
+    double shift = 5 * ps;
+    state.first_pulse_shift = shift;
+    DeckResponse response = deck_response(locked_line(-0.5), state, 27);
+    check_near(context, response.theta[0], state.first_theta, 1e-9, "first pulse phase, rad");
+    double after = state.first_theta + locked_line(-0.5).gamma(state.first_theta) -
+                   2 * pi * state.locked.correction / locked_ring;
+    check_near(context, response.theta[1], after - 2 * pi * shift / locked_ring, 1e-6, "second pulse phase, rad");
+}
+
+// The tracking code follows early: a ring held 30 ps late with a slope of zero gets the code lowered
+void deck_integral(Context& context)
+{
+    DeckState state = deck_state(-1e-6, 0);
+    state.locked.hz_per_code = -3.4e6;
+    DeckResponse response = deck_response(locked_line(-1e-6), state, 27);
+    int lowest = *std::min_element(response.code.begin(), response.code.end());
+    int highest = *std::max_element(response.code.begin(), response.code.end());
+    check(context, lowest == state.locked.code - 1 && highest == state.locked.code,
+          "codes " + std::to_string(lowest) + " to " + std::to_string(highest) + " about preset " +
+              std::to_string(state.locked.code));
+    check(context, response.error.back() < response.error.front(), "a lower code speeds the ring");
+}
+
+struct DeckFolder : LockedFolder {
+    explicit DeckFolder(double slope = -0.5)
+    {
+        DeckState state = deck_state(slope, 0);
+        std::ofstream file(path / "state.txt", std::ios::app);
+        file.precision(12);
+        file << "start_error_s       = " << state.start_error << "\n"
+             << "first_theta_rad     = " << state.first_theta << "\n"
+             << "first_gamma_rad     = " << state.first_gamma << "\n"
+             << "first_pulse_shift_s = 0\n"
+             << "dac_pole_s          = 30e-9\n"
+             << "early_offset_s      = 0\n";
+        file.close();
+        replace("hz_per_code        = -3.4e6", "hz_per_code        = -0.01");
+    }
+};
+
+void command_deck(Context& context)
+{
+    DeckFolder folder;
+    std::string dir = folder.path.string();
+    Run run = run_tool(context, "deck " + dir + " --compare " + dir + "/response.txt");
+    check(context, run.status == 0, "deck exits " + std::to_string(run.status) + ": " + run.err);
+    std::istringstream lines(run.out);
+    std::string line;
+    int count = 0;
+    while (std::getline(lines, line)) {
+        if (line.empty() || line[0] == '#' || line.find('=') != std::string::npos)
+            continue;
+        std::istringstream fields(line);
+        int cycle = -1;
+        double error = 0;
+        fields >> cycle >> error;
+        check(context, cycle == count, "cycle " + std::to_string(cycle) + " printed in order");
+        check_near(context, error, 30 * std::pow(0.5, count), 0.01, "printed cycle " + std::to_string(count));
+        ++count;
+    }
+    check(context, count == 27, std::to_string(count) + " cycles printed, as response.txt holds");
+
+    // response.txt settles at -0.8 ps and the model at zero, so the worst is at the end
     double figure = printed_figure(run.out, "model_error_pct");
-    check(context, figure >= 0 && figure < 100, "model_error_pct = " + std::to_string(figure));
+    double last = 30 * std::pow(0.5, 26);
+    check_near(context, figure, 100 * (0.8 + last) / 30, 0.02, "model_error_pct");
+    std::string moved = folder.write_response("moved.txt", {{3, 6.0}});
+    run = run_tool(context, "deck " + dir + " --compare " + moved);
+    check_near(context, printed_figure(run.out, "model_error_pct"), 100 * (6.0 - 0.8) / 30, 0.02,
+               "model_error_pct with cycle 3 moved");
+}
+
+void command_deck_errors(Context& context)
+{
+    struct Case {
+        std::string from;
+        std::string to;
+        std::string message;
+    };
+    std::vector<Case> cases = {
+        {"dac_pole_s          = 30e-9", "", "dac_pole_s is missing"},
+        {"dac_pole_s          = 30e-9", "dac_pole_s          = -30e-9", "dac_pole_s must be positive"},
+        {"early_offset_s      = 0", "early_offset_s      = O", "not a number"},
+        {"first_pulse_shift_s = 0", "first_pulse_shift_s = 1e-9", "first_pulse_shift_s is a ring period"},
+        {"start_error_s", "start_errors_s", "unknown name start_errors_s"},
+        {"first_theta_rad     = ", "first_theta_rad     = 7", "outside [0, 2*pi)"},
+    };
+    for (const Case& item : cases) {
+        DeckFolder folder;
+        folder.replace(item.from, item.to);
+        Run run = run_tool(context, "deck " + folder.path.string());
+        check(context, run.status == 1, "'" + item.to + "' exits " + std::to_string(run.status));
+        check(context, run.err.find(item.message) != std::string::npos,
+              "'" + item.to + "' says '" + run.err + "', expected '" + item.message + "'");
+    }
+
+    // a state without the deck's fields serves the map but not the deck run
+    LockedFolder bare;
+    Run run = run_tool(context, "deck " + bare.path.string());
+    check(context, run.status == 1 && run.err.find("start_error_s is missing") != std::string::npos,
+          "state without the deck's fields: '" + run.err + "'");
+    DeckFolder folder;
+    std::string dir = folder.path.string();
+    std::string shorter = folder.write_response("short.txt", {}, 26);
+    run = run_tool(context, "deck " + dir + " --compare " + shorter);
+    check(context, run.status == 1 && run.err.find("26 cycles, but response.txt holds 27") != std::string::npos,
+          "short response: '" + run.err + "'");
+    std::ofstream(folder.path / "garbled.txt") << "0 30\n1 1S.2\n";
+    run = run_tool(context, "deck " + dir + " --compare " + dir + "/garbled.txt");
+    check(context, run.status == 1 && run.err.find("not a number") != std::string::npos,
+          "garbled response: '" + run.err + "'");
+    std::filesystem::remove(folder.path / "gamma_20.txt");
+    run = run_tool(context, "deck " + dir);
+    check(context, run.status == 1 && run.err.find("gamma_20.txt: cannot open") != std::string::npos,
+          "without gamma_20.txt: '" + run.err + "'");
+}
+
+// The loop bench's run at tt, from the deck's own first edge
+void command_deck_loop(Context& context)
+{
+    std::string dir = context.cases + "/locked";
+    Run run = run_tool(context, "deck " + dir + " --compare " + dir + "/response.txt");
+    check(context, run.status == 0, "deck exits " + std::to_string(run.status) + ": " + run.err);
+    auto transistor = read_response(dir + "/response.txt");
+    std::ostringstream first;
+    first.setf(std::ios::fixed);
+    first.precision(3);
+    first << "\n0 " << transistor[0] * 1e12 << " ";
+    check(context, run.out.find(first.str()) != std::string::npos, "first cycle is the deck's start error");
+    double figure = printed_figure(run.out, "model_error_pct");
+    check(context, figure >= 0 && figure <= 20, "model_error_pct = " + std::to_string(figure) + ", limit 20");
 }
 
 }  // namespace
@@ -1013,6 +1186,12 @@ int main(int argc, char** argv)
         {"command_locked", command_locked},
         {"command_locked_errors", command_locked_errors},
         {"command_locked_loop", command_locked_loop},
+        {"deck_decay", deck_decay},
+        {"deck_first_pulse", deck_first_pulse},
+        {"deck_integral", deck_integral},
+        {"command_deck", command_deck},
+        {"command_deck_errors", command_deck_errors},
+        {"command_deck_loop", command_deck_loop},
         {"measured_lock", measured_lock},
     };
     if (argc < 4 || !cases.count(argv[1])) {
