@@ -451,21 +451,124 @@ mkdir -p model
   echo "# loop probe, corner $SIGNOFF_CORNER"
   awk '{ printf "%.6f %.6f\n", $3, $4 }' probe.sweep | sort -g -k1
 } > model/gamma_$ratio.txt
+
+# sample COLUMN: the deck's COLUMN at each time on stdin, times rising
+sample() {
+  awk -v name="$1" 'BEGIN { k = 0 } FNR == NR { want[n++] = $1; next }
+    FNR == 1 { for (i = 1; i <= NF; i++) if ($i == name) c = i; if (!c) { bad = "loop.dat has no " name; exit } next }
+    { while (k < n && $1 >= want[k]) { print want[k], (FNR == 2 ? $c : last + ($c - last) * (want[k] - before) / ($1 - before)); k++ }
+      before = $1; last = $c }
+    END { if (bad == "" && k < n) bad = "loop.dat ends before " want[k]; if (bad != "") { print bad > "/dev/stderr"; exit 1 } }' - loop.dat
+}
+
+# The deck's first edge: its error, the ring's free-running period over the
+# twelve crossings before the first pulse, and that pulse's phase on the
+# free-running grid and its advance, read on the crossings just before the
+# second pulse, where the loop meets it.
+deck_ring=$(sed -n 's/^ring_period_s = //p' loop.log)
+"$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | awk '{ print $3 }' > model/reference.edges
+"$measure" edges loop.dat 'v(div)' --threshold "$half" | awk '{ print $3 }' > model/divider.edges
+crossings loop > model/ring.crossings
+start_error=$(awk 'FNR == NR { divider[n++] = $1; next } {
+    best = 1; for (k = 0; k < n; k++) if ((divider[k] - $1) ^ 2 < best ^ 2) best = divider[k] - $1
+    if (best ^ 2 > 4e-18) { print "no divider edge within 2 ns of the first reference edge" > "/dev/stderr"; exit 1 }
+    printf "%.6e\n", best; exit }' model/divider.edges model/reference.edges)
+read -r free_period first_theta first_gamma < <(pulse_edges loop "$(head -n 1 model/reference.edges)" | head -n 1 |
+  awk -v t="$deck_ring" -v n="$ratio" -v pi=3.14159265358979 'FNR == NR { x[m++] = $1; next } {
+    centre = ($1 + $2) / 2
+    for (j = 0; j < m; j++)
+      if (x[j] > centre - 12.5 * t && x[j] <= centre - 0.5 * t) {
+        if (!count) first = x[j]
+        k = int((x[j] - first) / t + 0.5); sk += k; sx += x[j]; skk += k * k; skx += k * x[j]; count++
+      }
+    if (count < 8) { print "too few ring crossings before the first pulse" > "/dev/stderr"; exit 1 }
+    period = (count * skx - sk * sx) / (count * skk - sk * sk); anchor = (sx - period * sk) / count
+    for (j = 0; j < m; j++)
+      if (x[j] >= centre + (n - 9) * period && x[j] <= centre + (n - 1) * period) {
+        u = (x[j] - anchor) / period; shift += u - int(u + 0.5); after++
+      }
+    if (after < 4) { print "too few ring crossings after the first pulse" > "/dev/stderr"; exit 1 }
+    u = (centre - anchor) / period; u -= int(u)
+    printf "%.6e %.6f %.6f\n", period, 2 * pi * u, -2 * pi * shift / after }' model/ring.crossings -)
+[ -n "${first_gamma:-}" ] || exit 1
+
+# The DAC path's pole, from ctl following the deck's own code steps: ctl in the
+# middle of each reference cycle is fitted as a line plus the code through one
+# pole, and the pole with the least residue is taken.
+awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "code") column = i
+    if (!column) { print "loop.dat has no code" > "/dev/stderr"; exit 1 }; next }
+  { c = int($column + 0.5); if ($1 > from && c != last) printf "%.6e %d\n", $1, c - last; last = c }' \
+  from="$(awk -v p="$period" 'NR == 1 { printf "%.6e", $1 - p }' model/reference.edges)" loop.dat > model/code.steps
+awk -v p="$period" 'NR == 1 { print $1 - p + 4e-9 } { print $1 + 4e-9 }' model/reference.edges |
+  awk -v last="$(tail -n 1 loop.dat | awk '{ print $1 }')" '$1 < last' | sample 'v(xtop.ctl)' > model/ctl.samples
+dac_pole=$(awk 'FNR == NR { at[m++] = $1; size[m - 1] = $2; next } { s[n++] = $1; v[n - 1] = $2 } END {
+    if (!m) { print "the deck held its code, so its ctl shows no DAC pole" > "/dev/stderr"; exit 1 }
+    for (step = 0; step <= 120; step++) {
+      tau = 3e-9 * 100 ^ (step / 120)
+      for (i = 0; i < 3; i++) { r[i] = 0; for (j = 0; j < 3; j++) a[i, j] = 0 }
+      for (k = 0; k < n; k++) {
+        f = 0; for (e = 0; e < m; e++) if (at[e] < s[k]) f += size[e] * (1 - exp((at[e] - s[k]) / tau))
+        x[0] = 1; x[1] = (s[k] - s[0]) * 1e6; x[2] = f
+        for (i = 0; i < 3; i++) { r[i] += x[i] * v[k]; for (j = 0; j < 3; j++) a[i, j] += x[i] * x[j] }
+      }
+      det = a[0,0] * (a[1,1] * a[2,2] - a[1,2] * a[2,1]) - a[0,1] * (a[1,0] * a[2,2] - a[1,2] * a[2,0]) + a[0,2] * (a[1,0] * a[2,1] - a[1,1] * a[2,0])
+      if (det == 0) continue
+      b0 = (r[0] * (a[1,1] * a[2,2] - a[1,2] * a[2,1]) - a[0,1] * (r[1] * a[2,2] - a[1,2] * r[2]) + a[0,2] * (r[1] * a[2,1] - a[1,1] * r[2])) / det
+      b1 = (a[0,0] * (r[1] * a[2,2] - a[1,2] * r[2]) - r[0] * (a[1,0] * a[2,2] - a[1,2] * a[2,0]) + a[0,2] * (a[1,0] * r[2] - r[1] * a[2,0])) / det
+      b2 = (a[0,0] * (a[1,1] * r[2] - r[1] * a[2,1]) - a[0,1] * (a[1,0] * r[2] - r[1] * a[2,0]) + r[0] * (a[1,0] * a[2,1] - a[1,1] * a[2,0])) / det
+      residue = 0
+      for (k = 0; k < n; k++) {
+        f = 0; for (e = 0; e < m; e++) if (at[e] < s[k]) f += size[e] * (1 - exp((at[e] - s[k]) / tau))
+        residue += (v[k] - b0 - b1 * (s[k] - s[0]) * 1e6 - b2 * f) ^ 2
+      }
+      if (!found || residue < least) { least = residue; best = tau; edge = step == 0 || step == 120; found = 1 }
+    }
+    if (!found || edge) { print "the fit of ctl to the code found no pole between 3 and 300 ns" > "/dev/stderr"; exit 1 }
+    printf "%.4e\n", best }' model/code.steps model/ctl.samples)
+
+# Where early flips, from the deck's own decisions: the retimed flop shows the
+# decision at an edge through the cycle after the next edge.
+awk 'FNR == NR { divider[n++] = $1; next } {
+    best = 1; for (k = 0; k < n; k++) if ((divider[k] - $1) ^ 2 < best ^ 2) best = divider[k] - $1
+    error[m++] = best; edge[m - 1] = $1 }
+  END { for (k = 0; k + 1 < m; k++) printf "%.6e %.6e\n", edge[k + 1] + 4e-9, error[k] }' model/divider.edges model/reference.edges |
+  awk -v last="$(tail -n 1 loop.dat | awk '{ print $1 }')" '$1 < last' > model/decisions.txt
+early_offset=$(paste <(awk '{ print $1 }' model/decisions.txt | sample 'v(early)') model/decisions.txt |
+  awk -v half="$half" 'NF != 4 { print "unpaired early decision" > "/dev/stderr"; exit 1 }
+    { early = $2 > half; e = $4 }
+    early && (!ones || e > high) { high = e; ones = 1 }
+    !early && (!zeros || e < low) { low = e; zeros = 1 }
+    END {
+      if (!ones && !zeros) { print "no early decisions in the deck" > "/dev/stderr"; exit 1 }
+      if (ones && zeros && high >= low) { printf "early decisions overlap: early up to %g s, late from %g s\n", high, low > "/dev/stderr"; exit 1 }
+      printf "%.4e\n", ones && zeros ? (high + low) / 2 : ones ? high : low }')
+
+# The first pulse's delay after the idle stretch, less one in the loop's
+# rhythm, is the probe's (first_pulse_extra_ps).
 awk -v ring="$(sed -n 's/^ring_period_s = //p' loop.log)" -v need="$(sed -n 's/^loop_correction_s = //p' loop.log)" \
     -v phase="$(sed -n 's/^loop_lock_phase_s = //p' loop.log)" -v period="$period" -v ratio="$ratio" -v code="$code" \
-    -v band="$band" -v slope="$slope" -v shift="$shift" -v drop="$drop" -v step="$step" -v pi=3.14159265358979 'BEGIN {
+    -v band="$band" -v slope="$slope" -v shift="$shift" -v drop="$drop" -v step="$step" -v free="$free_period" \
+    -v start="$start_error" -v theta="$first_theta" -v gamma="$first_gamma" -v idle="$idle" -v pole="$dac_pole" \
+    -v early="$early_offset" -v pi=3.14159265358979 'BEGIN {
   if (ring == "" || need == "" || phase == "") { print "loop.log lacks the ring period or the lock phase of the deck" > "/dev/stderr"; exit 1 }
-  printf "ring_period_s      = %.6e\n", ring
-  printf "correction_s       = %.6e\n", need
-  printf "lock_theta_rad     = %.6f\n", 2 * pi * phase / ring
-  printf "reference_period_s = %g\n", period
-  printf "ratio              = %d\n", ratio
-  printf "code               = %d\n", code
-  printf "band               = %d\n", band
-  printf "hz_per_code        = %.6e\n", slope
-  printf "integral_shift     = %d\n", shift
-  printf "integral_drop      = %d\n", drop
-  printf "step_s             = %g\n", -step }' > model/state.txt
+  printf "ring_period_s       = %.6e\n", ring
+  printf "correction_s        = %.6e\n", need
+  printf "lock_theta_rad      = %.6f\n", 2 * pi * phase / ring
+  printf "reference_period_s  = %g\n", period
+  printf "ratio               = %d\n", ratio
+  printf "code                = %d\n", code
+  printf "band                = %d\n", band
+  printf "hz_per_code         = %.6e\n", slope
+  printf "integral_shift      = %d\n", shift
+  printf "integral_drop       = %d\n", drop
+  printf "step_s              = %g\n", -step
+  printf "free_period_s       = %.6e\n", free
+  printf "start_error_s       = %.6e\n", start
+  printf "first_theta_rad     = %.6f\n", theta
+  printf "first_gamma_rad     = %.6f\n", gamma
+  printf "first_pulse_shift_s = %.6e\n", idle
+  printf "dac_pole_s          = %.4e\n", pole
+  printf "early_offset_s      = %.4e\n", early }' > model/state.txt
 
 # ---------------------------------------------------------------- figures
 grep -E '^(coarse_code|fine_code|ring_period_s|loop_correction_s|loop_lock_phase_s|ref_start_s|expected_error_s|power_mw) = ' loop.log
@@ -478,9 +581,11 @@ spur_end=$(sed -n 's/^spur_end_s = //p' loop.log)
   --step "$step" --after "$after" --cycles "$window" --out model/response.txt | tee step.txt
 "$measure" count loop.dat --ref 'v(xtop.ref)' --clock 'v(ph2)' --threshold "$half" --n "$ratio"
 
-# the model on the same step from the same state
+# the model on the same step from the same state, and the pulse map beside it
+"$root/build/cmake/model/peglock-model" deck model --compare model/response.txt > model/deck.txt
+grep '^model_error_pct = ' model/deck.txt
 "$root/build/cmake/model/peglock-model" locked model --compare model/response.txt > model/locked.txt
-grep '^model_error_pct = ' model/locked.txt
+grep '^pulse_map_error_pct = ' model/locked.txt
 
 # The pulse shrinks stage 0's swing for half a ring period, and the buffer of
 # the phase whose crossing falls inside it can miss that edge (ph4 lost one

@@ -37,6 +37,7 @@ DeckState read_deck_state(const std::string& path)
     DeckState state;
     state.locked = read_locked_state(path);
     auto values = read_values(path);
+    state.free_period = take(values, "free_period_s", path);
     state.start_error = take(values, "start_error_s", path);
     state.first_theta = take(values, "first_theta_rad", path);
     state.first_gamma = take(values, "first_gamma_rad", path);
@@ -45,6 +46,8 @@ DeckState read_deck_state(const std::string& path)
     state.early_offset = take(values, "early_offset_s", path);
 
     double ring = state.locked.ring_period;
+    if (!(std::fabs(state.free_period - ring) < 0.01 * ring))
+        throw Error(path + ": free_period_s is not within 1% of ring_period_s");
     if (std::fabs(state.start_error) >= 0.5 * ring)
         throw Error(path + ": start_error_s is half a ring period or more");
     if (state.first_theta < 0 || state.first_theta >= 2 * pi)
@@ -70,7 +73,7 @@ DeckResponse deck_response(const PhaseResponse& probe, const DeckState& state, i
     const LockedState& locked = state.locked;
     if (cycles < 1)
         throw Error("the deck run needs at least one cycle");
-    double ring = locked.ring_period;
+    double ring = state.free_period;
     double frequency = 1 / ring;
 
     Parameters parameters;

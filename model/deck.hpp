@@ -14,6 +14,7 @@ namespace model {
 // The locked state of state.txt and what the deck itself showed at its first edges, SI units
 struct DeckState {
     LockedState locked;
+    double free_period = 0;         // ring period just before the deck's first pulse
     double start_error = 0;         // divider minus reference at the deck's first edge
     double first_theta = 0;         // ring phase at the deck's first pulse, rad
     double first_gamma = 0;         // that pulse's phase advance, rad

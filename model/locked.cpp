@@ -38,7 +38,7 @@ LockedState read_locked_state(const std::string& path)
                                          "ratio", "code", "band", "hz_per_code", "integral_shift",
                                          "integral_drop", "step_s",
                                          // read by the deck run
-                                         "start_error_s", "first_theta_rad", "first_gamma_rad",
+                                         "free_period_s", "start_error_s", "first_theta_rad", "first_gamma_rad",
                                          "first_pulse_shift_s", "dac_pole_s", "early_offset_s"};
     for (const auto& [name, value] : values)
         if (!names.count(name))

@@ -355,7 +355,7 @@ int command_deck(const Arguments& arguments)
     std::printf("# from the deck's first edge: error %.3f ps, pulse at theta %.6f rad with gamma %.6f rad\n",
                 state.start_error * 1e12, state.first_theta, state.first_gamma);
     std::printf("# ring %.4f ps, ratio %d, band %d, code %d, DAC pole %.2f ns, probe response moved %+.6f rad\n",
-                locked.ring_period * 1e12, locked.ratio, locked.band, locked.code, state.dac_pole * 1e9,
+                state.free_period * 1e12, locked.ratio, locked.band, locked.code, state.dac_pole * 1e9,
                 response.gamma_offset);
     std::printf("# cycle error_ps code theta_rad gamma_rad\n");
     for (std::size_t k = 0; k < response.error.size(); ++k) {

@@ -991,6 +991,7 @@ DeckState deck_state(double slope, double probe_offset)
     DeckState state;
     state.locked = locked_state(-30 * ps);
     state.locked.hz_per_code = -0.01;
+    state.free_period = locked_ring;
     state.start_error = 30 * ps;
     state.first_theta = locked_theta - 2 * pi * 30 * ps / locked_ring;
     state.first_gamma = locked_line(slope).gamma(state.first_theta) + probe_offset;
@@ -1050,7 +1051,8 @@ struct DeckFolder : LockedFolder {
         DeckState state = deck_state(slope, 0);
         std::ofstream file(path / "state.txt", std::ios::app);
         file.precision(12);
-        file << "start_error_s       = " << state.start_error << "\n"
+        file << "free_period_s       = " << state.free_period << "\n"
+             << "start_error_s       = " << state.start_error << "\n"
              << "first_theta_rad     = " << state.first_theta << "\n"
              << "first_gamma_rad     = " << state.first_gamma << "\n"
              << "first_pulse_shift_s = 0\n"
@@ -1106,6 +1108,7 @@ void command_deck_errors(Context& context)
         {"early_offset_s      = 0", "early_offset_s      = O", "not a number"},
         {"first_pulse_shift_s = 0", "first_pulse_shift_s = 1e-9", "first_pulse_shift_s is a ring period"},
         {"start_error_s", "start_errors_s", "unknown name start_errors_s"},
+        {"free_period_s       = ", "free_period_s       = 4", "free_period_s is not within 1%"},
         {"first_theta_rad     = ", "first_theta_rad     = 7", "outside [0, 2*pi)"},
     };
     for (const Case& item : cases) {
@@ -1120,7 +1123,7 @@ void command_deck_errors(Context& context)
     // a state without the deck's fields serves the map but not the deck run
     LockedFolder bare;
     Run run = run_tool(context, "deck " + bare.path.string());
-    check(context, run.status == 1 && run.err.find("start_error_s is missing") != std::string::npos,
+    check(context, run.status == 1 && run.err.find("free_period_s is missing") != std::string::npos,
           "state without the deck's fields: '" + run.err + "'");
     DeckFolder folder;
     std::string dir = folder.path.string();
