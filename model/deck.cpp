@@ -28,6 +28,8 @@ int rate_of_ratio(int ratio)
 // The deck's reference starts once the divider has run this many of its periods
 constexpr int divider_lead = 2;
 
+constexpr int resampled_points = 1024;
+
 }  // namespace
 
 // ---------------------------------------------------------------- state file
@@ -87,8 +89,11 @@ DeckResponse deck_response(const PhaseResponse& probe, const DeckState& state, i
 
     // phase response at the loop's rhythm
     DeckResponse result;
-    result.gamma_offset = state.first_gamma - probe.gamma(state.first_theta);
-    parameters.response[locked.ratio] = probe.shifted(result.gamma_offset);
+    // A chord across the probe's 0.4 rad gaps reads a convex response high near its foot, where
+    // the loop locks, so the probe is read as a cubic through its points.
+    PhaseResponse smooth = probe.resampled(resampled_points);
+    result.gamma_offset = state.first_gamma - smooth.gamma(state.first_theta);
+    parameters.response[locked.ratio] = smooth.shifted(result.gamma_offset);
 
     Blocks& blocks = parameters.blocks;
     blocks.dac_step = ampere_per_code;

@@ -177,6 +177,42 @@ PhaseResponse PhaseResponse::shifted(double offset) const
     return PhaseResponse(theta_, gamma, header_);
 }
 
+PhaseResponse PhaseResponse::resampled(int points) const
+{
+    std::size_t n = theta_.size();
+    if (n < 3 || points < 3)
+        throw Error("a resampled phase response needs three points");
+
+    // measured points unwrapped one turn either side
+    auto at = [&](std::ptrdiff_t k) {
+        std::ptrdiff_t turns = k < 0 ? -1 : k >= static_cast<std::ptrdiff_t>(n) ? 1 : 0;
+        std::size_t index = static_cast<std::size_t>(k - turns * static_cast<std::ptrdiff_t>(n));
+        return std::pair<double, double>{theta_[index] + 2 * pi * turns, gamma_[index]};
+    };
+    auto slope = [&](std::ptrdiff_t k) {
+        auto [before_theta, before_gamma] = at(k - 1);
+        auto [after_theta, after_gamma] = at(k + 1);
+        return (after_gamma - before_gamma) / (after_theta - before_theta);
+    };
+
+    std::vector<double> theta;
+    std::vector<double> gamma;
+    for (int point = 0; point < points; ++point) {
+        double x = 2 * pi * point / points;
+        std::ptrdiff_t low = (std::upper_bound(theta_.begin(), theta_.end(), x) - theta_.begin()) - 1;
+        auto [x0, y0] = at(low);
+        auto [x1, y1] = at(low + 1);
+        double h = x1 - x0;
+        double t = (x - x0) / h;
+        double m0 = slope(low) * h;
+        double m1 = slope(low + 1) * h;
+        theta.push_back(x);
+        gamma.push_back((2 * t * t * t - 3 * t * t + 1) * y0 + (t * t * t - 2 * t * t + t) * m0 +
+                        (-2 * t * t * t + 3 * t * t) * y1 + (t * t * t - t * t) * m1);
+    }
+    return PhaseResponse(theta, gamma, header_);
+}
+
 double PhaseResponse::gamma(double theta) const
 {
     theta = std::fmod(theta, 2 * pi);

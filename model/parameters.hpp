@@ -60,6 +60,10 @@ public:
 
     // The same response with every gamma moved by offset, rad
     PhaseResponse shifted(double offset) const;
+
+    // The response resampled at points evenly spaced in theta, cubic between the measured points
+    // with each point's slope taken from its two neighbours
+    PhaseResponse resampled(int points) const;
     const std::map<std::string, std::string>& header() const { return header_; }
 
 private:

@@ -983,6 +983,34 @@ void command_locked_loop(Context& context)
     check(context, run.out.find("model_error_pct") == std::string::npos, "the map prints no model_error_pct");
 }
 
+// A cubic through a sine's 16 points misses it by far less than the chords do, and keeps a line
+void gamma_cubic(Context& context)
+{
+    std::vector<double> theta;
+    std::vector<double> gamma;
+    for (int k = 0; k < 16; ++k) {
+        theta.push_back(k * pi / 8 + 0.1);
+        gamma.push_back(0.3 + 0.3 * std::sin(theta.back()));
+    }
+    PhaseResponse chords(theta, gamma, {});
+    PhaseResponse cubic = chords.resampled(1024);
+    double chord_miss = 0;
+    double cubic_miss = 0;
+    for (int k = 0; k < 1000; ++k) {
+        double x = 2 * pi * k / 1000;
+        double exact = 0.3 + 0.3 * std::sin(x);
+        chord_miss = std::max(chord_miss, std::fabs(chords.gamma(x) - exact));
+        cubic_miss = std::max(cubic_miss, std::fabs(cubic.gamma(x) - exact));
+    }
+    check(context, chord_miss > 0.005, "chords miss the sine by " + std::to_string(chord_miss));
+    check(context, cubic_miss < 0.2 * chord_miss, "the cubic misses it by " + std::to_string(cubic_miss));
+
+    PhaseResponse line = locked_line(-0.5);
+    PhaseResponse resampled = line.resampled(1024);
+    for (double x : {1.0, 2.5, 3.0, 4.4})
+        check_near(context, resampled.gamma(x), line.gamma(x), 1e-9, "line at theta " + std::to_string(x));
+}
+
 // ---------------------------------------------------------------- deck run
 // The locked map's ring and line, started 30 ps late at the divider. The ring's gain is a
 // hundredth of a hertz a code, so the integral path's dither cannot move the edges.
@@ -1189,6 +1217,7 @@ int main(int argc, char** argv)
         {"command_locked", command_locked},
         {"command_locked_errors", command_locked_errors},
         {"command_locked_loop", command_locked_loop},
+        {"gamma_cubic", gamma_cubic},
         {"deck_decay", deck_decay},
         {"deck_first_pulse", deck_first_pulse},
         {"deck_integral", deck_integral},
