@@ -427,3 +427,22 @@ the second inverters' outputs joined the two nets, so the operating point conver
 common mode at 1.35 V and no oscillation; and a tail node that touched only rppd terminals had no
 diagonal matrix entry, so the loop bench's snapshot could not pin it (a 2 fF wire load gives it one).
 This buffer is on its own branch until its whole-loop runs are done.
+
+46. The pulse map measured the preset, not the loop
+---------------------------------------------------
+
+model_agreement compared the transistor step with a one-line pulse map that starts on the aimed
+phase and returns to it by construction, so it measured how well the deck was preset (47.45 % at
+ss, where the deck settled 14.2 ps off the aim). The loop bench now writes the deck's first-edge
+state (free-running period, start error, first pulse's phase and advance, DAC pole from ctl, early
+offset), and ``peglock-model deck`` runs the event-driven loop with the Verilated integral path
+from it. The map stays as pulse_map_error_pct.
+
+47. The probe's chords read the lock region high
+------------------------------------------------
+
+The probe sweep has 16 points and a 0.6 rad gap across the convex foot of the response, where the
+loop locks. Read by chords it gave 0.170 rad at the tt lock, where the deck's own pulses gave
+0.162 rad, which put the model's lock 2 to 3 ps off the deck's (11.80 % at tt). The deck run reads
+the probe as a cubic through its points (0.162 rad there, 6.03 % at tt, loop bench run at
+commit 40e288e).
