@@ -432,8 +432,8 @@ This buffer is on its own branch until its whole-loop runs are done.
 ---------------------------------------------------
 
 model_agreement compared the transistor step with a one-line pulse map that starts on the aimed
-phase and returns to it by construction, so it measured how well the deck was preset (47.45 % at
-ss, where the deck settled 14.2 ps off the aim). The loop bench now writes the deck's first-edge
+phase and returns to it by construction, so it measured how well the deck was preset (47.45 % in
+the loop bench at ss of the last clean-clone run, where the deck settled 14.2 ps off the aim). The loop bench now writes the deck's first-edge
 state (free-running period, start error, first pulse's phase and advance, DAC pole from ctl, early
 offset), and ``peglock-model deck`` runs the event-driven loop with the Verilated integral path
 from it. The map stays as pulse_map_error_pct.

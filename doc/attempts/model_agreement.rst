@@ -28,7 +28,7 @@ Figure              tt run           Source in the loop bench
 free_period_s       400.512 ps       line through the 12 ring crossings before the first pulse
 start_error_s       32.349 ps        divider minus reference at the deck's first edge
 first_theta_rad     3.071034         first pulse centre on that free-running grid
-first_gamma_rad     0.396878         its advance, on the 8 crossings before the second pulse
+first_gamma_rad     0.396878         its advance, on the crossings 11 to 19 periods after it
 first_pulse_shift_s -0.099 ps        the probe's first pulse less its spaced pulse
 dac_pole_s          75.36 ns         ctl in mid-cycle fitted to the deck's code steps
 early_offset_s      2.44 ps          least error of a late decision (the deck made no early one)
