@@ -503,8 +503,8 @@ awk -v p="$period" 'NR == 1 { print $1 - p + 4e-9 } { print $1 + 4e-9 }' model/r
   awk -v last="$(tail -n 1 loop.dat | awk '{ print $1 }')" '$1 < last' | sample 'v(xtop.ctl)' > model/ctl.samples
 dac_pole=$(awk 'FNR == NR { at[m++] = $1; size[m - 1] = $2; next } { s[n++] = $1; v[n - 1] = $2 } END {
     if (!m) { print "the deck held its code, so its ctl shows no DAC pole" > "/dev/stderr"; exit 1 }
-    for (step = 0; step <= 120; step++) {
-      tau = 3e-9 * 100 ^ (step / 120)
+    for (step = 0; step <= 180; step++) {
+      tau = 1e-9 * 1000 ^ (step / 180)
       for (i = 0; i < 3; i++) { r[i] = 0; for (j = 0; j < 3; j++) a[i, j] = 0 }
       for (k = 0; k < n; k++) {
         f = 0; for (e = 0; e < m; e++) if (at[e] < s[k]) f += size[e] * (1 - exp((at[e] - s[k]) / tau))
@@ -521,27 +521,33 @@ dac_pole=$(awk 'FNR == NR { at[m++] = $1; size[m - 1] = $2; next } { s[n++] = $1
         f = 0; for (e = 0; e < m; e++) if (at[e] < s[k]) f += size[e] * (1 - exp((at[e] - s[k]) / tau))
         residue += (v[k] - b0 - b1 * (s[k] - s[0]) * 1e6 - b2 * f) ^ 2
       }
-      if (!found || residue < least) { least = residue; best = tau; edge = step == 0 || step == 120; found = 1 }
+      if (!found || residue < least) { least = residue; best = tau; edge = step == 0 || step == 180; found = 1 }
     }
-    if (!found || edge) { print "the fit of ctl to the code found no pole between 3 and 300 ns" > "/dev/stderr"; exit 1 }
+    if (!found || edge) { print "the fit of ctl to the code found no pole between 1 ns and 1 us" > "/dev/stderr"; exit 1 }
     printf "%.4e\n", best }' model/code.steps model/ctl.samples)
 
 # Where early flips, from the deck's own decisions: the retimed flop shows the
-# decision at an edge through the cycle after the next edge.
+# decision at an edge through the cycle after the next edge. The cut between
+# two neighbouring errors that the most decisions agree with is taken; with
+# decisions of one kind only, the cut goes at the last error of that kind.
 awk 'FNR == NR { divider[n++] = $1; next } {
     best = 1; for (k = 0; k < n; k++) if ((divider[k] - $1) ^ 2 < best ^ 2) best = divider[k] - $1
     error[m++] = best; edge[m - 1] = $1 }
   END { for (k = 0; k + 1 < m; k++) printf "%.6e %.6e\n", edge[k + 1] + 4e-9, error[k] }' model/divider.edges model/reference.edges |
   awk -v last="$(tail -n 1 loop.dat | awk '{ print $1 }')" '$1 < last' > model/decisions.txt
 early_offset=$(paste <(awk '{ print $1 }' model/decisions.txt | sample 'v(early)') model/decisions.txt |
-  awk -v half="$half" 'NF != 4 { print "unpaired early decision" > "/dev/stderr"; exit 1 }
-    { early = $2 > half; e = $4 }
-    early && (!ones || e > high) { high = e; ones = 1 }
-    !early && (!zeros || e < low) { low = e; zeros = 1 }
+  awk -v half="$half" 'NF != 4 { print "unpaired early decision" > "/dev/stderr"; exit 1 } { print $4, ($2 > half) }' |
+  sort -g | awk '{ e[n++] = $1; early[n - 1] = $2; late += !$2 }
     END {
-      if (!ones && !zeros) { print "no early decisions in the deck" > "/dev/stderr"; exit 1 }
-      if (ones && zeros && high >= low) { printf "early decisions overlap: early up to %g s, late from %g s\n", high, low > "/dev/stderr"; exit 1 }
-      printf "%.4e\n", ones && zeros ? (high + low) / 2 : ones ? high : low }')
+      if (!n) { print "no early decisions in the deck" > "/dev/stderr"; exit 1 }
+      if (!late) { printf "%.4e\n", e[n - 1]; exit }
+      if (late == n) { printf "%.4e\n", e[0]; exit }
+      agree = late; most = -1
+      for (k = 0; k < n - 1; k++) {
+        agree += early[k] ? 1 : -1
+        if (e[k + 1] > e[k] && agree > most) { most = agree; cut = (e[k] + e[k + 1]) / 2 }
+      }
+      printf "%.4e\n", cut }')
 
 # The first pulse's delay after the idle stretch, less one in the loop's
 # rhythm, is the probe's (first_pulse_extra_ps).

@@ -444,5 +444,5 @@ from it. The map stays as pulse_map_error_pct.
 The probe sweep has 16 points and a 0.6 rad gap across the convex foot of the response, where the
 loop locks. Read by chords it gave 0.170 rad at the tt lock, where the deck's own pulses gave
 0.162 rad, which put the model's lock 2 to 3 ps off the deck's (11.80 % at tt). The deck run reads
-the probe as a cubic through its points (0.162 rad there, 6.03 % at tt, loop bench run at
+the probe as a cubic through its points (0.162 rad there, 6.04 % at tt, loop bench run at
 commit 40e288e).

@@ -30,7 +30,7 @@ start_error_s       32.349 ps        divider minus reference at the deck's first
 first_theta_rad     3.071034         first pulse centre on that free-running grid
 first_gamma_rad     0.396878         its advance, on the crossings 11 to 19 periods after it
 first_pulse_shift_s -0.099 ps        the probe's first pulse less its spaced pulse
-dac_pole_s          75.36 ns         ctl in mid-cycle fitted to the deck's code steps
+dac_pole_s          76.44 ns         ctl in mid-cycle fitted to the deck's code steps
 early_offset_s      2.44 ps          least error of a late decision (the deck made no early one)
 hz_per_code         -3.398 MHz       ring tune, codes 32 and 96
 gamma_20.txt        16 points        probe sweep, pulses 7 ring periods apart
@@ -49,7 +49,8 @@ makes decisions of one kind only, as at tt.
    starts on the aimed phase and returns to it by construction. It is kept as a diagnostic and now
    prints pulse_map_error_pct.
 2. Deck run, probe read by chords. The response between the probe's points is linear, moved by
-   +0.0092 rad onto the deck's first pulse. 11.80 %. The model sits 0.5 to 1.4 ps late in cycles 8
+   +0.0092 rad onto the deck's first pulse, with a DAC pole of 75.36 ns from a coarser grid of the
+   same fit. 11.80 %. The model sits 0.5 to 1.4 ps late in cycles 8
    to 20, where the deck sits 2.4 to 4.7 ps late. With the ring period of the deck's 10 to 19 ns
    window (400.499 ps) and the first pulse read on that grid it gave 11.76 %, with a 30 ns DAC
    pole 10.79 %, with an early flop that never decides early 11.97 %, and with the probe unmoved
@@ -61,10 +62,11 @@ makes decisions of one kind only, as at tt.
    across that gap reads the convex foot of the response high, where the loop locks.
 4. Deck run, probe read as a cubic. The response is resampled at 1024 points with a cubic through
    the probe's points, each slope from its two neighbours, then moved by +0.0067 rad onto the
-   deck's first pulse. 6.03 %. The model settles 3.3 ps late against the deck's 4.7 ps. With the
-   10 to 19 ns ring period it gave 5.86 %, with a 30 ns DAC pole 5.14 %, with an early flop that
-   never decides early 6.24 %, and with the probe unmoved 6.66 %. This is the deck run in the
-   loop bench.
+   deck's first pulse. 6.04 %. The model settles 3.3 ps late against the deck's 4.7 ps. With the
+   10 to 19 ns ring period it gave 5.87 %, with a 30 ns DAC pole 5.14 %, with an early flop that
+   never decides early 6.23 %, and with the probe unmoved 5.54 %. This is the deck run in the
+   loop bench. At tt the cubic meets the deck's pulses at the lock, and the first pulse, which
+   follows 25 ns without pulses, reads 0.0067 rad above it.
 
 The table below compares the deck's own pulses with both readings of the probe (attempt 3).
 
