@@ -13,7 +13,7 @@ responses, cycle by cycle, as a share of the 30 ps step, and the row allows 20 %
 
 Every figure here is from one run of the loop bench at tt (``signoff sim signoff/peglock.toml loop
 --corner tt`` at commit 40e288e, 1577 s of CPU). Its model folder was written again from the same
-run's files by the model-input block of commit a23172f, and those files are the test inputs in
+run's files by the model-input block of commit 7383d91, and those files are the test inputs in
 ``tests/cases/model/locked``. No run at ss or ff was made with the deck run.
 
 1 Model inputs

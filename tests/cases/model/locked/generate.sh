@@ -5,7 +5,7 @@
 # and response.txt) here, each under a line naming the run, so that the tests read exactly what the
 # loop bench hands the model. The committed files came from the loop bench at tt run at commit
 # 40e288e; its model folder was written again from the same run's files by the model-input block of
-# the following commit, which added the deck's own first-edge figures.
+# commit 7383d91, which added the deck's own first-edge figures.
 set -euo pipefail
 run=${1:?loop bench folder}
 corner=${2:?corner of the run}
