@@ -89,8 +89,8 @@ DeckResponse deck_response(const PhaseResponse& probe, const DeckState& state, i
 
     // phase response at the loop's rhythm
     DeckResponse result;
-    // A chord across the probe's 0.4 rad gaps reads a convex response high near its foot, where
-    // the loop locks, so the probe is read as a cubic through its points.
+    // A chord across the probe's gaps (up to 0.6 rad) reads a convex response high near its
+    // foot, where the loop locks, so the probe is read as a cubic through its points.
     PhaseResponse smooth = probe.resampled(resampled_points);
     result.gamma_offset = state.first_gamma - smooth.gamma(state.first_theta);
     parameters.response[locked.ratio] = smooth.shifted(result.gamma_offset);
