@@ -481,3 +481,22 @@ of 10.02 us at 2.5 GHz, against 9.89 us with 64 cycles, because 16 cycles are sh
 integral path's hunt of about 50 cycles and single windows fail the balance test in turn. The
 model's cold start writes CONTROL with bits 13:12 at 0, which selects 16 cycles. The logic bench's
 cold starts write 64 cycles, the reset value.
+
+51. The pulse map measured the preset, not the loop
+---------------------------------------------------
+
+model_agreement compared the transistor step with a one-line pulse map that starts on the aimed
+phase and returns to it by construction, so it measured how well the deck was preset (47.45 % in
+the loop bench at ss of the last clean-clone run, where the deck settled 14.2 ps off the aim). The loop bench now writes the deck's first-edge
+state (free-running period, start error, first pulse's phase and advance, DAC pole from ctl, early
+offset), and ``peglock-model deck`` runs the event-driven loop with the Verilated integral path
+from it. The map stays as pulse_map_error_pct.
+
+52. The probe's chords read the lock region high
+------------------------------------------------
+
+The probe sweep has 16 points and a 0.6 rad gap across the convex foot of the response, where the
+loop locks. Read by chords it gave 0.170 rad at the tt lock, where the deck's own pulses gave
+0.162 rad, which put the model's lock 2 to 3 ps off the deck's (11.80 % at tt). The deck run reads
+the probe as a cubic through its points (0.162 rad there, 6.04 % at tt, loop bench run at
+commit 40e288e).
