@@ -22,8 +22,11 @@ fit=3
 first_edge=4e-9         # no pulse on this edge, inj_en rises after it
 seed=20
 steps=50                # time steps a ring period, as 40 left crossings off the settled line
+match=0.2               # % between the stand-in's control current and the whole DAC's
 
 # band sweep
+codes="32 96"
+sweep_step=8p           # 50 steps a period at 2.5 GHz
 start=6                 # ns of start-up at band 0, as the ring's bias settles for 5 ns
 slot_base=2.4           # ns at band 0, 0.5 ns and four periods of band 0 at ss with a tenth to spare
 slot_step=0.2           # ns more a band, four times the period's growth a band at ss
@@ -42,6 +45,68 @@ reference_edges() {
       last = t; t += (spacing + rand()) * period
     }
     printf "\n%.4e\n", last }'
+}
+
+# ---------------------------------------------------------------- decks
+# deck NAME TSTOP TMAX: gamma.sp with the lines in regs, dac, inj_en and reference
+deck() {
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@NAME@|$1|" \
+      -e "s|@TSTOP@|$2|" -e "s|@TMAX@|$3|" -e "s|@FROM@|$(awk -v t="$first_edge" 'BEGIN { print t + 1e-9 }')|" \
+      -e "s|@VDD@|$SIGNOFF_VDD|" -e "s|@VDIG@|$SIGNOFF_VDIG|" \
+      -e "s|@INJ_EN@|$inj_en|" -e "s|@REFERENCE@|$reference|" "$root/benches/decks/gamma.sp" |
+    awk -v regs="$regs" -v dac="$dac" '/@REGISTERS@/ { print regs; next } /@DAC@/ { print dac; next } { print }'
+}
+
+# register_lines NAME:BITS:VALUE ...: register sources on the blocks' own nets
+register_lines() {
+  registers "$@" || return 1
+  sed 's/^vreg_/v/; s/ reg_/ /' <<< "$regsources"
+}
+
+# The DAC's output device, and its reference diode and cap as the bias's load, are taken
+# from the netlist, so that they keep the DAC's own sizes
+dac_devices=$(awk '$1 == ".subckt" && $2 == "dac" { inside = 1; next }
+  inside && $1 == ".ends" { exit }
+  inside && ($1 == "xmout" || $1 == "xmref" || $1 == "xcref") {
+    $1 = "xdac" substr($1, 2); found++
+    for (i = 2; i <= 5; i++) if ($i == "iref") $i = "idac"
+    print }
+  END { if (found != 3) { print "dac_devices: " found + 0 " of 3 devices found in the dac" > "/dev/stderr"; exit 1 } }' \
+  "$SIGNOFF_NETLIST")
+
+# stand_in VOLTS: the DAC's output device with its gate line held at VOLTS
+stand_in() {
+  printf '%s\nvgline gline 0 %s' "$dac_devices" "$1"
+}
+
+# operating NAME BAND CODE...: the whole DAC's gate line and output current at each code,
+# from the operating point of the gamma deck, as "code volts amperes" lines in NAME.txt
+operating() {
+  local name=$1 band=$2 code bit level
+  shift 2
+  regs=$(register_lines band:3:$band code:7:$1 width:2:$width fine:4:$fine) || return 1
+  dac="xdac vdd vdig 0 code6 code5 code4 code3 code2 code1 code0 idac ctl dac"
+  inj_en=0 reference="0 0 1e-9 0"
+  {
+    deck "$name" 1n 10p | awk '/^\.save/ { exit } { print }'
+    echo ".control"
+    for code in "$@"; do
+      for (( bit = 6; bit >= 0; bit-- )); do
+        (( code >> bit & 1 )) && level=$SIGNOFF_VDIG || level=0
+        echo "alter vcode$bit dc=$level"
+      done
+      echo "op"
+      echo "let gline = v(xdac.gline)"
+      echo "let current = @n.xdac.xmout.nsg13_hv_pmos[ids]"
+      echo "echo \"operating $code \$&gline \$&current\""
+    done
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  run_ngspice "$name.sp" "$name.log" || return 1
+  awk -v want=$# '$1 == "operating" { print $2, $3, $4; n++ }
+    END { if (n != want) { print "operating: " n " of " want " operating points" > "/dev/stderr"; exit 1 } }' \
+    "$name.log" > "$name.txt"
 }
 
 # ---------------------------------------------------------------- band sweep
@@ -68,9 +133,9 @@ band_frequency() {
 # Bands switch in a few ps, so each one gets 0.5 ns to settle and three periods measured.
 # A band measured before the bias has settled reads up to 0.1 % fast.
 band_sweep() {
-  local bit b on off sources=""
+  local bit b on off code volts current stop job sources="" jobs=()
   for bit in 2 1 0; do
-    sources+="vb$bit band$bit 0 pwl(0 0"
+    sources+="vband$bit band$bit 0 pwl(0 0"
     for (( b = 1; b < 8; b++ )); do
       on=$(switch_time "$b")
       off=$(awk -v t="$on" 'BEGIN { printf "%.2f", t + 0.02 }')
@@ -78,15 +143,21 @@ band_sweep() {
     done
     sources+=")"$'\n'
   done
-  local stop pid32 pid96
+  operating sweep_operating 0 $codes || return 1
+
   # A stop at 27.80 ns ended both decks in a time step too small at the stop
   stop=$(awk -v t="$(switch_time 8)" 'BEGIN { printf "%dn", t + 1 }')
-  ring_deck sweep32 "$sources" 32 "$stop" > sweep32.status 2>&1 &
-  pid32=$!
-  ring_deck sweep96 "$sources" 96 "$stop" > sweep96.status 2>&1 &
-  pid96=$!
-  wait $pid32 || { cat sweep32.status; return 1; }
-  wait $pid96 || { cat sweep96.status; return 1; }
+  regs="$sources$(register_lines width:2:$width fine:4:$fine)" || return 1
+  inj_en=0 reference="0 0 1e-9 0"
+  while read -r code volts current; do
+    dac=$(stand_in "$volts")
+    deck "sweep$code" "$stop" "$sweep_step" > "sweep$code.sp"
+    ( run_ngspice "sweep$code.sp" "sweep$code.log" ) > "sweep$code.status" 2>&1 &
+    jobs+=("$!:$code")
+  done < sweep_operating.txt
+  for job in "${jobs[@]}"; do
+    wait "${job%%:*}" || { cat "sweep${job##*:}.status"; return 1; }
+  done
 
   local f32 f96
   : > bands.txt
@@ -111,10 +182,8 @@ pick_band() {
 
 # ---------------------------------------------------------------- one rate
 gamma_rate() {
-  local ratio=$1 target period tmax edges last stop
+  local ratio=$1 band=$2 code=$3 volts=$4 current=$5 target period tmax edges last stop
   target=$(awk -v n="$ratio" -v f="$fref" 'BEGIN { print n * f }')
-  read -r band code < <(pick_band "$ratio")
-  [ -n "$code" ] || { echo "no band for rate $ratio"; return 1; }
   mkdir -p "rate$ratio" && cd "rate$ratio"
   period=$(awk -v f="$target" 'BEGIN { print 1 / f }')
   tmax=$(awk -v p="$period" -v n="$steps" 'BEGIN { printf "%.3e", p / n }')
@@ -122,21 +191,26 @@ gamma_rate() {
   last=$(tail -1 <<< "$edges")
   stop=$(awk -v t="$last" -v p="$period" -v n="$spacing" 'BEGIN { printf "%.4e", t + (n + 1) * p }')
 
-  # register sources straight on the blocks' nets
-  registers band:3:$band code:7:$code width:2:$width fine:4:$fine
-  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@NAME@|gamma|" \
-      -e "s|@TSTOP@|$stop|" -e "s|@TMAX@|$tmax|" -e "s|@FROM@|$(awk -v t="$first_edge" 'BEGIN { print t + 1e-9 }')|" \
-      -e "s|@VDD@|$SIGNOFF_VDD|" -e "s|@VDIG@|$SIGNOFF_VDIG|" \
-      -e "s|@INJ_ON@|$(awk -v t="$first_edge" 'BEGIN { print t + 0.3e-9 }')|" \
-      -e "s|@INJ_RISE@|$(awk -v t="$first_edge" 'BEGIN { print t + 0.35e-9 }')|" \
-      -e "s|@REFERENCE@|$(head -1 <<< "$edges")|" "$root/benches/decks/gamma.sp" |
-    awk -v regs="$(sed 's/^vreg_/v/; s/ reg_/ /' <<< "$regsources")" '/@REGISTERS@/ { print regs; next } { print }' > gamma.sp
+  regs=$(register_lines band:3:$band width:2:$width fine:4:$fine)
+  dac=$(stand_in "$volts")
+  inj_en="pwl(0 0 $(awk -v t="$first_edge" 'BEGIN { print t + 0.3e-9, 0, t + 0.35e-9 }') {vdig})"
+  reference=$(head -1 <<< "$edges")
+  deck gamma "$stop" "$tmax" > gamma.sp
   run_ngspice gamma.sp gamma.log
+
+  # The stand-in must carry the whole DAC's current at this code
+  local control
+  control=$(awk '$1 == "control_ua" { print $3 }' gamma.log)
+  [ -n "$control" ] || { echo "no control current in gamma.log"; return 1; }
+  awk -v a="$control" -v b="$current" -v tolerance="$match" 'BEGIN {
+    d = 100 * (a - b * 1e6) / (b * 1e6); if (d < 0) d = -d
+    if (d > tolerance) { printf "control current %.3f uA, the whole DAC gives %.3f uA\n", a, b * 1e6; exit 1 } }'
 
   {
     echo "rate_ratio = $ratio"
     echo "band = $band"
     echo "code = $code"
+    echo "control_ua = $control"
     grep -E '^ring_power_mw = ' gamma.log
 
     # The deck fires a pulse every few ring periods, the clock once a reference cycle
@@ -149,31 +223,40 @@ gamma_rate() {
 }
 
 # ---------------------------------------------------------------- rates in turn
-# cpu_seconds FILE: children's CPU seconds from what times wrote
-cpu_seconds() {
+# children_cpu FILE: children's CPU seconds from what times wrote
+children_cpu() {
   awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.1f\n", 60 * u[1] + u[2] + 60 * s[1] + s[2] }' "$1"
 }
 
 # The rates run one after another, because the sign-off runs every corner of every bench at once.
 band_sweep || { echo "band sweep failed"; exit 1; }
-times > cpu_sweep.txt
-failed=0
+: > picks.txt
 for ratio in $ratios; do
+  pick=$(pick_band "$ratio") || { echo "no band for rate $ratio"; exit 1; }
+  echo "$ratio $pick" >> picks.txt
+done
+operating rate_operating "$(awk 'NR == 1 { print $2 }' picks.txt)" $(awk '{ print $3 }' picks.txt) ||
+  { echo "operating points of the rates failed"; exit 1; }
+times > cpu_sweep.txt
+
+failed=0
+while read -r ratio band code; do
+  read -r volts current < <(awk -v c="$code" '$1 == c { print $2, $3; exit }' rate_operating.txt)
   # Started apart and waited for at once, so that errexit still holds inside the rate
-  ( gamma_rate "$ratio" ) > "rate$ratio.log" 2>&1 &
+  ( gamma_rate "$ratio" "$band" "$code" "$volts" "$current" ) > "rate$ratio.log" 2>&1 &
   if ! wait $!; then
     echo "rate $ratio failed:"; tail -20 "rate$ratio.log"; failed=1
   fi
   times > "cpu_rate$ratio.txt"
-done
+done < picks.txt
 (( failed == 0 )) || exit 1
 
 # ---------------------------------------------------------------- figures
-echo "sweep_cpu_s = $(cpu_seconds cpu_sweep.txt)"
-before=$(cpu_seconds cpu_sweep.txt)
+echo "sweep_cpu_s = $(children_cpu cpu_sweep.txt)"
+before=$(children_cpu cpu_sweep.txt)
 for ratio in $ratios; do
   cat "rate$ratio/figures.txt"
-  after=$(cpu_seconds "cpu_rate$ratio.txt")
+  after=$(children_cpu "cpu_rate$ratio.txt")
   awk -v a="$before" -v b="$after" 'BEGIN { printf "rate_cpu_s = %.1f\n", b - a }'
   grep -E '^Transient (timepoints|iterations) =' "rate$ratio/gamma.log" |
     awk '{ printf "rate_%s = %d\n", $2, $4 }'

@@ -14,7 +14,7 @@ vpdig  vdig_pulse 0  {vdig}
 
 * ---------------------------------------------------------------- registers
 @REGISTERS@
-vinj   inj_en 0  pwl(0 0 @INJ_ON@ 0 @INJ_RISE@ {vdig})
+vinj   inj_en 0  @INJ_EN@
 
 * ---------------------------------------------------------------- reference, 50 ohm source
 vref   refsrc 0  pwl(@REFERENCE@)
@@ -29,8 +29,13 @@ cref   ref    0      10f                             $ wire load, estimated
 * ---------------------------------------------------------------- blocks
 xbias  vdd 0 en iring ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 icp idac  bias
 xring  vdd_ring 0 ctl band2 band1 band0 injg p0 p1 p2 p3 n0 n1 n2 n3 iring  ring
-xdac   vdd vdig 0 code6 code5 code4 code3 code2 code1 code0 idac ctl  dac
 xpulse vdd_pulse vdig_pulse 0 ref inj_en width1 width0 fine3 fine2 fine1 fine0 injg  pulsegen
+
+* ---------------------------------------------------------------- control current
+* The DAC holds one code for the whole run, so only its output device is simulated, its gate
+* line held at the voltage that the whole DAC settles to at this code and corner. Its
+* reference diode stays on the bias. The DAC's other devices cost 40 % of the run.
+@DAC@
 
 * pump reference sunk by a diode, as in the cp
 xcpload icp icp vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -56,7 +61,7 @@ xl7    ph7 0 cap_cmim w=5.15u l=5.15u
 
 .ic v(p0)=1.7 v(n0)=1.4
 .options method=trap
-.save v(p0) v(n0) v(injg) v(ref) v(ctl) i(vring) i(vpulse) i(vpdig)
+.save v(p0) v(n0) v(injg) v(ref) v(ctl) i(vring) i(vpulse) i(vpdig) @n.xdacmout.nsg13_hv_pmos[ids]
 .tran 1p @TSTOP@ 0 @TMAX@
 .control
 set wr_singlescale
@@ -71,6 +76,9 @@ let ring_mw = -iring * @VDD@ * 1e3
 let pulse_mw = -(ipulse * @VDD@ + ipdig * @VDIG@) * 1e3
 echo "ring_power_mw = $&ring_mw"
 echo "pulse_power_mw = $&pulse_mw"
+let control = @n.xdacmout.nsg13_hv_pmos[ids]
+let control_ua = control[0] * 1e6
+echo "control_ua = $&control_ua"
 rusage all
 .endc
 .end
