@@ -28,8 +28,8 @@ match=0.2               # % between the stand-in's control current and the whole
 codes="32 96"
 sweep_step=8p           # 50 steps a period at 2.5 GHz
 start=6                 # ns of start-up at band 0, as the ring's bias settles for 5 ns
-slot_base=2.4           # ns at band 0, 0.5 ns and four periods of band 0 at ss with a tenth to spare
-slot_step=0.2           # ns more a band, four times the period's growth a band at ss
+slot_base=1.95          # ns at band 0, 0.5 ns and three periods of band 0 at ss with a tenth to spare
+slot_step=0.15          # ns more a band, three times the period's growth a band at ss
 
 # The fraction of a period added between pulses is random, not a fixed step. With a fixed step
 # the ring locks to the reference wherever the response equals minus that step, and the sweep stalls.
@@ -96,15 +96,16 @@ operating() {
         echo "alter vcode$bit dc=$level"
       done
       echo "op"
-      echo "let gline = v(xdac.gline)"
-      echo "let current = @n.xdac.xmout.nsg13_hv_pmos[ids]"
-      echo "echo \"operating $code \$&gline \$&current\""
+      echo "echo operating $code"
+      echo "print v(xdac.gline) @n.xdac.xmout.nsg13_hv_pmos[ids]"
     done
     echo ".endc"
     echo ".end"
   } > "$name.sp"
   run_ngspice "$name.sp" "$name.log" || return 1
-  awk -v want=$# '$1 == "operating" { print $2, $3, $4; n++ }
+  awk -v want=$# '$1 == "operating" { code = $2; next }
+    $1 == "v(xdac.gline)" { volts = $3; next }
+    $1 ~ /^@n\.xdac\.xmout/ && code != "" { print code, volts, $3; code = ""; n++ }
     END { if (n != want) { print "operating: " n " of " want " operating points" > "/dev/stderr"; exit 1 } }' \
     "$name.log" > "$name.txt"
 }
@@ -116,21 +117,22 @@ switch_time() {
     'BEGIN { printf "%.2f", start + base * b + step * b * (b - 1) / 2 }'
 }
 
-# band_frequency NAME B: GHz over three periods of band B, from 0.5 ns after its switch. Fails when
-# the band's slot holds fewer than four rising crossings, so that a slow ring never reads the next band.
+# band_frequency NAME B: GHz over the whole periods of band B from 0.5 ns after its switch to the
+# end of its slot. Fails when the slot holds fewer than three rising crossings, so that a slow ring
+# never reads the next band.
 band_frequency() {
   local name=$1 b=$2 from to
   from=$(awk -v t="$(switch_time "$b")" 'BEGIN { print t + 0.5 }')
   to=$(switch_time $(( b + 1 )))
   "$measure" edges "$name.dat" dp0 --threshold 0 |
     awk -v from="${from}e-9" -v to="${to}e-9" -v b="$b" '$3 >= from && $3 < to { t[n++] = $3 } END {
-      if (n < 4) { print "band_frequency: " n " crossings of band " b " before its slot ends" > "/dev/stderr"; exit 1 }
-      printf "%.4f\n", 3 / (t[3] - t[0]) / 1e9 }'
+      if (n < 3) { print "band_frequency: " n " crossings of band " b " before its slot ends" > "/dev/stderr"; exit 1 }
+      printf "%.4f\n", (n - 1) / (t[n - 1] - t[0]) / 1e9 }'
 }
 
 # All eight bands at codes 32 and 96, one deck a code, shared by the three rates. A rate takes
 # the band whose mid code lies nearest its frequency and the code between 32 and 96 on a line.
-# Bands switch in a few ps, so each one gets 0.5 ns to settle and three periods measured.
+# Bands switch in a few ps, so each one gets 0.5 ns to settle and at least two periods measured.
 # A band measured before the bias has settled reads up to 0.1 % fast.
 band_sweep() {
   local bit b on off code volts current stop job sources="" jobs=()
@@ -145,8 +147,9 @@ band_sweep() {
   done
   operating sweep_operating 0 $codes || return 1
 
-  # A stop at 27.80 ns ended both decks in a time step too small at the stop
-  stop=$(awk -v t="$(switch_time 8)" 'BEGIN { printf "%dn", t + 1 }')
+  # Stops at 26 and 27.80 ns, multiples of both the 8 ps step and the 10 ps grid of the band
+  # switches, ended decks in a time step too small at the stop, so the stop sits off both grids.
+  stop=$(awk -v t="$(switch_time 8)" 'BEGIN { printf "%.4fn", t + 0.5037 }')
   regs="$sources$(register_lines width:2:$width fine:4:$fine)" || return 1
   inj_en=0 reference="0 0 1e-9 0"
   while read -r code volts current; do

@@ -427,3 +427,12 @@ the second inverters' outputs joined the two nets, so the operating point conver
 common mode at 1.35 V and no oscillation; and a tail node that touched only rppd terminals had no
 diagonal matrix entry, so the loop bench's snapshot could not pin it (a 2 fF wire load gives it one).
 This buffer is on its own branch until its whole-loop runs are done.
+
+46. A gamma sweep stopped at a whole ns
+---------------------------------------
+
+With the band slots shortened to 19.8 ns, the code 32 sweep deck stopped at 26 ns ended with
+timestep too small exactly at the stop (a time step of 1e-23 s, trouble in the bias's npn). Both
+26 ns and the 27.80 ns of note 44 are multiples of the 8 ps step and of the 10 ps grid of the
+band switches, so the last step can shrink to a rounding error. The sweep decks now stop 0.5037 ns
+after the last slot, off both grids.
