@@ -22,7 +22,7 @@ fit=3
 first_edge=4e-9         # no pulse on this edge, inj_en rises after it
 seed=20
 steps=50                # time steps a ring period, as 40 left crossings off the settled line
-match=0.2               # % between the stand-in's control current and the whole DAC's
+match_pct=0.2           # stand-in's control current against the whole DAC's
 
 # band sweep
 codes="32 96"
@@ -205,7 +205,7 @@ gamma_rate() {
   local control
   control=$(awk '$1 == "control_ua" { print $3 }' gamma.log)
   [ -n "$control" ] || { echo "no control current in gamma.log"; return 1; }
-  awk -v a="$control" -v b="$current" -v tolerance="$match" 'BEGIN {
+  awk -v a="$control" -v b="$current" -v tolerance="$match_pct" 'BEGIN {
     d = 100 * (a - b * 1e6) / (b * 1e6); if (d < 0) d = -d
     if (d > tolerance) { printf "control current %.3f uA, the whole DAC gives %.3f uA\n", a, b * 1e6; exit 1 } }'
 
@@ -238,6 +238,7 @@ for ratio in $ratios; do
   pick=$(pick_band "$ratio") || { echo "no band for rate $ratio"; exit 1; }
   echo "$ratio $pick" >> picks.txt
 done
+# The bank carries no DC current, so the first rate's band serves every code
 operating rate_operating "$(awk 'NR == 1 { print $2 }' picks.txt)" $(awk '{ print $3 }' picks.txt) ||
   { echo "operating points of the rates failed"; exit 1; }
 times > cpu_sweep.txt
@@ -246,7 +247,7 @@ failed=0
 while read -r ratio band code; do
   read -r volts current < <(awk -v c="$code" '$1 == c { print $2, $3; exit }' rate_operating.txt)
   # Started apart and waited for at once, so that errexit still holds inside the rate
-  ( gamma_rate "$ratio" "$band" "$code" "$volts" "$current" ) > "rate$ratio.log" 2>&1 &
+  ( gamma_rate "$ratio" "$band" "$code" "$volts" "$current" ) < /dev/null > "rate$ratio.log" 2>&1 &
   if ! wait $!; then
     echo "rate $ratio failed:"; tail -20 "rate$ratio.log"; failed=1
   fi

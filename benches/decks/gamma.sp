@@ -32,9 +32,9 @@ xring  vdd_ring 0 ctl band2 band1 band0 injg p0 p1 p2 p3 n0 n1 n2 n3 iring  ring
 xpulse vdd_pulse vdig_pulse 0 ref inj_en width1 width0 fine3 fine2 fine1 fine0 injg  pulsegen
 
 * ---------------------------------------------------------------- control current
-* The DAC holds one code for the whole run, so only its output device is simulated, its gate
-* line held at the voltage that the whole DAC settles to at this code and corner. Its
-* reference diode stays on the bias. The DAC's other devices cost 40 % of the run.
+* The DAC holds one code for the whole run, so only its output device is simulated, with its
+* gate line held at the voltage of the whole DAC's operating point at this code and corner. Its
+* reference diode and cap stay on the bias. The whole DAC took about 40 % of a run's CPU.
 @DAC@
 
 * pump reference sunk by a diode, as in the cp
