@@ -500,3 +500,12 @@ loop locks. Read by chords it gave 0.170 rad at the tt lock, where the deck's ow
 0.162 rad, which put the model's lock 2 to 3 ps off the deck's (11.80 % at tt). The deck run reads
 the probe as a cubic through its points (0.162 rad there, 6.04 % at tt, loop bench run at
 commit 40e288e).
+
+53. A gamma sweep stopped at a whole ns
+---------------------------------------
+
+With the band slots shortened to 19.8 ns, the code 32 sweep deck stopped at 26 ns ended with
+timestep too small exactly at the stop (a time step of 1e-23 s, trouble in the bias's npn). Both
+26 ns and the 27.80 ns of note 44 are multiples of the 8 ps step and of the 10 ps grid of the
+band switches, so the last step can shrink to a rounding error. The sweep decks now stop 0.5037 ns
+after the last slot, off both grids.
