@@ -12,7 +12,7 @@ WHOLE    := logic/peglock_logic.sv logic/peglock_regs.sv logic/peglock_reference
             logic/peglock_integral.sv logic/peglock_logic_cosim.sv
 SETTLE   := $(BUILD)/logic_settle/peglock_logic_cosim.so
 
-.PHONY: all build measure logic logic-reset test unit signoff pending loop settle gamma model model-inputs bringup \
+.PHONY: all build measure logic logic-reset test unit signoff pending loop settle gamma tune stress model model-inputs bringup \
         ring-gds plots check-corner clean crossings
 
 all: build
@@ -82,6 +82,12 @@ settle: check-corner build
 gamma: check-corner build
 	signoff sim signoff/peglock.toml gamma --corner $(CORNER)
 
+tune: check-corner build
+	signoff sim signoff/peglock.toml tune --corner $(CORNER)
+
+stress: check-corner build
+	signoff sim signoff/peglock.toml stress --corner $(CORNER)
+
 # The glitch bench runs through signoff with a configuration made here, which adds the bench
 # to the project's, so that the corner's header and netlist are signoff's own.
 .PHONY: dac-glitch
@@ -93,17 +99,19 @@ dac-glitch: check-corner
 	signoff sim $(BUILD)/dac_glitch/dac_glitch.toml dac_glitch --corner $(CORNER)
 
 # ---------------------------------------------------------------- crossings
-# The blocks bench at the corners between the signed-off ones: slow and cold, fast and hot at low
-# supply, and passives against transistors. A configuration made here adds the corners to the
-# project's; each corner's log stays in build/crossings.
+# The short benches (tune, blocks, stress) at the corners between the signed-off ones: slow and
+# cold, fast and hot at low supply, and passives against transistors. A configuration made here
+# adds the corners to the project's; each run's log stays in build/crossings.
 CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
+CROSSING_BENCHES := tune blocks stress
 
 .PHONY: crossings $(BUILD)/crossings/crossings.toml
 crossings: build $(BUILD)/crossings/crossings.toml
-	@status=0; for corner in $(CROSSINGS); do \
-	  signoff sim $(BUILD)/crossings/crossings.toml blocks --corner $$corner > $(BUILD)/crossings/$$corner.log 2>&1 || status=1; \
-	  echo "---------------------------------------------------------------- $$corner"; tail -n 60 $(BUILD)/crossings/$$corner.log; \
-	done; exit $$status
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  log=$(BUILD)/crossings/$$corner.$$bench.log; \
+	  signoff sim $(BUILD)/crossings/crossings.toml $$bench --corner $$corner > $$log 2>&1 || status=1; \
+	  echo "---------------------------------------------------------------- $$corner $$bench"; tail -n 60 $$log; \
+	done; done; exit $$status
 
 $(BUILD)/crossings/crossings.toml:
 	mkdir -p $(BUILD)/crossings

@@ -39,6 +39,7 @@ model_sources() {
 # one whose code 64 lies nearest, and the code is interpolated between the tuned codes.
 model_tune() {
   awk -v target="$(awk -v n="$1" -v f="$model_fref" 'BEGIN { print n * f }')" '
+    /^#/ { next }
     { f[$1, $2] = $3; seen[$1] = 1; n++ }
     END {
       if (n != 72) { print "ring_tune.txt: " n " lines, 72 expected" > "/dev/stderr"; exit 1 }
@@ -84,7 +85,7 @@ model_header() {
 # its period still crept up by 0.07 ps a period 7 ns in at tt, so the first pulse waits until
 # model_start.
 model_probe_deck() {
-  local ratio=$1 band=$2 code=$3 hz=$4 period spacing lead edges stop tmax
+  local ratio=$1 band=$2 code=$3 hz=$4 iturn=$5 period spacing lead edges stop tmax
   period=$(awk -v f="$hz" 'BEGIN { printf "%.6e", 1 / f }')
   spacing=$(awk -v t="$period" -v g="$model_gap" -v n="$(( model_settle + model_fit + 2 ))" 'BEGIN {
     k = int(g / t); if (k * t < g) k++; print (k > n ? k : n) }')
@@ -102,11 +103,12 @@ model_probe_deck() {
   stop=$(awk -v e="$(tail -1 <<< "$edges")" -v t="$period" -v k="$spacing" 'BEGIN { printf "%.5e", e + (k + 1) * t }')
   tmax=$(awk -v t="$period" -v n="$model_steps" 'BEGIN { printf "%.3e", t / n }')
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@NAME@|probe$ratio|" \
+      -e "s|@DACHELD@|$model_inputs_root/benches/decks/dac_held.sp|" -e "s|@ITURN@|$iturn|" \
       -e "s|@TSTOP@|$stop|" -e "s|@TMAX@|$tmax|" -e "s|@REFERENCE@|$(head -1 <<< "$edges")|" \
       -e "s|@INJ_ON@|$(awk -v t="$model_first_edge" 'BEGIN { print t + 1.2e-9 }')|" \
       -e "s|@INJ_RISE@|$(awk -v t="$model_first_edge" 'BEGIN { print t + 1.25e-9 }')|" \
       "$model_inputs_root/benches/decks/model_probe.sp" |
-    awk -v regs="$(model_sources band:3:"$band" code:7:"$code" width:2:$model_width fine:4:$model_fine)" \
+    awk -v regs="$(model_sources band:3:"$band" width:2:$model_width fine:4:$model_fine)" \
       '/@REGISTERS@/ { print regs; next } { print }' > "probe$ratio.sp"
 }
 
@@ -164,27 +166,30 @@ model_pulse_delay() {
 model_conditions="kelvin_up kelvin_down vdd_up vdd_down vdig_up vdig_down"
 model_names() {
   local condition
-  printf '%s ' probe16 probe18 probe20
+  printf '%s ' probe_dac probe16 probe18 probe20
   for condition in $model_conditions; do printf '%s ' "ring_$condition" "pulse_$condition"; done
 }
 
-# model_inputs_launch DIR: writes the decks and starts them, once ring_tune.txt is in DIR
+# model_inputs_launch DIR: writes the decks and starts them, once ring_tune.txt is in DIR. The
+# probes hold their codes with the DAC's output stage, so the whole DAC's operating points at
+# those codes come first. The drift decks keep the whole DAC.
 model_inputs_launch() {
-  local dir=$1 ratio band code hz drift_band drift_code
+  local dir=$1 ratio band code hz drift_band drift_code codes="" iturn
   cd "$dir" || return 1
   [ -s ring_tune.txt ] || { echo "model_inputs: $dir/ring_tune.txt is missing"; return 1; }
   rm -f gamma_16.txt gamma_18.txt gamma_20.txt drift.txt
 
-  # probes at each rate's band and code
+  # each rate's band and code
   for ratio in 16 18 20; do
     read -r band code hz < <(model_tune "$ratio") && [ -n "$hz" ] || { echo "no band for ratio $ratio"; return 1; }
-    echo "$band $code" > "probe$ratio.tune"
-    model_probe_deck "$ratio" "$band" "$code" "$hz"
-    launch "probe$ratio"
+    echo "$band $code $hz" > "probe$ratio.tune"
+    codes+="$code "
   done
+  codes=$(tr ' ' '\n' <<< "$codes" | sort -nu | xargs)
+  dac_points probe_dac "$codes"
 
   # drift decks a small step either side of the corner in each of temperature and supplies
-  read -r drift_band drift_code < "probe$model_drift_ratio.tune"
+  read -r drift_band drift_code hz < "probe$model_drift_ratio.tune"
   local t=$SIGNOFF_TEMP vdd=$SIGNOFF_VDD vdig=$SIGNOFF_VDIG condition temperature supply digital
   while read -r condition temperature supply digital; do
     model_ring_deck "ring_$condition" "$temperature" "$supply" "$digital"
@@ -197,12 +202,21 @@ vdd_up      $t $(awk -v a="$vdd" -v d="$model_vdd_step" 'BEGIN { print a + d }')
 vdd_down    $t $(awk -v a="$vdd" -v d="$model_vdd_step" 'BEGIN { print a - d }') $vdig
 vdig_up     $t $vdd $(awk -v a="$vdig" -v d="$model_vdig_step" 'BEGIN { print a + d }')
 vdig_down   $t $vdd $(awk -v a="$vdig" -v d="$model_vdig_step" 'BEGIN { print a - d }')"
+
+  # probes at each rate's band and code
+  finish probe_dac && dac_points_read probe_dac "$codes" || { echo "model_inputs: the DAC's operating points failed"; return 1; }
+  for ratio in 16 18 20; do
+    read -r band code hz < "probe$ratio.tune"
+    iturn=$(awk -v c="$code" '$1 == c { print $2 }' probe_dac.txt)
+    model_probe_deck "$ratio" "$band" "$code" "$hz" "$iturn"
+    launch "probe$ratio"
+  done
 }
 
 # ---------------------------------------------------------------- measurement and model
 # model_inputs DIR: waits for the decks, then the phase responses, drift slopes and the model
 model_inputs() {
-  local dir=$1 ratio band code name drift_band drift_code condition pair step label
+  local dir=$1 ratio band code hz name drift_band drift_code condition pair step label
   local measure=$model_inputs_root/build/cmake/measure/peglock-measure
   local tool=$model_inputs_root/build/cmake/model/peglock-model
   local t=$SIGNOFF_TEMP vdd=$SIGNOFF_VDD vdig=$SIGNOFF_VDIG
@@ -210,11 +224,11 @@ model_inputs() {
   cd "$dir" || return 1
   [ -s blocks.txt ] || { echo "model_inputs: $dir/blocks.txt is missing"; return 1; }
   finish $(model_names) || { echo "a model input simulation failed"; return 1; }
-  read -r drift_band drift_code < "probe$model_drift_ratio.tune"
+  read -r drift_band drift_code hz < "probe$model_drift_ratio.tune"
 
   # phase responses
   for ratio in 16 18 20; do
-    read -r band code < "probe$ratio.tune"
+    read -r band code hz < "probe$ratio.tune"
     "$measure" gamma "probe$ratio.dat" --ring dp0 --gate 'v(injg)' --gate-threshold 0.9 --fref "$model_fref" \
       --settle "$model_settle" --fit "$model_fit" --tolerance "$model_tolerance" --out "gamma_$ratio.txt" \
       --header "band $band code $code width $model_width corner $SIGNOFF_CORNER" > "probe$ratio.figures" ||
@@ -279,6 +293,7 @@ if [ "${BASH_SOURCE[0]}" = "$0" ]; then
     } > "$dir/spice/.spiceinit"
     export SPICE_USERINIT_DIR=$dir/spice
   fi
+  root=$model_inputs_root
   source "$model_inputs_root/benches/common.sh"
   deck_jobs=${BLOCKS_JOBS:-2}
   model_inputs_launch "$dir"

@@ -427,3 +427,13 @@ the second inverters' outputs joined the two nets, so the operating point conver
 common mode at 1.35 V and no oscillation; and a tail node that touched only rppd terminals had no
 diagonal matrix entry, so the loop bench's snapshot could not pin it (a 2 fF wire load gives it one).
 This buffer is on its own branch until its whole-loop runs are done.
+
+46. The drift deck at 10 K below tt lost its operating point
+------------------------------------------------------------
+
+With the blocks bench's ring tune walked at five codes, the drift band and code at 2.5 GHz came
+out as band 2 code 38 at tt (code 39 before). The ring deck at 17 C then failed its operating
+point with both linear solvers: an npn's self-heating limiter received NaN, and gmin and source
+stepping both failed. With 1 Tohm from every node to ground (rshunt=1e12) it converges, and so
+does a .nodeset in place of the deck's .ic. The benches now rerun a deck that failed with both
+solvers once more with rshunt, which moves no current that the figures could see.

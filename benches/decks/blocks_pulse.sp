@@ -4,7 +4,6 @@
 
 vdd    vdd    0  {vdd}
 vdig   vdig   0  {vdig}
-ven    en     0  {vdig}
 
 * reference through the pin and the top's input inverters
 vref   refsrc 0  pulse(0 {vdig} 2n 50p 50p 3.95n 8n)
@@ -18,13 +17,6 @@ cref   ref    0      10f                             $ wire load, estimated
 vb2    band2  0  0
 vb1    band1  0  0
 vb0    band0  0  0
-vc6    code6  0  {vdig}
-vc5    code5  0  0
-vc4    code4  0  0
-vc3    code3  0  0
-vc2    code2  0  0
-vc1    code1  0  0
-vc0    code0  0  0
 vinj   inj_en 0  {vdig}
 @SOURCES@
 
@@ -32,11 +24,9 @@ vinj   inj_en 0  {vdig}
 * still. Running, it was started by the first pulse and every later pulse met it at
 * another phase, which moved the delay by some ps from code to code. Still, both ends of
 * the switch sit at vdd, 0.2 to 0.3 V above their running level, which made the delays
-* 3 to 5 ps longer in a 42 ns run at tt; the steps can then be long.
-xbias  vdd 0 en iring ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 icp idac  bias
+* 3 to 5 ps longer in a 42 ns run at tt; the steps can then be long. A still ring needs
+* neither the bias nor the DAC, so ctl rests on the ring's own diode.
 xring  vdd 0 ctl band2 band1 band0 injg p0 p1 p2 p3 n0 n1 n2 n3 0  ring
-xdac   vdd vdig 0 code6 code5 code4 code3 code2 code1 code0 idac ctl  dac
-xcpload icp icp vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 xpulse vdd vdig 0 ref inj_en width1 width0 fine3 fine2 fine1 fine0 injg  pulsegen
 
 * The operating point failed at tt and ff without injg's resting level.

@@ -1,24 +1,18 @@
 * ---------------------------------------------------------------- blocks_ring.sp  ring frequency over band and code
 .include "header.spice"
 .include "cells.spice"
+.include "dac_held.sp"
 
 vdd    vdd    0  {vdd}
 vdig   vdig   0  {vdig}
 ven    en     0  {vdig}
 
-* registers, the bands stepping through the run and the code set by alter
+* bank register, stepping through the run
 @BANDS@
-vc6    code6  0  0
-vc5    code5  0  0
-vc4    code4  0  0
-vc3    code3  0  0
-vc2    code2  0  0
-vc1    code1  0  0
-vc0    code0  0  0
 
 xbias  vdd 0 en iring ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 icp idac  bias
 xring  vdd 0 ctl band2 band1 band0 vdd p0 p1 p2 p3 n0 n1 n2 n3 iring  ring
-xdac   vdd vdig 0 code6 code5 code4 code3 code2 code1 code0 idac ctl  dac
+xdac   vdd 0 idac ctl  dac_held iturn=@ITURN@
 
 * idle pump, its reference sunk by a diode as in the cp
 xcpload icp icp vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u

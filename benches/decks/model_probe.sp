@@ -2,6 +2,7 @@
 
 .include "@HEADER@"
 .include "@NETLIST@"
+.include "@DACHELD@"
 
 * ---------------------------------------------------------------- supplies and registers
 vdd    vdd    0  {vdd}
@@ -22,7 +23,7 @@ cref   ref    0      10f                             $ wire load, estimated
 * ---------------------------------------------------------------- front end
 xbias  vdd 0 en iring ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 icp idac  bias
 xring  vdd 0 ctl band2 band1 band0 injg p0 p1 p2 p3 n0 n1 n2 n3 iring  ring
-xdac   vdd vdig 0 code6 code5 code4 code3 code2 code1 code0 idac ctl  dac
+xdac   vdd 0 idac ctl  dac_held iturn=@ITURN@
 xpulse vdd vdig 0 ref inj_en width1 width0 fine3 fine2 fine1 fine0 injg  pulsegen
 
 * the pump's bias leg, idle as in the loop with the pump off
