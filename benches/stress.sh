@@ -74,8 +74,10 @@ read -r band code < <(awk -v f="$target" '{ hz[$1, $2] = $3 }
 echo "stress_band = $band"
 echo "stress_code = $code"
 register_sources band:3:"$band" code:7:"$code" pump_en:1:0 gain:2:0 inj_en:1:1 width:2:1 align:7:8 rate:2:2 > SOURCES.part
-{ echo "let dp0 = v(xtop.p0) - v(xtop.n0)"; printf 'wrdata lv_run.dat dp0 v(div)'; awk '{ printf " v(%s)", $1 }' lv_nodes.txt; echo; } > WRITE.part
-sed -i '1s/^\.save/.save v(xtop.p0) v(xtop.n0) v(div)/' SAVE.part
+# div is among the lv nodes, as the divider's output buffer drives it
+grep -qx div lv_nodes.txt || { echo "stress: div is not an lv node"; exit 1; }
+{ echo "let dp0 = v(xtop.p0) - v(xtop.n0)"; printf 'wrdata lv_run.dat dp0'; awk '{ printf " v(%s)", $1 }' lv_nodes.txt; echo; } > WRITE.part
+sed -i '1s/^\.save/.save v(xtop.p0) v(xtop.n0)/' SAVE.part
 make_deck stress_run lv_run 30n
 launch lv_run
 
