@@ -46,10 +46,12 @@ pwl_sources() {
 }
 
 # The DAC settles from its step for 200 ns, then each pump gain gets an up and a dn pulse.
+# The pump's current still settled from its gain step 10 ns after it: at tt gains 1 to 3 came
+# out 3 to 4 % low there against 25 ns.
 dac_step_at=20e-9
-group_ns=40
-up_ns=10
-dn_ns=25
+group_ns=60
+up_ns=25
+dn_ns=45
 {
   pwl_sources c code 7 "0:$step_from $dac_step_at:$step_to"
   changes="0:0" up="0:0" dn="0:0"
@@ -101,12 +103,12 @@ launch pulse
 # ---------------------------------------------------------------- ring tune, the other codes
 ring_walks || exit 1
 ring_fill || exit 1
-read -r band code < <(awk -v f="$target" '{ d = $4 - f; d = d < 0 ? -d : d } NR == 1 || d < best { best = d; b = $2; c = $3 } END { print b, c }' tune_points.txt)
+read -r band code < <(awk -v f="$target" '/^#/ { next } { d = $3 - f; d = d < 0 ? -d : d } !seen || d < best { best = d; b = $1; c = $2; seen = 1 } END { print b, c }' ring_tune.txt)
 
 # ---------------------------------------------------------------- divider
 # Rate 00 gives the shortest div period. A counter on div steps the coarse code at each
 # div edge, and the run lasts the start-up and eight periods more.
-period_div=$(awk -v b="$band" -v c="$code" '$2 == b && $3 == c { printf "%.6e", 16 / $4 }' tune_points.txt)
+period_div=$(awk -v b="$band" -v c="$code" '$1 == b && $2 == c { printf "%.6e", 16 / $3 }' ring_tune.txt)
 {
   read -r -a b <<< "$(bits "$band" 3)"
   for bit in 0 1 2; do echo "vb$(( 2 - bit )) band$(( 2 - bit )) 0 $(volts "${b[bit]}")"; done

@@ -117,5 +117,5 @@ read -r run run_device run_at < <(stress lv_run.dat)
 echo "lv_stress_ramps_v = $ramps"
 echo "lv_stress_run_v = $run"
 echo "# ramps: $ramps V on $ramps_device at $ramps_at s; operation: $run V on $run_device at $run_at s"
-awk -v a="$ramps" -v b="$run" 'BEGIN { printf "lv_stress_v = %.4f\n", a > b ? a : b }'
+awk -v a="$ramps" -v b="$run" 'BEGIN { printf "lv_stress_v = %.4f\n", (a > b ? a : b) }'
 echo "bench_cpu_s = $(cpu_seconds ./*.cpu)"

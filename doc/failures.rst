@@ -436,4 +436,4 @@ out as band 2 code 38 at tt (code 39 before). The ring deck at 17 C then failed 
 point with both linear solvers: an npn's self-heating limiter received NaN, and gmin and source
 stepping both failed. With 1 Tohm from every node to ground (rshunt=1e12) it converges, and so
 does a .nodeset in place of the deck's .ic. The benches now rerun a deck that failed with both
-solvers once more with rshunt, which moves no current that the figures could see.
+solvers once more with rshunt. At 1.8 V a shunt of 1 Tohm carries under 2 pA.
