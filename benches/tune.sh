@@ -17,5 +17,5 @@ ring_walks || exit 1
 
 # ---------------------------------------------------------------- figures
 band_figures
-awk '{ printf "tune_ghz.b%d_c%d = %.5f\n", $2, $3, $4 / 1e9 }' tune_points.txt
+awk '{ printf "tune_ghz_b%d_c%d = %.5f\n", $2, $3, $4 / 1e9 }' tune_points.txt
 echo "bench_cpu_s = $(cpu_seconds ./*.cpu)"
