@@ -437,3 +437,18 @@ point with both linear solvers: an npn's self-heating limiter received NaN, and 
 stepping both failed. With 1 Tohm from every node to ground (rshunt=1e12) it converges, and so
 does a .nodeset in place of the deck's .ic. The benches now rerun a deck that failed with both
 solvers once more with rshunt. At 1.8 V a shunt of 1 Tohm carries under 2 pA.
+
+47. The pump's gain step needs more than 10 ns
+----------------------------------------------
+
+With the control deck's pump groups cut from 60 to 40 ns, and the up pulse 10 ns after the gain
+step in place of 25 ns, the blocks bench at tt gave the up and dn currents of gains 1 to 3 about
+3 to 5 % low (-183.7 against -191.2 uA at gain 1). The groups are 60 ns again, with the pulses 25
+and 45 ns after the step.
+
+48. The stress bench's operation deck gave one div edge at ss
+-------------------------------------------------------------
+
+The operation deck of the stress bench starts from zero with both supplies ramped in 2 to 3 ns.
+At ss and 125 C the ring ran steadily only about 18 ns in, and a 30 ns run gave one div edge, so
+the bench failed its check that the divider divided. The deck runs 40 ns now.
