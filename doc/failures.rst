@@ -442,9 +442,9 @@ solvers once more with rshunt. At 1.8 V a shunt of 1 Tohm carries under 2 pA.
 ----------------------------------------------
 
 With the control deck's pump groups cut from 60 to 40 ns, and the up pulse 10 ns after the gain
-step in place of 25 ns, the blocks bench at tt gave the up and dn currents of gains 1 to 3 about
-3 to 5 % low (-183.7 against -191.2 uA at gain 1). The groups are 60 ns again, with the pulses 25
-and 45 ns after the step.
+step in place of 25 ns, the blocks bench at tt gave the up currents of gains 1 to 3 3.4 to 4.0 %
+low and the dn currents 1.4 to 2.4 % low (-183.7 against -191.2 uA up at gain 1). The groups are
+60 ns again, with the pulses 25 and 45 ns after the step.
 
 48. The stress bench's operation deck gave one div edge at ss
 -------------------------------------------------------------
