@@ -20,12 +20,10 @@ width_default=1
 fine_default=8
 deck_jobs=${BLOCKS_JOBS:-2}   # parallel ngspice runs
 
-# The model reads the ring tune at nine codes and is linear in the control current between
-# them. Five are walked here, and the four between are placed by the DAC's current.
-walk_codes="0 32 64 96 127"
-
 # ---------------------------------------------------------------- ring tune
-# The walks go first: the divider and the probes wait for their band and code.
+# The walks go first: the divider and the probes wait for their band and code. Every code
+# of the tune is walked. Five walked codes, with the four between placed by the DAC's
+# current, moved the model's bandwidth at tt by up to 5.9 %.
 ring_walks_launch || exit 1
 
 # ---------------------------------------------------------------- DAC, pump and control node
@@ -102,7 +100,6 @@ launch pulse
 
 # ---------------------------------------------------------------- ring tune, the other codes
 ring_walks || exit 1
-ring_fill || exit 1
 read -r band code < <(awk -v f="$target" '/^#/ { next } { d = $3 - f; d = d < 0 ? -d : d } !seen || d < best { best = d; b = $1; c = $2; seen = 1 } END { print b, c }' ring_tune.txt)
 
 # ---------------------------------------------------------------- divider

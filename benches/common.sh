@@ -200,7 +200,6 @@ volts() { (( $1 )) && echo "$SIGNOFF_VDIG" || echo 0; }
 # one. Code 127 gives every band its longest period, so its run goes first on a guess above
 # the slow corner's periods and lays out the other walks.
 tune_codes="0 16 32 48 64 80 96 112 127"
-walk_codes=$tune_codes  # the codes walked, 127 among them
 walk_guess_ps="510 560 620 670 730 790 850 910"
 walk_start=2e-9         # start-up from the kick, band 0
 walk_settle=1.0         # periods after a band switch
@@ -301,7 +300,7 @@ ring_walks_launch() {
 # "tune band code hz idac ioffset" a point, and ring_tune.txt
 ring_walks() {
   local code others
-  others=$(sed 's/ *127$//' <<< "$walk_codes")
+  others=$(sed 's/ *127$//' <<< "$tune_codes")
   finish ring_c127 || { echo "ring tune: code 127 failed"; return 1; }
   walk_frequencies ring_c127 walk_slow.txt 127 > ring_slow.txt || return 1
   walk "$(awk '{ printf "%.6e ", 1.03 / $3 }' ring_slow.txt)" > walk_fast.txt
@@ -316,31 +315,9 @@ ring_walks() {
        { if (!($2 in idac)) { print "ring tune: no currents for code " $2 > "/dev/stderr"; exit 1 }
          print "tune", $1, $2, $3, idac[$2], ioffset[$2] }' ring_currents.txt ring_points.txt |
     sort -k2,2n -k3,3n > tune_points.txt
-  [ "$(wc -l < tune_points.txt)" -eq $(( 8 * $(wc -w <<< "$walk_codes") )) ] ||
+  [ "$(wc -l < tune_points.txt)" -eq $(( 8 * $(wc -w <<< "$tune_codes") )) ] ||
     { echo "ring tune: $(wc -l < tune_points.txt) points measured"; return 1; }
   awk '{ printf "%d %d %.6e\n", $2, $3, $4 }' tune_points.txt > ring_tune.txt
-}
-
-# ring_fill: ring_tune.txt at every tuned code, the codes not walked placed on the line
-# between the walked codes either side by the DAC's current at the operating points
-ring_fill() {
-  {
-    echo "# codes $(awk 'NR == FNR { walked[$3] = 1; next } !($1 in walked) { printf "%s ", $1 }' tune_points.txt walk_dac.txt)placed by the DAC's current between the walked codes"
-    awk '
-      NR == FNR { current[$1] = $3; codes[n++] = $1; next }
-      { f[$2, $3] = $4; walked[$3] = 1 }
-      END {
-        for (b = 0; b < 8; b++) for (k = 0; k < n; k++) {
-          c = codes[k]
-          if (c in walked) { printf "%d %d %.6e\n", b, c, f[b, c]; continue }
-          for (lo = k - 1; lo >= 0 && !(codes[lo] in walked); lo--) ;
-          for (hi = k + 1; hi < n && !(codes[hi] in walked); hi++) ;
-          if (lo < 0 || hi >= n) { printf "ring tune: code %d has no walked code on both sides\n", c > "/dev/stderr"; exit 1 }
-          a = codes[lo]; z = codes[hi]
-          printf "%d %d %.6e\n", b, c, f[b, a] + (f[b, z] - f[b, a]) * (current[c] - current[a]) / (current[z] - current[a])
-        }
-      }' walk_dac.txt tune_points.txt | sort -k1,1n -k2,2n
-  } > ring_tune.txt
 }
 
 # band_figures: lowest and highest frequency and the least overlap of adjacent bands
