@@ -509,3 +509,28 @@ timestep too small exactly at the stop (a time step of 1e-23 s, trouble in the b
 26 ns and the 27.80 ns of note 44 are multiples of the 8 ps step and of the 10 ps grid of the
 band switches, so the last step can shrink to a rounding error. The sweep decks now stop 0.5037 ns
 after the last slot, off both grids.
+
+54. The drift deck at 10 K below tt lost its operating point
+------------------------------------------------------------
+
+With the blocks bench's ring tune walked at five codes, the drift band and code at 2.5 GHz came
+out as band 2 code 38 at tt (code 39 before). The ring deck at 17 C then failed its operating
+point with both linear solvers: an npn's self-heating limiter received NaN, and gmin and source
+stepping both failed. With 1 Tohm from every node to ground (rshunt=1e12) it converges, and so
+does a .nodeset in place of the deck's .ic. The benches now rerun a deck that failed with both
+solvers once more with rshunt. At 1.8 V a shunt of 1 Tohm carries under 2 pA.
+
+55. The pump's gain step needs more than 10 ns
+----------------------------------------------
+
+With the control deck's pump groups cut from 60 to 40 ns, and the up pulse 10 ns after the gain
+step in place of 25 ns, the blocks bench at tt gave the up currents of gains 1 to 3 3.4 to 4.0 %
+low and the dn currents 1.4 to 2.4 % low (-183.7 against -191.2 uA up at gain 1). The groups are
+60 ns again, with the pulses 25 and 45 ns after the step.
+
+56. The stress bench's operation deck gave one div edge at ss
+-------------------------------------------------------------
+
+The operation deck of the stress bench starts from zero with both supplies ramped in 2 to 3 ns.
+At ss and 125 C the ring ran steadily only about 18 ns in, and a 30 ns run gave one div edge, so
+the bench failed its check that the divider divided. The deck runs 40 ns now.
