@@ -195,15 +195,15 @@ volts() { (( $1 )) && echo "$SIGNOFF_VDIG" || echo 0; }
 # run holds its code with the DAC's output stage fed from a source at that current. Each run
 # walks the bands from 0 to 7, so that a code costs one operating point. The first whole
 # period after a band switch came out up to 0.2 % short at tt, so each band is timed over
-# the last whole period that starts at least a period after the switch. The walks are laid
-# out on periods at least as long as the ring's, so a window of 2.05 periods always holds
-# one. Code 127 gives every band its longest period, so its run goes first on a guess above
+# the last whole period that starts at least 1.2 periods after the switch. The walks are
+# laid out on periods at least as long as the ring's, so a window of 2.1 periods always
+# holds one, and the points are the same as those of the blocks bench before the split. Code 127 gives every band its longest period, so its run goes first on a guess above
 # the slow corner's periods and lays out the other walks.
 tune_codes="0 16 32 48 64 80 96 112 127"
 walk_guess_ps="510 560 620 670 730 790 850 910"
 walk_start=2e-9         # start-up from the kick, band 0
-walk_settle=1.0         # periods after a band switch
-walk_window=2.05        # periods timed after the settling
+walk_settle=1.2         # periods after a band switch
+walk_window=2.1         # periods timed after the settling
 
 # walk PERIODS: one line a band, its start, end and settling time in s
 walk() {
