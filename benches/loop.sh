@@ -612,6 +612,10 @@ for phase in 0 1 2 3 4 5 6 7; do
   "$measure" spur loop.dat --signal "v(ph$phase)" --fref 125e6 --n "$ratio" --cycles "$window" --end "$spur_end"
 done
 
+# every rising edge of every phase against one fitted eight-phase grid
+"$measure" edgejitter loop.dat --phases 'v(ph0),v(ph1),v(ph2),v(ph3),v(ph4),v(ph5),v(ph6),v(ph7)' \
+  --threshold "$half" --period "$period" --n "$ratio" --cycles "$window" --end "$spur_end"
+
 # every reference edge must have made a pulse, and the pump must have stayed off
 edges=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | wc -l)
 pulses=$("$measure" edges loop.dat 'v(xtop.injg)' --threshold "$gate_half" --falling | wc -l)
