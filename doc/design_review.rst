@@ -48,7 +48,7 @@ binding row or lock is lost, medium where margin is lost, and low where only a b
      - A binary bank with a fixed C0 overlaps adjacent bands by 12.6 % against 33.4 %.
      - high
      - Cx at least 1.5 Cu, so adjacent bands overlap by 1 - Cu/Cx at every code.
-     - Rows band_overlap, band_low, band_high (blocks bench, exists). Bank-weight fault: not built.
+     - Rows band_overlap, band_low, band_high (tune bench, exists). Bank-weight fault on tune (exists).
    * - DR-6
      - A three-window band search never counts band 0, and a count of 3.1 % exceeds the
        nearest-band margin.
@@ -66,7 +66,7 @@ binding row or lock is lost, medium where margin is lost, and low where only a b
      - With the bias off, follower emitters and bank drains rise to 1.35 to 1.45 V on lv devices.
      - high
      - Bleed rppd on every follower emitter and bank drain; band held at 111 in reset.
-     - Row lv_stress (blocks bench, exists).
+     - Row lv_stress (stress bench, exists).
    * - DR-9
      - The spacing row takes the worst of about 120 spacings; 0.86 ps sigma gives 3.4 ps.
      - medium
@@ -139,10 +139,9 @@ binding row or lock is lost, medium where margin is lost, and low where only a b
      - Already handled: the inputs are AC-coupled, so with the bias off at 1.89 V and 125 C the
        follower emitters sit at 1.21 V and the lv gates at 0.64 V or less. Switching overshoot
        of lv nodes at ff (1.29 to 1.40 V in the buffer and the pulse generator) is still open.
-     - Row lv_stress at ff and 125 C (blocks bench, exists, not met). Its deck holds the bias
-       off and the reference at rest, so the switching overshoot is not covered. The figures in
-       this row come from short runs that are not committed. Stress bench in operation: not
-       built.
+     - Row lv_stress_hot (stress bench, exists, not met), with a supply-ramp deck and a deck in
+       operation, so the switching overshoot is covered. The figures in this row come from short
+       runs that are not committed.
    * - R2-5
      - A frozen frequency error a quarter step off biases the alignment search by 6 ps, and a
        preset align code in the loop run hides it.
@@ -185,7 +184,7 @@ bandwidth_min, bandwidth_max and the stretch row lock_range_design). The table g
      - The schematic with estimated wire loads must reach up to at least 3.1 GHz at ss and down
        to at most 1.9 GHz at ff. The blocks bench gives 1.83 GHz at ff but only 2.75 GHz at ss
        in the clean-clone run of .ci/run started 14:39, so the ss top is not met (T-5).
-     - Rows band_low, band_high, band_overlap (blocks bench, exists, met on the schematic).
+     - Rows band_low, band_high, band_overlap (tune bench, exists, met on the schematic).
    * - L-3
      - The loop deck measured div from 24 ns while ctl settled only at 33 to 50 ns, which gave the
        703 ps starting error.
@@ -220,9 +219,8 @@ bandwidth_min, bandwidth_max and the stretch row lock_range_design). The table g
        gate at vdd, because gated from vdig it ended the pulse about 100 ps later at ss. The lv
        nodes still reached 1.34 to 1.345 V at ff through the lv inverters' own gate-drain
        coupling, in runs of the pulse generator that are not committed.
-     - Rows lv_stress and lv_stress_hot (blocks bench, exists, not met). Its deck holds the
-       reference at rest with the bias off, so the pulse generator never switches in it. Stress
-       bench in operation: not built.
+     - Rows lv_stress and lv_stress_hot (stress bench, exists, not met). Its deck in operation
+       switches the pulse generator.
    * - L-8
      - The whole transistor loop costs 33 to over 70 minutes a corner, and CI took 88 minutes.
      - medium
@@ -239,7 +237,7 @@ bandwidth_min, bandwidth_max and the stretch row lock_range_design). The table g
        64 and 112, which are not committed, gave 28.6 to 33.7 ns at tt, 35.9 to 52.9 ns at ss and
        18 to 20 ns at ff. The blocks bench, stepping from code 64, gave 36.6, 47.6 and 23.2 ns at
        tt, ss and ff in the clean-clone run of .ci/run started 14:39.
-     - Rows lock, settle, ref_spur; the DAC glitch figure of the blocks bench. The pole's spread
+     - Rows lock, settle, ref_spur; the DAC glitch bench (make dac-glitch). The pole's spread
        over corners is listed as dac-pole.
    * - L-10
      - About 100 MHz of DAC reserve against 173 MHz of drift from cold to hot, and no exit
@@ -348,7 +346,10 @@ edge_jitter is added. The table gives each finding, with the state of its test i
        tracking flags loss of lock every window.
      - high
      - The divider gives cnt from a TSPC /2 on its /2 output, loaded like the rest, and the top
-       exports it to every transistor deck. Not built.
+       exports it to every transistor deck. Not built in the product: a divider with cnt
+       toggled at every fourth ring period at ss and ff in a divider deck, but the same deck
+       showed div stopping at the ss top of band 0, code 0 (2.75 GHz) with or without the cnt
+       stage, and no loop run with it met every row.
      - The transistor run with the product logic (T-2): not built. The logic bench exists, but
        its ring is the model's, which makes cnt.
    * - T-2
@@ -357,9 +358,12 @@ edge_jitter is added. The table gives each finding, with the state of its test i
        never see transistors. T-1 went unseen for that reason.
      - high
      - The run uses peglock_logic through d_cosim, entered in tracking by a calibration restore
-       of band, code, align and pump gain, which a driver can also use for a warm start. Not
-       built.
-     - Rows lock and lock_count with the run's lock flag printed: not built.
+       of band, code, align and pump gain, which a driver can also use for a warm start. The
+       restore and the lock window register are built in the logic. The transistor run on
+       peglock_logic is not in the product: in its trial runs the lock flag rose only at ff, in
+       the run's last cycle.
+     - Rows lock and lock_count with the run's lock flag printed: not built. The logic bench's
+       restore cases (exist).
    * - T-3
      - model_agreement compares the transistors with a pulse map that reads only the deck's own
        phase response and lag, not the event-driven model behind lock_time, bandwidth and
@@ -369,9 +373,9 @@ edge_jitter is added. The table gives each finding, with the state of its test i
      - high
      - The event-driven model runs the step from the deck's measured start state, with the phase
        response and free-running period taken at the loop's rhythm. The pulse map stays as a
-       diagnostic. Not built.
-     - Row model_agreement on the event-driven comparison: not built. The loop bench's pulse-map
-       figure exists.
+       diagnostic (pulse_map_error_pct). Built as peglock-model deck.
+     - Row model_agreement on the event-driven comparison (loop bench, exists), with known-answer
+       tests of the deck command.
    * - T-4
      - The spur is the operating correction c. Every clean phase carries a sawtooth of c, and ph4
        loses (tt) or delays (ss) the edge after each pulse. The reset offset of 0.75 code alone
@@ -381,8 +385,9 @@ edge_jitter is added. The table gives each finding, with the state of its test i
      - high
      - c at most 4.5 ps at every corner (offset reset near 0.35 code, presets in fractional
        codes), a narrower pulse at ss, a buffer that ignores the switch's common-mode kick, and
-       every edge measured. Not built.
-     - Row ref_spur (loop bench, exists, not met). Stretch row edge_jitter: not built.
+       every edge measured. Only the measurement of every edge is built.
+     - Row ref_spur (loop bench, exists, not met). Stretch row edge_jitter (loop bench,
+       peglock-measure edgejitter with known-answer tests, exists).
    * - T-5
      - One ring node carries 189 fF at ss (the switch or a dummy 48 fF where its comment says
        30), so band 0 tops out at 2.75 GHz on the schematic, short of the 3.1 to 3.25 GHz that
@@ -390,8 +395,8 @@ edge_jitter is added. The table gives each finding, with the state of its test i
      - high
      - At most 165 fF: switch and dummies folded with shared diffusion, bank switches halved
        with shared drains, Rb raised to hold the overlap, then the ring drawn. Not built.
-     - Rows band_high and band_overlap on the bench tune: not built. The blocks bench gives both
-       today (exists). The extracted ring: not built.
+     - Rows band_high and band_overlap on the bench tune (exists). The extracted ring: not
+       built.
    * - T-6
      - The code rails in the drift run (10, 7 and 3 losses at tt, ss and ff). The ring moves
        -352 ppm/K at ss, 5.8 % over the range, while a band's DAC range is 10.8 to 19.2 % of f
@@ -419,18 +424,20 @@ edge_jitter is added. The table gives each finding, with the state of its test i
      - high
      - Gear with 20 ps steps in the stress decks, the buffers resting low while the bias is off,
        reset devices on the flops whose outputs are clocks, and the flops' inner nodes checked at
-       2.5 GHz, ff and 125 C. Not built.
-     - Rows lv_stress and lv_stress_hot on the bench stress, in supply ramps and in operation:
-       not built. The blocks bench's supply-ramp deck gives both rows today (exists, not met).
+       2.5 GHz, ff and 125 C. The gear decks are built; the circuit fixes are not.
+     - Rows lv_stress and lv_stress_hot on the bench stress, in supply ramps with gear and 20 ps
+       steps and in operation (exists, not met). Its operation deck runs the ring at 2.56 to
+       2.71 GHz rather than 2.5 GHz.
    * - T-9
      - The benches spend 26,400 s of CPU, about 220 minutes on two cores. The ff loop bench alone
        takes 3,162 s, the two circuit faults would rerun the whole blocks bench at three corners
        (11,300 s more), and settle, queued last, would time out on a small machine.
      - medium
      - A verification budget of 14,000 s of CPU in all, the benches split so that the faults
-       rerun short ones, and each bench's time limit set from the budget. Not built.
-     - CI time printed by .ci/run and each bench's own CPU figure (exist). The split of the
-       blocks bench into tune, blocks and stress and the two circuit faults: not built.
+       rerun short ones, and each bench's time limit set from the budget. The split into tune,
+       blocks and stress and the cheaper gamma bench are built; the budget is not met.
+     - CI time and the sum of the benches' CPU printed by .ci/run (exist). The bank-weight fault
+       on tune and the pump fault on blocks (exist).
    * - T-10
      - The settling run's behavioural ring loads injg with a 32 um switch, a third of the real
        gate, while the pulse width is fitted on the real load.
@@ -457,8 +464,8 @@ edge_jitter is added. The table gives each finding, with the state of its test i
    * - T-13
      - Retries of pump lock and alignment can cycle for ever without the failure flag.
      - medium
-     - The fourth retry in a row ends in the failure state. Not built.
-     - A logic-bench case: not built.
+     - The fourth retry in a row ends in the failure state.
+     - The logic bench's retry case (exists).
 
 Review of the plan revised after the corners landing
 ----------------------------------------------------
@@ -522,5 +529,6 @@ its test in this tree.
      - high
      - A restore never sets the flag. The window is a register, 16 cycles in the run, which
        must see the flag rise from a counted window. A logic-bench case restores a code 5 MHz
-       fast. Not built.
-     - The loop bench's lock_flag_cycle and the logic-bench restore case: not built.
+       fast. The restore, the window register and the logic-bench restore cases are built.
+     - The logic-bench restore cases (exist). The loop bench's lock_flag_cycle: not built, with
+       the product logic's transistor run (T-2).
