@@ -91,13 +91,16 @@ Other targets run one bench or tool at a time, at the corner that `CORNER` names
 
 | target | what it runs |
 |---|---|
+| `make tune` | the ring's frequency over every band and DAC code, and the band rows |
 | `make gamma` | the ring's phase response to the injection pulse at each rate, and the lock range |
+| `make stress` | lv device stress through supply ramps with the bias off and in operation |
 | `make settle` | the settling run: fitted behavioural ring, transistor pulse path and pump, whole logic |
 | `make model RATE=2.25G STEP=phase` | the C++ loop model around the Verilated logic (also STEP=frequency) |
 | `make logic-reset` | the Icarus reset test of the logic |
 | `make dac-glitch` | the DAC's charge into ctl at code toggles (64, 32 and 37), in code-cycles |
 | `make model-inputs` | phase responses at each rate and drift slopes, then the model, in a folder holding a blocks run |
-| `make crossings` | the blocks bench at slow and cold, fast and hot at low supply, and passives against transistors |
+| `make model` with `peglock-model deck DIR` | the model on a loop run's step from the state that the run measured (`model/` of a loop bench folder) |
+| `make crossings` | the tune, blocks and stress benches at slow and cold, fast and hot at low supply, and passives against transistors |
 
 `make test` is the test command of the project and the one that CI runs. It builds the C++
 measurements and the logic's d_cosim object, runs ctest, then `signoff run` on every configuration
