@@ -99,7 +99,7 @@ Other targets run one bench or tool at a time, at the corner that `CORNER` names
 | `make logic-reset` | the Icarus reset test of the logic |
 | `make dac-glitch` | the DAC's charge into ctl at code toggles (64, 32 and 37), in code-cycles |
 | `make model-inputs` | phase responses at each rate and drift slopes, then the model, in a folder holding a blocks run |
-| `make model` with `peglock-model deck DIR` | the model on a loop run's step from the state that the run measured (`model/` of a loop bench folder) |
+| `build/cmake/model/peglock-model deck DIR` | the model on a loop run's step from the state that the run measured, DIR being the `model/` folder of a loop bench run |
 | `make crossings` | the tune, blocks and stress benches at slow and cold, fast and hot at low supply, and passives against transistors |
 
 `make test` is the test command of the project and the one that CI runs. It builds the C++
