@@ -4,6 +4,7 @@
 
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -11,6 +12,7 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace harness {
@@ -48,6 +50,18 @@ struct Run {
     std::map<std::string, std::vector<double>> figures;
     bool clean = true;
 };
+
+// piecewise-linear wave, sorted by time, read at t
+inline double wave_at(const std::vector<std::pair<double, double>>& wave, double t)
+{
+    auto upper = std::upper_bound(wave.begin(), wave.end(), t, [](double x, const auto& p) { return x < p.first; });
+    if (upper == wave.begin())
+        return wave.front().second;
+    if (upper == wave.end())
+        return wave.back().second;
+    auto lower = upper - 1;
+    return lower->second + (t - lower->first) / (upper->first - lower->first) * (upper->second - lower->second);
+}
 
 inline std::string quote(const std::string& text)
 {

@@ -46,17 +46,6 @@ std::vector<std::pair<double, double>> square(const std::vector<double>& rising,
     return points;
 }
 
-double at(const std::vector<std::pair<double, double>>& wave, double t)
-{
-    auto upper = std::upper_bound(wave.begin(), wave.end(), t, [](double x, const auto& p) { return x < p.first; });
-    if (upper == wave.begin())
-        return wave.front().second;
-    if (upper == wave.end())
-        return wave.back().second;
-    auto lower = upper - 1;
-    return lower->second + (t - lower->first) / (upper->first - lower->first) * (upper->second - lower->second);
-}
-
 // Same layout as ngspice's wrdata with wr_singlescale and wr_vecnames
 void write_waves(const std::string& path, const std::vector<std::string>& names,
                  const std::vector<std::vector<std::pair<double, double>>>& waves, double stop)
@@ -77,7 +66,7 @@ void write_waves(const std::string& path, const std::vector<std::string>& names,
     for (double t : time) {
         std::fprintf(file, "% .12e ", t);
         for (const auto& wave : waves)
-            std::fprintf(file, "% .12e ", at(wave, t));
+            std::fprintf(file, "% .12e ", harness::wave_at(wave, t));
         std::fprintf(file, "\n");
     }
     std::fclose(file);
