@@ -23,55 +23,46 @@ drift alone.
 
 ## 1 Results
 
-The figures below come from one clean-clone run of `make test` started at 14:39 on 2026-12-21
-(every bench at tt, ss and ff on schematics; nothing is drawn yet), unless a row names another
-run. The ring, pulse generator, DAC, divider and reference input carry estimated wire loads, and
-the bias, buffers, pump, PFD and the divider's cells do not yet. Each figure names its bench. Rows
-that are not met, and parts not built, are listed with their reasons in `signoff/pending`, and
-the attempts at the rows still missed are recorded in `doc/attempts/`.
+The figures below come from one clean-clone run of `.ci/run` (`make test`) started at 23:40 on
+2026-12-21, with every bench at tt, ss and ff on schematics (nothing is drawn yet). The ring, pulse
+generator, DAC, divider and reference input carry estimated wire loads, and the bias, buffers,
+pump, PFD and the divider's cells do not yet. Each figure names its bench. Rows that are not met,
+and parts not built, are listed with their reasons in `signoff/pending`, and the attempts at the
+rows still missed are recorded in `doc/attempts/`.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | lock_tt, lock: edge error pp, last 16 cycles | 20 ps | 1.68 ps | 4.76 ps | 3.18 ps | loop, transistors |
 | lock_count: cycles with a wrong ph2 count | 0 | 0 | 0 | 0 | loop, transistors |
 | lock_correction: residual 10 cycles after a 30 ps step | 50 % | 3.48 % | 3.77 % | 1.29 % | loop, transistors |
-| ref_spur: worst of ph0..ph7 | -35 dBc | -22.1 dBc (ph4), not met | -20.9 dBc (ph4), not met | one phase above -35 dBc, not met (*) | loop, transistors |
-| model_agreement | 20 % | 11.96 % | 47.45 %, not met | 25.11 %, not met | loop, model against transistors |
+| ref_spur: worst of ph0..ph7 | -35 dBc | -22.1 dBc (ph4), not met | -20.9 dBc (ph4), not met | -34.4 dBc (ph0), not met | loop, transistors |
+| edge_jitter (stretch): every edge of every phase, pp | 10 ps | 400 ps (ph4 loses edges) | 51.5 ps | 69.2 ps | loop, transistors |
+| model_agreement | 20 % | 6.04 % | 14.74 % | 7.83 % | loop, event-driven model against transistors |
 | power: both supplies, 40 fF a phase | 40 mW | 24.9 mW | | | loop, transistors |
 | settle: edge error pp after settling from 200 ps | 20 ps | 9.15 ps | 13.86 ps | 7.42 ps | settle, fitted ring |
-| lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 14.0, 13.8, 13.3 MHz | 9.15, 8.06, 6.85 MHz, not met | 18.9, 18.0, 18.3 MHz | gamma, schematic |
-| band_low, band_high | 1.9, 2.6 GHz | 1.53, 3.31 GHz | 1.29, 2.75 GHz | 1.83, 3.95 GHz | blocks, schematic |
-| band_overlap | 33.4 % | 42.3 % | 34.5 % | 47.8 % | blocks, schematic |
-| lv_stress (lv_stress_hot at ff, 125 C) | 1.26 V | 1.45 V, not met | 1.39 V, not met | 1.61 V (1.90 V), not met | blocks, schematic |
-| lock_time at 2.0, 2.25, 2.5 GHz | 10 us | 7.36, 7.68, 8.07 us | 7.81, 9.16, 7.88 us | 8.32, 7.65, 7.14 us | blocks, model |
-| bandwidth_min, bandwidth_max at the three rates | 3.2 to 4.8 MHz | 4.28, 4.80, 5.24 MHz, not met | 4.43, 3.22, 3.58 MHz | 5.50, 4.14, 4.62 MHz, not met | blocks, model |
-| drift_hold: lock losses in the drift run | 0 | 10, not met | 7, not met | 3, not met | blocks, model |
+| lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 13.96, 13.75, 13.36 MHz | 9.13, 8.21, 6.86 MHz, not met | 18.92, 18.00, 18.05 MHz | gamma, schematic |
+| band_low, band_high | 1.9, 2.6 GHz | 1.53, 3.31 GHz | 1.29, 2.75 GHz | 1.83, 3.95 GHz | tune, schematic |
+| band_overlap | 33.4 % | 42.26 % | 34.47 % | 47.59 % | tune, schematic |
+| lv_stress (lv_stress_hot at ff, 125 C) | 1.26 V | 1.53 V, not met | 1.43 V, not met | 1.61 V (1.53 V), not met | stress, schematic |
+| lock_time at 2.0, 2.25, 2.5 GHz | 10 us | 7.24, 7.68, 8.07 us | 8.20, 9.28, 8.52 us | 8.36, 7.49, 6.15 us | blocks, model |
+| bandwidth_min, bandwidth_max at the three rates | 3.2 to 4.8 MHz | 4.28, 4.80, 5.24 MHz, not met | 4.43, 3.22, 3.58 MHz | 5.24, 4.25, 4.59 MHz, not met | blocks, model |
+| drift_hold: lock losses in the drift run | 0 | 10, not met | 8, not met | 6, not met | blocks, model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, model |
 
-(*) At ff no phase loses an edge; the sign-off's report gives one of the eight phases above -35 dBc
-and the others down to -46.8 dBc. The loop bench run in signoff sim at ff before the pulse generator's
-re-spin gave -34.2 dBc on ph4 and -42.4 to -47.4 dBc on the others.
-
-Since that run the locked limits take the band rows from a bench `tune`, the lv rows from a bench
-`stress` and jitter_rms from a bench `jitter`. None of the three is built yet, so the band and lv
-figures above are the blocks bench's.
-
 The loop bench presets band and code from its own ring tune and a short trial of the whole-loop
-deck, places the first reference edge 30 ps early and holds the loop with the pump off. The phase
-that the pulse squeezes loses an edge in each reference cycle at tt and ss (ph4, 26 missing edges at
-tt and 5 at ss), which sets the spur. A buffer with a differential input was tried in
-development runs, but its netlist is not committed and it has had no loop run (failure notes 23
-and 45). At ss the transistor loop settles 14.2 ps from the aimed phase after the step, which the
-model does not reproduce. The pulse generator's fine and width capacitors are switched at their
-top plates since this run's re-spin. In pulse decks that are not committed this removed the first
-pulse's dependence on the pulses before it (failure note 38), and in this run the model agrees
-within 12 % at tt. The settling run locks at every corner in 4.6 to 5.2 us and
-settles to 7.4 to 13.9 ps pp.
+deck, places the first reference edge 30 ps early and holds the loop with the pump off, with the
+stand-in logic peglock_core in tracking. Every clean phase carries the sawtooth of the operating
+correction (9.3 ps a reference cycle at tt, 12.2 ps at ss), and the phase whose crossing the pulse
+squeezes loses (tt) or delays (ss) the edge after each pulse, which sets the spur and the edge
+jitter. A buffer with a differential input was tried in development runs, but its netlist is not
+committed and it has had no loop run (failure notes 23 and 45). The model's figure comes from
+`peglock-model deck`, which runs the event-driven loop from the state that the deck measured at its
+first edge. The settling run locks at every corner in 4.6 to 5.2 us.
 
-CPU of each bench a corner in that run: loop 1782 s (tt), 1810 s (ss), 3162 s (ff), of which the
-whole-loop deck 1241, 1227 and 2449 s; settle deck 1801, 1795, 1699 s plus its fits; blocks 1628,
-1742, 2300 s and 1677 s at ff and 125 C; gamma 1029, 1049, 1299 s. CI time: about 75 minutes. A second
-clean-clone run started at 15:54 printed the same figures, ended SIGNOFF OPEN and took 4622 s.
+CPU of each bench a corner in that run (tt, ss, ff): loop 1780, 1856, 3029 s (whole-loop deck 1261,
+1268, 2352 s); settle 2425, 2418, 2660 s; blocks 925, 1028, 1349 s; tune 191, 244, 281 s; stress
+546, 489, 733 s and 612 s at ff and 125 C; gamma 571, 617, 711 s. The run ended SIGNOFF OPEN, caught all three faults and took 5109 s; the
+benches printed 26353 s of CPU in all, the faults' reruns included.
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
