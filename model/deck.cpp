@@ -12,14 +12,6 @@ namespace model {
 
 namespace {
 
-double take(const std::map<std::string, double>& values, const std::string& name, const std::string& path)
-{
-    auto found = values.find(name);
-    if (found == values.end())
-        throw Error(path + ": " + name + " is missing");
-    return found->second;
-}
-
 int rate_of_ratio(int ratio)
 {
     return ratio == 16 ? 0 : ratio == 18 ? 1 : 2;

@@ -9,14 +9,6 @@ namespace model {
 
 namespace {
 
-double take(const std::map<std::string, double>& values, const std::string& name, const std::string& path)
-{
-    auto found = values.find(name);
-    if (found == values.end())
-        throw Error(path + ": " + name + " is missing");
-    return found->second;
-}
-
 int whole(const std::map<std::string, double>& values, const std::string& name, int low, int high,
           const std::string& path)
 {

@@ -56,14 +56,6 @@ std::vector<std::string> words(const std::string& text)
     return result;
 }
 
-double take(const std::map<std::string, double>& values, const std::string& name, const std::string& path)
-{
-    auto found = values.find(name);
-    if (found == values.end())
-        throw Error(path + ": " + name + " is missing");
-    return found->second;
-}
-
 template <std::size_t count>
 std::array<double, count> take_all(const std::map<std::string, double>& values, const std::string& stem,
                                    const std::string& suffix, const std::string& path)
@@ -297,6 +289,14 @@ double Blocks::divider_delay_at(int phase, double period) const
     double fixed = wrap(divider_delay[phase] - phase * divider_period / 8, divider_period,
                         reference - 0.5 * divider_period);
     return wrap(fixed + phase * period / 8, period, 0.0);
+}
+
+double take(const std::map<std::string, double>& values, const std::string& name, const std::string& path)
+{
+    auto found = values.find(name);
+    if (found == values.end())
+        throw Error(path + ": " + name + " is missing");
+    return found->second;
 }
 
 std::map<std::string, double> read_values(const std::string& path)

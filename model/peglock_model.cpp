@@ -309,6 +309,19 @@ int command_bench(const Arguments& arguments)
 }
 
 
+// ---------------------------------------------------------------- transistor response of --compare
+// Empty without --compare; otherwise exactly as many cycles as the run's response.txt
+std::vector<double> compared_response(const Arguments& arguments, std::size_t cycles)
+{
+    if (!arguments.has("--compare"))
+        return {};
+    std::vector<double> transistor = read_response(arguments.text("--compare"));
+    if (transistor.size() != cycles)
+        throw Error(arguments.text("--compare") + ": " + std::to_string(transistor.size()) +
+                    " cycles, but response.txt holds " + std::to_string(cycles));
+    return transistor;
+}
+
 // ---------------------------------------------------------------- locked
 // The code is held at its value. The tracking step toggles it by one code at most within the
 // run, and the DAC path's pole of several reference cycles spreads that over the whole run.
@@ -318,13 +331,7 @@ int command_locked(const Arguments& arguments)
     LockedState state = read_locked_state(folder + "/state.txt");
     PhaseResponse response = read_phase_response(folder + "/gamma_" + std::to_string(state.ratio) + ".txt");
     std::size_t cycles = read_response(folder + "/response.txt").size();
-    std::vector<double> transistor;
-    if (arguments.has("--compare")) {
-        transistor = read_response(arguments.text("--compare"));
-        if (transistor.size() != cycles)
-            throw Error(arguments.text("--compare") + ": " + std::to_string(transistor.size()) +
-                        " cycles, but response.txt holds " + std::to_string(cycles));
-    }
+    std::vector<double> transistor = compared_response(arguments, cycles);
 
     auto error = locked_response(response, state, static_cast<int>(cycles));
     std::printf("# locked at theta %.6f rad, correction %.3f ps, step %.3f ps, ratio %d, code %d held\n",
@@ -343,13 +350,7 @@ int command_deck(const Arguments& arguments)
     const LockedState& locked = state.locked;
     PhaseResponse probe = read_phase_response(folder + "/gamma_" + std::to_string(locked.ratio) + ".txt");
     std::size_t cycles = read_response(folder + "/response.txt").size();
-    std::vector<double> transistor;
-    if (arguments.has("--compare")) {
-        transistor = read_response(arguments.text("--compare"));
-        if (transistor.size() != cycles)
-            throw Error(arguments.text("--compare") + ": " + std::to_string(transistor.size()) +
-                        " cycles, but response.txt holds " + std::to_string(cycles));
-    }
+    std::vector<double> transistor = compared_response(arguments, cycles);
 
     DeckResponse response = deck_response(probe, state, static_cast<int>(cycles));
     std::printf("# from the deck's first edge: error %.3f ps, pulse at theta %.6f rad with gamma %.6f rad\n",
