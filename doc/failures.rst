@@ -194,7 +194,7 @@ that edge's late div edge, so the lock-error measurement stopped the bench. Fix:
 note 24 and the later stop of note 27; with them the loop bench at ss holds lock at code 65.
 
 20. Blocks bench stopped on the pulse-generator deck
------------------------------------------------------
+----------------------------------------------------
 
 The blocks bench's pulse-generator deck gave NaN in its operating point at tt and ff with the
 re-spun pulse generator (it was written against the first cut, and ran at ss), so the bench
@@ -227,8 +227,8 @@ into both outputs, which rise together by 0.1 to 0.2 V for some 200 ps; the buff
 pseudo-differential (each input single-ended through its follower, AC coupling and a self-biased
 inverter, weakly cross-coupled), so it takes that common-mode kick as signal and its first stage
 stays near mid-rail for the next half cycle. A stronger cross coupling made it worse (1.2/2.4 um
-missed more edges, 2/4 um latched). Fix under way: a buffer input that compares the two inputs. A
-first one, a bipolar pair ahead of the followers, kept every edge at tt and ff in its development
+missed more edges, 2/4 um latched). The fix tried is a buffer input that compares the two inputs.
+A first one, a bipolar pair ahead of the followers, kept every edge at tt and ff in its development
 runs, but it loads the ring's nodes about three times as much, so the ring runs slower and the loop
 bench's ring tune lost its operating point at tt with it; it is not in the product. Open, listed
 under ref_spur.
@@ -426,9 +426,24 @@ vss now, with base and emitter resistors and a resistor tail. Two slips on the w
 the second inverters' outputs joined the two nets, so the operating point converged with the ring's
 common mode at 1.35 V and no oscillation; and a tail node that touched only rppd terminals had no
 diagonal matrix entry, so the loop bench's snapshot could not pin it (a 2 fF wire load gives it one).
+This buffer's netlist is not committed, and no whole-loop run was made with it.
+
+46. One edge a cycle hid the edges after the pulse
+--------------------------------------------------
+
+The lock error is taken on one divider edge a reference cycle, and read 1.7 ps at tt and 4.8 ps at
+ss, while the edges after each pulse moved by up to 18 ps at tt and 56 ps peak to peak on ph4 at ss,
+and ph4 lost the edge after each pulse at tt. Every rising edge of every phase is now measured
+against one ideal eight-phase grid (``peglock-measure edgejitter``), with the ring period taken from
+the reference and the grid's offset fitted. A ring period slot without an edge is counted as
+missing and raises the figure to at least one ring period, because a lost edge would otherwise
+leave a smaller spread than a late one. The offset is found from the circular mean of the edges
+before the median sets it, because a plain median of errors taken modulo the ring period splits
+into two clusters when the grid falls near half a period from the window's start.
+
 This buffer is on its own branch until its whole-loop runs are done.
 
-46. The logic counted a clock that the transistor top did not have
+47. The logic counted a clock that the transistor top did not have
 ------------------------------------------------------------------
 
 The logic's frequency counter and lock check take cnt_clk, the ring divided by four, but only the
@@ -439,7 +454,7 @@ The divider now has a counting divide-by-2 on c1 (``div2_count``) behind a ``sg1
 exports it as cnt, and the loop bench runs the product logic, whose lock flag rises only from a
 counted window.
 
-47. div stops at the ring's top frequency at ss
+48. div stops at the ring's top frequency at ss
 -----------------------------------------------
 
 The divider_top deck (``make divider-top``) runs the ring at band 0 and code 0 with the divider at
@@ -448,7 +463,7 @@ mid-rail, so div stays high from 3 ns on. The same deck without the counting div
 the same result. At ff (3.96 GHz) div and cnt both run. cnt is taken from c1 ahead of the mux and
 runs at ss too. The mux is not changed yet.
 
-48. div ran at /16 ahead of the reference in the loop run
+49. div ran at /16 ahead of the reference in the loop run
 ---------------------------------------------------------
 
 The first loop bench run with the product logic (tt) placed the reference 1.6 ns, four ring periods,
@@ -459,7 +474,7 @@ two edges ahead of the reference were 16 ring periods apart. The bench placed th
 them as if they were 20 apart. The loop deck now gives the logic alone one ref_clk edge while rst_n
 is low, which sets the reference domain to its reset values (rate 2, width 1), as on silicon.
 
-49. The lock flag did not rise in the 26-cycle loop run
+50. The lock flag did not rise in the 26-cycle loop run
 -------------------------------------------------------
 
 With div and the reference lined up, the loop run at tt settled 5.4 ps late at the phase detector
@@ -472,3 +487,95 @@ domain, so that tracking starts at the balance. With it the ff run's flag rose a
 (fraction 70/256), while the tt run settled at -0.95 ps, where early came in only 3 cycles of
 the window (fraction 1/256), so its flag still did not rise: early turns with div about 1 to 1.5 ps
 ahead of the reference there, not at 0.
+
+51. A restore 5 MHz fast leaves tracking before it is pulled in
+---------------------------------------------------------------
+
+A calibration restore at a code whose ring runs 5 MHz fast (logic bench, case
+restore_5mhz_tracking, on the tt, ss and ff model inputs) left tracking 1.05 to 1.18 us after the
+first reference edge. The ring then needs the pulses to retard it, while the response only
+advances, so it slips forward and early saturates. Eight saturated balance windows call a loss of
+lock after 128 cycles, while the tracking step (2/256 code a cycle) needs about 200 cycles to move
+the code the 1.6 codes of 5 MHz on the tt inputs. The sequencer then restarts at the band search,
+and the flag rose 8.4 to 10.4 us after the reference, from a good 16-cycle window. The flag never
+rose early, so the case stays in as a listed miss and nothing is changed.
+
+52. The Verilated logic started its reference domain at zero
+------------------------------------------------------------
+
+The reference-domain flops take their reset from ``ref_rst_n``, which is low from time zero without
+an edge, so Verilator leaves them at zero rather than their reset values until the first settings
+handshake. Before the first reference edge the logic bench's restore saw rate 0, and the divider
+ran by 16. During a restore, rate and width now come from the bus-domain CONTROL with the other
+bypassed outputs.
+
+53. A restore through the settings handshake came too late for a short run
+--------------------------------------------------------------------------
+
+The first restore rode in the settings handshake, and with the reference starting after the
+restore the sequencer took it on the tenth reference edge (an Icarus run of the logic with a
+100 MHz bus clock, outside the test set), so a 16-cycle window could end only after the 26th edge.
+The restore flag now passes two flops and qualifies a load of the whole settings word, and the
+sequencer takes it on the fifth edge, which ``make logic-reset`` checks.
+
+54. A 16-cycle lock window lengthens the cold start at ff
+---------------------------------------------------------
+
+With the lock window at 16 cycles, ``peglock-model blocks`` on the ff model inputs gave a lock time
+of 10.02 us at 2.5 GHz, against 9.89 us with 64 cycles, because 16 cycles are shorter than the
+integral path's hunt of about 50 cycles and single windows fail the balance test in turn. The
+model's cold start writes CONTROL with bits 13:12 at 0, which selects 16 cycles. The logic bench's
+cold starts write 64 cycles, the reset value.
+
+55. The pulse map measured the preset, not the loop
+---------------------------------------------------
+
+model_agreement compared the transistor step with a one-line pulse map that starts on the aimed
+phase and returns to it by construction, so it measured how well the deck was preset (47.45 % in
+the loop bench at ss of the last clean-clone run, where the deck settled 14.2 ps off the aim). The loop bench now writes the deck's first-edge
+state (free-running period, start error, first pulse's phase and advance, DAC pole from ctl, early
+offset), and ``peglock-model deck`` runs the event-driven loop with the Verilated integral path
+from it. The map stays as pulse_map_error_pct.
+
+56. The probe's chords read the lock region high
+------------------------------------------------
+
+The probe sweep has 16 points and a 0.6 rad gap across the convex foot of the response, where the
+loop locks. Read by chords it gave 0.170 rad at the tt lock, where the deck's own pulses gave
+0.162 rad, which put the model's lock 2 to 3 ps off the deck's (11.80 % at tt). The deck run reads
+the probe as a cubic through its points (0.162 rad there, 6.04 % at tt, loop bench run at
+commit 40e288e).
+
+57. A gamma sweep stopped at a whole ns
+---------------------------------------
+
+With the band slots shortened to 19.8 ns, the code 32 sweep deck stopped at 26 ns ended with
+timestep too small exactly at the stop (a time step of 1e-23 s, trouble in the bias's npn). Both
+26 ns and the 27.80 ns of note 44 are multiples of the 8 ps step and of the 10 ps grid of the
+band switches, so the last step can shrink to a rounding error. The sweep decks now stop 0.5037 ns
+after the last slot, off both grids.
+
+58. The drift deck at 10 K below tt lost its operating point
+------------------------------------------------------------
+
+With the blocks bench's ring tune walked at five codes, the drift band and code at 2.5 GHz came
+out as band 2 code 38 at tt (code 39 before). The ring deck at 17 C then failed its operating
+point with both linear solvers: an npn's self-heating limiter received NaN, and gmin and source
+stepping both failed. With 1 Tohm from every node to ground (rshunt=1e12) it converges, and so
+does a .nodeset in place of the deck's .ic. The benches now rerun a deck that failed with both
+solvers once more with rshunt. At 1.8 V a shunt of 1 Tohm carries under 2 pA.
+
+59. The pump's gain step needs more than 10 ns
+----------------------------------------------
+
+With the control deck's pump groups cut from 60 to 40 ns, and the up pulse 10 ns after the gain
+step in place of 25 ns, the blocks bench at tt gave the up currents of gains 1 to 3 3.4 to 4.0 %
+low and the dn currents 1.4 to 2.4 % low (-183.7 against -191.2 uA up at gain 1). The groups are
+60 ns again, with the pulses 25 and 45 ns after the step.
+
+60. The stress bench's operation deck gave one div edge at ss
+-------------------------------------------------------------
+
+The operation deck of the stress bench starts from zero with both supplies ramped in 2 to 3 ns.
+At ss and 125 C the ring ran steadily only about 18 ns in, and a 30 ns run gave one div edge, so
+the bench failed its check that the divider divided. The deck runs 40 ns now.

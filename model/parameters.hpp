@@ -57,6 +57,13 @@ public:
 
     double minimum() const;
     double maximum() const;
+
+    // The same response with every gamma moved by offset, rad
+    PhaseResponse shifted(double offset) const;
+
+    // The response resampled at points evenly spaced in theta, cubic between the measured points
+    // with each point's slope taken from its two neighbours
+    PhaseResponse resampled(int points) const;
     const std::map<std::string, std::string>& header() const { return header_; }
 
 private:
@@ -111,6 +118,9 @@ struct Parameters {
 
 // `name = value` lines, each name once
 std::map<std::string, double> read_values(const std::string& path);
+
+// the value of name, or an error naming the file
+double take(const std::map<std::string, double>& values, const std::string& name, const std::string& path);
 
 RingTune read_ring_tune(const std::string& path, double offset, double step);
 PhaseResponse read_phase_response(const std::string& path);
