@@ -5,12 +5,10 @@ BUILD    := build
 CORNER   ?= tt
 CORNERS  := $(shell sed -n 's/^name = "\(..\)"$$/\1/p' signoff/peglock.limits.toml | head -3 | xargs)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LOGIC    := logic/peglock_integral.sv logic/peglock_core.sv logic/peglock_cosim.sv
-COSIM    := $(BUILD)/logic/peglock_cosim.so
-WHOLE    := logic/peglock_logic.sv logic/peglock_regs.sv logic/peglock_reference.sv \
+LOGIC    := logic/peglock_logic.sv logic/peglock_regs.sv logic/peglock_reference.sv \
             logic/peglock_counter.sv logic/peglock_lock.sv logic/peglock_sequencer.sv \
             logic/peglock_integral.sv logic/peglock_logic_cosim.sv
-SETTLE   := $(BUILD)/logic_settle/peglock_logic_cosim.so
+COSIM    := $(BUILD)/logic/peglock_logic_cosim.so
 
 .PHONY: all build measure logic logic-reset test unit signoff pending loop settle gamma tune stress model model-inputs bringup \
         ring-gds plots check-corner clean crossings
@@ -27,25 +25,16 @@ measure:
 	cmake --build $(BUILD)/cmake -j 4
 
 # ---------------------------------------------------------------- logic for d_cosim
-logic: $(COSIM) $(SETTLE)
+logic: $(COSIM)
 
+# vlnggen names its output .so for a .sv source and exits 0 when Verilator fails
 $(COSIM): $(LOGIC)
 	mkdir -p $(BUILD)/logic
 	cp $(LOGIC) $(BUILD)/logic/
-	# vlnggen names its output .so for a .sv source and exits 0 when Verilator fails
-	cd $(BUILD)/logic && rm -rf .so _obj_dir peglock_cosim.so && \
-	  ngspice vlnggen peglock_cosim.sv > vlnggen.log 2>&1 && mv .so peglock_cosim.so || \
-	  { tail -20 vlnggen.log; echo "vlnggen failed"; exit 1; }
-	test -f $(COSIM)
-
-# the whole logic with its register bus, for the settling run
-$(SETTLE): $(WHOLE)
-	mkdir -p $(BUILD)/logic_settle
-	cp $(WHOLE) $(BUILD)/logic_settle/
-	cd $(BUILD)/logic_settle && rm -rf .so _obj_dir peglock_logic_cosim.so && \
+	cd $(BUILD)/logic && rm -rf .so _obj_dir peglock_logic_cosim.so && \
 	  ngspice vlnggen peglock_logic_cosim.sv > vlnggen.log 2>&1 && mv .so peglock_logic_cosim.so || \
 	  { tail -20 vlnggen.log; echo "vlnggen failed"; exit 1; }
-	test -f $(SETTLE)
+	test -f $(COSIM)
 
 # ---------------------------------------------------------------- Icarus reset test of the logic
 logic-reset:

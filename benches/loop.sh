@@ -6,7 +6,7 @@ root=$(pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
 : "${SIGNOFF_VDD:?}" "${SIGNOFF_VDIG:?}"
 measure=$root/build/cmake/measure/peglock-measure
-cosim=$root/build/logic_settle/peglock_logic_cosim.so
+cosim=$root/build/logic/peglock_logic_cosim.so
 for file in "$measure" "$cosim" "$root/build/cmake/model/peglock-model"; do
   [ -e "$file" ] || { echo "missing $file: run make build first"; exit 1; }
 done
@@ -31,7 +31,7 @@ fraction=0              # restored with the code, as the front end ran it
 window_code=0           # lock window of 16 cycles
 shift=7                 # integral shift and tracking drop at their reset values:
 drop=6                  # tracking step 2/256
-trim_cycles=4           # the restore's fraction is trimmed after this many reference cycles
+trim_cycles=3           # the restore's fraction is trimmed after this many reference cycles
 probes=16               # pulses across the ring period, one for each fine code
 spacing=7               # ring periods between probe pulses
 snap_op=8e-9            # the front end's state is taken here after an operating point
@@ -231,11 +231,12 @@ snapshot_ic() {
 # the restored codes reach the blocks within 0.4 ns of the start. At each
 # stop RESTORE is written again with the align that the control section set
 # on the sources valign6..0, which add to data6..0. The restore is still
-# waiting for the reference then, so only its fields change. pclk then stays
-# still, so the restore waits in its handshake, until the trim stop writes
-# RESTORE_CODE once more: valign6..0 carry the code there and vtrim7..0 the
-# fraction, and vclock and vstrobe, placed by the control section, give
-# pclk from then on and the one penable of the write.
+# waiting for the reference then, so only its fields change. The reference
+# domain loads the restored level on its fifth edge, straight from the bus
+# registers, so the trim stop after the fourth edge writes RESTORE_CODE once
+# more: valign6..0 carry the code there and vtrim7..0 the fraction, and vclock
+# and vstrobe, placed by the control section, give pclk from then on and the
+# one penable of the write.
 bus_plan() {
   local code=$1 tstop=$2 stops="${*:3}" control_word restore_code_word restore_word bit
   control_word=$(( rate | 1 << 4 | width << 8 | window_code << 12 ))
@@ -695,8 +696,10 @@ awk -v ring="$(sed -n 's/^ring_period_s = //p' loop.log)" -v need="$(sed -n 's/^
     -v phase="$(sed -n 's/^loop_lock_phase_s = //p' loop.log)" -v period="$period" -v ratio="$ratio" -v code="$code" \
     -v band="$band" -v slope="$slope" -v shift="$shift" -v drop="$drop" -v step="$step" -v free="$free_period" \
     -v start="$start_error" -v theta="$first_theta" -v gamma="$first_gamma" -v idle="$idle" -v pole="$dac_pole" \
-    -v early="$early_offset" -v pi=3.14159265358979 'BEGIN {
+    -v early="$early_offset" -v fraction="$(sed -n 's/^trim_fraction = //p' loop.log)" -v restore="$(( trim_cycles + 1 ))" \
+    -v pi=3.14159265358979 'BEGIN {
   if (ring == "" || need == "" || phase == "") { print "loop.log lacks the ring period or the lock phase of the deck" > "/dev/stderr"; exit 1 }
+  if (fraction == "") { print "loop.log lacks the trimmed fraction" > "/dev/stderr"; exit 1 }
   printf "ring_period_s       = %.6e\n", ring
   printf "correction_s        = %.6e\n", need
   printf "lock_theta_rad      = %.6f\n", 2 * pi * phase / ring
@@ -714,7 +717,9 @@ awk -v ring="$(sed -n 's/^ring_period_s = //p' loop.log)" -v need="$(sed -n 's/^
   printf "first_gamma_rad     = %.6f\n", gamma
   printf "first_pulse_shift_s = %.6e\n", idle
   printf "dac_pole_s          = %.4e\n", pole
-  printf "early_offset_s      = %.4e\n", early }' > model/state.txt
+  printf "early_offset_s      = %.4e\n", early
+  printf "fraction            = %d\n", fraction
+  printf "restore_edge        = %d\n", restore }' > model/state.txt
 
 # ---------------------------------------------------------------- figures
 grep -E '^(coarse_code|fine_code|ring_period_s|loop_correction_s|loop_lock_phase_s|ref_start_s|expected_error_s|power_mw) = ' loop.log

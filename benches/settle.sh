@@ -6,7 +6,7 @@ root=$(pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
 : "${SIGNOFF_VDD:?}" "${SIGNOFF_VDIG:?}"
 measure=$root/build/cmake/measure/peglock-measure
-cosim=$root/build/logic_settle/peglock_logic_cosim.so
+cosim=$root/build/logic/peglock_logic_cosim.so
 for file in "$measure" "$cosim"; do
   [ -e "$file" ] || { echo "missing $file: run make build first"; exit 1; }
 done

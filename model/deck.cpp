@@ -38,6 +38,8 @@ DeckState read_deck_state(const std::string& path)
     state.first_pulse_shift = take(values, "first_pulse_shift_s", path);
     state.dac_pole = take(values, "dac_pole_s", path);
     state.early_offset = take(values, "early_offset_s", path);
+    state.fraction = whole(values, "fraction", 0, 255, path);
+    state.restore_edge = whole(values, "restore_edge", 0, 64, path);
 
     double ring = state.locked.ring_period;
     if (!(std::fabs(state.free_period - ring) < 0.01 * ring))
@@ -108,6 +110,8 @@ DeckResponse deck_response(const PhaseResponse& probe, const DeckState& state, i
     setting.width = 1;
     setting.shift = locked.integral_shift;
     setting.drop = locked.integral_drop;
+    setting.fraction = state.fraction;
+    setting.restore_edge = state.restore_edge;
 
     Loop loop(parameters, make_tracking_logic(setting), locked.reference_period);
     loop.set_reset(true);

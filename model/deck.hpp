@@ -21,6 +21,8 @@ struct DeckState {
     double first_pulse_shift = 0;   // first pulse's delay less one in the loop's rhythm
     double dac_pole = 0;            // code to control current, as ctl followed the code in the deck
     double early_offset = 0;        // early is high when the divider edge leads the reference by more
+    int fraction = 0;               // restored below the code, in 1/256
+    int restore_edge = 0;           // reference edge that loads the restored level
 };
 
 DeckState read_deck_state(const std::string& path);

@@ -7,20 +7,6 @@
 
 namespace model {
 
-namespace {
-
-int whole(const std::map<std::string, double>& values, const std::string& name, int low, int high,
-          const std::string& path)
-{
-    double value = take(values, name, path);
-    if (value != std::floor(value) || value < low || value > high)
-        throw Error(path + ": " + name + " must be a whole number from " + std::to_string(low) + " to " +
-                    std::to_string(high));
-    return static_cast<int>(value);
-}
-
-}  // namespace
-
 // ---------------------------------------------------------------- state file
 
 LockedState read_locked_state(const std::string& path)
@@ -31,7 +17,8 @@ LockedState read_locked_state(const std::string& path)
                                          "integral_drop", "step_s",
                                          // read by the deck run
                                          "free_period_s", "start_error_s", "first_theta_rad", "first_gamma_rad",
-                                         "first_pulse_shift_s", "dac_pole_s", "early_offset_s"};
+                                         "first_pulse_shift_s", "dac_pole_s", "early_offset_s", "fraction",
+                                         "restore_edge"};
     for (const auto& [name, value] : values)
         if (!names.count(name))
             throw Error(path + ": unknown name " + name);

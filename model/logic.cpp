@@ -75,8 +75,18 @@ public:
 
     ~TrackingLogic() override { integral_->final(); }
 
+    // The restore is held across the one reference edge that loads it, as the
+    // sequencer's restore_load is. Verilator applies the ports' declared
+    // defaults at the first eval, so the level is set on every call.
     void evaluate(const LogicInputs& in) override
     {
+        integral_->restore_level = static_cast<uint16_t>(setting_.code << 8 | setting_.fraction);
+        if (!in.reset_n)
+            edges_ = 0;
+        else if (in.ref && !integral_->ref_clk)
+            ++edges_;
+        if (!in.ref)
+            integral_->restore = in.reset_n && edges_ == setting_.restore_edge;
         integral_->ref_clk = in.ref;
         integral_->rst_n = in.reset_n;
         integral_->early = in.early;
@@ -102,6 +112,7 @@ private:
     TrackingSetting setting_;
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vpeglock_integral> integral_;
+    int edges_ = 0;
 };
 
 }  // namespace

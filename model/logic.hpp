@@ -57,6 +57,8 @@ struct TrackingSetting {
     int width = 1;
     int shift = 3;
     int drop = 2;
+    int fraction = 0;        // restored with the code, in 1/256
+    int restore_edge = -1;   // reference edge that loads code and fraction, none below 0
 };
 std::unique_ptr<Logic> make_tracking_logic(const TrackingSetting& setting);
 

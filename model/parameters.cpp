@@ -299,6 +299,16 @@ double take(const std::map<std::string, double>& values, const std::string& name
     return found->second;
 }
 
+int whole(const std::map<std::string, double>& values, const std::string& name, int low, int high,
+          const std::string& path)
+{
+    double value = take(values, name, path);
+    if (value != std::floor(value) || value < low || value > high)
+        throw Error(path + ": " + name + " must be a whole number from " + std::to_string(low) + " to " +
+                    std::to_string(high));
+    return static_cast<int>(value);
+}
+
 std::map<std::string, double> read_values(const std::string& path)
 {
     std::ifstream in = open(path);

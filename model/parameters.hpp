@@ -122,6 +122,10 @@ std::map<std::string, double> read_values(const std::string& path);
 // the value of name, or an error naming the file
 double take(const std::map<std::string, double>& values, const std::string& name, const std::string& path);
 
+// the value of name as a whole number from low to high
+int whole(const std::map<std::string, double>& values, const std::string& name, int low, int high,
+          const std::string& path);
+
 RingTune read_ring_tune(const std::string& path, double offset, double step);
 PhaseResponse read_phase_response(const std::string& path);
 Blocks read_blocks(const std::string& path);

@@ -46,6 +46,7 @@ cat > loop.log <<LOG
 ring_period_s = 4.00000E-10
 loop_correction_s = 0.00000E-12
 loop_lock_phase_s = 2.00000E-10
+trim_fraction = 37
 LOG
 for k in $(seq 0 15); do echo "$k 5e-10 $(awk -v k="$k" 'BEGIN { printf "%.6f %.6f", k * 0.392699, 0.2 }') sweep"; done > probe.sweep
 
@@ -56,7 +57,7 @@ block=$(sed -n '/^# -* the model.s inputs for the same step/,/^# -* figures/p' "
 {
   echo 'set -euo pipefail'
   echo "measure=$measure SIGNOFF_CORNER=tt half=0.6 gate_half=0.9 period=8e-9 ratio=20 code=41 band=2"
-  echo "slope=-3.4e6 shift=3 drop=3 step=30e-12 idle=0"
+  echo "slope=-3.4e6 shift=3 drop=3 step=30e-12 idle=0 trim_cycles=3"
   sed -n '/^crossings() /p; /^pulse_edges() {/,/^}/p' "$root/benches/loop.sh"
   echo "$block"
 } > inputs.sh
@@ -77,6 +78,8 @@ expect first_theta_rad "$(awk -v c="$pulse" -v t="$ring" 'BEGIN { u = c / t; pri
 expect first_gamma_rad "$advance" 1e-3
 expect dac_pole_s      "$pole"  2e-9
 expect early_offset_s  0        0.01e-12
+expect fraction        37       0
+expect restore_edge    4        0
 # a deck without its code column, or with a row short of a value, fails the block
 for broken in '1s/ code / kode /' '2000s/ [^ ]* \([^ ]*\)$/ x\1/'; do
   cp loop.dat whole.dat

@@ -1085,7 +1085,9 @@ struct DeckFolder : LockedFolder {
              << "first_gamma_rad     = " << state.first_gamma << "\n"
              << "first_pulse_shift_s = 0\n"
              << "dac_pole_s          = 30e-9\n"
-             << "early_offset_s      = 0\n";
+             << "early_offset_s      = 0\n"
+             << "fraction            = 0\n"
+             << "restore_edge        = 4\n";
         file.close();
         replace("hz_per_code        = -3.4e6", "hz_per_code        = -0.01");
     }
