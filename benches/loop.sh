@@ -19,7 +19,9 @@ ratio=20
 target=2.5e9
 period=8e-9
 step=30e-12             # reference early against the locked position
-cycles=26               # reference cycles from the step on
+# Two lock windows follow the restore: at ss the trimmed code pulls the loop in
+# only during the first, so the flag rises from the second.
+cycles=42               # reference cycles from the step on
 tail=1.2e-9             # run on past the last reference edge for its pulse and a div edge up to a slip late
 after=10                # the residual is read this many cycles after the step
 window=16               # cycles of the lock, spur and power figures

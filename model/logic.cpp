@@ -76,7 +76,8 @@ public:
     ~TrackingLogic() override { integral_->final(); }
 
     // The restore is held across the one reference edge that loads it, as the
-    // sequencer's restore_load is. Verilator applies the ports' declared
+    // sequencer's restore_load is, and the level stays at the preset until then,
+    // as the chip's bypassed outputs hold the restored code. Verilator applies the ports' declared
     // defaults at the first eval, so the level is set on every call.
     void evaluate(const LogicInputs& in) override
     {
@@ -85,8 +86,10 @@ public:
             edges_ = 0;
         else if (in.ref && !integral_->ref_clk)
             ++edges_;
-        if (!in.ref)
+        if (!in.ref) {
             integral_->restore = in.reset_n && edges_ == setting_.restore_edge;
+            integral_->freeze = edges_ < setting_.restore_edge;
+        }
         integral_->ref_clk = in.ref;
         integral_->rst_n = in.reset_n;
         integral_->early = in.early;
