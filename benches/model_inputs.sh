@@ -113,18 +113,35 @@ model_probe_deck() {
 }
 
 # ---------------------------------------------------------------- drift decks
-# model_ring_deck NAME TEMPERATURE VDD VDIG: the free-running ring at the drift band and code
-model_ring_deck() {
+# model_ring_dac NAME TEMPERATURE VDD VDIG: the whole DAC's operating point at the drift code,
+# with that condition's temperature and supplies, started as NAME
+model_ring_dac() {
   local name=$1
   model_header "$name" "$2" "$3" "$4"
-  ( SIGNOFF_HEADER=$PWD/$name.header.spice
-    root=$model_inputs_root
-    held="vb2 band2 0 $(model_level $(( drift_band >> 2 & 1 )))
-vb1 band1 0 $(model_level $(( drift_band >> 1 & 1 )))
-vb0 band0 0 $(model_level $(( drift_band & 1 )))"
-    # ring_deck runs the deck itself, so here it only writes it and its ngspice run is replaced
-    run_ngspice() { :; }
-    ring_deck "$name" "$held" "$drift_code" 4.5n )
+  SIGNOFF_HEADER=$PWD/$name.header.spice dac_points "$name" "$drift_code"
+}
+
+# model_ring_deck NAME DAC: the free-running ring at the drift band and code, under the DAC
+# run's header, its code held by the DAC's output stage at the current that run gave. With the
+# whole DAC the deck cost about twice as much at tt.
+model_ring_deck() {
+  local name=$1 iturn
+  dac_points_read "$2" "$drift_code" || return 1
+  iturn=$(awk -v c="$drift_code" '$1 == c { print $2 }' "$2.txt")
+  [ -n "$iturn" ] || { echo "$name: no DAC current"; return 1; }
+  cp "$2.header.spice" "$name.header.spice"
+  {
+    echo "vb2 band2 0 $(model_level $(( drift_band >> 2 & 1 )))"
+    echo "vb1 band1 0 $(model_level $(( drift_band >> 1 & 1 )))"
+    echo "vb0 band0 0 $(model_level $(( drift_band & 1 )))"
+  } > BANDS.part
+  {
+    echo "tran 1p 4.5n 0 8p"
+    echo "let dp0 = v(p0) - v(n0)"
+    echo "wrdata $name.dat dp0"
+  } > POINTS.part
+  SIGNOFF_HEADER=$PWD/$name.header.spice make_deck blocks_ring "$name"
+  sed -i "s/@ITURN@/$iturn/" "$name.sp"
 }
 
 # model_pulse_deck NAME TEMPERATURE VDD VDIG
@@ -167,12 +184,12 @@ model_conditions="kelvin_up kelvin_down vdd_up vdd_down vdig_up vdig_down"
 model_names() {
   local condition
   printf '%s ' probe_dac probe16 probe18 probe20
-  for condition in $model_conditions; do printf '%s ' "ring_$condition" "pulse_$condition"; done
+  for condition in $model_conditions; do printf '%s ' "dac_$condition" "ring_$condition" "pulse_$condition"; done
 }
 
 # model_inputs_launch DIR: writes the decks and starts them, once ring_tune.txt is in DIR. The
 # probes hold their codes with the DAC's output stage, so the whole DAC's operating points at
-# those codes come first. The drift decks keep the whole DAC.
+# those codes come first, and so do the whole DAC's at the drift code under each drift condition.
 model_inputs_launch() {
   local dir=$1 ratio band code hz drift_band drift_code codes="" iturn
   cd "$dir" || return 1
@@ -192,9 +209,8 @@ model_inputs_launch() {
   read -r drift_band drift_code hz < "probe$model_drift_ratio.tune"
   local t=$SIGNOFF_TEMP vdd=$SIGNOFF_VDD vdig=$SIGNOFF_VDIG condition temperature supply digital
   while read -r condition temperature supply digital; do
-    model_ring_deck "ring_$condition" "$temperature" "$supply" "$digital"
+    model_ring_dac "dac_$condition" "$temperature" "$supply" "$digital"
     model_pulse_deck "pulse_$condition" "$temperature" "$supply" "$digital"
-    launch "ring_$condition"
     launch "pulse_$condition"
   done <<< "kelvin_up   $(awk -v a="$t" -v d="$model_kelvin" 'BEGIN { print a + d }') $vdd $vdig
 kelvin_down $(awk -v a="$t" -v d="$model_kelvin" 'BEGIN { print a - d }') $vdd $vdig
@@ -210,6 +226,13 @@ vdig_down   $t $vdd $(awk -v a="$vdig" -v d="$model_vdig_step" 'BEGIN { print a 
     iturn=$(awk -v c="$code" '$1 == c { print $2 }' probe_dac.txt)
     model_probe_deck "$ratio" "$band" "$code" "$hz" "$iturn"
     launch "probe$ratio"
+  done
+
+  # drift ring decks
+  for condition in $model_conditions; do
+    finish "dac_$condition" && model_ring_deck "ring_$condition" "dac_$condition" ||
+      { echo "model_inputs: the DAC's operating point at $condition failed"; return 1; }
+    launch "ring_$condition"
   done
 }
 
