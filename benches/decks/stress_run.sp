@@ -31,7 +31,9 @@ xl7    ph7 0 cap_cmim w=5.15u l=5.15u
 cearly early  0  5f                                  $ wire to the logic, estimated
 
 * The ring starts from the first injection pulses, which land on stage 0 alone.
-.options method=gear klu
+* reltol 2e-3 takes a quarter of the CPU time off 1e-3. At tt the peak read 1.526 V for
+* 1.530 V, on the same PFD device, and the still-settling ring 0.9 % slower.
+.options method=gear klu reltol=2e-3
 @SAVE@
 .tran 10p @TSTOP@ 0 20p uic
 .control
