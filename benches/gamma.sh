@@ -9,6 +9,8 @@ measure=$root/build/cmake/measure/peglock-measure
 [ -e "$measure" ] || { echo "missing $measure: run make build first"; exit 1; }
 source "$root/benches/common.sh"
 cd "$SIGNOFF_DIR"
+rm -f ./*.cpu ./*.rc solver_swaps.txt
+deck_jobs=${GAMMA_JOBS:-2}
 
 # ---------------------------------------------------------------- run parameters
 ratios="16 18 20"
@@ -24,12 +26,8 @@ seed=20
 steps=50                # time steps a ring period, as 40 left crossings off the settled line
 match_pct=0.2           # stand-in's control current against the whole DAC's
 
-# band sweep
+# band walks
 codes="32 96"
-sweep_step=8p           # 50 steps a period at 2.5 GHz
-start=6                 # ns of start-up at band 0, as the ring's bias settles for 5 ns
-slot_base=1.95          # ns at band 0, 0.5 ns and three periods of band 0 at ss with a tenth to spare
-slot_step=0.15          # ns more a band, three times the period's growth a band at ss
 
 # The fraction of a period added between pulses is random, not a fixed step. With a fixed step
 # the ring locks to the reference wherever the response equals minus that step, and the sweep stalls.
@@ -110,65 +108,22 @@ operating() {
     "$name.log" > "$name.txt"
 }
 
-# ---------------------------------------------------------------- band sweep
-# switch_time B: ns at which band B starts, band 0 after the start-up and band 8 at the end
-switch_time() {
-  awk -v b="$1" -v start="$start" -v base="$slot_base" -v step="$slot_step" \
-    'BEGIN { printf "%.2f", start + base * b + step * b * (b - 1) / 2 }'
-}
-
-# band_frequency NAME B: GHz over the whole periods of band B from 0.5 ns after its switch to the
-# end of its slot. Fails when the slot holds fewer than three rising crossings, so that a slow ring
-# never reads the next band.
-band_frequency() {
-  local name=$1 b=$2 from to
-  from=$(awk -v t="$(switch_time "$b")" 'BEGIN { print t + 0.5 }')
-  to=$(switch_time $(( b + 1 )))
-  "$measure" edges "$name.dat" dp0 --threshold 0 |
-    awk -v from="${from}e-9" -v to="${to}e-9" -v b="$b" '$3 >= from && $3 < to { t[n++] = $3 } END {
-      if (n < 3) { print "band_frequency: " n " crossings of band " b " before its slot ends" > "/dev/stderr"; exit 1 }
-      printf "%.4f\n", (n - 1) / (t[n - 1] - t[0]) / 1e9 }'
-}
-
-# All eight bands at codes 32 and 96, one deck a code, shared by the three rates. A rate takes
-# the band whose mid code lies nearest its frequency and the code between 32 and 96 on a line.
-# Bands switch in a few ps, so each one gets 0.5 ns to settle and at least two periods measured.
-# A band measured before the bias has settled reads up to 0.1 % fast.
+# ---------------------------------------------------------------- band walks
+# All eight bands at codes 32 and 96, from the ring walks that the tune and stress benches run,
+# with the DAC's output stage at the whole DAC's current. A rate takes the band whose mid code
+# lies nearest its frequency and the code between 32 and 96 on a line. The walks' 12 ps steps
+# read the bands 0.2 to 0.3 % below the 8 ps sweep that they replace, at 40 % of its CPU time,
+# and moved the picks at tt by one or two codes. Each rate deck's ring still runs within
+# 0.15 % of its rate.
 band_sweep() {
-  local bit b on off code volts current stop job sources="" jobs=()
-  for bit in 2 1 0; do
-    sources+="vband$bit band$bit 0 pwl(0 0"
-    for (( b = 1; b < 8; b++ )); do
-      on=$(switch_time "$b")
-      off=$(awk -v t="$on" 'BEGIN { printf "%.2f", t + 0.02 }')
-      sources+=" ${on}n $(level $(( (b - 1) >> bit & 1 ))) ${off}n $(level $(( b >> bit & 1 )))"
-    done
-    sources+=")"$'\n'
-  done
-  operating sweep_operating 0 $codes || return 1
-
-  # Stops at 26 and 27.80 ns, multiples of both the 8 ps step and the 10 ps grid of the band
-  # switches, ended decks in a time step too small at the stop, so the stop sits off both grids.
-  stop=$(awk -v t="$(switch_time 8)" 'BEGIN { printf "%.4fn", t + 0.5037 }')
-  regs="$sources$(register_lines width:2:$width fine:4:$fine)" || return 1
-  inj_en=0 reference="0 0 1e-9 0"
-  while read -r code volts current; do
-    dac=$(stand_in "$volts")
-    deck "sweep$code" "$stop" "$sweep_step" > "sweep$code.sp"
-    ( run_ngspice "sweep$code.sp" "sweep$code.log" ) > "sweep$code.status" 2>&1 &
-    jobs+=("$!:$code")
-  done < sweep_operating.txt
-  for job in "${jobs[@]}"; do
-    wait "${job%%:*}" || { cat "sweep${job##*:}.status"; return 1; }
-  done
-
-  local f32 f96
-  : > bands.txt
-  for (( b = 0; b < 8; b++ )); do
-    f32=$(band_frequency sweep32 "$b") || return 1
-    f96=$(band_frequency sweep96 "$b") || return 1
-    echo "$b $f32 $f96" >> bands.txt
-  done
+  local code
+  dac_points sweep_dac "$codes"
+  finish sweep_dac && dac_points_read sweep_dac "$codes" || { echo "the DAC's operating points failed"; return 1; }
+  walk "$(awk -v p="$walk_guess_ps" 'BEGIN { n = split(p, t, " "); for (i = 1; i <= n; i++) printf "%.6e ", t[i] * 1e-12 }')" > walk_slow.txt
+  for code in $codes; do ring_run "sweep$code" walk_slow.txt "$code" sweep_dac || return 1; done
+  finish $(printf 'sweep%s ' $codes) || { echo "a band walk failed"; return 1; }
+  for code in $codes; do walk_frequencies "sweep$code" walk_slow.txt "$code" || return 1; done |
+    awk '{ f[$1, $2] = $3 } END { for (b = 0; b < 8; b++) printf "%d %.4f %.4f\n", b, f[b, 32] / 1e9, f[b, 96] / 1e9 }' > bands.txt
 }
 
 # pick_band RATIO: band and code for that rate from bands.txt
