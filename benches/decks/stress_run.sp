@@ -31,9 +31,9 @@ xl7    ph7 0 cap_cmim w=5.15u l=5.15u
 cearly early  0  5f                                  $ wire to the logic, estimated
 
 * The ring starts from the first injection pulses, which land on stage 0 alone.
-* reltol 2e-3 takes a quarter of the CPU time off 1e-3. At tt the peak read 1.526 V for
-* 1.530 V, on the same PFD device, and the still-settling ring 0.9 % slower.
-.options method=gear klu reltol=2e-3
+* reltol stays at 1e-3. At 2e-3 the run took a quarter less CPU time, but its peak at ff
+* read 1.562 V, on the divider during the start, against 1.606 V on the PFD.
+.options method=gear klu
 @SAVE@
 .tran 10p @TSTOP@ 0 20p uic
 .control
