@@ -422,12 +422,11 @@ edge_jitter is added. The table gives each finding, with the state of its test i
        leaks and clocks itself within 50 ns, and the same race may occur at 2.5 GHz, where
        nothing checks it.
      - high
-     - Gear in the stress decks (20 ps steps in operation, 100 ps in the supply ramps with the
-       ring stopped), the buffers resting low while the bias is off,
+     - Gear with 20 ps steps in the stress decks, the buffers resting low while the bias is off,
        reset devices on the flops whose outputs are clocks, and the flops' inner nodes checked at
        2.5 GHz, ff and 125 C. The gear decks are built; the circuit fixes are not.
-     - Rows lv_stress and lv_stress_hot on the bench stress, in supply ramps and in operation
-       with gear (exists, not met). Its operation deck runs the ring at 2.56 to
+     - Rows lv_stress and lv_stress_hot on the bench stress, in supply ramps with gear and 20 ps
+       steps and in operation (exists, not met). Its operation deck runs the ring at 2.56 to
        2.71 GHz rather than 2.5 GHz.
    * - T-9
      - The benches spend 26,400 s of CPU, about 220 minutes on two cores. The ff loop bench alone

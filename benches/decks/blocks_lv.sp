@@ -24,13 +24,11 @@ xl6    ph6 0 cap_cmim w=5.15u l=5.15u
 xl7    ph7 0 cap_cmim w=5.15u l=5.15u
 cearly early  0  5f                                  $ wire to the logic, estimated
 
-* Gear, which does not ring: trap with 100 ps steps rang on the 50 ps edges and made
-* up to 0.45 V of the stress it reported. With the ring stopped the steps are capped at
-* 100 ps. Against 20 ps the stress bench's ramp peak at tt read 1.466 V for 1.444 V at
-* a quarter of the CPU time, and 50 ps read 1.421 V.
+* Gear with 20 ps steps. Trap with 100 ps steps rang on the 50 ps edges and made
+* up to 0.45 V of the stress it reported.
 .options method=gear klu
 @SAVE@
-.tran 10p @TSTOP@ 0 100p uic
+.tran 10p @TSTOP@ 0 20p uic
 .control
 run
 set wr_singlescale
