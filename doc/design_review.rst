@@ -442,7 +442,9 @@ edge_jitter is added. The table gives each finding, with the state of its test i
      - The settling run's behavioural ring loads injg with a 32 um switch, a third of the real
        gate, while the pulse width is fitted on the real load.
      - medium
-     - The load is the 96 um switch as drawn in ring_stage. Not built.
+     - The load is the 96 um switch as drawn in ring_stage. Not in the product: trial runs met
+       the settle row at tt and ss with it, and the ff deck stopped on a time step too small
+       (pending row settle-switch-load).
      - Row settle (settle bench, exists). The 96 um load: not built.
    * - T-11
      - bias, buffer, cp and pfd carry no wire load, nor div2 and div23 inside the divider, and

@@ -579,3 +579,40 @@ low and the dn currents 1.4 to 2.4 % low (-183.7 against -191.2 uA up at gain 1)
 The operation deck of the stress bench starts from zero with both supplies ramped in 2 to 3 ns.
 At ss and 125 C the ring ran steadily only about 18 ns in, and a 30 ns run gave one div edge, so
 the bench failed its check that the divider divided. The deck runs 40 ns now.
+
+61. The lock flag stayed low on a locked loop
+---------------------------------------------
+
+With the product logic in the loop run at tt (a run of 26 reference cycles),
+the loop held its count and a lock error of 2.8 ps pp, but settled at -0.95 ps, where early came
+in 3 cycles of the 16-cycle window. A count window then needed 4 to 12 early decisions, so the flag
+never rose. A ring locked a ps or two off the early flop's balance gives such one-sided windows
+while the tracking step of 2/256 code pulls it over, so the count window now needs an early share
+of 1/8 to 7/8. The saturated windows that call a loss of lock are unchanged.
+
+62. The trimmed fraction came after the restore
+-----------------------------------------------
+
+Since the restore reaches the reference domain through two flops (note 53), the sequencer loads
+the restored level on the fifth reference edge. The loop bench wrote the trimmed fraction after
+the fifth edge, so at ss the loop ran on the bare code and settled 23 ps early, with early in
+every cycle, and at ff the flag did not rise. The bench now reads the settling error at the
+second to fourth edges and writes the fraction before the fifth.
+
+63. The model tracked before the restore
+----------------------------------------
+
+``peglock-model deck`` ran the integral path from the first reference edge, while the chip's
+outputs hold the restored code until the restore is loaded on the fifth edge. At ff the model's
+code fell by one in the second cycle and its error settled 6 ps further off than the deck's
+(model_error_pct 32.00, loop bench at ff). The model now loads the restored code and fraction on
+the same edge and holds its level until then, which gave 26.02 % on the same run. The rest is the
+probe's response near the lock point (doc/attempts/model_agreement.rst).
+
+64. At ss the first lock window holds the pull-in
+-------------------------------------------------
+
+At ss the bare code left the loop 19 ps early, and the trimmed fraction (156/256) pulled it to the
+balance only 16 cycles after the restore, because the DAC's pole and the pulses' weak pull at ss
+each take several cycles. The first 16-cycle window after the restore held early in 15 cycles, so
+the flag could rise only from the second. The loop run now lasts 42 reference cycles.

@@ -50,8 +50,12 @@ rows still missed are recorded in `doc/attempts/`.
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, model |
 
 The loop bench presets band and code from its own ring tune and a short trial of the whole-loop
-deck, places the first reference edge 30 ps early and holds the loop with the pump off, with the
-stand-in logic peglock_core in tracking. Every clean phase carries the sawtooth of the operating
+deck, places the first reference edge 30 ps early and holds the loop with the pump off. The logic
+in the deck is the product's own (peglock_logic through d_cosim, its outputs through kit buffers),
+entered in tracking by a calibration restore written on its register bus, with the lock window
+set to 16 cycles. The restored fraction is trimmed from the deck's own settling error before the
+logic loads the restore on its fifth reference edge. The lock flag must rise from a counted window
+of cnt and stay high, and the run prints the cycle at which it rose (lock_flag_cycle). Every clean phase carries the sawtooth of the operating
 correction (9.3 ps a reference cycle at tt, 12.2 ps at ss), and the phase whose crossing the pulse
 squeezes loses (tt) or delays (ss) the edge after each pulse, which sets the spur and the edge
 jitter. A buffer with a differential input was tried in development runs, but its netlist is not
@@ -109,8 +113,8 @@ CMake and a C++17 compiler. `make plots` needs gnuplot (`apt-get install gnuplot
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top `peglock.sp` |
-| logic/ | synthesisable SystemVerilog, the d_cosim wrappers, register map in doc/registers.rst |
-| benches/ | command benches for signoff, their decks, and a behavioural loop kept as a design aid |
+| logic/ | synthesisable SystemVerilog, the d_cosim wrapper, register map in doc/registers.rst |
+| benches/ | command benches for signoff, their decks, and the behavioural ring, buffers and divider of the settling run |
 | measure/ | C++ measurements of ngspice output (edges, lock error, spur, phase response, counts, step), with ctest tests |
 | model/ | the event-driven C++ loop model around the Verilated logic, and the logic bench |
 | signoff/ | the locked limits, the project's configuration and the pending list |
