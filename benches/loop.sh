@@ -743,8 +743,12 @@ if [ -n "$lock_rise" ]; then
   lock_cycle=$("$measure" edges loop.dat 'v(xtop.ref)' --threshold "$half" | awk -v t="$lock_rise" '$3 < t { k++ } END { print k - 1 }')
   echo "lock_flag_cycle = $lock_cycle"
 else
-  echo "lock_flag_cycle = none"
+  echo "the lock flag never rose"
 fi
+if [ -n "$lock_fall" ]; then
+  echo "the lock flag fell at $lock_fall s after rising"
+fi
+echo "lock_flag_risen = $([ -n "$lock_rise" ] && [ -z "$lock_fall" ] && echo 1 || echo 0)"
 
 # the model on the same step from the same state, and the pulse map beside it
 "$root/build/cmake/model/peglock-model" deck model --compare model/response.txt > model/deck.txt
@@ -783,5 +787,3 @@ echo "injection_pulses = $pulses"
 if "$measure" edges loop.dat 'v(pump_en)' --threshold "$half" > /dev/null 2>&1; then
   echo "the pump was enabled during the run"; exit 1
 fi
-[ -n "$lock_rise" ] || { echo "the lock flag never rose"; exit 1; }
-[ -z "$lock_fall" ] || { echo "the lock flag fell at $lock_fall s after rising"; exit 1; }

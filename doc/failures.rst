@@ -587,8 +587,9 @@ With the product logic in the loop run at tt (a run of 26 reference cycles),
 the loop held its count and a lock error of 2.8 ps pp, but settled at -0.95 ps, where early came
 in 3 cycles of the 16-cycle window. A count window then needed 4 to 12 early decisions, so the flag
 never rose. A ring locked a ps or two off the early flop's balance gives such one-sided windows
-while the tracking step of 2/256 code pulls it over, so the count window now needs an early share
-of 1/8 to 7/8. The saturated windows that call a loss of lock are unchanged.
+while the tracking step of 2/256 code pulls it over, so the lock flag now takes an early share of
+1/8 to 7/8 of the count window. The pump lock still ends only on a window of 1/4 to 3/4, and the
+saturated windows that call a loss of lock are unchanged.
 
 62. The trimmed fraction came after the restore
 -----------------------------------------------

@@ -184,13 +184,14 @@ of f, so the count only catches a wrong band or a dead counting clock, and the e
 balance decides the lock.
 
 A balance window is 16 cycles. It is balanced with 4 to 12 early decisions and saturated with 0
-or 16. A count window is good when the count is within 2 of the target and an eighth to seven
-eighths of its decisions were early. The balance is judged over the whole count window, because
-the integral path hunts with a period of about 50 cycles, so single balance windows saturate in
-turn while the phase error stays within a few ps. The bounds are wide because a ring locked a ps
-or two off the early flop's balance gives early in only a few cycles of a 16-cycle window while
-the tracking step pulls it over. The lock flag is set in TRACK after a good
-count window in which no pulse was omitted, and never otherwise. Loss of lock is a count more than 2 from the target
+or 16. A count window is good when the count is within 2 of the target and a quarter to three
+quarters of its decisions were early, and the pump lock ends on such a window. The balance is
+judged over the whole count window, because the integral path hunts with a period of about 50
+cycles, so single balance windows saturate in turn while the phase error stays within a few ps.
+In TRACK the lock flag takes an eighth to seven eighths early, because a ring locked a ps or two
+off the early flop's balance gives early in only a few cycles of a 16-cycle window while the
+tracking step pulls it over. The lock flag is set in TRACK after such a count window in which
+no pulse was omitted, and never otherwise. Loss of lock is a count more than 2 from the target
 or eight balance windows in a row saturated the same way. Eight windows at the tracking step move
 the code by a whole step, more than the pulses' hold-in, while a step of the ring within the
 hold-in saturates fewer windows before the integral path has taken it up. Windows in which

@@ -124,12 +124,14 @@ module peglock_lock #(
   // while the phase error stays within a few ps. Lock is judged on the early
   // share of the whole count window, which spans a full period.
   // The window's length comes from the sequencer, the lock window of CONTROL
-  // in tracking. The share may lie anywhere from 1/8 to 7/8, because a locked
-  // ring that settles a ps or two off the early flop's balance gives early in
-  // as few as 3 cycles of 16 while the tracking step pulls it over.
+  // in tracking. Leaving the pump lock needs a quarter to three quarters of
+  // the window early. The lock flag takes an eighth to seven eighths, because
+  // a locked ring that settles a ps or two off the early flop's balance gives
+  // early in as few as 3 cycles of 16 while the tracking step pulls it over.
   logic [7:0]  window_tally;
+  logic [9:0]  quarter_tally;
   logic [10:0] eighth_tally;
-  logic        window_balanced, window_good;
+  logic        window_balanced, window_near, window_good;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)
@@ -140,11 +142,14 @@ module peglock_lock #(
       window_tally <= window_tally + 1'b1;
   end
 
+  assign quarter_tally   = {window_tally, 2'b00};
+  assign window_balanced = quarter_tally >= {2'b00, window} &&
+                           quarter_tally <= 10'(3 * int'(window));
   assign eighth_tally    = {window_tally, 3'b000};
-  assign window_balanced = eighth_tally >= {3'b000, window} &&
+  assign window_near     = eighth_tally >= {3'b000, window} &&
                            eighth_tally <= 11'(7 * int'(window));
   assign window_settled  = count_done && count_good && window_balanced;
-  assign window_good     = window_settled && !disturbed;
+  assign window_good     = count_done && count_good && window_near && !disturbed;
 
   assign loss = enable && ((count_done && !count_good) ||
                            (balance_done && !quiet && run_next == RUN_BITS'(LOSS_WINDOWS)));

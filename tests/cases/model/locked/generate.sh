@@ -4,8 +4,7 @@
 # Copies the model inputs that benches/loop.sh writes in LOOP_FOLDER/model (state.txt, gamma_20.txt
 # and response.txt) here, each under a line naming the run, so that the tests read exactly what the
 # loop bench hands the model. The committed files came from the loop bench at tt run at commit
-# 40e288e; its model folder was written again from the same run's files by the model-input block of
-# commit 7383d91, which added the deck's own first-edge figures.
+# c857b4c, the first with the product logic and its trimmed restore.
 set -euo pipefail
 run=${1:?loop bench folder}
 corner=${2:?corner of the run}
