@@ -346,12 +346,11 @@ edge_jitter is added. The table gives each finding, with the state of its test i
        tracking flags loss of lock every window.
      - high
      - The divider gives cnt from a TSPC /2 on its /2 output, loaded like the rest, and the top
-       exports it to every transistor deck. Not built in the product: a divider with cnt
-       toggled at every fourth ring period at ss and ff in a divider deck, but the same deck
-       showed div stopping at the ss top of band 0, code 0 (2.75 GHz) with or without the cnt
-       stage, and no loop run with it met every row.
-     - The transistor run with the product logic (T-2): not built. The logic bench exists, but
-       its ring is the model's, which makes cnt.
+       exports it to every transistor deck. Built. The divider_top deck (make divider-top) shows
+       div stopping at the ss top of band 0, code 0 (2.75 GHz) with or without the cnt stage
+       (pending row divider-ss-top).
+     - The transistor run with the product logic (T-2, loop bench, exists): its lock flag rises
+       from a counted window of cnt at tt and ff, not at ss (project row lock_flag, pending).
    * - T-2
      - The transistor run drives DAC and pump from a stand-in (peglock_core, with the integral
        path and a three-state mode), so the counter and the lock and loss-of-reference detectors
@@ -359,11 +358,10 @@ edge_jitter is added. The table gives each finding, with the state of its test i
      - high
      - The run uses peglock_logic through d_cosim, entered in tracking by a calibration restore
        of band, code, align and pump gain, which a driver can also use for a warm start. The
-       restore and the lock window register are built in the logic. The transistor run on
-       peglock_logic is not in the product: in its trial runs the lock flag rose only at ff, in
-       the run's last cycle.
-     - Rows lock and lock_count with the run's lock flag printed: not built. The logic bench's
-       restore cases (exist).
+       restore and the lock window register are built in the logic, and the loop bench runs
+       peglock_logic with its outputs through kit buffers. peglock_core and its wrapper are gone.
+     - Rows lock, lock_count and the project row lock_flag on the loop bench (exist; lock_flag
+       and, at ss, lock_correction pending). The logic bench's restore cases (exist).
    * - T-3
      - model_agreement compares the transistors with a pulse map that reads only the deck's own
        phase response and lag, not the event-driven model behind lock_time, bandwidth and

@@ -12,9 +12,8 @@ every figure from the same bench run. model_error_pct is the largest difference 
 responses, cycle by cycle, as a share of the 30 ps step, and the row allows 20 %.
 
 Every figure here is from one run of the loop bench at tt (``signoff sim signoff/peglock.toml loop
---corner tt`` at commit 40e288e, 1577 s of CPU). Its model folder was written again from the same
-run's files by the model-input block of commit 7383d91, and those files are the test inputs in
-``tests/cases/model/locked``. No run at ss or ff was made with the deck run.
+--corner tt`` at commit 40e288e, 1577 s of CPU), except attempt 5, which names its runs. Its model
+folder was written again from the same run's files by the model-input block of commit 7383d91.
 
 1 Model inputs
 --------------
@@ -67,6 +66,16 @@ makes decisions of one kind only, as at tt.
    never decides early 6.23 %, and with the probe unmoved 5.54 %. This is the deck run in the
    loop bench. At tt the cubic meets the deck's pulses at the lock, and the first pulse, which
    follows 25 ns without pulses, reads 0.0067 rad above it.
+
+5. Product logic and restore. The loop run now enters tracking by a calibration restore of the
+   product logic, whose fraction is trimmed before the logic loads it on the fifth reference edge,
+   and runs 42 cycles. The model first ran its integral path from the first edge and gave 17.36,
+   7.21 and 32.00 % at tt, ss and ff (runs of 26 cycles at commit 67324c3). Loading the restored
+   code and fraction on the fifth edge and holding the level until then, as the chip's bypassed
+   outputs do, gave 10.47, 8.46 and 26.29 % (signoff sim runs at commit c857b4c). At ff both
+   hold code 44 from edge 2 to 8, where the deck settles at -3.7 ps and the model at -10.4 ps, so
+   the probe's response read near the lock point is the part that differs. The tt run of these
+   is the test input in ``tests/cases/model/locked``.
 
 The table below compares the deck's own pulses with both readings of the probe (attempt 3).
 
