@@ -617,3 +617,17 @@ At ss the bare code left the loop 19 ps early, and the trimmed fraction (156/256
 balance only 16 cycles after the restore, because the DAC's pole and the pulses' weak pull at ss
 each take several cycles. The first 16-cycle window after the restore held early in 15 cycles, so
 the flag could rise only from the second. The loop run now lasts 42 reference cycles.
+
+65. The settling run on the real switch load stopped at ff
+----------------------------------------------------------
+
+With the behavioural ring loading injg with the ring stage's own 96 um switch, the settling deck at
+ff stopped at 653 ns, 97 ns into the pump lock, on a time step too small in the bias's npn xqdac.
+Every stop came on a step at the 250 ps limit that spanned a whole edge of the behavioural div while
+the pump's up pulse was on, after which an npn's temperature node read NaN. Gear, xmu 0.49, rshunt
+and reltol 2e-3 only moved the stop (590 to 905 ns). Running the bias's npn devices without
+self-heating removed the NaN but not the stop (889 ns, at xpfd.rst). A deck-only ff run with a
+100 ps step limit reached its end with a lock error of 3.40 ps pp, and tt and ss at that limit took
+56 and 61 % more time points. At tt, reltol 2e-3 moved the lock error from 7.39 to 23.22 ps. None
+of these trials is in the product: the settling run keeps its 32 um load (pending row
+settle-switch-load).
