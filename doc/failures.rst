@@ -631,3 +631,14 @@ self-heating removed the NaN but not the stop (889 ns, at xpfd.rst). A deck-only
 56 and 61 % more time points. At tt, reltol 2e-3 moved the lock error from 7.39 to 23.22 ps. None
 of these trials is in the product: the settling run keeps its 32 um load (pending row
 settle-switch-load).
+
+66. The settling deck stopped at tt in the clean-clone run
+----------------------------------------------------------
+
+In the clean-clone run of .ci/run started 05:10, the settling deck at tt stopped at 605.8 ns, in
+the pump lock, on a time step too small in the bias's npn xq1, after vmax warnings on the rppd
+resistors of the bias and the pulse generator. The ss and ff decks ran to their ends. The run
+started 23:40 had met the settle row at tt on the same deck. Since then the divider fit of the
+settle bench has carried the divider's new cnt stage, and the lock flag takes wider bounds, which
+moves the run's path slightly. The stop is of the kind of note 65 and is not yet mended, so the
+settle row is pending.
