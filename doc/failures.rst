@@ -639,6 +639,6 @@ In the clean-clone run of .ci/run started 05:10, the settling deck at tt stopped
 the pump lock, on a time step too small in the bias's npn xq1, after vmax warnings on the rppd
 resistors of the bias and the pulse generator. The ss and ff decks ran to their ends. The run
 started 23:40 had met the settle row at tt on the same deck. Since then the divider fit of the
-settle bench has carried the divider's new cnt stage, and the lock flag takes wider bounds, which
-moves the run's path slightly. The stop is of the kind of note 65 and is not yet mended, so the
-settle row is pending.
+settle bench has carried the divider's new cnt stage, and the lock flag takes wider bounds, either
+of which can move the run's path. The cause is not found. The stop is of the kind of note 65, and
+the settle row is pending.
