@@ -23,8 +23,8 @@ drift alone.
 
 ## 1 Results
 
-The figures below come from one clean-clone run of `.ci/run` (`make test`) started at 23:40 on
-2026-12-21, with every bench at tt, ss and ff on schematics (nothing is drawn yet). The ring, pulse
+The figures below come from one clean-clone run of `.ci/run` (`make test`) started at 05:10 on
+2026-12-22, with every bench at tt, ss and ff on schematics (nothing is drawn yet). The ring, pulse
 generator, DAC, divider and reference input carry estimated wire loads, and the bias, buffers,
 pump, PFD and the divider's cells do not yet. Each figure names its bench. Rows that are not met,
 and parts not built, are listed with their reasons in `signoff/pending`, and the attempts at the
@@ -32,21 +32,22 @@ rows still missed are recorded in `doc/attempts/`.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | 1.68 ps | 4.76 ps | 3.18 ps | loop, transistors |
+| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | 3.48 ps | 1.71 ps | 2.96 ps | loop, transistors |
 | lock_count: cycles with a wrong ph2 count | 0 | 0 | 0 | 0 | loop, transistors |
-| lock_correction: residual 10 cycles after a 30 ps step | 50 % | 3.48 % | 3.77 % | 1.29 % | loop, transistors |
-| ref_spur: worst of ph0..ph7 | -35 dBc | -22.1 dBc (ph4), not met | -20.9 dBc (ph4), not met | -34.4 dBc (ph0), not met | loop, transistors |
-| edge_jitter (stretch): every edge of every phase, pp | 10 ps | 400 ps (ph4 loses edges) | 51.5 ps | 69.2 ps | loop, transistors |
-| model_agreement | 20 % | 6.04 % | 14.74 % | 7.83 % | loop, event-driven model against transistors |
-| power: both supplies, 40 fF a phase | 40 mW | 24.9 mW | | | loop, transistors |
-| settle: edge error pp after settling from 200 ps | 20 ps | 9.15 ps | 13.86 ps | 7.42 ps | settle, fitted ring |
-| lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 13.96, 13.75, 13.36 MHz | 9.13, 8.21, 6.86 MHz, not met | 18.92, 18.00, 18.05 MHz | gamma, schematic |
+| lock_flag (project row): flag risen from a counted window and held | risen | cycle 22 | never, not met | cycle 22 | loop, transistors |
+| lock_correction: residual 10 cycles after a 30 ps step | 50 % | 2.50 % | 68.07 %, not met | 1.89 % | loop, transistors |
+| ref_spur: worst of ph0..ph7 | -35 dBc | -22.5 dBc (ph4), not met | -18.7 dBc (ph4), not met | -28.4 dBc (ph4), not met | loop, transistors |
+| edge_jitter (stretch): every edge of every phase, pp | 10 ps | 400 ps (ph4 loses edges) | 400 ps | 73.1 ps | loop, transistors |
+| model_agreement | 20 % | 10.47 % | 8.46 % | 26.29 %, not met | loop, event-driven model against transistors |
+| power: both supplies, 40 fF a phase | 40 mW | 25.0 mW | | | loop, transistors |
+| settle: edge error pp after settling from 200 ps | 20 ps | no value (deck stopped at 606 ns), not met | 11.74 ps | 5.51 ps | settle, fitted ring |
+| lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 14.18, 13.78, 13.54 MHz | 9.03, 7.98, 6.86 MHz, not met | 18.03, 18.00, 18.25 MHz | gamma, schematic |
 | band_low, band_high | 1.9, 2.6 GHz | 1.53, 3.31 GHz | 1.29, 2.75 GHz | 1.83, 3.95 GHz | tune, schematic |
 | band_overlap | 33.4 % | 42.26 % | 34.47 % | 47.59 % | tune, schematic |
-| lv_stress (lv_stress_hot at ff, 125 C) | 1.26 V | 1.53 V, not met | 1.43 V, not met | 1.61 V (1.53 V), not met | stress, schematic |
-| lock_time at 2.0, 2.25, 2.5 GHz | 10 us | 7.24, 7.68, 8.07 us | 8.20, 9.28, 8.52 us | 8.36, 7.49, 6.15 us | blocks, model |
+| lv_stress (lv_stress_hot at ff, 125 C) | 1.26 V | 1.53 V, not met | 1.43 V, not met | 1.60 V (1.49 V), not met | stress, schematic |
+| lock_time at 2.0, 2.25, 2.5 GHz | 10 us | 6.72, 7.68, 7.56 us | 8.20, 9.28, 8.00 us | 7.84, 7.49, 6.15 us | blocks, model |
 | bandwidth_min, bandwidth_max at the three rates | 3.2 to 4.8 MHz | 4.28, 4.80, 5.24 MHz, not met | 4.43, 3.22, 3.58 MHz | 5.24, 4.25, 4.59 MHz, not met | blocks, model |
-| drift_hold: lock losses in the drift run | 0 | 10, not met | 8, not met | 6, not met | blocks, model |
+| drift_hold: lock losses in the drift run | 0 | 11, not met | 6, not met | 6, not met | blocks, model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, model |
 
 The loop bench presets band and code from its own ring tune and a short trial of the whole-loop
@@ -55,18 +56,24 @@ in the deck is the product's own (peglock_logic through d_cosim, its outputs thr
 entered in tracking by a calibration restore written on its register bus, with the lock window
 set to 16 cycles. The restored fraction is trimmed from the deck's own settling error before the
 logic loads the restore on its fifth reference edge. The lock flag must rise from a counted window
-of cnt and stay high, and the run prints the cycle at which it rose (lock_flag_cycle). Every clean phase carries the sawtooth of the operating
-correction (9.3 ps a reference cycle at tt, 12.2 ps at ss), and the phase whose crossing the pulse
+of cnt and stay high, and the run prints the cycle at which it rose (lock_flag_cycle). The run
+lasts 42 reference cycles, two lock windows after the restore. At ss the preset aims the loop 19 ps
+off, and the trimmed fraction pulls it over only slowly (doc/attempts/lock_flag.rst). Every clean
+phase carries the sawtooth of the operating correction (9.3 ps a reference cycle at tt and 12.2 ps
+at ss in the clean-clone run started 23:40 on 2026-12-21), and the phase whose crossing the pulse
 squeezes loses (tt) or delays (ss) the edge after each pulse, which sets the spur and the edge
 jitter. A buffer with a differential input was tried in development runs, but its netlist is not
 committed and it has had no loop run (failure notes 23 and 45). The model's figure comes from
 `peglock-model deck`, which runs the event-driven loop from the state that the deck measured at its
-first edge. The settling run locks at every corner in 4.6 to 5.2 us.
+first edge. The settling run locks in 5.04 us at ss and 4.60 us at ff, and its deck at tt stopped at
+606 ns on a time step too small (failure note 66).
 
-CPU of each bench a corner in that run (tt, ss, ff): loop 1780, 1856, 3029 s (whole-loop deck 1261,
-1268, 2352 s); settle 2425, 2418, 2660 s; blocks 925, 1028, 1349 s; tune 191, 244, 281 s; stress
-546, 489, 733 s and 612 s at ff and 125 C; gamma 571, 617, 711 s. The run ended SIGNOFF OPEN, caught all three faults and took 5109 s; the
-benches printed 26353 s of CPU in all, the faults' reruns included.
+CPU of each bench a corner in that run (tt, ss, ff): loop 2638, 2788, 3232 s; settle no figure
+at tt (its deck stopped), 2629, 2856 s; blocks 881, 951, 1328 s; tune 196, 248, 282 s; stress 579,
+504, 823 s and 657 s at ff and 125 C; gamma 568, 547, 643 s. The faults' reruns took 688 s (tune)
+and 2699 s (blocks). The run caught all three faults and took 4889 s, and the benches printed
+25737 s of CPU in all. It ended SIGNOFF FAIL only on the settle row at tt, which `signoff/pending`
+now lists, so the same run of this commit ends SIGNOFF OPEN.
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
