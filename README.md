@@ -72,8 +72,9 @@ CPU of each bench a corner in that run (tt, ss, ff): loop 2638, 2788, 3232 s; se
 at tt (its deck stopped), 2629, 2856 s; blocks 881, 951, 1328 s; tune 196, 248, 282 s; stress 579,
 504, 823 s and 657 s at ff and 125 C; gamma 568, 547, 643 s. The faults' reruns took 688 s (tune)
 and 2699 s (blocks). The run caught all three faults and took 4889 s, and the benches printed
-25737 s of CPU in all. It ended SIGNOFF FAIL only on the settle row at tt, which `signoff/pending`
-now lists, so the same run of this commit ends SIGNOFF OPEN.
+25737 s of CPU in all. It ended SIGNOFF FAIL on the settle row at tt alone, which `signoff/pending`
+now lists. Every other item that it missed was already on that list (its report.json, read item by
+item). No run of .ci/run has been made with the settle row listed.
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
