@@ -433,7 +433,9 @@ edge_jitter is added. The table gives each finding, with the state of its test i
      - medium
      - A verification budget of 14,000 s of CPU in all, the benches split so that the faults
        rerun short ones, and each bench's time limit set from the budget. The split into tune,
-       blocks and stress and the cheaper gamma bench are built; the budget is not met.
+       blocks and stress and the cheaper gamma bench are built; the budget is not met (25,737 s
+       in the clean-clone run of .ci/run started 05:10 on 2026-12-22, with the loop run at 42
+       cycles).
      - CI time and the sum of the benches' CPU printed by .ci/run (exist). The bank-weight fault
        on tune and the pump fault on blocks (exist).
    * - T-10
