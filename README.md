@@ -74,7 +74,8 @@ at tt (its deck stopped), 2629, 2856 s; blocks 881, 951, 1328 s; tune 196, 248, 
 and 2699 s (blocks). The run caught all three faults and took 4889 s, and the benches printed
 25737 s of CPU in all. It ended SIGNOFF FAIL on the settle row at tt alone, which `signoff/pending`
 now lists. Every other item that it missed was already on that list (its report.json, read item by
-item). No run of .ci/run has been made with the settle row listed.
+item), and a signoff sim run of the settle bench at tt on commit f227a21 stopped at the same
+605.78 ns. No run of .ci/run has been made with the settle row listed.
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
