@@ -34,6 +34,7 @@ window_code=0           # lock window of 16 cycles
 shift=7                 # integral shift and tracking drop at their reset values:
 drop=6                  # tracking step 2/256
 trim_cycles=3           # the restore's fraction is trimmed after this many reference cycles
+restore_edge=4          # the logic loads a restore on its fifth reference edge (make logic-reset)
 probes=16               # pulses across the ring period, one for each fine code
 spacing=7               # ring periods between probe pulses
 snap_op=8e-9            # the front end's state is taken here after an operating point
@@ -47,6 +48,7 @@ reltol=2e-3             # half the time points of 1e-3; the ring runs 0.08 % slo
 half=$(awk -v v="$SIGNOFF_VDIG" 'BEGIN { print v / 2 }')
 gate_half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 TIMEFORMAT='%U %S'
+(( trim_cycles < restore_edge )) || { echo "the trim must be written before the logic loads the restore"; exit 1; }
 
 # timed NAME: runs one deck and keeps its CPU time in NAME.cpu
 timed() {
@@ -698,7 +700,7 @@ awk -v ring="$(sed -n 's/^ring_period_s = //p' loop.log)" -v need="$(sed -n 's/^
     -v phase="$(sed -n 's/^loop_lock_phase_s = //p' loop.log)" -v period="$period" -v ratio="$ratio" -v code="$code" \
     -v band="$band" -v slope="$slope" -v shift="$shift" -v drop="$drop" -v step="$step" -v free="$free_period" \
     -v start="$start_error" -v theta="$first_theta" -v gamma="$first_gamma" -v idle="$idle" -v pole="$dac_pole" \
-    -v early="$early_offset" -v fraction="$(sed -n 's/^trim_fraction = //p' loop.log)" -v restore="$(( trim_cycles + 1 ))" \
+    -v early="$early_offset" -v fraction="$(sed -n 's/^trim_fraction = //p' loop.log)" -v restore="$restore_edge" \
     -v pi=3.14159265358979 'BEGIN {
   if (ring == "" || need == "" || phase == "") { print "loop.log lacks the ring period or the lock phase of the deck" > "/dev/stderr"; exit 1 }
   if (fraction == "") { print "loop.log lacks the trimmed fraction" > "/dev/stderr"; exit 1 }

@@ -57,7 +57,7 @@ block=$(sed -n '/^# -* the model.s inputs for the same step/,/^# -* figures/p' "
 {
   echo 'set -euo pipefail'
   echo "measure=$measure SIGNOFF_CORNER=tt half=0.6 gate_half=0.9 period=8e-9 ratio=20 code=41 band=2"
-  echo "slope=-3.4e6 shift=3 drop=3 step=30e-12 idle=0 trim_cycles=3"
+  echo "slope=-3.4e6 shift=3 drop=3 step=30e-12 idle=0 restore_edge=4"
   sed -n '/^crossings() /p; /^pulse_edges() {/,/^}/p' "$root/benches/loop.sh"
   echo "$block"
 } > inputs.sh
