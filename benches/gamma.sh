@@ -111,11 +111,7 @@ operating() {
 # ---------------------------------------------------------------- band walks
 # All eight bands at codes 32 and 96, from the ring walks that the tune and stress benches run,
 # with the DAC's output stage at the whole DAC's current. A rate takes the band whose mid code
-# lies nearest its frequency and the code between 32 and 96 on a line. The walks' 12 ps steps
-# read the bands 0.2 to 0.3 % below the 8 ps sweep that they replace, at 40 % of its CPU time,
-# and moved the picks at tt by one or two codes. Each rate deck's ring still runs within
-# 0.15 % of its rate. The lock ranges moved by up to 4.7 %, as much as the pulses' random
-# phases alone move them (18.03 MHz at seed 20 and 18.82 MHz at seed 21, ff and 2.0 GHz).
+# lies nearest its frequency and the code between 32 and 96 on a line.
 band_sweep() {
   local code
   dac_points sweep_dac "$codes"
