@@ -326,7 +326,14 @@ rusage traniter tranpoints totiter
 wrdata settle.dat v(ref) v(div) v(injg) v(ctl) v(inj_en) v(pump_en) v(early) code band align state v(lock) v(xring.freq) v(xring.theta) v(xring.kick)
 CONTROL
 )
-sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|" \
+# The netlist with the bias's npn devices off self-heating, for this deck only.
+# At tt the deck stopped at 605.8 ns in the pump lock on a time step too small
+# in the bias's npn xq1, where a step across a whole edge of the behavioural
+# div left NaN in the device's temperature node (failure note 66).
+awk 'tolower($1) == ".subckt" { inside = $2 == "bias" } tolower($1) == ".ends" { inside = 0 }
+  inside && tolower($6) == "npn13g2" { $0 = $0 " selft=0"; changed++ } { print }
+  END { if (!changed) { print "settle_cells: no npn in the bias" > "/dev/stderr"; exit 1 } }' "$SIGNOFF_NETLIST" > settle_cells.spice || exit 1
+sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_DIR/settle_cells.spice|" -e "s|@ROOT@|$root|" \
     -e "s|@FIT@|$SIGNOFF_DIR/fit.inc|" -e "s|@COSIM@|$cosim|" -e "s|@TSTOP@|$tstop|" -e "s|@TMAX@|$tmax|" \
     -e "s|@REF_START@|${ref_start}n|" -e "s|@RESET_RELEASE@|$(awk -v t="$ref_start" 'BEGIN { print t + 20 }')n|" \
     -e "s|@RESET_RISE@|$(awk -v t="$ref_start" 'BEGIN { print t + 20.05 }')n|" -e "s|@NOMINAL@|$nominal|" -e "s|@RATIO@|$ratio|" \

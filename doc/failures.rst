@@ -642,3 +642,21 @@ started 23:40 had met the settle row at tt on the same deck. Since then the divi
 settle bench has carried the divider's new cnt stage, and the lock flag takes wider bounds, either
 of which can move the run's path. The cause is not found. The stop is of the kind of note 65, and
 the settle row is pending.
+
+67. The settling deck's stop at tt, and the loop preset's misaim at ss
+----------------------------------------------------------------------
+
+The settling deck's stop at tt (note 66) came, as at ff in note 65, with NaN in an npn's
+temperature node after a step across a whole edge of the behavioural div. The settle bench now
+writes the bias's npn devices without self-heating into its own copy of the netlist, for the
+settling deck only; the transistor run keeps them. With it, signoff sim runs of the settle bench
+on branch fix13 ran to their ends and met the settle row at every corner: 7.33 ps pp at tt,
+7.74 ps at ss and 8.09 ps at ff (bench CPU 1965, 2036 and 2628 s).
+
+The loop bench's probe read the ring's phase response with pulses 7 ring periods apart, while the
+loop pulses once a reference period, so the ring had not recovered from one probe pulse before
+the next and the preset aimed the ss loop 19 to 23 ps off. The probe pulses now come one reference
+period (plus a sixteenth of a ring period) apart. In signoff sim runs on branch fix13 the lock flag
+rose at cycle 22 at tt, ss and ff, step_residual read 14.75, 39.92 and 3.79 %, lock error 2.23,
+3.20 and 2.42 ps pp and model_error 7.61, 10.61 and 25.08 %. The probe deck's CPU doubled (612,
+582 and 692 s against 290, 274 and 343 s).

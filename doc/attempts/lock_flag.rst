@@ -40,3 +40,11 @@ DAC's pole and the weak pull of the pulses at ss make that pull-in last some 15 
 trim's estimate from the second to fourth edges overshoots. A probe at the loop's own rhythm
 would aim the preset where the loop settles, which also bears on model_agreement at ff and
 lock_correction at ss.
+
+3 Attempt 5
+-----------
+
+5. Probe pulses at the loop's 8 ns rhythm (one reference period apart) instead of 7 ring periods.
+   The lock flag rose at cycle 22 at tt, ss and ff, with step_residual 14.75, 39.92 and 3.79 %
+   (signoff sim runs of the loop bench on branch fix13, bench CPU 2478, 2521 and 2946 s). The row
+   is met at every corner in those runs.

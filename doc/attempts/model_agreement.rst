@@ -96,3 +96,9 @@ gives 75 ns against the blocks bench's 30 ns at ss, because ctl keeps falling fo
 the code returns. The difference moves the figure by about 1 % at tt. At ss the in-loop response
 sat 0.065 rad above the probe's in an earlier run; the move onto the deck's first pulse is meant to
 take that up, which no run has yet shown.
+
+Attempt 6
+---------
+
+The probe at the loop's 8 ns rhythm (failure note 67): model_error 7.61 % at tt, 10.61 % at ss
+and 25.08 % at ff in signoff sim runs of the loop bench on branch fix13. ff still misses 20 %.
