@@ -360,8 +360,8 @@ edge_jitter is added. The table gives each finding, with the state of its test i
        of band, code, align and pump gain, which a driver can also use for a warm start. The
        restore and the lock window register are built in the logic, and the loop bench runs
        peglock_logic with its outputs through kit buffers. peglock_core and its wrapper are gone.
-     - Rows lock, lock_count and the project row lock_flag on the loop bench (exist; lock_flag
-       and, at ss, lock_correction pending). The logic bench's restore cases (exist).
+     - Rows lock, lock_count and the project row lock_flag on the loop bench (exist; both met at
+       tt, ss and ff in signoff sim runs on branch fix13, failure note 67). The logic bench's restore cases (exist).
    * - T-3
      - model_agreement compares the transistors with a pulse map that reads only the deck's own
        phase response and lag, not the event-driven model behind lock_time, bandwidth and
@@ -371,7 +371,8 @@ edge_jitter is added. The table gives each finding, with the state of its test i
      - high
      - The event-driven model runs the step from the deck's measured start state, with the phase
        response and free-running period taken at the loop's rhythm. The pulse map stays as a
-       diagnostic (pulse_map_error_pct). Built as peglock-model deck.
+       diagnostic (pulse_map_error_pct). Built as peglock-model deck. The loop bench's probe
+       pulses now come at the loop's 8 ns rhythm (failure note 67).
      - Row model_agreement on the event-driven comparison (loop bench, exists), with known-answer
        tests of the deck command.
    * - T-4
