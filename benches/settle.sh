@@ -329,7 +329,7 @@ CONTROL
 # The netlist with the bias's npn devices off self-heating, for this deck only.
 # At tt the deck stopped at 605.8 ns in the pump lock on a time step too small
 # in the bias's npn xq1, where a step across a whole edge of the behavioural
-# div left NaN in the device's temperature node (failure note 66).
+# div left NaN in the device's temperature node (failure notes 66 and 67).
 awk 'tolower($1) == ".subckt" { inside = $2 == "bias" } tolower($1) == ".ends" { inside = 0 }
   inside && tolower($6) == "npn13g2" { $0 = $0 " selft=0"; changed++ } { print }
   END { if (!changed) { print "settle_cells: no npn in the bias" > "/dev/stderr"; exit 1 } }' "$SIGNOFF_NETLIST" > settle_cells.spice || exit 1

@@ -57,8 +57,9 @@ entered in tracking by a calibration restore written on its register bus, with t
 set to 16 cycles. The restored fraction is trimmed from the deck's own settling error before the
 logic loads the restore on its fifth reference edge. The lock flag must rise from a counted window
 of cnt and stay high, and the run prints the cycle at which it rose (lock_flag_cycle). The run
-lasts 42 reference cycles, two lock windows after the restore. At ss the preset aims the loop 19 ps
-off, and the trimmed fraction pulls it over only slowly (doc/attempts/lock_flag.rst). Every clean
+lasts 42 reference cycles, two lock windows after the restore. In that run the probe pulsed every
+2.8 ns, so at ss the preset aimed the loop 19 ps off, and the trimmed fraction pulled it over only
+slowly (doc/attempts/lock_flag.rst). Every clean
 phase carries the sawtooth of the operating correction (9.3 ps a reference cycle at tt and 12.2 ps
 at ss in the clean-clone run started 23:40 on 2026-12-21), and the phase whose crossing the pulse
 squeezes loses (tt) or delays (ss) the edge after each pulse, which sets the spur and the edge
@@ -76,6 +77,19 @@ and 2699 s (blocks). The run caught all three faults and took 4889 s, and the be
 now lists. Every other item that it missed was already on that list (its report.json, read item by
 item), and a signoff sim run of the settle bench at tt on commit f227a21 stopped at the same
 605.78 ns. No run of .ci/run has been made with the settle row listed.
+
+Since that run, two benches changed (commit ad18ec5, failure note 67), and neither change has had
+a run of .ci/run. First, the loop bench's probe now pulses at the loop's 8 ns rhythm. Second, the
+settling deck runs the bias's npn devices without self-heating. The figures below come from signoff
+sim runs of those two benches at tt, ss and ff, six at once on the machine:
+
+- loop: lock_flag rose at cycle 22 at all three corners.
+  - lock_correction: 14.75, 39.92 and 3.79 %.
+  - lock error: 2.23, 3.20 and 2.42 ps pp.
+  - model_agreement: 7.61, 10.61 and 25.08 % (ff not met).
+  - worst spur: -21.5, -19.8 and -27.9 dBc.
+  - bench CPU: 2478, 2521 and 2946 s.
+- settle: 7.33, 7.74 and 8.09 ps pp, at bench CPU 1965, 2036 and 2628 s.
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
