@@ -660,3 +660,20 @@ period (plus a sixteenth of a ring period) apart. In signoff sim runs on branch 
 rose at cycle 22 at tt, ss and ff, step_residual read 14.75, 39.92 and 3.79 %, lock error 2.23,
 3.20 and 2.42 ps pp and model_error 7.61, 10.61 and 25.08 %. The probe deck's CPU doubled (612,
 582 and 692 s against 290, 274 and 343 s).
+
+68. No phase switched at ss and -40 C
+-------------------------------------
+
+At ss with the slow passives, -40 C and both supplies 5 % low, no phase buffer switched and div
+stopped (phases benches of the crossings configuration: 566 and 656 ring cycles without an edge).
+The ring's tail follows the PTAT bias, so each output swings 0.24 V pp there against 0.40 V at
+125 C. Through the follower and its coupling the self-biased inverters got 0.19 V pp and gave
+0.39 V pp, which could not flip the second inverters' cross coupling. In development decks a third
+inverter stage ahead of the latch, a latch of half width and no second latch all failed (outputs
+0.73 to 1.18 V, 0 to 0.60 V). The buffer now has an npn pair behind the input followers,
+AC-coupled with both bases on one shared bias, which limits the differential swing to 0.5 V pp a
+side at that corner ahead of the former level shift and CMOS stage. Every phase switches at
+ss_cold at both rates. Because the pair compares the two outputs, it also rejects the common-mode
+kick of the pulse (note 23): in signoff sim runs of the loop bench no phase lost an edge at tt, ss
+or ff, and the worst spur went from -21.5, -19.8 and -27.9 dBc to -28.4, -26.0 and -33.5 dBc.
+Power at tt went from 25.0 to 31.8 mW.

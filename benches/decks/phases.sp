@@ -47,5 +47,6 @@ set wr_singlescale
 set wr_vecnames
 let ring = v(xtop.p0) - v(xtop.n0) + @HALF@
 wrdata phases.dat ring v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(div) v(cnt)
+rusage all
 .endc
 .end
