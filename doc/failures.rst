@@ -677,3 +677,21 @@ ss_cold at both rates. Because the pair compares the two outputs, it also reject
 kick of the pulse (note 23): in signoff sim runs of the loop bench no phase lost an edge at tt, ss
 or ff, and the worst spur went from -21.5, -19.8 and -27.9 dBc to -28.4, -26.0 and -33.5 dBc.
 Power at tt went from 25.0 to 31.8 mW.
+
+69. The divider's select tree stalled at ss and -40 C
+-----------------------------------------------------
+
+At ss, -40 C and vdig 1.14 V the transmission-gate select tree never brought the selected phase to
+the rail: both thresholds sit near mid-rail, so each gate nearly shuts where the edge crosses, and
+the high pulse shrank at each restore stage (about 200 ps at the tap, 140 ps at msel). msel peaked
+at 0.84 V, the 0.8/0.4 um select inverter held clka between 0.62 and 1.19 V, and clk never switched,
+so div had no edge at 2.5 GHz. Larger gates did not help, since their own diffusion load grew as
+fast as their drive (gates of 1.6/3.2 um left msel at 0.53 V). Each level is now one inverting 2:1
+mux of two gated inverters, so the phase passes through gates alone, and the upper levels are
+wider, since at the first level's width the middle level narrowed a short phase pulse most. The
+faster clock then took held in the same edge for code 5 at ss (its delay read 13.7 ps instead of
+about 187 ps, with a retime margin of 24.5 ps that hid it); 5 fF on held delays its change by
+about 35 ps and clears it, while 8 and 12 fF starved the early flop of code 6. In development decks
+with the phases from the buffers fed by 0.2 V sines at 1.71/1.14 V and -40 C, div then divided by
+exactly 20 and 18, and a blocks bench at ss gave a retime margin of 64.2 ps (41.3 ps before) with
+the eight delays about 49 ps apart.
