@@ -238,13 +238,16 @@ clears the loss flag as it restarts.
 4. Calibration restore
 ----------------------
 
-A driver that has kept an operating point can enter tracking without the start-up sequence. It
-writes CONTROL, then RESTORE_CODE, then RESTORE with bit 15 set. The restore loads band, align
-and pump gain into the sequencer and the code with its fraction into the accumulator, and enters
-TRACK from any state. The pulses follow the injection enable, the pump is off, even with
-injection disabled, and the integral path runs at its tracking step. The restored pump gain is
-used until the next band search. A restore clears the lock flag and never sets it. The flag
-rises only from a good count window in TRACK, as after a cold start.
+A driver that has kept an operating point can enter tracking without the start-up sequence. The
+restore does not align the divider to the reference, so the loop locks from it only where div
+already lies within the pulses' hold of ref. Otherwise early saturates, and eight saturated balance
+windows end TRACK for the band search, so the loop then locks through the start-up sequence. The
+driver writes CONTROL, then RESTORE_CODE, then RESTORE with bit 15 set. The restore loads band,
+align and pump gain into the sequencer and the code with its fraction into the accumulator, and
+enters TRACK from any state. The pulses follow the injection enable, the pump is off, even with
+injection disabled, and the integral path runs at its tracking step. The restored pump gain is used
+until the next band search. A restore clears the lock flag and never sets it. The flag rises only
+from a good count window in TRACK, as after a cold start.
 
 The pending restore crosses into the reference domain through two flops. On the edge that takes
 it, the reference domain loads the whole settings word from the bus domain, qualified by that
