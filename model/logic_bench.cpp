@@ -59,10 +59,6 @@ const std::vector<Miss> known_misses = {
     {"tests/cases/model/ss", "code_at_rail",
      "at ss band 0 spans 2.28 to 2.76 GHz, and the ramp of 0.05% a microsecond needs about 190 us to take the "
      "code from 64 to its rail, longer than the case's 150 us"},
-    {"tests/cases/model/ss", "handover",
-     "the pump's up current is 15% above its dn current at ss (224 against 195 uA at gain 1), so in pump "
-     "lock it adds about 3.5 fC, 0.05 rad, to the ring each cycle. That share is lost when the pump turns "
-     "off, and the divider moves about 24 ps late until the tracking step takes it up some 30 cycles later"},
     {"tests/cases/model/ff", "handover",
      "each coarse step of the alignment scan moves the ring against the reference by design, and at ff "
      "the scan to phase 6 turns it 0.80 cycle, which the slip count takes for a slip. The test inputs' "

@@ -566,8 +566,8 @@ void files_read(Context& context)
 
     Parameters slow = read_parameters(context.cases + "/ss", {16, 18, 20}, true);
     Parameters fast = read_parameters(context.cases + "/ff", {16, 18, 20}, true);
-    check_near(context, slow.tune.frequency_at_code(0, 0), 2.75744e9, 1e3, "band 0 at code 0 at ss");
-    check_near(context, slow.blocks.divider_period, 1 / 2.4976e9, 1e-16, "divider measured at band 0 code 64 at ss");
+    check_near(context, slow.tune.frequency_at_code(0, 0), 2.755401e9, 1e3, "band 0 at code 0 at ss");
+    check_near(context, slow.blocks.divider_period, 4.002945e-10, 1e-16, "divider measured at band 0 code 64 at ss");
     check_near(context, fast.tune.frequency_at_code(7, 127), 1.81e9, 5e6, "band 7 at code 127 at ff");
     check_near(context, slow.drift.temperature, 125, 0, "temperature at ss");
 
