@@ -50,6 +50,15 @@ gate_half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 TIMEFORMAT='%U %S'
 (( trim_cycles < restore_edge )) || { echo "the trim must be written before the logic loads the restore"; exit 1; }
 
+# The netlist with the ring's npn devices off self-heating, for every deck here. At
+# ss the resume after the trim stop ended on a time step too small in a ring npn
+# whose temperature node had gone to NaN; they dissipate well under 1 mW each, and
+# the settling deck does the same for the bias (failure notes 67 and 70).
+netlist=$SIGNOFF_DIR/loop_cells.spice
+awk 'tolower($1) == ".subckt" { inside = $2 == "ring_stage" } tolower($1) == ".ends" { inside = 0 }
+  inside && tolower($6) == "npn13g2" { $0 = $0 " selft=0"; changed++ } { print }
+  END { if (!changed) { print "loop_cells: no npn in the ring stage" > "/dev/stderr"; exit 1 } }' "$SIGNOFF_NETLIST" > "$netlist" || exit 1
+
 # timed NAME: runs one deck and keeps its CPU time in NAME.cpu
 timed() {
   local name=$1
@@ -98,7 +107,7 @@ CONTROL
 )
   registers=$(sources band:3:$band code:7:$code width:2:$width inj_en:1:1 pump_en:1:0 gain:2:$gain)
   registers+=$'\n'"$fine"
-  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@REFERENCE@|$reference|" \
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$netlist|" -e "s|@REFERENCE@|$reference|" \
       -e "s|@FROM_VDD@|$vdd_from|" -e "s|@FROM_VDIG@|$vdig_from|" -e "s|@KICK@|$kick|" -e "s|@RELTOL@|$reltol|" \
       "$root/benches/decks/inject_lock.sp" |
     awk -v regs="$registers" -v ctl="$control" '/@REGISTERS@/ { print regs; next } /@CONTROL@/ { print ctl; next } { print }' \
@@ -316,7 +325,7 @@ bus_plan() {
 
 # loop_deck NAME TSTOP PRESET CONTROL: the whole-loop deck with the last bus_plan's sources
 loop_deck() {
-  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$root|" \
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$netlist|" -e "s|@ROOT@|$root|" \
       -e "s|@COSIM@|$cosim|" -e "s|@TSTOP@|$2|" -e "s|@TMAX@|$tmax|" -e "s|@RELTOL@|$reltol|" \
       -e "s|@PRESET@|$SIGNOFF_DIR/$3|" -e "s|@BUS_ANALOG@|$bus_analog|" -e "s|@BUS_DIGITAL@|$bus_digital|" \
       -e "s|@BUS_WORD@|$bus_word|" "$root/benches/decks/loop.sp" |
@@ -514,7 +523,10 @@ let tfirst = tlock - $step
 alter @vref[pulse] = [ 0 $SIGNOFF_VDIG \$&tfirst 50p 50p 3.95n 8n ]
 let tlast = tfirst + $cycles * $period
 let tend = tlast + $tail
-let tcheck = tfirst + $trim_cycles * $period + 1n
+* The trim stop comes 2 ns after its reference edge, clear of the pulse. At 1 ns
+* it fell just after the pulse at ss, and the resume there stopped on a time step
+* too small in a ring npn.
+let tcheck = tfirst + $trim_cycles * $period + 2n
 stop when time = \$&tcheck
 stop when time = \$&tend
 echo "fine_code = \$&fine"
@@ -544,7 +556,19 @@ let curve = (third - second) - (second - first)
 if abs(curve) > 0.05p
   let settled = third - (third - second) * (third - second) / curve
 end
-let trim = floor(256 * $descent * settled / ($ratio * $(awk -v s="$slope" 'BEGIN { printf "%.6e", -s }') * tring * tring) + 0.5)
+* The deck's own decay over the three edges gives the slope that the trim moves
+* the lock along. At ss it read 0.26 against the probe's 0.37, and the probe's
+* slope overshot the trim by a third.
+let descent = $descent
+if abs(second - first) > 1p
+  let decay = (third - second) / (second - first)
+  if decay > 0
+    if decay < 1
+      let descent = decay - 1
+    end
+  end
+end
+let trim = floor(256 * descent * settled / ($ratio * $(awk -v s="$slope" 'BEGIN { printf "%.6e", -s }') * tring * tring) + 0.5)
 if trim < 0
   let trim = 0
 end
@@ -565,6 +589,7 @@ let tstrobe = tcheck + 1.5n
 alter @vclock[pulse] = [ 0 $SIGNOFF_VDIG \$&tclock 20p 20p 980p 2n ]
 alter @vstrobe[pulse] = [ 0 $SIGNOFF_VDIG \$&tstrobe 20p 20p 2n 1 ]
 echo "trim_settled_error_s = \$&settled"
+echo "trim_slope = \$&descent"
 echo "trim_fraction = \$&trim"
 resume
 let tfrom = tlast - $window * $period

@@ -695,3 +695,23 @@ about 35 ps and clears it, while 8 and 12 fF starved the early flop of code 6. I
 with the phases from the buffers fed by 0.2 V sines at 1.71/1.14 V and -40 C, div then divided by
 exactly 20 and 18, and a blocks bench at ss gave a retime margin of 64.2 ps (41.3 ps before) with
 the eight delays about 49 ps apart.
+
+70. The loop bench's trim overshot at ss, and its resume stopped there
+------------------------------------------------------------------------
+
+With the limiting-pair buffer the ss loop run read a step residual of 58.0 %. The bench trims the
+restored fraction from the deck's settling over its first three reference edges, with the probe's
+response slope (-0.37), while the deck's own decay over those edges gave a slope of -0.26, so the
+trim moved the lock a third too far and the residual ten cycles on caught the return. The trim
+now takes the slope from the deck's own decay where that reads between 0 and 1, and the probe's
+elsewhere: a signoff sim run at ss then read 48.9 %, while tt and ff, whose decays agree with the
+probe, kept their trims. With the fixes below it read 0.97, 19.74 and 6.75 % at tt, ss and ff.
+
+With the gated-inverter divider as well, the ss deck stopped on a time step too small in a ring
+npn right at the resume after the trim stop, at 1 ns and again at 2 ns after its reference edge,
+with the same NaN in the device's temperature node as in notes 65 to 67 for the bias. The same
+NaN stopped the ring decks' operating point at ff with slow passives and -40 C, and cleared with
+the ring stage's npn devices off self-heating. The loop bench now runs its decks on a copy of the
+netlist with the ring stage's npn devices off self-heating, as the settling deck does for the bias.
+Each of them dissipates well under 1 mW. The trim stop stays 2 ns after its reference edge, clear
+of the pulse.
