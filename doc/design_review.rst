@@ -533,5 +533,171 @@ its test in this tree.
      - A restore never sets the flag. The window is a register, 16 cycles in the run, which
        must see the flag rise from a counted window. A logic-bench case restores a code 5 MHz
        fast. The restore, the window register and the logic-bench restore cases are built.
-     - The logic-bench restore cases (exist). The loop bench's lock_flag_cycle: not built, with
-       the product logic's transistor run (T-2).
+     - The logic-bench restore cases and the loop bench's lock_flag_cycle with the project row
+       lock_flag (exist).
+
+Review of the product-logic landing
+-----------------------------------
+
+The landing of the product logic on transistors was read as netlists, benches, logic and
+waveforms, with a clean-clone run of .ci/run at commit 394a319 read item by item, every rising
+edge of the loop decks folded on the grid locked to the reference at tt, ss and ff, and the model
+run on cases that it had not been tuned on. The locked limits gained the row lock_edges and no
+limit moved. The table gives each finding, with the state of its test in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U-1
+     - The buffer on stage 0's outputs loses or delays the edge after every pulse (tt ph4 and ss
+       ph0 lose it, ff ph0's comes 72 ps late). The pulse collapses stage 0's swing and moves its
+       common mode, and the pseudo-differential CMOS input takes that as signal. lock_count reads
+       ph2 alone, so it passed.
+     - high
+     - A stage that switches on the differential crossing alone, behind the followers, with
+       every phase's edges counted.
+     - Row lock_edges (loop bench's phase_missing_edges, exists), edge_jitter and ref_spur.
+   * - U-2
+     - The failure state is left only by writing another rate and then the first one again, so
+       a driver can only reset the block.
+     - medium
+     - A self-clearing restart bit in CONTROL, and a band override written or cleared restarts
+       the band search, from any state. Not built.
+     - Logic-bench cases and ``make bringup``: not built.
+   * - U-3
+     - An override to a band that cannot reach the rate fails only after four pump time-outs
+       (about 17 us at tt), since the early flop's decisions are near random far from lock.
+     - medium
+     - Pump lock fails after two count windows off by more than half a band. Not built.
+     - A logic-bench case: not built.
+   * - U-4
+     - The stress deck in operation runs the ring at 2.65 to 2.68 GHz, so lv_stress in
+       operation is read off the operating point.
+     - medium
+     - The deck sets its code at the rate and prints its ring frequency, within 0.5 % of
+       2.5 GHz. The frequency is printed; the code is not yet at the rate (pending row
+       stress-operation-rate).
+     - Row lv_stress (stress bench, exists).
+   * - U-5
+     - At ss, 2.5 GHz sits in band 0, the fastest band. A drawn ring at 0.84 of the schematic
+       would reach no band at the rate at ss.
+     - high
+     - Node capacitance at most 165 fF and band 0's top at ss at least 3.25 GHz before the ring
+       is drawn (T-5). Not done.
+     - Rows band_high and lock at ss on the extracted ring: not built.
+   * - U-6
+     - The loop bench's time limit is the whole landing limit, and CPU seconds of runs on
+       different machines and loads differ by 1.7 times.
+     - medium
+     - Time limits from the slowest corner, CI figures from a run made alone, and each deck's
+       time points and Newton iterations printed beside its CPU. Printed by the gamma and phases
+       benches; not yet by the others.
+     - CI time and bench CPU printed by .ci/run (exist).
+   * - U-7
+     - Documented lock times at ss differed from the model's on the same inputs, and the model's
+       tt and ff test inputs are first-cut figures.
+     - low
+     - Every documented figure names its run, and the ss test inputs come from the benches by
+       their generator.
+     - ctest (exists) and reading at each review.
+   * - U-8
+     - Lock time at ss is 9.28 us against 10 us and bandwidth_min 3.216 against 3.2 MHz.
+     - medium
+     - No change now. The bandwidth calibration must keep lock_time under 10 us with its
+       window.
+     - Rows lock_time and bandwidth_min (blocks bench, exist).
+
+Review of the plan revised after the product-logic landing
+----------------------------------------------------------
+
+The revised plan was read once more by hand calculation, hunting faults between its parts, and
+each finding was checked against the kit's model files, the landed logic and the measured
+figures. The table gives each finding, with the state of its test in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SP-1
+     - A pair fed straight from the followers takes their Vbe mismatch (the kit's 10 % area
+       sigma, 4.85 mV a pair at 125 C) as offset, about 1 ps a spacing, and the spacing row lands
+       near 4 ps.
+     - high
+     - The followers AC-coupled into the pair, its bases biased from one shared node through
+       matched rppd. The buffer's npn pair is built so, with single npn13G2 devices whose own
+       offset the spacing bench has not judged.
+     - Row phase_spacing: not built.
+   * - CI-1
+     - About 20,000 s of CPU is 167 minutes on two cores against the 120-minute landing limit,
+       and a time limit of 1.5 times the slowest corner fails on a machine 1.7 times slower.
+     - medium
+     - About 22,000 s in all, about 60 minutes on eight cores. The two-core risk is accepted
+       rather than a row's bench cut. Time limits twice the slowest corner.
+     - CI time and bench CPU printed by .ci/run (exist).
+   * - SEQ-1
+     - A self-clearing restart bit sampled by the register handshake is mostly lost, and always
+       while the reference is stopped. The same override written twice leaves the word as it
+       was.
+     - medium
+     - Restart and override writes cross as requests held until the reference domain takes
+       them, as the restore does. Not built.
+     - Logic-bench cases: not built.
+   * - LT-1
+     - A DAC-path pole of 16 reference cycles during gain calibration leaves the window 15 %
+       short, and settling it adds 0.35 us, about 10.2 us of lock time at ss.
+     - medium
+     - The pole is about 4 cycles until the handover and about 16 from it, at a constant code.
+       Not built (pending row dac-pole).
+     - Rows lock_time, bandwidth_min and bandwidth_max (exist).
+   * - ORD-1
+     - The drift fix and the stage's supply sensitivity would change the ring cell after it is
+       drawn, since the offset mirror sits in ring.sp.
+     - medium
+     - The offset current enters the ring through a port from the bias block, and the supply
+       sensitivity is measured before drawing. Not built.
+     - Tune bench's supply sensitivity and the drawn ring's LVS: not built.
+
+Findings at the crossings and in the register guide
+---------------------------------------------------
+
+The table gives each finding met after the product-logic landing, with the state of its test in
+this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X-1
+     - At ss, -40 C and 1.71/1.14 V no phase switched: the ring's PTAT tail leaves 0.24 V pp a
+       side, too little for the self-biased inverters to flip their cross coupling.
+     - high
+     - An npn limiting pair behind the input followers, AC-coupled, ahead of the CMOS stage.
+     - Rows phase_edges_18 and phase_edges_20 (crossings configuration, exist).
+   * - X-2
+     - At ss and -40 C the transmission-gate select tree left clk short of mid-rail, so div had
+       no edge at the rates.
+     - high
+     - Gated-inverter muxes at every level, the upper levels wider, and 5 fF on held.
+     - Rows div_count_18 and div_count_20 (crossings configuration, exist).
+   * - X-3
+     - The register guide read the calibration restore as a fast relock, while it never aligns
+       div to ref and locks only where div already lies within the pulses' hold.
+     - low
+     - The guide's restore section says so.
+     - Reading at each review.
