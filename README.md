@@ -23,73 +23,61 @@ drift alone.
 
 ## 1 Results
 
-The figures below come from one clean-clone run of `.ci/run` (`make test`) started at 05:10 on
-2026-12-22, with every bench at tt, ss and ff on schematics (nothing is drawn yet). The ring, pulse
-generator, DAC, divider and reference input carry estimated wire loads, and the bias, buffers,
-pump, PFD and the divider's cells do not yet. Each figure names its bench. Rows that are not met,
-and parts not built, are listed with their reasons in `signoff/pending`, and the attempts at the
-rows still missed are recorded in `doc/attempts/`.
+The figures below come from signoff sim runs of each bench on the code of commit e7147eb, on
+schematics (nothing is drawn yet), with up to eight simulations on the machine at once. The ring,
+pulse generator, DAC, divider and reference input carry estimated wire loads, and the bias, pump,
+PFD and the divider's cells do not yet. Each figure names its bench. Rows that are not met, and
+parts not built, are listed with their reasons in `signoff/pending`, and the attempts at the rows
+still missed are recorded in `doc/attempts/`. The gamma, stress and settle benches were not rerun
+on this code; their figures are those of the clean-clone run of .ci/run started 05:10 on
+2026-12-22 and of the signoff sim runs that `signoff/pending` names.
+
+The table gives each row at the three corners.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | 3.48 ps | 1.71 ps | 2.96 ps | loop, transistors |
+| lock_tt, lock: edge error pp, last 16 cycles | 20 ps | 0.98 ps | 5.18 ps | 3.56 ps | loop, transistors |
 | lock_count: cycles with a wrong ph2 count | 0 | 0 | 0 | 0 | loop, transistors |
-| lock_flag (project row): flag risen from a counted window and held | risen | cycle 22 | never, not met | cycle 22 | loop, transistors |
-| lock_correction: residual 10 cycles after a 30 ps step | 50 % | 2.50 % | 68.07 %, not met | 1.89 % | loop, transistors |
-| ref_spur: worst of ph0..ph7 | -35 dBc | -22.5 dBc (ph4), not met | -18.7 dBc (ph4), not met | -28.4 dBc (ph4), not met | loop, transistors |
-| edge_jitter (stretch): every edge of every phase, pp | 10 ps | 400 ps (ph4 loses edges) | 400 ps | 73.1 ps | loop, transistors |
-| model_agreement | 20 % | 10.47 % | 8.46 % | 26.29 %, not met | loop, event-driven model against transistors |
-| power: both supplies, 40 fF a phase | 40 mW | 25.0 mW | | | loop, transistors |
-| settle: edge error pp after settling from 200 ps | 20 ps | no value (deck stopped at 606 ns), not met | 11.74 ps | 5.51 ps | settle, fitted ring |
-| lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 14.18, 13.78, 13.54 MHz | 9.03, 7.98, 6.86 MHz, not met | 18.03, 18.00, 18.25 MHz | gamma, schematic |
-| band_low, band_high | 1.9, 2.6 GHz | 1.53, 3.31 GHz | 1.29, 2.75 GHz | 1.83, 3.95 GHz | tune, schematic |
-| band_overlap | 33.4 % | 42.26 % | 34.47 % | 47.59 % | tune, schematic |
-| lv_stress (lv_stress_hot at ff, 125 C) | 1.26 V | 1.53 V, not met | 1.43 V, not met | 1.60 V (1.49 V), not met | stress, schematic |
-| lock_time at 2.0, 2.25, 2.5 GHz | 10 us | 6.72, 7.68, 7.56 us | 8.20, 9.28, 8.00 us | 7.84, 7.49, 6.15 us | blocks, model |
-| bandwidth_min, bandwidth_max at the three rates | 3.2 to 4.8 MHz | 4.28, 4.80, 5.24 MHz, not met | 4.43, 3.22, 3.58 MHz | 5.24, 4.25, 4.59 MHz, not met | blocks, model |
-| drift_hold: lock losses in the drift run | 0 | 11, not met | 6, not met | 6, not met | blocks, model |
+| lock_edges: rising edges missing on ph0..ph7 | 0 | 0 | 0 | 0 | loop, transistors |
+| lock_flag (project row): flag risen from a counted window and held | risen | risen | risen | risen | loop, transistors |
+| lock_correction: residual 10 cycles after a 30 ps step | 50 % | 0.97 % | 19.74 % | 6.75 % | loop, transistors |
+| ref_spur: worst of ph0..ph7 | -35 dBc | -32.9 dBc, not met | -26.8 dBc, not met | -43.1 dBc | loop, transistors |
+| edge_jitter (stretch): every edge of every phase, pp | 10 ps | 12.4 ps | 24.8 ps | 16.9 ps | loop, transistors |
+| model_agreement | 20 % | 11.90 % | 10.68 % | 13.36 % | loop, event-driven model against transistors |
+| power: both supplies, 40 fF a phase | 40 mW | 32.3 mW | | | loop, transistors |
+| band_low, band_high | 1.9, 2.6 GHz | 1.53, 3.31 GHz | 1.29, 2.75 GHz (earlier code) | 1.84, 3.96 GHz | tune, schematic |
+| band_overlap | 33.4 % | 41.74 % | 34.47 % (earlier code) | 48.02 % | tune, schematic |
+| lock_time at 2.0, 2.25, 2.5 GHz | 10 us | 7.43, 6.92, 7.24 us | 7.59, 9.54, 7.49 us | 7.14, 6.31, 6.47 us | blocks, model |
+| bandwidth_min, bandwidth_max at the three rates | 3.2 to 4.8 MHz | 4.32, 4.84, 5.36 MHz, not met | 4.30, 3.185, 3.47 MHz, not met | 5.34, 4.39, 4.98 MHz, not met | blocks, model |
+| drift_hold: lock losses in the drift run | 0 | 6, not met | 7, not met | 3, not met | blocks, model |
+| settle: edge error pp after settling from 200 ps | 20 ps | 7.33 ps | 7.74 ps | 8.09 ps | settle, fitted ring (earlier code) |
+| lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 14.18, 13.78, 13.54 MHz | 9.03, 7.98, 6.86 MHz, not met | 18.03, 18.00, 18.25 MHz | gamma, schematic (earlier code) |
+| lv_stress (lv_stress_hot at ff, 125 C) | 1.26 V | 1.53 V, not met | 1.43 V, not met | 1.60 V (1.49 V), not met | stress, schematic (earlier code) |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, model |
 
-The loop bench presets band and code from its own ring tune and a short trial of the whole-loop
-deck, places the first reference edge 30 ps early and holds the loop with the pump off. The logic
-in the deck is the product's own (peglock_logic through d_cosim, its outputs through kit buffers),
-entered in tracking by a calibration restore written on its register bus, with the lock window
-set to 16 cycles. The restored fraction is trimmed from the deck's own settling error before the
-logic loads the restore on its fifth reference edge. The lock flag must rise from a counted window
-of cnt and stay high, and the run prints the cycle at which it rose (lock_flag_cycle). The run
-lasts 42 reference cycles, two lock windows after the restore. In that run the probe pulsed every
-2.8 ns, so at ss the preset aimed the loop 19 ps off, and the trimmed fraction pulled it over only
-slowly (doc/attempts/lock_flag.rst). Every clean
-phase carries the sawtooth of the operating correction (9.3 ps a reference cycle at tt and 12.2 ps
-at ss in the clean-clone run started 23:40 on 2026-12-21), and the phase whose crossing the pulse
-squeezes loses (tt) or delays (ss) the edge after each pulse, which sets the spur and the edge
-jitter. A buffer with a differential input was tried in development runs, but its netlist is not
-committed and it has had no loop run (failure notes 23 and 45). The model's figure comes from
-`peglock-model deck`, which runs the event-driven loop from the state that the deck measured at its
-first edge. The settling run locks in 5.04 us at ss and 4.60 us at ff, and its deck at tt stopped at
-606 ns on a time step too small (failure note 66).
+A second configuration, `signoff/crossings.toml`, runs the whole top free-running at slow
+transistors, -40 C and both supplies 5 % low (corner ss_cold), at band 2, code 0 with /18 and at
+band 1, code 14 with /20, and counts the rising edges of every phase and of div against the ring's
+own cycles. Its four rows (phase_edges_18, phase_edges_20, div_count_18, div_count_20, each at
+most 0 errors) gave 0 at both rates, and `signoff run signoff/crossings.toml` ended SIGNOFF PASS.
 
-CPU of each bench a corner in that run (tt, ss, ff): loop 2638, 2788, 3232 s; settle no figure
-at tt (its deck stopped), 2629, 2856 s; blocks 881, 951, 1328 s; tune 196, 248, 282 s; stress 579,
-504, 823 s and 657 s at ff and 125 C; gamma 568, 547, 643 s. The faults' reruns took 688 s (tune)
-and 2699 s (blocks). The run caught all three faults and took 4889 s, and the benches printed
-25737 s of CPU in all. It ended SIGNOFF FAIL on the settle row at tt alone, which `signoff/pending`
-now lists. Every other item that it missed was already on that list (its report.json, read item by
-item), and a signoff sim run of the settle bench at tt on commit f227a21 stopped at the same
-605.78 ns. No run of .ci/run has been made with the settle row listed.
+The phase buffer takes the ring through input followers into an npn pair, AC-coupled and biased
+from one shared node, which limits the swing before the level shift and the CMOS stage. The pair
+compares the two outputs, so the common-mode kick of the pulse no longer costs the squeezed phase
+its edge. Every phase still carries the sawtooth of the operating correction, which sets the spur
+at tt and ss. The divider's phase select is a tree of gated-inverter muxes. The loop bench presets
+band and code from its own ring tune and a short trial of the whole-loop deck, places the first
+reference edge 30 ps early and holds the loop with the pump off. The logic in the deck is the
+product's own (peglock_logic through d_cosim, its outputs through kit buffers), entered in
+tracking by a calibration restore written on its register bus, with the lock window set to 16
+cycles, and the restored fraction is trimmed from the deck's own settling. The bench runs its
+decks with the ring stage's npn devices off self-heating (failure note 70). The model's figure
+comes from `peglock-model deck`, which runs the event-driven loop from the state that the deck
+measured at its first edge.
 
-Since that run, two benches changed (commit ad18ec5, failure note 67), and neither change has had
-a run of .ci/run. First, the loop bench's probe now pulses at the loop's 8 ns rhythm. Second, the
-settling deck runs the bias's npn devices without self-heating. The figures below come from signoff
-sim runs of those two benches at tt, ss and ff, six at once on the machine:
-
-- loop: lock_flag rose at cycle 22 at all three corners.
-  - lock_correction: 14.75, 39.92 and 3.79 %.
-  - lock error: 2.23, 3.20 and 2.42 ps pp.
-  - model_agreement: 7.61, 10.61 and 25.08 % (ff not met).
-  - worst spur: -21.5, -19.8 and -27.9 dBc.
-  - bench CPU: 2478, 2521 and 2946 s.
-- settle: 7.33, 7.74 and 8.09 ps pp, at bench CPU 1965, 2036 and 2628 s.
+CPU of each bench a corner in those runs (tt, ss, ff): loop 1692, 1711, 2116 s; blocks 526, 508,
+790 s; phases (ss_cold) 214 and 217 s. No clean-clone run of .ci/run on this code is recorded
+here yet; the landing run of the previous stop passed in 5038 s.
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
@@ -140,7 +128,7 @@ CMake and a C++17 compiler. `make plots` needs gnuplot (`apt-get install gnuplot
 | benches/ | command benches for signoff, their decks, and the behavioural ring, buffers and divider of the settling run |
 | measure/ | C++ measurements of ngspice output (edges, lock error, spur, phase response, counts, step), with ctest tests |
 | model/ | the event-driven C++ loop model around the Verilated logic, and the logic bench |
-| signoff/ | the locked limits, the project's configuration and the pending list |
+| signoff/ | the locked limits, the project's configurations (peglock.toml, crossings.toml) and the pending list |
 | doc/ | design review, design failures, attempt records of the rows still missed, plots |
 | tests/cases/ | test inputs written by the project |
 | tests/logic/, tests/faults/ | the reset test, and the planted faults that the sign-off applies to a copy |
