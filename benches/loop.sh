@@ -523,9 +523,7 @@ let tfirst = tlock - $step
 alter @vref[pulse] = [ 0 $SIGNOFF_VDIG \$&tfirst 50p 50p 3.95n 8n ]
 let tlast = tfirst + $cycles * $period
 let tend = tlast + $tail
-* The trim stop comes 2 ns after its reference edge, clear of the pulse. At 1 ns
-* it fell just after the pulse at ss, and the resume there stopped on a time step
-* too small in a ring npn.
+* The trim stop comes 2 ns after its reference edge, clear of the pulse.
 let tcheck = tfirst + $trim_cycles * $period + 2n
 stop when time = \$&tcheck
 stop when time = \$&tend

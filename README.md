@@ -23,14 +23,12 @@ drift alone.
 
 ## 1 Results
 
-The figures below come from signoff sim runs of each bench on the code of commit e7147eb, on
-schematics (nothing is drawn yet), with up to eight simulations on the machine at once. The ring,
-pulse generator, DAC, divider and reference input carry estimated wire loads, and the bias, pump,
-PFD and the divider's cells do not yet. Each figure names its bench. Rows that are not met, and
-parts not built, are listed with their reasons in `signoff/pending`, and the attempts at the rows
-still missed are recorded in `doc/attempts/`. The gamma, stress and settle benches were not rerun
-on this code; their figures are those of the clean-clone run of .ci/run started 05:10 on
-2026-12-22 and of the signoff sim runs that `signoff/pending` names.
+The figures below come from the clean-clone run of .ci/run on commit e6f7154 (`make test`, alone
+on an 8-core machine with an empty HOME), on schematics (nothing is drawn yet). The ring, pulse
+generator, DAC, divider and reference input carry estimated wire loads, and the bias, pump, PFD and
+the divider's cells do not yet. Each figure names its bench. Rows that are not met, and parts not
+built, are listed with their reasons in `signoff/pending`, and the attempts at the rows still
+missed are recorded in `doc/attempts/`.
 
 The table gives each row at the three corners.
 
@@ -45,14 +43,14 @@ The table gives each row at the three corners.
 | edge_jitter (stretch): every edge of every phase, pp | 10 ps | 12.4 ps | 24.8 ps | 16.9 ps | loop, transistors |
 | model_agreement | 20 % | 11.90 % | 10.68 % | 13.36 % | loop, event-driven model against transistors |
 | power: both supplies, 40 fF a phase | 40 mW | 32.3 mW | | | loop, transistors |
-| band_low, band_high | 1.9, 2.6 GHz | 1.53, 3.31 GHz | 1.29, 2.75 GHz (earlier code) | 1.84, 3.96 GHz | tune, schematic |
-| band_overlap | 33.4 % | 41.74 % | 34.47 % (earlier code) | 48.02 % | tune, schematic |
+| band_low, band_high | 1.9, 2.6 GHz | 1.53, 3.31 GHz | 1.29, 2.76 GHz | 1.84, 3.96 GHz | tune, schematic |
+| band_overlap | 33.4 % | 41.74 % | 34.44 % | 48.02 % | tune, schematic |
 | lock_time at 2.0, 2.25, 2.5 GHz | 10 us | 7.43, 6.92, 7.24 us | 7.59, 9.54, 7.49 us | 7.14, 6.31, 6.47 us | blocks, model |
 | bandwidth_min, bandwidth_max at the three rates | 3.2 to 4.8 MHz | 4.32, 4.84, 5.36 MHz, not met | 4.30, 3.185, 3.47 MHz, not met | 5.34, 4.39, 4.98 MHz, not met | blocks, model |
 | drift_hold: lock losses in the drift run | 0 | 6, not met | 7, not met | 3, not met | blocks, model |
-| settle: edge error pp after settling from 200 ps | 20 ps | 7.33 ps | 7.74 ps | 8.09 ps | settle, fitted ring (earlier code) |
-| lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 14.18, 13.78, 13.54 MHz | 9.03, 7.98, 6.86 MHz, not met | 18.03, 18.00, 18.25 MHz | gamma, schematic (earlier code) |
-| lv_stress (lv_stress_hot at ff, 125 C) | 1.26 V | 1.53 V, not met | 1.43 V, not met | 1.60 V (1.49 V), not met | stress, schematic (earlier code) |
+| settle: edge error pp after settling from 200 ps | 20 ps | 5.29 ps | 5.46 ps | 6.77 ps | settle, fitted ring |
+| lock_range at 2.0, 2.25, 2.5 GHz | 10 MHz | 14.13, 13.67, 13.53 MHz | 8.92, 7.68, 6.68 MHz, not met | 18.77, 18.00, 17.91 MHz | gamma, schematic |
+| lv_stress (lv_stress_hot at ff, 125 C) | 1.26 V | 1.52 V, not met | 1.43 V, not met | 1.57 V (1.51 V), not met | stress, schematic |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, model |
 
 A second configuration, `signoff/crossings.toml`, runs the whole top free-running at slow
@@ -75,9 +73,12 @@ decks with the ring stage's npn devices off self-heating (failure note 70). The 
 comes from `peglock-model deck`, which runs the event-driven loop from the state that the deck
 measured at its first edge.
 
-CPU of each bench a corner in those runs (tt, ss, ff): loop 1692, 1711, 2116 s; blocks 526, 508,
-790 s; phases (ss_cold) 214 and 217 s. No clean-clone run of .ci/run on this code is recorded
-here yet; the landing run of the previous stop passed in 5038 s.
+CPU of each bench a corner in that run (tt, ss, ff): loop 1659, 1701, 2035 s; settle 1395, 1082,
+1579 s; blocks 554, 589, 762 s; tune 124, 137, 182 s; stress 372, 332, 409 s and 305 s at ff and
+125 C; gamma 258, 278, 336 s; phases 216 and 217 s at ss_cold. The faults' reruns took 354 s (tune)
+and 1533 s (blocks). The benches printed 16411 s of CPU in all over 27 bench runs, and the run
+took 3108 s to its end: SIGNOFF PASS for crossings, and SIGNOFF OPEN for peglock with every miss in
+`signoff/pending`.
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
